@@ -1,0 +1,51 @@
+# PlesioWake build, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pw_bias pw_det pw_ota pw_comp pw_buf
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics test signoff check demo plots clean
+
+all: netlists build/plesiowake_probed.spice
+
+netlists: $(NETLISTS)
+
+# xschem wants a .xschem folder in HOME, and runs that start together need undo kept in memory.
+build/%.spice: cells/%.sch
+	@mkdir -p build/xhome/.xschem
+	HOME=$(abspath build/xhome) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build) -N $*.spice $(abspath $<)
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+build/plesiowake_probed.spice: cells/plesiowake.spice build/pw_bias.spice plesiowake/probe.py
+	$(PYTHON) -m plesiowake.probe $< build/pw_bias.spice $@
+
+# Schematics typed out by their scripts must match what is committed.
+schematics:
+	@mkdir -p build/typed
+	@for script in cells/*.py; do \
+	  cell=$$(basename $$script .py); \
+	  $(PYTHON) $$script build/typed/$$cell.sch || exit 1; \
+	  cmp -s build/typed/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch differs from what $$script types"; exit 1; }; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: schematics all test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+demo: all
+	signoff sim signoff/plesiowake.toml chain --corner tt
+	$(PYTHON) -m plesiowake.plots demo doc/chain_tt.png
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Types out pw_bias.sch, the bias core, from the device tables below."""
+
+import sys
+
+from schematic import cap, mos, res, write
+
+UNIT_WIDTH = 5       # 25 nA lower device, N and P
+UNIT_LENGTH = 5
+CASCODE = 1          # cascode length
+
+PORTS = [
+    ("VDD", "iopin"), ("VSS", "iopin"), ("hold", "opin"),
+    ("isig", "iopin"), ("irep", "iopin"), ("ithr", "iopin"), ("iocp", "iopin"), ("ico", "iopin"),
+    ("igen", "iopin"), ("iota", "iopin"), ("iocn", "iopin"), ("ict", "iopin"),
+    ("id0", "iopin"), ("id1", "iopin"), ("id2", "iopin"), ("id4", "iopin"),
+    ("ibt", "iopin"), ("ibo", "iopin"),
+]
+
+# MIRROR ARRAY
+# name, polarity, current in 25 nA units, copies, lower length, reason
+OUTPUTS = [
+    ("isig", "n", 2, 1, 5, "signal follower sink, 50 um2"),
+    ("irep", "n", 2, 1, 5, "replica sink, 50 um2"),
+    ("ithr", "n", 3.0, 1, 5, "threshold sink, 50 nA plus DAC"),
+    ("iocp", "n", 1, 1, 5, "OTA P cascode stack"),
+    ("ico", "p", 0.76, 1, 6.6, "comparator output stage"),
+    ("igen", "p", 2, 1, 5, "detector gate generator"),
+    ("iota", "p", 16, 1, 2, "OTA tail, 400 nA, short for a light pg"),
+    ("iocn", "p", 0.76, 1, 6.6, "OTA N cascode stack, narrow runs 1.3x"),
+    ("ict", "p", 16, 1, 2, "comparator tail, 400 nA"),
+    ("id0", "p", 0.1, 1, 20, "DAC unit, 2 nA, narrow"),
+    ("id1", "p", 0.1, 1, 20, ""),
+    ("id2", "p", 0.1, 2, 20, ""),
+    ("id4", "p", 0.1, 4, 20, ""),
+    ("ibt", "p", 24, 1, 1, "buffer tail, 1 uA, short L runs 1.7x"),
+    ("ibo", "p", 36, 1, 1, "buffer output stage, 1.5 uA"),
+]
+
+
+def scaled(units, length):
+    """Width for a current of `units` unit devices at the unit's density and the given length."""
+    return round(UNIT_WIDTH / UNIT_LENGTH * units * length, 3), length
+
+
+def cascode_size(units):
+    """Cascode at the stack diode's density: 1 um long up to 50 nA, then 0.5 um to keep the gate line light."""
+    if units < 0.2:
+        return 0.5, round(0.5 / (UNIT_WIDTH * units), 3)
+    length = CASCODE if units <= 2 else 0.5
+    return round(UNIT_WIDTH * units * length, 3), length
+
+
+def devices():
+    nfet, pfet = "nfet_01v8", "pfet_01v8"
+    out = []
+
+    # REFERENCE
+    out.append(mos("MP1", pfet, "p1", "pg", "VDD", "VDD", 20, 5, "4 units, 100 nA"))
+    out.append(mos("MPC1", pfet, "ng", "vcp", "p1", "VDD", 20, CASCODE))
+    out.append(mos("MNC1", nfet, "ng", "vcn", "n1", "VSS", 20, CASCODE))
+    out.append(mos("MN1", nfet, "n1", "ng", "VSS", "VSS", 20, 5, "centre of 3x3 centroid"))
+    out.append(mos("MP2", pfet, "p2", "pg", "VDD", "VDD", 20, 5))
+    out.append(mos("MPC2", pfet, "pg", "vcp", "p2", "VDD", 20, CASCODE))
+    out.append(mos("MNC2", nfet, "pg", "vcn", "n2", "VSS", 20, CASCODE))
+    for index in range(8):
+        out.append(mos(f"MN2_{index}", nfet, "n2", "ng", "rs", "VSS", 20, 5, "K = 8" if index == 0 else ""))
+    out.append(res("RREF", "res_xhigh_po_0p35", "rs", "VSS", "VSS", 0.35, 86, "U_T ln K over 100 nA"))
+
+    # CASCODE STACKS
+    out.append(mos("MPSN", pfet, "vcn", "pg", "VDD", "VDD", 10, 5, "uncascoded feed, 50 nA"))
+    out.append(mos("MNSD", nfet, "vcn", "vcn", "ns", "VSS", 10, CASCODE, "cascode density"))
+    out.append(res("RSN", "res_xhigh_po_0p35", "ns", "VSS", "VSS", 0.35, 380, "5.8 U_T across lower devices"))
+    out.append(mos("MNSP", nfet, "vcp", "ng", "VSS", "VSS", 10, 5, "uncascoded feed, 50 nA"))
+    out.append(mos("MPSD", pfet, "vcp", "vcp", "ps", "VDD", 10, CASCODE, "cascode density"))
+    out.append(res("RSP", "res_xhigh_po_0p35", "VDD", "ps", "VSS", 0.35, 420, "P cascodes need more"))
+
+    # START-UP
+    out.append(mos("MRN", nfet, "rn", "ng", "VSS", "VSS", 5, 5, "cascoded copy, 25 nA"))
+    out.append(mos("MRNC", nfet, "sense", "vcn", "rn", "VSS", 5, CASCODE))
+    out.append(mos("MLK", "pfet_01v8_lvt", "sense", "VDD", "VDD", "VDD", 0.42, 1, "leakage pull-up, 1 nA at ff_hot"))
+    out.append(cap("CSU", "VDD", "sense", 4, 4, "lifts sense with VDD"))
+    out.append(mos("MSUN", nfet, "VDD", "sense", "ng", "VSS", 0.42, 1, "kicks until the N side conducts"))
+    out.append(mos("MSUP", nfet, "pg", "sense", "VSS", "VSS", 0.42, 1))
+    out.append(mos("MSUC", nfet, "vcp", "sense", "VSS", "VSS", 0.42, 1))
+
+    # HOLD
+    out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "7 nA into 0.15 pF, 19 us"))
+    out.append(mos("MHPC", pfet, "charge", "vcp", "hc", "VDD", 0.42, CASCODE))
+    out.append(mos("MHR", nfet, "charge", "sense", "VSS", "VSS", 2, 0.5, "reset while kicking"))
+    out.append(cap("CH", "charge", "VSS", 8.7, 8.7, "hold delay"))
+    for index, (source, sink) in enumerate((("charge", "h1"), ("h1", "h2"), ("h2", "hold"))):
+        out.append(mos(f"MIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))
+        out.append(mos(f"MIN{index}", nfet, sink, source, "VSS", "VSS", 0.42, 1))
+
+    # MIRROR ARRAY
+    for name, polarity, units, copies, length, note in OUTPUTS:
+        lower = scaled(units, length)
+        upper = cascode_size(units)
+        model, gate, cascode, rail, body = ((nfet, "ng", "vcn", "VSS", "VSS") if polarity == "n"
+                                            else (pfet, "pg", "vcp", "VDD", "VDD"))
+        for copy in range(copies):
+            suffix = f"_{copy}" if copies > 1 else ""
+            if name.startswith("id"):
+                out.append(mos(f"MS{name}{suffix}", model, f"y{name}{suffix}", gate, rail, body, 2, 20,
+                               "pair in series, 2.5 nA, tracks to 9 %" if copy == 0 else ""))
+                out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, f"y{name}{suffix}", body, 2, 20))
+            else:
+                out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, rail, body, *lower,
+                               note if copy == 0 else ""))
+            out.append(mos(f"MC{name}{suffix}", model, name, cascode, f"x{name}{suffix}", body, *upper))
+    return out
+
+
+if __name__ == "__main__":
+    write(sys.argv, "pw_bias", PORTS, devices())

@@ -1,0 +1,200 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out by cells/pw_comp.py; edit the script, not this file.} -400 -500 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=TH0}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=TH1}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=TH2}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=ict}
+C {ipin.sym} -400 -280 0 0 {name=p6 lab=ico}
+C {ipin.sym} -400 -260 0 0 {name=p7 lab=id0}
+C {ipin.sym} -400 -240 0 0 {name=p8 lab=id1}
+C {ipin.sym} -400 -220 0 0 {name=p9 lab=id2}
+C {ipin.sym} -400 -200 0 0 {name=p10 lab=id4}
+C {ipin.sym} -400 -180 0 0 {name=p11 lab=bb}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=vthb}
+C {opin.sym} -400 -140 0 0 {name=p13 lab=DOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outa}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bb}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ict}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=ict}
+T {80 um2, 1.8 mV offset sigma} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outb}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtop}
+C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=ict}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=ict}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=outa}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=outa}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
+T {20 um2, light latch nodes} 540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=outb}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=outb}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=5 W=4.24 nf=1 mult=1 ad=1.2296 pd=9.06 as=1.2296 ps=9.06 nrd=0.0683962 nrs=0.0683962 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=outa}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=outb}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
+T {B = 1.06, 7 mV hysteresis, sigma 1.9 mV} 1140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=5 W=4.24 nf=1 mult=1 ad=1.2296 pd=9.06 as=1.2296 ps=9.06 nrd=0.0683962 nrs=0.0683962 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outb}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outa}
+C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=mir}
+C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=outa}
+C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=VSS}
+T {0.3 of the branch current} 1740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M8 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=stage2}
+C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=outb}
+C {lab_pin.sym} 2120 30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M9 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 280 0 1 {name=l33 lab=mir}
+C {lab_pin.sym} -20 250 0 0 {name=l34 lab=mir}
+C {lab_pin.sym} 20 220 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 20 250 0 1 {name=l36 lab=VDD}
+T {mirror, low leakage} -60 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M10 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 280 0 1 {name=l37 lab=stage2}
+C {lab_pin.sym} 280 250 0 0 {name=l38 lab=mir}
+C {lab_pin.sym} 320 220 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 320 250 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 280 0 1 {name=l41 lab=DOUT}
+C {lab_pin.sym} 580 250 0 0 {name=l42 lab=stage2}
+C {lab_pin.sym} 620 220 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 620 250 0 1 {name=l44 lab=VDD}
+T {output inverter} 540 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 220 0 1 {name=l45 lab=DOUT}
+C {lab_pin.sym} 880 250 0 0 {name=l46 lab=stage2}
+C {lab_pin.sym} 920 280 0 1 {name=l47 lab=limit}
+C {lab_pin.sym} 920 250 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=limit}
+C {lab_pin.sym} 1180 250 0 0 {name=l50 lab=ico}
+C {lab_pin.sym} 1220 280 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=VSS}
+T {pull-down limit 2x ico} 1140 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M14 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=ico}
+C {lab_pin.sym} 1480 250 0 0 {name=l54 lab=ico}
+C {lab_pin.sym} 1520 280 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1520 250 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 250 0 0 {name=M15 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 280 0 1 {name=l57 lab=vtop}
+C {lab_pin.sym} 1780 250 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 1820 220 0 1 {name=l59 lab=id0}
+C {lab_pin.sym} 1820 250 0 1 {name=l60 lab=id0}
+T {DAC steering switches} 1740 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=M16 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 280 0 1 {name=l61 lab=vtop}
+C {lab_pin.sym} 2080 250 0 0 {name=l62 lab=th0_n}
+C {lab_pin.sym} 2120 220 0 1 {name=l63 lab=id1}
+C {lab_pin.sym} 2120 250 0 1 {name=l64 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M17 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l65 lab=vthb}
+C {lab_pin.sym} -20 500 0 0 {name=l66 lab=th0_p}
+C {lab_pin.sym} 20 470 0 1 {name=l67 lab=id1}
+C {lab_pin.sym} 20 500 0 1 {name=l68 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 530 0 1 {name=l69 lab=vtop}
+C {lab_pin.sym} 280 500 0 0 {name=l70 lab=th1_n}
+C {lab_pin.sym} 320 470 0 1 {name=l71 lab=id2}
+C {lab_pin.sym} 320 500 0 1 {name=l72 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 530 0 1 {name=l73 lab=vthb}
+C {lab_pin.sym} 580 500 0 0 {name=l74 lab=th1_p}
+C {lab_pin.sym} 620 470 0 1 {name=l75 lab=id2}
+C {lab_pin.sym} 620 500 0 1 {name=l76 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=M20 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 530 0 1 {name=l77 lab=vtop}
+C {lab_pin.sym} 880 500 0 0 {name=l78 lab=th2_n}
+C {lab_pin.sym} 920 470 0 1 {name=l79 lab=id4}
+C {lab_pin.sym} 920 500 0 1 {name=l80 lab=id4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=M21 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=vthb}
+C {lab_pin.sym} 1180 500 0 0 {name=l82 lab=th2_p}
+C {lab_pin.sym} 1220 470 0 1 {name=l83 lab=id4}
+C {lab_pin.sym} 1220 500 0 1 {name=l84 lab=id4}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 530 0 1 {name=l85 lab=th0_n}
+C {lab_pin.sym} 1480 500 0 0 {name=l86 lab=TH0}
+C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 1520 500 0 1 {name=l88 lab=VDD}
+T {bit inverters} 1440 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l89 lab=th0_n}
+C {lab_pin.sym} 1780 500 0 0 {name=l90 lab=TH0}
+C {lab_pin.sym} 1820 530 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1820 500 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 500 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 530 0 1 {name=l93 lab=th0_p}
+C {lab_pin.sym} 2080 500 0 0 {name=l94 lab=th0_n}
+C {lab_pin.sym} 2120 470 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 2120 500 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M25 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l97 lab=th0_p}
+C {lab_pin.sym} -20 750 0 0 {name=l98 lab=th0_n}
+C {lab_pin.sym} 20 780 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 20 750 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=M26 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 780 0 1 {name=l101 lab=th1_n}
+C {lab_pin.sym} 280 750 0 0 {name=l102 lab=TH1}
+C {lab_pin.sym} 320 720 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 320 750 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M27 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 720 0 1 {name=l105 lab=th1_n}
+C {lab_pin.sym} 580 750 0 0 {name=l106 lab=TH1}
+C {lab_pin.sym} 620 780 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 620 750 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 780 0 1 {name=l109 lab=th1_p}
+C {lab_pin.sym} 880 750 0 0 {name=l110 lab=th1_n}
+C {lab_pin.sym} 920 720 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 920 750 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 1 {name=l113 lab=th1_p}
+C {lab_pin.sym} 1180 750 0 0 {name=l114 lab=th1_n}
+C {lab_pin.sym} 1220 780 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1220 750 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 780 0 1 {name=l117 lab=th2_n}
+C {lab_pin.sym} 1480 750 0 0 {name=l118 lab=TH2}
+C {lab_pin.sym} 1520 720 0 1 {name=l119 lab=VDD}
+C {lab_pin.sym} 1520 750 0 1 {name=l120 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 1 {name=l121 lab=th2_n}
+C {lab_pin.sym} 1780 750 0 0 {name=l122 lab=TH2}
+C {lab_pin.sym} 1820 780 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1820 750 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 750 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 780 0 1 {name=l125 lab=th2_p}
+C {lab_pin.sym} 2080 750 0 0 {name=l126 lab=th2_n}
+C {lab_pin.sym} 2120 720 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 2120 750 0 1 {name=l128 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l129 lab=th2_p}
+C {lab_pin.sym} -20 1000 0 0 {name=l130 lab=th2_n}
+C {lab_pin.sym} 20 1030 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1000 0 0 {name=R1 W=0.35 L=173 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 970 0 0 {name=l133 lab=vtop}
+C {lab_pin.sym} 300 1030 0 0 {name=l134 lab=vthb}
+C {lab_pin.sym} 280 1000 0 0 {name=l135 lab=VSS}
+T {1.28 MOhm, 4 mV per 3.1 nA unit} 240 1050 0 0 0.2 0.2 {}

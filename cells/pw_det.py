@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Types out pw_det.sch, the envelope detector, from the device table below."""
+
+import sys
+
+from schematic import cap, mos, write
+
+FOLLOWER = (5, 10)
+PSEUDO = (0.42, 2)
+MIM = (48, 48)
+SWITCH = (0.42, 0.5)
+
+DEVICES = []
+
+
+def add(model, name, size, pins, note):
+    if model.startswith("cap"):
+        DEVICES.append(cap(name, pins["c0"], pins["c1"], *size, note))
+    else:
+        DEVICES.append(mos(name, model, pins["D"], pins["G"], pins["S"], pins["B"], *size, note))
+
+
+# FOLLOWERS AND GATE BIAS GENERATOR
+for suffix, gate, source, note in (('S', 'gs', 'vdet', '50 um2 gate, flicker'),
+                                    ('R', 'gr', 'vbase', 'matches MS'),
+                                    ('T', 'gt', 'vthb', 'matches MS')):
+    add('nfet_01v8', f'M{suffix}', FOLLOWER, {'D': 'VDD', 'G': gate, 'S': source, 'B': 'VSS'}, note)
+add('nfet_01v8', 'MG1', FOLLOWER, {'D': 'igen', 'G': 'igen', 'S': 'vmid', 'B': 'VSS'}, 'replica of MS')
+add('nfet_01v8', 'MG2', (5, 4), {'D': 'vmid', 'G': 'vmid', 'S': 'VSS', 'B': 'VSS'}, 'sets vbase near 0.45 V')
+
+# GATE NETWORKS
+for suffix, gate in (('S', 'gs'), ('R', 'gr'), ('T', 'gt')):
+    middle = 'm' + gate[1]
+    note = 'pseudo-resistor, zero-bias wells' if suffix == 'S' else 'matches PAS'
+    add('pfet_01v8', f'PA{suffix}', PSEUDO, {'S': 'igen', 'D': middle, 'G': middle, 'B': middle}, note)
+    add('pfet_01v8', f'PB{suffix}', PSEUDO, {'S': gate, 'D': middle, 'G': middle, 'B': middle}, '')
+add('cap_mim_m3_1', 'CS', MIM, {'c0': 'gs', 'c1': 'RFIN'}, '4.7 pF, 22x gate node')
+add('cap_mim_m3_1', 'CR', MIM, {'c0': 'gr', 'c1': 'VSS'}, 'matches CS')
+add('cap_mim_m3_1', 'CT', MIM, {'c0': 'gt', 'c1': 'VSS'}, 'matches CS')
+add('cap_mim_m3_1', 'CLS', MIM, {'c0': 'vdet', 'c1': 'VSS'}, 'carrier filter, 40 kHz pole')
+add('cap_mim_m3_1', 'CLR', MIM, {'c0': 'vbase', 'c1': 'VSS'}, 'matches CLS')
+add('cap_mim_m3_1', 'CLT', MIM, {'c0': 'vthb', 'c1': 'VSS'}, 'matches CLS')
+
+# HOLD PATH
+add('pfet_01v8', 'MIP', (1, 0.5), {'S': 'VDD', 'D': 'holdb', 'G': 'hold', 'B': 'VDD'}, 'switches, minimum size')
+add('nfet_01v8', 'MIN', SWITCH, {'D': 'holdb', 'G': 'hold', 'S': 'VSS', 'B': 'VSS'}, '')
+for suffix, gate in (('S', 'gs'), ('R', 'gr'), ('T', 'gt')):
+    add('pfet_01v8', f'PH{suffix}', SWITCH, {'S': 'vfast', 'D': gate, 'G': 'holdb', 'B': 'vfast'}, '')
+add('pfet_01v8', 'PK', SWITCH, {'S': 'igen', 'D': 'vfast', 'G': 'holdd', 'B': 'igen'}, 'parks vfast on igen')
+add('pfet_01v8', 'MDP', (1, 0.5), {'S': 'VDD', 'D': 'holdd', 'G': 'holdb', 'B': 'VDD'}, 'delayed hold, slow fall')
+add('nfet_01v8', 'MDN', (0.42, 8), {'D': 'holdd', 'G': 'holdb', 'S': 'VSS', 'B': 'VSS'}, '')
+
+# START-UP BUFFER
+add('nfet_01v8', 'MA1', (10, 4), {'D': 'n1', 'G': 'igen', 'S': 'cs', 'B': 'VSS'}, 'buffer pair, 40 um2')
+add('nfet_01v8_lvt', 'MC1', (20, 0.5), {'D': 'oa', 'G': 'igen', 'S': 'n1', 'B': 'VSS'}, 'cascode, gate on igen')
+add('nfet_01v8', 'MA2', (10, 4), {'D': 'n2', 'G': 'vfast', 'S': 'cs', 'B': 'VSS'}, 'matches MA1')
+add('nfet_01v8_lvt', 'MC2', (20, 0.5), {'D': 'vfast', 'G': 'igen', 'S': 'n2', 'B': 'VSS'}, 'matches MC1')
+add('pfet_01v8_lvt', 'PL1', (16, 8), {'S': 'VDD', 'D': 'p1', 'G': 'oa', 'B': 'VDD'}, 'self-cascode load, long')
+add('pfet_01v8_lvt', 'PC1', (80, 0.5), {'S': 'p1', 'D': 'oa', 'G': 'oa', 'B': 'VDD'}, 'self-cascode, wide')
+add('pfet_01v8_lvt', 'PL2', (16, 8), {'S': 'VDD', 'D': 'p2', 'G': 'oa', 'B': 'VDD'}, 'matches PL1')
+add('pfet_01v8_lvt', 'PC2', (80, 0.5), {'S': 'p2', 'D': 'vfast', 'G': 'oa', 'B': 'VDD'}, 'matches PC1')
+add('pfet_01v8', 'PU', SWITCH, {'S': 'VDD', 'D': 'oa', 'G': 'holdd', 'B': 'VDD'}, 'turns mirror off')
+add('nfet_01v8', 'MH', (0.42, 8), {'D': 'cs', 'G': 'holdd', 'S': 'VSS', 'B': 'VSS'}, 'tail and switch, 2 to 4 uA')
+
+
+PORTS = [('VDD', 'iopin'), ('VSS', 'iopin'), ('RFIN', 'ipin'), ('hold', 'ipin'), ('igen', 'ipin'),
+         ('vdet', 'opin'), ('vbase', 'opin'), ('vthb', 'opin')]
+
+
+if __name__ == "__main__":
+    write(sys.argv, "pw_det", PORTS, DEVICES)

@@ -1,0 +1,56 @@
+pw_bias design failures
+=======================
+
+Figures below are schematic simulations of ``cells/pw_bias.sch`` with its outputs held at typical node
+voltages by ideal sources, in scratch decks run outside the project's benches.
+
+Start-up switch made a second zero-current state
+------------------------------------------------
+
+The first start-up device was one NMOS from the P gate line to the N gate line, switched on while a
+sense node was high. The tt operating point came out with both lines at 27 mV, the switch fully on and
+7.8 uA flowing in the stacks. Shorting the two lines removes the reference's positive feedback, so
+that state is stable. We replaced the switch with two separate kicks (one pulls the P line down, one
+pulls the N line up) and a third on the P cascode line.
+
+Cascode lines too slow after the kick
+-------------------------------------
+
+With the kick on the gate lines only, the P cascode line was left near VDD and its stack, fed by 50 nA,
+took about 60 us to pull it down, so the reference stayed below 10 % of its current at 100 us (tt,
+10 us ramp). The kick now also pulls the P cascode line, and the kick stays on until a cascoded copy of
+the N side conducts, not just until the N gate line rises. The large buffer and OTA cascodes were cut to
+0.5 um length to lighten the line. Every output is now within 2 % of its operating point 16 to 27 us
+after the start of the ramp at the four corners.
+
+Sense pull-up won at ff_hot
+---------------------------
+
+The sense node's leakage pull-up was a 1 um pfet_01v8_lvt with its gate at VDD. At ff_hot it leaked
+203 nA, more than the cascoded copy that should pull the node down, so the operating point kept the
+kick on and every current ran eight times high. A 0.42 um lvt device at 1 um length leaks about 1 nA
+there and still lifts the node from the off state.
+
+Hold fell before the reference was up
+-------------------------------------
+
+The hold delay capacitor was charged by a copy of the P gate line, which the kick pulls far down, so
+it charged in a few hundred nanoseconds and hold fell at 7.7 us. The reset device now holds the
+capacitor while the kick is on, and the charging copy is a narrow, long, cascoded device. Hold falls at
+17 to 27 us at the four corners.
+
+Narrow, long PMOS aborts the ss corners
+---------------------------------------
+
+The 2 nA DAC units were first drawn as 0.42 um wide, 20 um long devices. At ss the kit's model bin for
+that size has a negative pclm and ngspice stops with a fatal parameter error. The same size also lost
+32 % of its current from 0 C to 70 C while the reference gained 25 %, so the threshold would not have
+tracked. Each unit is now two 2 um by 20 um devices in series, about 3 nA, and follows the reference
+within 6 % at the four corners. The threshold resistor is sized to this unit.
+
+Narrow devices break the mirror ratios
+--------------------------------------
+
+Outputs built at 5 um width ran 30 % above their 20 um references, because the kit's PMOS has a strong
+narrow-width effect in weak inversion. Every ratioed device is now at least 5 um wide and the one-unit
+outputs are lengthened to compensate, which puts every output within 4 % of its nominal value at tt.

@@ -1,0 +1,65 @@
+pw_comp design failures
+=======================
+
+All figures below are schematic simulations in ngspice.
+
+Hysteresis read from a fast ramp
+--------------------------------
+
+The first trip bench (``/work/scratch/pw_comp/trip_tt.sp``, tt) swept bb at
+12.5 µV/µs and reported 7.2 mV of hysteresis for a latch ratio B of 1.05,
+about twice the value we expected. Close to the trip point the latch
+regenerates very slowly, so it flips late on both edges and the delay shows
+up as extra hysteresis. With the pair at 20/4 and B = 1.0375 the same bench
+gave 5.8 mV at 12.5 µV/µs, 3.1 mV at 3.1 µV/µs, 2.2 mV at 1.3 µV/µs and
+1.5 mV at 0.34 µV/µs (``slow.sp``, tt).
+
+We slowed the bench ramp to about 1.3 µV/µs around the trip and sized B
+against that ramp. The dynamic share that remains is about 0.5 mV at tt.
+Note that a ratio this close to one gives little static hysteresis, because
+the cross-coupled device is only a few thermal voltages out of triode when the
+latch flips.
+
+Hysteresis lost at low input common mode
+----------------------------------------
+
+``/work/scratch/pw_comp/cm/trip_ff_hot_cm0.35.sp`` (ff_hot, vthb near
+0.37 V) gave 0.1 mV of hysteresis, against 2.1 mV at the nominal 0.46 V. The
+wide pfet_01v8_lvt pair (20/4) needed only 0.19 V of gate drive, so ict sat
+at 0.58 V, while the 4/20 diode loads held outa at 0.51 V. With 68 mV across
+it the input device was in triode, and its output conductance used up the
+small positive-feedback margin of the latch.
+
+We changed the pair to 8/10 and the loads to 8/10 (later 11.3/14, at the same
+W/L), which raises the common source and lowers the diode voltage. At the same
+point the pair now keeps 0.25 V, and the hysteresis stays between 3.0 and
+3.4 mV for inputs from 0.35 to 0.55 V at all four corners.
+
+Mismatch runs without the simulator setup
+-----------------------------------------
+
+The first 30-sample mismatch run (``/work/scratch/pw_comp/run_mc.sh``, tt_mm)
+wrote its per-seed decks into ``mc/`` without a ``.spiceinit``, so ngspice ran
+without the hsa compatibility mode and with its default thread count. It
+reported a hysteresis sigma of 0.71 mV for the 8/10 loads. With the
+``.spiceinit`` copied in, the same seeds gave 1.02 mV, and the mean minus three
+sigma fell to 0.86 mV.
+
+The script now copies ``.spiceinit`` into every run directory. We also
+enlarged the loads to 11.3/14 with B = 1.035, which gives a sigma of 0.69 mV
+and a mean minus three sigma of 1.25 mV. The cost is a delay of about 50 µs at
+tt, against 28 µs with the smaller loads.
+
+Comparator too slow in the receiver
+-----------------------------------
+
+The first comparator had 158 um2 latch loads with B = 1.035 and a 100 nA tail. In the receiver's
+``chain`` bench at tt, DOUT rose 34 us after the carrier started and fell 57 us after it stopped, so
+four bits were read wrong at the 37.5 us sampling instant. When DOUT is high the latch pulls the off
+side to about 20 mV, and with only a few millivolts of overdrive the branch current that must lift it
+again is a few nanoamperes into about 1 pF. The tail is now 400 nA and the loads are 4/5 and 4.24/5 um
+(B = 1.06), which cuts the latch capacitance by a factor of eight. In a scratch deck with a chain-like
+``bb`` (7 us decay from 53 mV), DOUT now falls 23 us after the decay starts at tt instead of 29 us.
+With the smaller loads, 30 mismatch samples at tt (DC sweeps both ways, scratch deck) give 6.9 mV of
+hysteresis with a sigma of 1.9 mV, so the mean less three sigma is 1.2 mV, and the rising-trip offset
+sigma is 2.1 mV. The hysteresis is therefore larger than the 3 mV first planned.

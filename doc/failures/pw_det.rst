@@ -1,0 +1,74 @@
+pw_det design failures
+======================
+
+All figures below are from schematic simulations of ``cells/pw_det.sch`` in the
+scratch decks named with each note.
+
+Coupling capacitor too small
+----------------------------
+
+The first cut used 30 x 30 um MIM capacitors (1.8 pF). In ``rf.sp`` the gate
+kept only 0.896 of the RFIN amplitude at tt and 0.884 at ff_hot, and the rise
+of vdet with a 20 mV carrier was 1.38 mV at ss_hot, below the 1.45 mV the
+chain needs.
+
+The gate node carries about 0.21 pF (follower gate plus switch and
+pseudo-resistor diffusion), more than we had allowed for. We enlarged the three
+MIM capacitors to 48 x 48 um (4.7 pF). The coupling is now 0.951 to 0.962 and
+the rise is 1.49 mV at ss_hot.
+
+Gates not charged during hold
+-----------------------------
+
+In the first ``startup.sp`` run the hold path was a simple buffer with a
+0.37 uA tail. At tt the gates had reached only 0.72 V when hold fell at 30 us,
+against 1.07 V at the operating point, and they stayed there because the
+pseudo-resistors take seconds to move them.
+
+The 50 nA generator cannot charge three gate nodes of several pF in the time
+available, and the buffer was slew limited. The final buffer has a 2.4 to
+4 uA tail.
+
+Buffer offset across supply corners
+-----------------------------------
+
+With a plain five-transistor buffer, ``ophold.sp`` showed an offset of
+-2.6 mV at tt and -10.4 mV at ss_cold. Longer devices and lvt loads brought it
+to about 1.5 mV, still above the 1 mV the start-up must reach.
+
+The mirror diode and the buffer output sit at different drain voltages, and
+the difference follows the supply from -0.4 V (ss_cold) to +0.3 V (ff_hot).
+We added NMOS cascodes whose gates sit on igen, so both input devices see the
+same drain voltage, and made the PMOS loads self-cascoded. The offset is now
+between -0.16 mV (ss_cold) and +0.20 mV (ff_hot).
+
+Two-stage buffer overshoot and release kick
+-------------------------------------------
+
+A two-stage Miller buffer fixed the offset but failed in ``startup.sp``. At
+ff_hot the gates reached 1.39 V during the supply ramp against 0.98 V final,
+because the output PMOS conducted while its gate was still low. vdet then
+needed tens of microseconds to come down through its 50 nA sink. At the fall
+of hold the charge on the Miller capacitor and on the output stage kicked igen
+by up to 270 mV (tt), and the gates moved by 9 mV (tt) when the buffer stopped
+before the gate switches had opened.
+
+We went back to a single-stage buffer, whose output carries current only while
+its tail flows, so nothing drives the gates before igen is valid. The buffer
+tail and the park switch now take a delayed copy of hold (holdd, from a slow
+inverter), so the gate switches open first. PU turns the load mirror off at
+the same time.
+
+Tail mirrored from vmid
+-----------------------
+
+Mirroring the buffer tail from vmid put 2.4 pF of gate on the generator and
+slowed its start. At ss_cold (``startup.sp``) the gates were still 5 mV low
+when hold fell. In an earlier run the gates had settled, but vdet was still
+30 mV low at the fall of hold and its further rise reached the floating gate
+through the follower gate-source capacitance, leaving the gate 2 mV high.
+
+The tail is now a long NMOS (0.42/8 um) driven by holdd, with no load on vmid.
+The gates now settle 24.5 us after the start of the ramp at ss_cold, 1.4 us
+after igen itself, and the residual error after release is below 0.4 mV at
+every corner.

@@ -1,0 +1,54 @@
+pw_ota design failures
+======================
+
+All figures below are schematic simulations of decks in the pw_ota scratch area.
+
+Model bin aborts at ss
+----------------------
+
+The first operating point at ss_cold and ss_hot (``op_ss_cold_350.sp``, ``op_ss_hot_350.sp``) stopped with
+``Fatal: Pclm ... is not positive``. The ss parameters drive pclm negative in bin 41 of nfet_01v8 and
+pfet_01v8, which covers W from 0.42 to 0.55 um at L from 8 to 20 um. The cascode gate stacks used
+W = 0.42 um at L = 20 um. We moved them out of that bin (nfet 0.6/20, pfet 1/8 twice in series), and
+the same rule holds for any long, narrow device in the chain.
+
+Phase margin at GAIN = 00
+-------------------------
+
+``ota_loop_ff_hot_g00.sp`` gave 40 degrees at 709 kHz with 150 fF on bb. Above about 35 kHz the
+700 kOhm source on vbase no longer holds the inverting Cin at ground, so the feedback factor rises
+and the loop crosses unity near the mirror poles. A 0.1 pF unit from bb to VSS brought the same deck
+to 48 degrees. At GAIN = 10 it costs about 2 kHz of closed-loop bandwidth.
+
+Gain at 5 kHz below the window
+------------------------------
+
+With a single 56 x 56 um Cin and square 0.1 and 0.2 pF Cf units, ``ac_ss_cold_g10.sp`` gave 29.14 dB.
+The MIM edge term moves the ratio of unequal squares by 0.4 dB between the low and high capacitor
+corners, and the hold switch drain junction sits in parallel with Cf. Every capacitor is now the same
+0.1 pF unit and Cin has 66 of them, so the same deck gives 29.85 dB and the spread over the four
+corners is 0.24 dB.
+
+Offset after hold release
+-------------------------
+
+With a 10 um hold switch, ``hold_ff_hot.sp`` left bb about 8 mV above vbase 2 ms after hold fell.
+The error decays only with the high-pass time constant (about 60 ms at ff_hot). The two switches see different
+impedances on their far side (bb against vbase), so their channel charge splits differently and
+the difference lands on Cf. A half-size dummy removes the common part only. Slowing the holdb edge
+made it worse (7.4 mV at tt), because the dummy and the switch then change state at different times.
+A 1 um switch with a 0.5 um dummy and a fast holdb edge gives 1.1 mV at 1 ms and under 1 mV after
+9 ms at ff_hot, and under 0.1 mV at the other corners. The switch is then roughly 3 MOhm at ss_cold
+with vbase at 0.35 V, which is acceptable because the summing nodes track vbase through Cin.
+
+Baseline still settling at hold release (open)
+----------------------------------------------
+
+``powerup_tt_20u.sp`` ramps the supply, bias currents and both detector sources and releases hold at
+20 us. bb ends 188 mV above vbase 1 ms later (44 mV at ss_cold and 20 mV at tt for release at 40 us,
+``powerup_*_40u.sp``). At release vdet and vbase still differ from their final difference by a few
+millivolts, because during hold vdet carries Cin to vbase while vbase is bootstrapped by the follower,
+so their difference settles with about (700 kOhm + 700 kOhm) x Cin = 9 us. Any later change of that
+difference is amplified by 33 and held for the high-pass time constant. This is not fixed in the cell.
+The hold signal must stay high until the detector outputs agree to within about 30 uV of their final
+difference, which is roughly 90 us after they stop moving.

@@ -1,0 +1,25 @@
+Receiver integration failures
+=============================
+
+Figures below come from the project's ``chain`` bench at tt on the schematic, before the fix that
+each note describes.
+
+Baseband drifted up with every burst
+------------------------------------
+
+In the first chain run ``bb`` did not return to ``vbase`` after a carrier burst. It settled 9 mV high
+after the first mark and 35 mV high by the end of the pattern, and the signal gate stayed 0.2 mV above
+the replica gate for the rest of the run. A follower with a 1 TOhm linear gate resistor showed the same
+drift (84 uV after a 100 us burst) at ngspice's default reltol of 1e-3, 13 uV at 3e-4, 3 uV at 1e-4 and
+none at 1e-5. The drift is integration error on the floating gate node, not a circuit effect. Every bench
+now runs with reltol = 1e-4, set once in ``signoff/plesiowake.toml``.
+
+Half the expected swing on bb
+-----------------------------
+
+The detector's own bench loaded ``vdet`` with 6.3 pF to an AC ground, and gave 1.65 mV of rise at tt. In
+the receiver the only capacitance on ``vdet`` was the OTA's input capacitor in series with the floating
+summing node, about 0.6 pF, so ``vdet`` carried 5 mV of carrier ripple and the follower's source tracked
+the carrier. The average rise fell to about 0.7 mV and ``bb`` swung 21 mV instead of 53 mV. We added a
+4.7 pF MIM from each follower output to VSS in pw_det. The ripple is now under 0.6 mV and ``bb`` swings
+53 mV at tt.

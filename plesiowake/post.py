@@ -1,0 +1,173 @@
+"""Figures of the project's benches, from the files that each deck writes into its run folder.
+
+Run as `python3 -m plesiowake.post BENCH` after the deck; the folder is $SIGNOFF_DIR, or --folder.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import chain, spectra
+from .waves import MeasurementError, logic_edges, read_wrdata, settling_time
+
+# BIAS OUTPUTS
+# Port, nominal current at tt in nA (sign dropped), in pw_bias's port order.
+BIAS = [("isig", 50), ("irep", 50), ("ithr", 75), ("iocp", 25), ("ico", 25), ("igen", 50), ("iota", 400),
+        ("iocn", 25), ("ict", 400), ("id0", 3), ("id1", 3), ("id2", 6), ("id4", 12), ("ibt", 1000), ("ibo", 1500)]
+BUFFER = ("ibt", "ibo")
+BAND = (0.5, 2.0)          # a live bias lies within this factor of nominal at every corner
+OFF_NA = 1.0               # the buffer's outputs with TEST low
+SETTLE_BAND = 0.02
+NOISE_BAND = (1e3, 20e3)
+BUFFER_HZ = 10e3
+GAIN_HZ = 5e3
+KELVIN = 273.15
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def read_bias_op(folder):
+    """{port: current in nA} from the deck's bias_op.txt."""
+    path = Path(folder) / "bias_op.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing: the deck did not reach its operating point")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*i\(v\.xdut\.vprobe_(\w+)\)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*", line)
+        if not match:
+            raise MeasurementError(f"{path}: cannot read {line!r}")
+        found[match[1]] = abs(float(match[2])) * 1e9
+    missing = [port for port, _ in BIAS if port not in found]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def check_bias(currents, test_on):
+    """Raise when any bias current at the operating point is dead, runaway or on when it should be off."""
+    wrong = []
+    for port, nominal in BIAS:
+        value = currents[port]
+        if port in BUFFER and not test_on:
+            if value > OFF_NA:
+                wrong.append(f"{port} {value:.3g} nA with TEST low")
+        elif not BAND[0] * nominal <= value <= BAND[1] * nominal:
+            wrong.append(f"{port} {value:.3g} nA against {nominal} nA nominal")
+    for port, _ in BIAS:
+        print(f"bias {port} {currents[port]:.4g} nA")
+    if wrong:
+        raise MeasurementError("bias at the operating point is wrong: " + "; ".join(wrong))
+
+
+def bias_columns(path):
+    names = [port for port, _ in BIAS]
+    data = read_wrdata(path, names)
+    return data["x"], {port: np.abs(data[port]) for port in names}
+
+
+# BENCHES
+
+def post_chain(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    data = read_wrdata(Path(folder) / "chain.dat", ["dout", "idd", "bb", "vbase", "vdet", "env"])
+    time = data["x"]
+    emit("bit_errors", chain.bit_errors(time, data["dout"], supply))
+    emit("idle_toggles", chain.idle_toggles(time, data["dout"], supply))
+    emit("idd_ua", -chain.mean_current(time, data["idd"]) * 1e6)
+
+
+def post_noise(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    noise = read_wrdata(Path(folder) / "noise.dat", ["onoise"])
+    transfer = read_wrdata(Path(folder) / "transfer.dat", ["real", "imag"])
+    if len(noise["x"]) != len(transfer["x"]) or not np.allclose(noise["x"], transfer["x"], rtol=1e-9):
+        raise MeasurementError("the noise and transfer sweeps have different frequencies")
+    density = spectra.referred(noise["onoise"], transfer["real"] + 1j * transfer["imag"])
+    emit("det_rms_uv", spectra.band_rms(noise["x"], density, *NOISE_BAND) * 1e6)
+
+
+def post_bias_supply(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=True)
+    sweep, currents = bias_columns(Path(folder) / "bias_supply.dat")
+    index = int(np.argmin(np.abs(sweep - 1.8)))
+    if abs(sweep[index] - 1.8) > 1e-6 or sweep[0] > 1.62 + 1e-6 or sweep[-1] < 1.98 - 1e-6:
+        raise MeasurementError("the sweep must cover 1.62 to 1.98 V with a point at 1.8 V")
+    worst, where = 0.0, ""
+    for port, values in currents.items():
+        deviation = np.max(np.abs(values / values[index] - 1)) * 100
+        if deviation > worst:
+            worst, where = deviation, port
+    print(f"worst output {where}")
+    emit("worst_pct", worst)
+
+
+def post_startup(folder, supply, temperature):
+    final = read_bias_op(folder)
+    check_bias(final, test_on=False)
+    live = [port for port, _ in BIAS if port not in BUFFER]
+    for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
+        time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")
+        times = {port: settling_time(time, currents[port], final[port] * 1e-9, SETTLE_BAND) for port in live}
+        last = max(times, key=times.get)
+        print(f"last to settle after the {name} start: {last}")
+        emit(figure, (times[last] - start) * 1e6)
+
+
+def post_buffer_gain(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=True)
+    data = read_wrdata(Path(folder) / "buffer.dat", ["bb", "testout"])
+    time = data["x"]
+    window = time >= time[-1] - 3 / BUFFER_HZ
+    swing = 2 * spectra.sine_amplitude(time[window], data["bb"][window], BUFFER_HZ)
+    print(f"bb swing {swing * 1e3:.1f} mV peak to peak")
+    emit("error_pct", spectra.gain_error_pct(time[window], data["bb"][window], data["testout"][window], BUFFER_HZ))
+
+
+def post_trim_step(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    data = read_wrdata(Path(folder) / "trim.dat", ["dout", "vbase", "bb"])
+    emit("vbase_step_mv", float(np.max(np.abs(data["vbase"] - data["vbase"][0]))) * 1e3)
+    emit("dout_edges", len(logic_edges(data["x"], data["dout"], supply)))
+
+
+def post_ota_loop(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    loop = read_wrdata(Path(folder) / "loop.dat", ["real", "imag"])
+    margin, unity = spectra.phase_margin(loop["x"], loop["real"] + 1j * loop["imag"])
+    print(f"unity-gain frequency {unity / 1e3:.1f} kHz")
+    emit("phase_margin_deg", margin)
+    closed = read_wrdata(Path(folder) / "gain.dat", ["real", "imag"])
+    response = closed["real"] + 1j * closed["imag"]
+    emit("closed_gain_db", 20 * np.log10(np.interp(np.log(GAIN_HZ), np.log(closed["x"]), np.abs(response))))
+    emit("highpass_hz", spectra.corner_below(closed["x"], response, GAIN_HZ))
+
+
+POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
+         "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop, "trim_step": post_trim_step}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m plesiowake.post")
+    parser.add_argument("bench", choices=sorted(POSTS))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    args = parser.parse_args(argv)
+    if not args.folder or not np.isfinite(args.vdd):
+        parser.error("needs the run folder and the supply ($SIGNOFF_DIR, $SIGNOFF_VDD or --folder, --vdd)")
+    try:
+        POSTS[args.bench](args.folder, args.vdd, args.temp)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

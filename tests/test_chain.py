@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from plesiowake import chain
+from plesiowake.waves import MeasurementError
+
+SUPPLY = 1.8
+
+
+def dout_for(bits, latency=15e-6, start=chain.PATTERN_START, end=1.1e-3, step=0.1e-6, glitch=None):
+    """An ideal DOUT that follows the bits after a latency, with 0.2 us edges."""
+    time = np.arange(0, end, step)
+    level = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        begin = start + index * chain.BIT_TIME + latency
+        level[(time >= begin) & (time < begin + chain.BIT_TIME)] = bit
+    if glitch is not None:
+        level[(time >= glitch) & (time < glitch + 2e-6)] = 1 - level[(time >= glitch)][0]
+    return time, SUPPLY * level
+
+
+def test_pattern_msb_first():
+    assert chain.pattern_bits() == [1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1]
+    assert chain.own_edges([1, 0, 1]) == 4
+
+
+def test_clean_decode():
+    bits = chain.pattern_bits()
+    assert chain.bit_errors(*dout_for(bits), SUPPLY) == 0
+
+
+def test_inverted_dout_fails_every_bit():
+    time, dout = dout_for(chain.pattern_bits())
+    assert chain.bit_errors(time, SUPPLY - dout, SUPPLY) >= 16
+
+
+def test_late_dout_misses_bits():
+    # 40 us late puts the 37.5 us sampling instant before the new level
+    bits = chain.pattern_bits()
+    errors = chain.bit_errors(*dout_for(bits, latency=40e-6), SUPPLY)
+    assert errors == sum(1 for before, after in zip([0, *bits], bits) if before != after)
+
+
+def test_glitch_counts_extra_edges():
+    time, dout = dout_for(chain.pattern_bits(), glitch=900e-6)
+    assert chain.bit_errors(time, dout, SUPPLY) == 2
+
+
+def test_short_record_fails():
+    time, dout = dout_for(chain.pattern_bits(), end=0.95e-3)
+    with pytest.raises(MeasurementError):
+        chain.bit_errors(time, dout, SUPPLY)
+
+
+def test_idle_toggles():
+    time, dout = dout_for(chain.pattern_bits(), glitch=100e-6)
+    assert chain.idle_toggles(time, dout, SUPPLY) == 2
+    time, dout = dout_for(chain.pattern_bits())
+    assert chain.idle_toggles(time, dout, SUPPLY) == 0
+    assert chain.idle_toggles(time, SUPPLY + 0 * dout, SUPPLY) == 1
+
+
+def test_mean_current_known_answer():
+    time = np.linspace(0, 300e-6, 3001)
+    current = np.where(time < 125e-6, -2e-6, -4e-6)
+    # 75 us at -2 uA and 75 us at -4 uA inside the 50 to 200 us window
+    assert chain.mean_current(time, current) == pytest.approx(-3e-6, rel=2e-3)
+
+
+def test_mean_current_short_record():
+    with pytest.raises(MeasurementError):
+        chain.mean_current(np.linspace(0, 100e-6, 11), np.zeros(11))

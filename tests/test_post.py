@@ -1,0 +1,75 @@
+import numpy as np
+import pytest
+
+from plesiowake import post
+from plesiowake.waves import MeasurementError
+
+
+def write_bias(folder, scale=1.0, buffer_on=False, skip=None):
+    lines = []
+    for port, nominal in post.BIAS:
+        if port == skip:
+            continue
+        value = 0.0 if port in post.BUFFER and not buffer_on else nominal * scale * 1e-9
+        sign = -1 if port in ("isig", "irep", "ithr", "iocp", "ico") else 1
+        lines.append(f"i(v.xdut.vprobe_{port}) = {sign * value:e}")
+    (folder / "bias_op.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_bias_nominal_passes(tmp_path, capsys):
+    write_bias(tmp_path)
+    post.check_bias(post.read_bias_op(tmp_path), test_on=False)
+    assert "bias isig 50 nA" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("scale", [0.01, 3.0])
+def test_bias_dead_or_runaway_fails(tmp_path, scale):
+    write_bias(tmp_path, scale=scale)
+    with pytest.raises(MeasurementError):
+        post.check_bias(post.read_bias_op(tmp_path), test_on=False)
+
+
+def test_buffer_on_when_test_low_fails(tmp_path):
+    write_bias(tmp_path, buffer_on=True)
+    with pytest.raises(MeasurementError):
+        post.check_bias(post.read_bias_op(tmp_path), test_on=False)
+    post.check_bias(post.read_bias_op(tmp_path), test_on=True)
+
+
+def test_bias_file_missing_or_short(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.read_bias_op(tmp_path)
+    write_bias(tmp_path, skip="iota")
+    with pytest.raises(MeasurementError):
+        post.read_bias_op(tmp_path)
+    (tmp_path / "bias_op.txt").write_text("i(v.xdut.vprobe_isig) = oops\n")
+    with pytest.raises(MeasurementError):
+        post.read_bias_op(tmp_path)
+
+
+def write_sweep(path, deviation_port=None, deviation=0.0):
+    sweep = np.round(np.arange(1.62, 1.98 + 1e-9, 0.02), 4)
+    rows = []
+    for supply in sweep:
+        row = []
+        for port, nominal in post.BIAS:
+            value = nominal * 1e-9
+            if port == deviation_port:
+                value *= 1 + deviation * (supply - 1.8) / 0.18
+            row += [supply, value]
+        rows.append(row)
+    path.write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("first,second", [("iota", "isig"), ("isig", "iota")])
+def test_bias_supply_worst_either_order(tmp_path, capsys, first, second):
+    write_bias(tmp_path, buffer_on=True)
+    write_sweep(tmp_path / "bias_supply.dat", deviation_port=first, deviation=0.03)
+    post.post_bias_supply(tmp_path, 1.8, 27)
+    out = capsys.readouterr().out
+    assert "worst_pct = 3" in out and f"worst output {first}" in out
+
+
+def test_main_reports_missing_folder(tmp_path, capsys):
+    assert post.main(["chain", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "missing" in capsys.readouterr().err
