@@ -9,6 +9,9 @@ xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_open
 vdd vdd 0 {vdd}
 rsource rfin 0 1k
 
+* The buffer's loop stays closed.
+vbuffer testout xdut.buf_fb 0
+
 * LOOP PROBE
 * vloop runs from the driving side (bb, with the comparator and buffer on it) to the feedback network.
 vloop xdut.bb xdut.ota_fb dc 0 ac 1

@@ -10,8 +10,14 @@ xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_probed
 vdd vdd 0 pwl(0 {start*vdd} {ramp} {vdd})
 rsource rfin 0 1k
 
+* INITIAL STATE
+* Every transient here starts with uic. ngspice would take the operating-point guesses of pins.inc as
+* initial values then, so the four bias lines are set to zero like every other node.
+.ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)=0 v(xdut.xbias.vcn)=0 v(xdut.xbias.vcp)=0
+
 * OFF-STATE CLAMPS
-* Bench switches hold the reference's four gate lines at their zero-current levels until 5 us.
+* For the second start, bench switches hold the reference's four gate lines at their zero-current
+* levels, with the supply at full value, until 5 us.
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e15
 vclamp control 0 pwl(0 {clamp} 5u {clamp} 5.01u 0)
 sng xdut.xbias.ng 0 control 0 clamp
@@ -29,7 +35,7 @@ wrdata startup_ramp.dat i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vpr
 alterparam start=1
 alterparam clamp=1
 reset
-tran 50n 100u
+tran 50n 100u uic
 wrdata startup_off.dat i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)
 alterparam start=0
 alterparam clamp=0

@@ -11,7 +11,8 @@ xdet VDD VSS RFIN hold igen vdet vbase vthb pw_det
 * The amplifier's feedback input fb is joined to bb here, so that the loop bench can open it.
 xota VDD VSS hold GAIN0 GAIN1 iota iocn iocp vdet vbase bb bb pw_ota
 xcomp VDD VSS TH0 TH1 TH2 ict ico id0 id1 id2 id4 bb vthb DOUT pw_comp
-xbuf VDD VSS TEST ibt ibo bb TESTOUT pw_buf
+* The buffer's inverting input is joined to TESTOUT here, so that the loop bench can open it.
+xbuf VDD VSS TEST ibt ibo bb TESTOUT TESTOUT pw_buf
 
 * WIRE ESTIMATES
 * Ideal capacitors stand for routing until the cells are drawn: 0.1 fF/um of metal 2 over the planned runs.

@@ -85,10 +85,10 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "sense", "VSS", "VSS", 0.42, 1))
 
     # HOLD
-    out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "7 nA into 0.15 pF, 19 us"))
+    out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "7 nA into 0.3 pF, 38 us"))
     out.append(mos("MHPC", pfet, "charge", "vcp", "hc", "VDD", 0.42, CASCODE))
     out.append(mos("MHR", nfet, "charge", "sense", "VSS", "VSS", 2, 0.5, "reset while kicking"))
-    out.append(cap("CH", "charge", "VSS", 8.7, 8.7, "hold delay"))
+    out.append(cap("CH", "charge", "VSS", 12.2, 12.2, "hold delay, 0.3 pF"))
     for index, (source, sink) in enumerate((("charge", "h1"), ("h1", "h2"), ("h2", "hold"))):
         out.append(mos(f"MIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))
         out.append(mos(f"MIN{index}", nfet, sink, source, "VSS", "VSS", 0.42, 1))

@@ -182,7 +182,7 @@ C {lab_pin.sym} 1520 780 0 1 {name=l112 lab=hc}
 C {lab_pin.sym} 1480 750 0 0 {name=l113 lab=pg}
 C {lab_pin.sym} 1520 720 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 1520 750 0 1 {name=l115 lab=VDD}
-T {7 nA into 0.15 pF, 19 us} 1440 800 0 0 0.2 0.2 {}
+T {7 nA into 0.3 pF, 38 us} 1440 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 750 0 0 {name=MHPC L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 780 0 1 {name=l116 lab=charge}
 C {lab_pin.sym} 1780 750 0 0 {name=l117 lab=vcp}
@@ -194,10 +194,10 @@ C {lab_pin.sym} 2080 750 0 0 {name=l121 lab=sense}
 C {lab_pin.sym} 2120 780 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 2120 750 0 1 {name=l123 lab=VSS}
 T {reset while kicking} 2040 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CH model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CH model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l124 lab=charge}
 C {lab_pin.sym} 0 1030 0 0 {name=l125 lab=VSS}
-T {hold delay} -60 1050 0 0 0.2 0.2 {}
+T {hold delay, 0.3 pF} -60 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MIP0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=h1}
 C {lab_pin.sym} 280 1000 0 0 {name=l127 lab=charge}

@@ -53,12 +53,14 @@ add('nfet_01v8', 'MDN', (0.42, 8), {'D': 'holdd', 'G': 'holdb', 'S': 'VSS', 'B':
 # START-UP BUFFER
 add('nfet_01v8', 'MA1', (10, 4), {'D': 'n1', 'G': 'igen', 'S': 'cs', 'B': 'VSS'}, 'buffer pair, 40 um2')
 add('nfet_01v8_lvt', 'MC1', (20, 0.5), {'D': 'oa', 'G': 'igen', 'S': 'n1', 'B': 'VSS'}, 'cascode, gate on igen')
-add('nfet_01v8', 'MA2', (10, 4), {'D': 'n2', 'G': 'vfast', 'S': 'cs', 'B': 'VSS'}, 'matches MA1')
-add('nfet_01v8_lvt', 'MC2', (20, 0.5), {'D': 'vfast', 'G': 'igen', 'S': 'n2', 'B': 'VSS'}, 'matches MC1')
+add('nfet_01v8', 'MA2', (10, 4), {'D': 'n2', 'G': 'vout', 'S': 'cs', 'B': 'VSS'}, 'matches MA1')
+add('nfet_01v8_lvt', 'MC2', (20, 0.5), {'D': 'vout', 'G': 'igen', 'S': 'n2', 'B': 'VSS'}, 'matches MC1')
 add('pfet_01v8_lvt', 'PL1', (16, 8), {'S': 'VDD', 'D': 'p1', 'G': 'oa', 'B': 'VDD'}, 'self-cascode load, long')
 add('pfet_01v8_lvt', 'PC1', (80, 0.5), {'S': 'p1', 'D': 'oa', 'G': 'oa', 'B': 'VDD'}, 'self-cascode, wide')
 add('pfet_01v8_lvt', 'PL2', (16, 8), {'S': 'VDD', 'D': 'p2', 'G': 'oa', 'B': 'VDD'}, 'matches PL1')
-add('pfet_01v8_lvt', 'PC2', (80, 0.5), {'S': 'p2', 'D': 'vfast', 'G': 'oa', 'B': 'VDD'}, 'matches PC1')
+add('pfet_01v8_lvt', 'PC2', (80, 0.5), {'S': 'p2', 'D': 'vout', 'G': 'oa', 'B': 'VDD'}, 'matches PC1')
+# The idle buffer is cut off from vfast, so that nothing leaks between igen and the buffer's floating nodes.
+add('pfet_01v8', 'PSO', (2, 0.5), {'S': 'vout', 'D': 'vfast', 'G': 'holdb', 'B': 'vfast'}, 'disconnects the idle buffer')
 add('pfet_01v8', 'PU', SWITCH, {'S': 'VDD', 'D': 'oa', 'G': 'holdd', 'B': 'VDD'}, 'turns mirror off')
 add('nfet_01v8', 'MH', (0.42, 8), {'D': 'cs', 'G': 'holdd', 'S': 'VSS', 'B': 'VSS'}, 'tail and switch, 2 to 4 uA')
 

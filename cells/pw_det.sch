@@ -157,12 +157,12 @@ C {lab_pin.sym} 620 750 0 1 {name=l96 lab=VSS}
 T {cascode, gate on igen} 540 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MA2 L=4 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l97 lab=n2}
-C {lab_pin.sym} 880 750 0 0 {name=l98 lab=vfast}
+C {lab_pin.sym} 880 750 0 0 {name=l98 lab=vout}
 C {lab_pin.sym} 920 780 0 1 {name=l99 lab=cs}
 C {lab_pin.sym} 920 750 0 1 {name=l100 lab=VSS}
 T {matches MA1} 840 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 750 0 0 {name=MC2 L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 1 {name=l101 lab=vfast}
+C {lab_pin.sym} 1220 720 0 1 {name=l101 lab=vout}
 C {lab_pin.sym} 1180 750 0 0 {name=l102 lab=igen}
 C {lab_pin.sym} 1220 780 0 1 {name=l103 lab=n2}
 C {lab_pin.sym} 1220 750 0 1 {name=l104 lab=VSS}
@@ -186,20 +186,26 @@ C {lab_pin.sym} 2120 720 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 2120 750 0 1 {name=l116 lab=VDD}
 T {matches PL1} 2040 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=PC2 L=0.5 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l117 lab=vfast}
+C {lab_pin.sym} 20 1030 0 1 {name=l117 lab=vout}
 C {lab_pin.sym} -20 1000 0 0 {name=l118 lab=oa}
 C {lab_pin.sym} 20 970 0 1 {name=l119 lab=p2}
 C {lab_pin.sym} 20 1000 0 1 {name=l120 lab=VDD}
 T {matches PC1} -60 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=PU L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l121 lab=oa}
-C {lab_pin.sym} 280 1000 0 0 {name=l122 lab=holdd}
-C {lab_pin.sym} 320 970 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 320 1000 0 1 {name=l124 lab=VDD}
-T {turns mirror off} 240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MH L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l125 lab=cs}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=PSO L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 1 {name=l121 lab=vfast}
+C {lab_pin.sym} 280 1000 0 0 {name=l122 lab=holdb}
+C {lab_pin.sym} 320 970 0 1 {name=l123 lab=vout}
+C {lab_pin.sym} 320 1000 0 1 {name=l124 lab=vfast}
+T {disconnects the idle buffer} 240 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=PU L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l125 lab=oa}
 C {lab_pin.sym} 580 1000 0 0 {name=l126 lab=holdd}
-C {lab_pin.sym} 620 1030 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 620 1000 0 1 {name=l128 lab=VSS}
-T {tail and switch, 2 to 4 uA} 540 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 970 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 620 1000 0 1 {name=l128 lab=VDD}
+T {turns mirror off} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MH L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l129 lab=cs}
+C {lab_pin.sym} 880 1000 0 0 {name=l130 lab=holdd}
+C {lab_pin.sym} 920 1030 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 920 1000 0 1 {name=l132 lab=VSS}
+T {tail and switch, 2 to 4 uA} 840 1050 0 0 0.2 0.2 {}

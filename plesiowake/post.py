@@ -92,18 +92,32 @@ def post_noise(folder, supply, temperature):
     emit("det_rms_uv", spectra.band_rms(noise["x"], density, *NOISE_BAND) * 1e6)
 
 
+def plateau_ends(time, supply, least=50e-6, flat=1e-4):
+    """Indices of the last sample of every stretch, at least `least` long, where the supply is flat."""
+    ends, start = [], 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(supply[index] - supply[start]) > flat:
+            if time[index - 1] - time[start] >= least:
+                ends.append(index - 1)
+            start = index
+    return ends
+
+
 def post_bias_supply(folder, supply, temperature):
     check_bias(read_bias_op(folder), test_on=True)
-    sweep, currents = bias_columns(Path(folder) / "bias_supply.dat")
-    index = int(np.argmin(np.abs(sweep - 1.8)))
-    if abs(sweep[index] - 1.8) > 1e-6 or sweep[0] > 1.62 + 1e-6 or sweep[-1] < 1.98 - 1e-6:
-        raise MeasurementError("the sweep must cover 1.62 to 1.98 V with a point at 1.8 V")
+    names = [port for port, _ in BIAS]
+    data = read_wrdata(Path(folder) / "bias_supply.dat", ["vdd", *names])
+    ends = plateau_ends(data["x"], data["vdd"])
+    levels = data["vdd"][ends]
+    if not ends or abs(levels[0] - 1.8) > 1e-3 or levels.min() > 1.62 + 1e-3 or levels.max() < 1.98 - 1e-3:
+        raise MeasurementError("the supply steps must start at 1.8 V and reach 1.62 V and 1.98 V")
     worst, where = 0.0, ""
-    for port, values in currents.items():
-        deviation = np.max(np.abs(values / values[index] - 1)) * 100
+    for port in names:
+        values = np.abs(data[port][ends])
+        deviation = float(np.max(np.abs(values / values[0] - 1)) * 100)
         if deviation > worst:
             worst, where = deviation, port
-    print(f"worst output {where}")
+    print(f"worst output {where}, levels {', '.join(f'{level:.2f}' for level in levels)} V")
     emit("worst_pct", worst)
 
 
@@ -136,12 +150,21 @@ def post_trim_step(folder, supply, temperature):
     emit("dout_edges", len(logic_edges(data["x"], data["dout"], supply)))
 
 
-def post_ota_loop(folder, supply, temperature):
-    check_bias(read_bias_op(folder), test_on=False)
+def loop_margin(folder):
     loop = read_wrdata(Path(folder) / "loop.dat", ["real", "imag"])
     margin, unity = spectra.phase_margin(loop["x"], loop["real"] + 1j * loop["imag"])
     print(f"unity-gain frequency {unity / 1e3:.1f} kHz")
     emit("phase_margin_deg", margin)
+
+
+def post_buffer_loop(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=True)
+    loop_margin(folder)
+
+
+def post_ota_loop(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    loop_margin(folder)
     closed = read_wrdata(Path(folder) / "gain.dat", ["real", "imag"])
     response = closed["real"] + 1j * closed["imag"]
     emit("closed_gain_db", 20 * np.log10(np.interp(np.log(GAIN_HZ), np.log(closed["x"]), np.abs(response))))
@@ -149,7 +172,8 @@ def post_ota_loop(folder, supply, temperature):
 
 
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
-         "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop, "trim_step": post_trim_step}
+         "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
+         "buffer_loop": post_buffer_loop, "trim_step": post_trim_step}
 
 
 def main(argv=None):

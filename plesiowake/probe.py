@@ -63,7 +63,7 @@ def opened(probed_text, loops):
     return "\n".join(lines) + "\n"
 
 
-LOOPS = {"xota": "ota_fb"}
+LOOPS = {"xota": "ota_fb", "xbuf": "buf_fb"}
 
 
 def main(argv):

@@ -13,7 +13,8 @@ class MeasurementError(ValueError):
 def read_wrdata(path, names):
     """Columns of an ngspice `wrdata` file as {name: array}, with the first column as "x".
 
-    wrdata writes an x column before every vector; every x column must agree with the first.
+    wrdata writes an x column before every vector; every x column must agree with the first, and x must
+    run one way (a sweep may run down).
     """
     path = Path(path)
     if not path.is_file():
@@ -39,7 +40,8 @@ def read_wrdata(path, names):
     for column in range(2, width, 2):
         if not np.allclose(table[:, column], x, rtol=0, atol=1e-15 + 1e-9 * np.max(np.abs(x))):
             raise MeasurementError(f"{path}: the x columns disagree")
-    if len(x) > 1 and np.any(np.diff(x) < 0):
+    steps = np.diff(x)
+    if len(x) > 1 and not (np.all(steps >= 0) or np.all(steps <= 0)):
         raise MeasurementError(f"{path}: x is not monotonic")
     data = {"x": x}
     for index, name in enumerate(names):

@@ -47,27 +47,44 @@ def test_bias_file_missing_or_short(tmp_path):
         post.read_bias_op(tmp_path)
 
 
-def write_sweep(path, deviation_port=None, deviation=0.0):
-    sweep = np.round(np.arange(1.62, 1.98 + 1e-9, 0.02), 4)
+LEVELS = [1.8, 1.7, 1.62, 1.9, 1.98]
+
+
+def write_steps(folder, deviation_port=None, deviation=0.0, levels=LEVELS):
     rows = []
-    for supply in sweep:
-        row = []
-        for port, nominal in post.BIAS:
-            value = nominal * 1e-9
-            if port == deviation_port:
-                value *= 1 + deviation * (supply - 1.8) / 0.18
-            row += [supply, value]
-        rows.append(row)
-    path.write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    for index, level in enumerate(levels):
+        for step in range(11):
+            time = index * 110e-6 + step * 10e-6
+            row = [time, level]
+            for port, nominal in post.BIAS:
+                value = nominal * 1e-9
+                if port == deviation_port:
+                    value *= 1 + deviation * (level - 1.8) / 0.18
+                row += [time, value]
+            rows.append(row)
+    (folder / "bias_supply.dat").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
 @pytest.mark.parametrize("first,second", [("iota", "isig"), ("isig", "iota")])
 def test_bias_supply_worst_either_order(tmp_path, capsys, first, second):
     write_bias(tmp_path, buffer_on=True)
-    write_sweep(tmp_path / "bias_supply.dat", deviation_port=first, deviation=0.03)
+    write_steps(tmp_path, deviation_port=first, deviation=0.03)
     post.post_bias_supply(tmp_path, 1.8, 27)
     out = capsys.readouterr().out
     assert "worst_pct = 3" in out and f"worst output {first}" in out
+
+
+def test_bias_supply_range_not_covered(tmp_path):
+    write_bias(tmp_path, buffer_on=True)
+    write_steps(tmp_path, levels=[1.8, 1.7, 1.9])
+    with pytest.raises(MeasurementError):
+        post.post_bias_supply(tmp_path, 1.8, 27)
+
+
+def test_plateau_ends():
+    time = np.arange(0, 30) * 10e-6
+    supply = np.array([1.8] * 10 + [1.7] * 10 + [1.9] * 10)
+    assert post.plateau_ends(time, supply) == [9, 19, 29]
 
 
 def test_main_reports_missing_folder(tmp_path, capsys):

@@ -15,12 +15,18 @@ def test_wrdata_columns(tmp_path):
     assert list(data["a"]) == [1, 2] and list(data["b"]) == [10, 20]
 
 
-@pytest.mark.parametrize("text", ["", "0 1 0\n", "0 1 0 x\n", "0 1 5 2\n1 1 6 2\n", "0 nan 0 1\n"])
+@pytest.mark.parametrize("text", ["", "0 1 0\n", "0 1 0 x\n", "0 1 5 2\n1 1 6 2\n", "0 nan 0 1\n",
+                                  "0 1 0 1\n2 1 2 1\n1 1 1 1\n"])
 def test_wrdata_garbled(tmp_path, text):
     path = tmp_path / "bad.dat"
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["a", "b"])
+
+
+def test_wrdata_falling_sweep(tmp_path):
+    path = write(tmp_path / "down.dat", [(1.8, 1, 1.8, 2), (1.7, 3, 1.7, 4)])
+    assert list(read_wrdata(path, ["a", "b"])["x"]) == [1.8, 1.7]
 
 
 def test_wrdata_missing(tmp_path):
