@@ -20,12 +20,12 @@ PORTS = [
 # MIRROR ARRAY
 # name, polarity, current in 25 nA units, copies, lower length, reason
 OUTPUTS = [
-    ("isig", "n", 2, 1, 5, "signal follower sink, 50 um2"),
-    ("irep", "n", 2, 1, 5, "replica sink, 50 um2"),
-    ("ithr", "n", 3.0, 1, 5, "threshold sink, 50 nA plus DAC"),
+    ("isig", "n", 4, 1, 5, "signal follower sink, 100 nA, 100 um2"),
+    ("irep", "n", 4, 1, 5, "replica sink, 100 um2"),
+    ("ithr", "n", 5.0, 1, 5, "threshold sink, 100 nA plus DAC"),
     ("iocp", "n", 1, 1, 5, "OTA P cascode stack"),
     ("ico", "p", 0.76, 1, 6.6, "comparator output stage"),
-    ("igen", "p", 2, 1, 5, "detector gate generator"),
+    ("igen", "p", 4, 1, 5, "detector gate generator, 100 nA"),
     ("iota", "p", 16, 1, 2, "OTA tail, 400 nA, short for a light pg"),
     ("iocn", "p", 0.76, 1, 6.6, "OTA N cascode stack, narrow runs 1.3x"),
     ("ict", "p", 16, 1, 2, "comparator tail, 400 nA"),
@@ -76,18 +76,36 @@ def devices():
     out.append(res("RSP", "res_xhigh_po_0p35", "VDD", "ps", "VSS", 0.35, 420, "P cascodes need more"))
 
     # START-UP
-    out.append(mos("MRN", nfet, "rn", "ng", "VSS", "VSS", 5, 5, "cascoded copy, 25 nA"))
+    # Two detectors each weigh a cascoded copy of one side against a half-strength cascoded copy of the
+    # other. sense stays low only while the N side conducts, psense stays high only while the P side
+    # does. Either one kicks its own side, so neither a dead reference nor one with its P cascodes off
+    # is a resting state, and since both sides carry the same branch current in normal operation the
+    # kick cannot hold itself on. The two capacitors set both detectors to "kick" as the supply rises.
+    out.append(mos("MRN", nfet, "rn", "ng", "VSS", "VSS", 5, 5, "cascoded N copy, 25 nA"))
     out.append(mos("MRNC", nfet, "sense", "vcn", "rn", "VSS", 5, CASCODE))
+    out.append(mos("MRP", pfet, "rp", "pg", "VDD", "VDD", 5, 10, "cascoded P copy, 12 nA"))
+    out.append(mos("MRPC", pfet, "sense", "vcp", "rp", "VDD", 2.5, CASCODE))
     out.append(mos("MLK", "pfet_01v8_lvt", "sense", "VDD", "VDD", "VDD", 0.42, 1, "leakage pull-up, 1 nA at ff_hot"))
     out.append(cap("CSU", "VDD", "sense", 4, 4, "lifts sense with VDD"))
-    out.append(mos("MSUN", nfet, "VDD", "sense", "ng", "VSS", 0.42, 1, "kicks until the N side conducts"))
-    out.append(mos("MSUP", nfet, "pg", "sense", "VSS", "VSS", 0.42, 1))
-    out.append(mos("MSUC", nfet, "vcp", "sense", "VSS", "VSS", 0.42, 1))
+    out.append(mos("MQP", pfet, "qp", "pg", "VDD", "VDD", 5, 5, "cascoded P copy, 25 nA"))
+    out.append(mos("MQPC", pfet, "psense", "vcp", "qp", "VDD", 5, CASCODE))
+    out.append(mos("MQN", nfet, "qn", "ng", "VSS", "VSS", 5, 10, "cascoded N copy, 12 nA"))
+    out.append(mos("MQNC", nfet, "psense", "vcn", "qn", "VSS", 2.5, CASCODE))
+    out.append(cap("CSP", "psense", "VSS", 4, 4, "holds psense low as VDD rises"))
+    out.append(mos("MSIP", pfet, "kickb", "sense", "VDD", "VDD", 0.42, 1, "detector inverters"))
+    out.append(mos("MSIN", nfet, "kickb", "sense", "VSS", "VSS", 0.42, 1))
+    out.append(mos("MPIP", pfet, "pkick", "psense", "VDD", "VDD", 0.42, 1))
+    out.append(mos("MPIN", nfet, "pkick", "psense", "VSS", "VSS", 0.42, 1))
+    out.append(mos("MSUN", nfet, "VDD", "sense", "ng", "VSS", 0.42, 1, "kicks N gate line up"))
+    out.append(mos("MSUV", pfet, "vcn", "kickb", "VDD", "VDD", 0.42, 1, "kicks N cascode line up"))
+    out.append(mos("MSUP", nfet, "pg", "pkick", "VSS", "VSS", 0.42, 1, "kicks P gate line down"))
+    out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # HOLD
     out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "7 nA into 0.3 pF, 38 us"))
     out.append(mos("MHPC", pfet, "charge", "vcp", "hc", "VDD", 0.42, CASCODE))
     out.append(mos("MHR", nfet, "charge", "sense", "VSS", "VSS", 2, 0.5, "reset while kicking"))
+    out.append(mos("MHQ", nfet, "charge", "pkick", "VSS", "VSS", 2, 0.5))
     out.append(cap("CH", "charge", "VSS", 12.2, 12.2, "hold delay, 0.3 pF"))
     for index, (source, sink) in enumerate((("charge", "h1"), ("h1", "h2"), ("h2", "hold"))):
         out.append(mos(f"MIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))

@@ -5,7 +5,7 @@ import sys
 
 from schematic import cap, mos, write
 
-FOLLOWER = (5, 10)
+FOLLOWER = (10, 10)
 PSEUDO = (0.42, 2)
 MIM = (48, 48)
 SWITCH = (0.42, 0.5)
@@ -21,12 +21,12 @@ def add(model, name, size, pins, note):
 
 
 # FOLLOWERS AND GATE BIAS GENERATOR
-for suffix, gate, source, note in (('S', 'gs', 'vdet', '50 um2 gate, flicker'),
+for suffix, gate, source, note in (('S', 'gs', 'vdet', '100 um2, weak inversion at 100 nA'),
                                     ('R', 'gr', 'vbase', 'matches MS'),
                                     ('T', 'gt', 'vthb', 'matches MS')):
     add('nfet_01v8', f'M{suffix}', FOLLOWER, {'D': 'VDD', 'G': gate, 'S': source, 'B': 'VSS'}, note)
 add('nfet_01v8', 'MG1', FOLLOWER, {'D': 'igen', 'G': 'igen', 'S': 'vmid', 'B': 'VSS'}, 'replica of MS')
-add('nfet_01v8', 'MG2', (5, 4), {'D': 'vmid', 'G': 'vmid', 'S': 'VSS', 'B': 'VSS'}, 'sets vbase near 0.45 V')
+add('nfet_01v8', 'MG2', (10, 4), {'D': 'vmid', 'G': 'vmid', 'S': 'VSS', 'B': 'VSS'}, 'sets vbase near 0.45 V')
 
 # GATE NETWORKS
 for suffix, gate in (('S', 'gs'), ('R', 'gr'), ('T', 'gt')):

@@ -13,31 +13,31 @@ C {ipin.sym} -400 -320 0 0 {name=p4 lab=igen}
 C {opin.sym} -400 -300 0 0 {name=p5 lab=vdet}
 C {opin.sym} -400 -280 0 0 {name=p6 lab=vbase}
 C {opin.sym} -400 -260 0 0 {name=p7 lab=vthb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS L=10 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gs}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdet}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {50 um2 gate, flicker} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MR L=10 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 um2, weak inversion at 100 nA} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MR L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gr}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vbase}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {matches MS} 240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=10 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gt}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vthb}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
 T {matches MS} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MG1 L=10 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MG1 L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=igen}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=igen}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vmid}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
 T {replica of MS} 840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MG2 L=4 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MG2 L=4 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vmid}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vmid}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}

@@ -16,7 +16,7 @@ from .waves import MeasurementError, logic_edges, read_wrdata, settling_time
 
 # BIAS OUTPUTS
 # Port, nominal current at tt in nA (sign dropped), in pw_bias's port order.
-BIAS = [("isig", 50), ("irep", 50), ("ithr", 75), ("iocp", 25), ("ico", 25), ("igen", 50), ("iota", 400),
+BIAS = [("isig", 100), ("irep", 100), ("ithr", 125), ("iocp", 25), ("ico", 25), ("igen", 100), ("iota", 400),
         ("iocn", 25), ("ict", 400), ("id0", 3), ("id1", 3), ("id2", 6), ("id4", 12), ("ibt", 1000), ("ibo", 1500)]
 BUFFER = ("ibt", "ibo")
 BAND = (0.5, 2.0)          # a live bias lies within this factor of nominal at every corner
@@ -171,9 +171,48 @@ def post_ota_loop(folder, supply, temperature):
     emit("highpass_hz", spectra.corner_below(closed["x"], response, GAIN_HZ))
 
 
+def read_printed(path, names):
+    """{name: value} from `print` lines of ngspice, which must hold every name asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*", line)
+        if not match:
+            raise MeasurementError(f"{path}: cannot read {line!r}")
+        found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def trips(time, dout, input_level, supply):
+    """Input level at DOUT's first rising and first falling edge after it, from a triangle sweep."""
+    edges = logic_edges(time, dout, supply)
+    rising = [edge for edge, direction in edges if direction > 0]
+    if not rising:
+        raise MeasurementError("DOUT never rose during the sweep")
+    falling = [edge for edge, direction in edges if direction < 0 and edge > rising[0]]
+    if not falling:
+        raise MeasurementError("DOUT never fell after rising")
+    return float(np.interp(rising[0], time, input_level)), float(np.interp(falling[0], time, input_level))
+
+
+def post_comp_offset(folder, supply, temperature):
+    printed = read_printed(Path(folder) / "comp_op.txt", ["threshold_mv", "follower_mv"])
+    data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp"])
+    rise, fall = trips(data["x"], data["dout"], (data["bb"] - data["vbase"]) * 1e3, supply)
+    print(f"threshold {printed['threshold_mv']:.3f} mV, vthb - vbase {printed['follower_mv']:.3f} mV, "
+          f"trips {rise:.3f} and {fall:.3f} mV")
+    emit("offset_mv", rise - printed["threshold_mv"])
+    emit("hyst_mv", rise - fall)
+
+
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
          "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
-         "buffer_loop": post_buffer_loop, "trim_step": post_trim_step}
+         "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "trim_step": post_trim_step}
 
 
 def main(argv=None):

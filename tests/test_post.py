@@ -19,7 +19,7 @@ def write_bias(folder, scale=1.0, buffer_on=False, skip=None):
 def test_bias_nominal_passes(tmp_path, capsys):
     write_bias(tmp_path)
     post.check_bias(post.read_bias_op(tmp_path), test_on=False)
-    assert "bias isig 50 nA" in capsys.readouterr().out
+    assert "bias isig 100 nA" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("scale", [0.01, 3.0])
@@ -90,3 +90,29 @@ def test_plateau_ends():
 def test_main_reports_missing_folder(tmp_path, capsys):
     assert post.main(["chain", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_trips_from_triangle():
+    time = np.linspace(0, 12e-3, 12001)
+    level = np.interp(time, [0, 6e-3, 12e-3], [-15, 45, -15])
+    dout = np.where((level > 20) | ((time > 6e-3) & (level > 12)), 1.8, 0.0)
+    rise, fall = post.trips(time, dout, level, 1.8)
+    assert rise == pytest.approx(20, abs=0.1) and fall == pytest.approx(12, abs=0.1)
+
+
+def test_trips_without_edges_fail():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError):
+        post.trips(time, np.zeros(11), time, 1.8)
+    with pytest.raises(MeasurementError):
+        post.trips(time, np.where(time > 0.5, 1.8, 0.0), time, 1.8)
+
+
+def test_printed_values(tmp_path):
+    (tmp_path / "op.txt").write_text("threshold_mv = 1.200000e+01\nfollower_mv = -3.0e-01\n")
+    assert post.read_printed(tmp_path / "op.txt", ["threshold_mv"])["follower_mv"] == -0.3
+    with pytest.raises(MeasurementError):
+        post.read_printed(tmp_path / "op.txt", ["hyst_mv"])
+    (tmp_path / "bad.txt").write_text("threshold_mv = twelve\n")
+    with pytest.raises(MeasurementError):
+        post.read_printed(tmp_path / "bad.txt", ["threshold_mv"])

@@ -54,3 +54,17 @@ Narrow devices break the mirror ratios
 Outputs built at 5 um width ran 30 % above their 20 um references, because the kit's PMOS has a strong
 narrow-width effect in weak inversion. Every ratioed device is now at least 5 um wide and the one-unit
 outputs are lengthened to compensate, which puts every output within 4 % of its nominal value at tt.
+
+Stuck with the P cascodes off at ss_cold
+----------------------------------------
+
+At ss_cold the receiver's operating point fell back to ngspice's transient operating point, and a
+transient run from that state kept the reference at about 4 nA. The P gate line was at 0.24 V, the P
+cascode line near 0.94 V with every P cascode off, and the start-up sense node floated at 0.17 V
+between two leakage currents, so no kick ran. A single sense node that only checks the N side cannot
+see a dead P side, and at 0 C its leakage pull-up is too weak to decide anything. An uncascoded P copy
+as pull-up fixed that state but latched the kick on at power-up, because the kick pulls the P gate line
+down and strengthens that copy. The start-up now has two detectors, each a cascoded copy of one side
+against a half-strength cascoded copy of the other, and each kicks only its own side. Both sides carry
+the same branch current in normal operation, so neither kick can hold itself on, and the operating
+point converges at all four corners.

@@ -1,0 +1,45 @@
+* PlesioWake comparator trips: bb ramped slowly through the OTA's output impedance, vthb from its follower
+
+.param th_code=2
+
+* BLOCKS
+* The detector gives vbase and, from its threshold follower, vthb. The amplifier is left out and bb is
+* driven from vbase plus a slow triangle through 1 MOhm, about the amplifier's output impedance.
+xbias vdd 0 hold vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ibt ibo pw_bias
+xdet vdd 0 rfin hold igen vdet vbase vthb pw_det
+xcomp vdd 0 th0 th1 th2 ict ico id0 id1 id2 id4 bb vthb dout pw_comp
+vdd vdd 0 {vdd}
+rsource rfin 0 1k
+cin_det vdet 0 6.6p
+cin_base vbase 0 6.6p
+cload_dout dout 0 0.1p
+vota_tail iota vdd 0
+vota_n iocn vdd 0
+vota_p iocp 0 0
+vbuffer_tail ibt vdd 0
+vbuffer_out ibo vdd 0
+
+* TRIM PINS
+vth0 th0 0 {vdd*(th_code-2*floor(th_code/2))}
+vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
+vth2 th2 0 {vdd*floor(th_code/4)}
+
+* RAMP
+* From 15 mV below vbase to 45 mV above it and back, 10 uV/us, slow against the comparator's delay.
+vramp ramp 0 pwl(0 -15m 100u -15m 6.1m 45m 12.1m -15m)
+bdrive drive 0 v = v(vbase) + v(ramp)
+rdrive drive bb 1meg
+cbb bb 0 150f
+
+.nodeset v(xbias.ng)=0.44 v(xbias.pg)={vdd-0.96} v(xbias.vcn)=0.62 v(xbias.vcp)={vdd-1.05}
+
+.control
+save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
+op
+let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
+let follower_mv = 1000 * (v(vthb) - v(vbase))
+print threshold_mv follower_mv > comp_op.txt
+tran 1u 12.1m 0 1u
+wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
+.endc
+.end
