@@ -27,10 +27,9 @@ build/plesiowake_probed.spice: cells/plesiowake.spice build/pw_bias.spice plesio
 # Schematics typed out by their scripts must match what is committed.
 schematics:
 	@mkdir -p build/typed
-	@for script in cells/*.py; do \
-	  cell=$$(basename $$script .py); \
-	  $(PYTHON) $$script build/typed/$$cell.sch || exit 1; \
-	  cmp -s build/typed/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch differs from what $$script types"; exit 1; }; \
+	@for cell in $(CELLS); do \
+	  $(PYTHON) cells/$$cell.py build/typed/$$cell.sch || exit 1; \
+	  cmp -s build/typed/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch differs from what cells/$$cell.py types"; exit 1; }; \
 	done
 
 test:
@@ -46,6 +45,11 @@ check: schematics all test signoff
 demo: all
 	signoff sim signoff/plesiowake.toml chain --corner tt
 	$(PYTHON) -m plesiowake.plots demo doc/chain_tt.png
+
+# Datasheet plots, each from one bench at tt; the PNGs in doc/ are made by these two targets.
+plots: demo
+	signoff sim signoff/plesiowake.toml startup --corner tt
+	$(PYTHON) -m plesiowake.plots startup doc/startup_tt.png
 
 clean:
 	rm -rf build spec

@@ -10,6 +10,11 @@ xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_probed
 vdd vdd 0 pwl(0 {start*vdd} {ramp} {vdd})
 rsource rfin 0 1k
 
+* INTEGRATION
+* Gear integration, because the trapezoidal rule rings in the capacitor currents that the 0 V current
+* probes carry. At tt the ring moved the mean of igen's probe 2 % away from its real value.
+.options method=gear
+
 * INITIAL STATE
 * Every transient here starts with uic. ngspice would take the operating-point guesses of pins.inc as
 * initial values then, so the four bias lines are set to zero like every other node.
@@ -30,7 +35,8 @@ op
 .include bias_op.inc
 alterparam start=0
 reset
-tran 50n 100u uic
+tran 50n 150u uic
+wrdata startup_nodes.dat v(xdut.bb) v(xdut.vbase) v(dout)
 wrdata startup_ramp.dat i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)
 alterparam start=1
 alterparam clamp=1

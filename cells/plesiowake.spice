@@ -4,12 +4,12 @@
 
 * BIAS
 * The detector sinks are mirror outputs wired straight to the follower sources.
-xbias VDD VSS hold vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ibt ibo pw_bias
+xbias VDD VSS hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ibt ibo pw_bias
 
 * SIGNAL CHAIN
 xdet VDD VSS RFIN hold igen vdet vbase vthb pw_det
 * The amplifier's feedback input fb is joined to bb here, so that the loop bench can open it.
-xota VDD VSS hold GAIN0 GAIN1 iota iocn iocp vdet vbase bb bb pw_ota
+xota VDD VSS holdo GAIN0 GAIN1 iota iocn iocp vdet vbase bb bb pw_ota
 xcomp VDD VSS TH0 TH1 TH2 ict ico id0 id1 id2 id4 bb vthb DOUT pw_comp
 * The buffer's inverting input is joined to TESTOUT here, so that the loop bench can open it.
 xbuf VDD VSS TEST ibt ibo bb TESTOUT TESTOUT pw_buf
@@ -21,6 +21,7 @@ cw_vbase vbase VSS 25f
 cw_vthb vthb VSS 20f
 cw_bb bb VSS 30f
 cw_hold hold VSS 40f
+cw_holdo holdo VSS 30f
 cw_igen igen VSS 10f
 cw_iota iota VSS 15f
 cw_iocn iocn VSS 15f

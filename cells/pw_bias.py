@@ -10,7 +10,7 @@ UNIT_LENGTH = 5
 CASCODE = 1          # cascode length
 
 PORTS = [
-    ("VDD", "iopin"), ("VSS", "iopin"), ("hold", "opin"),
+    ("VDD", "iopin"), ("VSS", "iopin"), ("hold", "opin"), ("holdo", "opin"),
     ("isig", "iopin"), ("irep", "iopin"), ("ithr", "iopin"), ("iocp", "iopin"), ("ico", "iopin"),
     ("igen", "iopin"), ("iota", "iopin"), ("iocn", "iopin"), ("ict", "iopin"),
     ("id0", "iopin"), ("id1", "iopin"), ("id2", "iopin"), ("id4", "iopin"),
@@ -102,14 +102,25 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # HOLD
-    out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "7 nA into 0.3 pF, 38 us"))
+    out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "about 4 nA into 0.15 pF, 20 to 30 us"))
     out.append(mos("MHPC", pfet, "charge", "vcp", "hc", "VDD", 0.42, CASCODE))
     out.append(mos("MHR", nfet, "charge", "sense", "VSS", "VSS", 2, 0.5, "reset while kicking"))
     out.append(mos("MHQ", nfet, "charge", "pkick", "VSS", "VSS", 2, 0.5))
-    out.append(cap("CH", "charge", "VSS", 12.2, 12.2, "hold delay, 0.3 pF"))
+    out.append(cap("CH", "charge", "VSS", 8.6, 8.6, "hold delay, 0.15 pF, falls before 50 us at ss_hot"))
     for index, (source, sink) in enumerate((("charge", "h1"), ("h1", "h2"), ("h2", "hold"))):
         out.append(mos(f"MIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))
         out.append(mos(f"MIN{index}", nfet, sink, source, "VSS", "VSS", 0.42, 1))
+
+    # AMPLIFIER HOLD
+    # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
+    # its release reaches bb times 31.6. The second delay starts when hold falls.
+    out.append(mos("MOP", pfet, "oc", "pg", "VDD", "VDD", 0.5, 20, "same charging current as MHP"))
+    out.append(mos("MOPC", pfet, "ocharge", "vcp", "oc", "VDD", 0.42, CASCODE))
+    out.append(mos("MOR", nfet, "ocharge", "hold", "VSS", "VSS", 2, 0.5, "reset while hold is high"))
+    out.append(cap("CO", "ocharge", "VSS", 12.2, 12.2, "0.3 pF, holdo falls 30 to 55 us after hold"))
+    for index, (source, sink) in enumerate((("ocharge", "o1"), ("o1", "o2"), ("o2", "holdo"))):
+        out.append(mos(f"MOIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))
+        out.append(mos(f"MOIN{index}", nfet, sink, source, "VSS", "VSS", 0.42, 1))
 
     # MIRROR ARRAY
     for name, polarity, units, copies, length, note in OUTPUTS:

@@ -8,21 +8,22 @@ T {Typed out by cells/pw_bias.py; edit the script, not this file.} -400 -500 0 0
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=hold}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=isig}
-C {iopin.sym} -400 -320 0 0 {name=p4 lab=irep}
-C {iopin.sym} -400 -300 0 0 {name=p5 lab=ithr}
-C {iopin.sym} -400 -280 0 0 {name=p6 lab=iocp}
-C {iopin.sym} -400 -260 0 0 {name=p7 lab=ico}
-C {iopin.sym} -400 -240 0 0 {name=p8 lab=igen}
-C {iopin.sym} -400 -220 0 0 {name=p9 lab=iota}
-C {iopin.sym} -400 -200 0 0 {name=p10 lab=iocn}
-C {iopin.sym} -400 -180 0 0 {name=p11 lab=ict}
-C {iopin.sym} -400 -160 0 0 {name=p12 lab=id0}
-C {iopin.sym} -400 -140 0 0 {name=p13 lab=id1}
-C {iopin.sym} -400 -120 0 0 {name=p14 lab=id2}
-C {iopin.sym} -400 -100 0 0 {name=p15 lab=id4}
-C {iopin.sym} -400 -80 0 0 {name=p16 lab=ibt}
-C {iopin.sym} -400 -60 0 0 {name=p17 lab=ibo}
+C {opin.sym} -400 -340 0 0 {name=p3 lab=holdo}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=isig}
+C {iopin.sym} -400 -300 0 0 {name=p5 lab=irep}
+C {iopin.sym} -400 -280 0 0 {name=p6 lab=ithr}
+C {iopin.sym} -400 -260 0 0 {name=p7 lab=iocp}
+C {iopin.sym} -400 -240 0 0 {name=p8 lab=ico}
+C {iopin.sym} -400 -220 0 0 {name=p9 lab=igen}
+C {iopin.sym} -400 -200 0 0 {name=p10 lab=iota}
+C {iopin.sym} -400 -180 0 0 {name=p11 lab=iocn}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=ict}
+C {iopin.sym} -400 -140 0 0 {name=p13 lab=id0}
+C {iopin.sym} -400 -120 0 0 {name=p14 lab=id1}
+C {iopin.sym} -400 -100 0 0 {name=p15 lab=id2}
+C {iopin.sym} -400 -80 0 0 {name=p16 lab=id4}
+C {iopin.sym} -400 -60 0 0 {name=p17 lab=ibt}
+C {iopin.sym} -400 -40 0 0 {name=p18 lab=ibo}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=p1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
@@ -248,7 +249,7 @@ C {lab_pin.sym} 320 1280 0 1 {name=l158 lab=hc}
 C {lab_pin.sym} 280 1250 0 0 {name=l159 lab=pg}
 C {lab_pin.sym} 320 1220 0 1 {name=l160 lab=VDD}
 C {lab_pin.sym} 320 1250 0 1 {name=l161 lab=VDD}
-T {7 nA into 0.3 pF, 38 us} 240 1300 0 0 0.2 0.2 {}
+T {about 4 nA into 0.15 pF, 20 to 30 us} 240 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1250 0 0 {name=MHPC L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1280 0 1 {name=l162 lab=charge}
 C {lab_pin.sym} 580 1250 0 0 {name=l163 lab=vcp}
@@ -265,10 +266,10 @@ C {lab_pin.sym} 1220 1220 0 1 {name=l170 lab=charge}
 C {lab_pin.sym} 1180 1250 0 0 {name=l171 lab=pkick}
 C {lab_pin.sym} 1220 1280 0 1 {name=l172 lab=VSS}
 C {lab_pin.sym} 1220 1250 0 1 {name=l173 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CH model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CH model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1220 0 0 {name=l174 lab=charge}
 C {lab_pin.sym} 1500 1280 0 0 {name=l175 lab=VSS}
-T {hold delay, 0.3 pF} 1440 1300 0 0 0.2 0.2 {}
+T {hold delay, 0.15 pF, falls before 50 us at ss_hot} 1440 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MIP0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1280 0 1 {name=l176 lab=h1}
 C {lab_pin.sym} 1780 1250 0 0 {name=l177 lab=charge}
@@ -299,248 +300,299 @@ C {lab_pin.sym} 920 1470 0 1 {name=l196 lab=hold}
 C {lab_pin.sym} 880 1500 0 0 {name=l197 lab=h2}
 C {lab_pin.sym} 920 1530 0 1 {name=l198 lab=VSS}
 C {lab_pin.sym} 920 1500 0 1 {name=l199 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MOisig L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l200 lab=xisig}
-C {lab_pin.sym} 1180 1500 0 0 {name=l201 lab=ng}
-C {lab_pin.sym} 1220 1530 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 1220 1500 0 1 {name=l203 lab=VSS}
-T {signal follower sink, 100 nA, 100 um2} 1140 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MCisig L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1470 0 1 {name=l204 lab=isig}
-C {lab_pin.sym} 1480 1500 0 0 {name=l205 lab=vcn}
-C {lab_pin.sym} 1520 1530 0 1 {name=l206 lab=xisig}
-C {lab_pin.sym} 1520 1500 0 1 {name=l207 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MOirep L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1470 0 1 {name=l208 lab=xirep}
-C {lab_pin.sym} 1780 1500 0 0 {name=l209 lab=ng}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MOP L=20 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l200 lab=oc}
+C {lab_pin.sym} 1180 1500 0 0 {name=l201 lab=pg}
+C {lab_pin.sym} 1220 1470 0 1 {name=l202 lab=VDD}
+C {lab_pin.sym} 1220 1500 0 1 {name=l203 lab=VDD}
+T {same charging current as MHP} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MOPC L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1530 0 1 {name=l204 lab=ocharge}
+C {lab_pin.sym} 1480 1500 0 0 {name=l205 lab=vcp}
+C {lab_pin.sym} 1520 1470 0 1 {name=l206 lab=oc}
+C {lab_pin.sym} 1520 1500 0 1 {name=l207 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MOR L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1470 0 1 {name=l208 lab=ocharge}
+C {lab_pin.sym} 1780 1500 0 0 {name=l209 lab=hold}
 C {lab_pin.sym} 1820 1530 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 1820 1500 0 1 {name=l211 lab=VSS}
-T {replica sink, 100 um2} 1740 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=MCirep L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1470 0 1 {name=l212 lab=irep}
-C {lab_pin.sym} 2080 1500 0 0 {name=l213 lab=vcn}
-C {lab_pin.sym} 2120 1530 0 1 {name=l214 lab=xirep}
-C {lab_pin.sym} 2120 1500 0 1 {name=l215 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MOithr L=5 W=25 nf=1 mult=1 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1720 0 1 {name=l216 lab=xithr}
-C {lab_pin.sym} -20 1750 0 0 {name=l217 lab=ng}
-C {lab_pin.sym} 20 1780 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 20 1750 0 1 {name=l219 lab=VSS}
-T {threshold sink, 100 nA plus DAC} -60 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1750 0 0 {name=MCithr L=0.5 W=12.5 nf=1 mult=1 ad=3.625 pd=25.58 as=3.625 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1720 0 1 {name=l220 lab=ithr}
-C {lab_pin.sym} 280 1750 0 0 {name=l221 lab=vcn}
-C {lab_pin.sym} 320 1780 0 1 {name=l222 lab=xithr}
-C {lab_pin.sym} 320 1750 0 1 {name=l223 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1750 0 0 {name=MOiocp L=5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1720 0 1 {name=l224 lab=xiocp}
-C {lab_pin.sym} 580 1750 0 0 {name=l225 lab=ng}
-C {lab_pin.sym} 620 1780 0 1 {name=l226 lab=VSS}
-C {lab_pin.sym} 620 1750 0 1 {name=l227 lab=VSS}
-T {OTA P cascode stack} 540 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=MCiocp L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1720 0 1 {name=l228 lab=iocp}
-C {lab_pin.sym} 880 1750 0 0 {name=l229 lab=vcn}
-C {lab_pin.sym} 920 1780 0 1 {name=l230 lab=xiocp}
-C {lab_pin.sym} 920 1750 0 1 {name=l231 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1750 0 0 {name=MOico L=6.6 W=5.016 nf=1 mult=1 ad=1.45464 pd=10.612 as=1.45464 ps=10.612 nrd=0.057815 nrs=0.057815 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1780 0 1 {name=l232 lab=xico}
-C {lab_pin.sym} 1180 1750 0 0 {name=l233 lab=pg}
-C {lab_pin.sym} 1220 1720 0 1 {name=l234 lab=VDD}
-C {lab_pin.sym} 1220 1750 0 1 {name=l235 lab=VDD}
-T {comparator output stage} 1140 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MCico L=1 W=3.8 nf=1 mult=1 ad=1.102 pd=8.18 as=1.102 ps=8.18 nrd=0.0763158 nrs=0.0763158 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1780 0 1 {name=l236 lab=ico}
-C {lab_pin.sym} 1480 1750 0 0 {name=l237 lab=vcp}
-C {lab_pin.sym} 1520 1720 0 1 {name=l238 lab=xico}
-C {lab_pin.sym} 1520 1750 0 1 {name=l239 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1750 0 0 {name=MOigen L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1780 0 1 {name=l240 lab=xigen}
-C {lab_pin.sym} 1780 1750 0 0 {name=l241 lab=pg}
-C {lab_pin.sym} 1820 1720 0 1 {name=l242 lab=VDD}
-C {lab_pin.sym} 1820 1750 0 1 {name=l243 lab=VDD}
-T {detector gate generator, 100 nA} 1740 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1750 0 0 {name=MCigen L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1780 0 1 {name=l244 lab=igen}
-C {lab_pin.sym} 2080 1750 0 0 {name=l245 lab=vcp}
-C {lab_pin.sym} 2120 1720 0 1 {name=l246 lab=xigen}
-C {lab_pin.sym} 2120 1750 0 1 {name=l247 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MOiota L=2 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2030 0 1 {name=l248 lab=xiota}
-C {lab_pin.sym} -20 2000 0 0 {name=l249 lab=pg}
-C {lab_pin.sym} 20 1970 0 1 {name=l250 lab=VDD}
-C {lab_pin.sym} 20 2000 0 1 {name=l251 lab=VDD}
-T {OTA tail, 400 nA, short for a light pg} -60 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2000 0 0 {name=MCiota L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2030 0 1 {name=l252 lab=iota}
-C {lab_pin.sym} 280 2000 0 0 {name=l253 lab=vcp}
-C {lab_pin.sym} 320 1970 0 1 {name=l254 lab=xiota}
-C {lab_pin.sym} 320 2000 0 1 {name=l255 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2000 0 0 {name=MOiocn L=6.6 W=5.016 nf=1 mult=1 ad=1.45464 pd=10.612 as=1.45464 ps=10.612 nrd=0.057815 nrs=0.057815 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2030 0 1 {name=l256 lab=xiocn}
-C {lab_pin.sym} 580 2000 0 0 {name=l257 lab=pg}
-C {lab_pin.sym} 620 1970 0 1 {name=l258 lab=VDD}
-C {lab_pin.sym} 620 2000 0 1 {name=l259 lab=VDD}
-T {OTA N cascode stack, narrow runs 1.3x} 540 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=MCiocn L=1 W=3.8 nf=1 mult=1 ad=1.102 pd=8.18 as=1.102 ps=8.18 nrd=0.0763158 nrs=0.0763158 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2030 0 1 {name=l260 lab=iocn}
-C {lab_pin.sym} 880 2000 0 0 {name=l261 lab=vcp}
-C {lab_pin.sym} 920 1970 0 1 {name=l262 lab=xiocn}
-C {lab_pin.sym} 920 2000 0 1 {name=l263 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=MOict L=2 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2030 0 1 {name=l264 lab=xict}
-C {lab_pin.sym} 1180 2000 0 0 {name=l265 lab=pg}
-C {lab_pin.sym} 1220 1970 0 1 {name=l266 lab=VDD}
-C {lab_pin.sym} 1220 2000 0 1 {name=l267 lab=VDD}
-T {comparator tail, 400 nA} 1140 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=MCict L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2030 0 1 {name=l268 lab=ict}
-C {lab_pin.sym} 1480 2000 0 0 {name=l269 lab=vcp}
-C {lab_pin.sym} 1520 1970 0 1 {name=l270 lab=xict}
-C {lab_pin.sym} 1520 2000 0 1 {name=l271 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MSid0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2030 0 1 {name=l272 lab=yid0}
-C {lab_pin.sym} 1780 2000 0 0 {name=l273 lab=pg}
-C {lab_pin.sym} 1820 1970 0 1 {name=l274 lab=VDD}
-C {lab_pin.sym} 1820 2000 0 1 {name=l275 lab=VDD}
-T {pair in series, 2.5 nA, tracks to 9 %} 1740 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=MOid0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2030 0 1 {name=l276 lab=xid0}
-C {lab_pin.sym} 2080 2000 0 0 {name=l277 lab=pg}
-C {lab_pin.sym} 2120 1970 0 1 {name=l278 lab=yid0}
-C {lab_pin.sym} 2120 2000 0 1 {name=l279 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2250 0 0 {name=MCid0 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2280 0 1 {name=l280 lab=id0}
-C {lab_pin.sym} -20 2250 0 0 {name=l281 lab=vcp}
-C {lab_pin.sym} 20 2220 0 1 {name=l282 lab=xid0}
-C {lab_pin.sym} 20 2250 0 1 {name=l283 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2250 0 0 {name=MSid1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2280 0 1 {name=l284 lab=yid1}
-C {lab_pin.sym} 280 2250 0 0 {name=l285 lab=pg}
-C {lab_pin.sym} 320 2220 0 1 {name=l286 lab=VDD}
-C {lab_pin.sym} 320 2250 0 1 {name=l287 lab=VDD}
-T {pair in series, 2.5 nA, tracks to 9 %} 240 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2250 0 0 {name=MOid1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2280 0 1 {name=l288 lab=xid1}
-C {lab_pin.sym} 580 2250 0 0 {name=l289 lab=pg}
-C {lab_pin.sym} 620 2220 0 1 {name=l290 lab=yid1}
-C {lab_pin.sym} 620 2250 0 1 {name=l291 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2250 0 0 {name=MCid1 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2280 0 1 {name=l292 lab=id1}
-C {lab_pin.sym} 880 2250 0 0 {name=l293 lab=vcp}
-C {lab_pin.sym} 920 2220 0 1 {name=l294 lab=xid1}
-C {lab_pin.sym} 920 2250 0 1 {name=l295 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2250 0 0 {name=MSid2_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2280 0 1 {name=l296 lab=yid2_0}
-C {lab_pin.sym} 1180 2250 0 0 {name=l297 lab=pg}
-C {lab_pin.sym} 1220 2220 0 1 {name=l298 lab=VDD}
-C {lab_pin.sym} 1220 2250 0 1 {name=l299 lab=VDD}
-T {pair in series, 2.5 nA, tracks to 9 %} 1140 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2250 0 0 {name=MOid2_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2280 0 1 {name=l300 lab=xid2_0}
-C {lab_pin.sym} 1480 2250 0 0 {name=l301 lab=pg}
-C {lab_pin.sym} 1520 2220 0 1 {name=l302 lab=yid2_0}
-C {lab_pin.sym} 1520 2250 0 1 {name=l303 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2250 0 0 {name=MCid2_0 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2280 0 1 {name=l304 lab=id2}
-C {lab_pin.sym} 1780 2250 0 0 {name=l305 lab=vcp}
-C {lab_pin.sym} 1820 2220 0 1 {name=l306 lab=xid2_0}
-C {lab_pin.sym} 1820 2250 0 1 {name=l307 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2250 0 0 {name=MSid2_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2280 0 1 {name=l308 lab=yid2_1}
-C {lab_pin.sym} 2080 2250 0 0 {name=l309 lab=pg}
-C {lab_pin.sym} 2120 2220 0 1 {name=l310 lab=VDD}
-C {lab_pin.sym} 2120 2250 0 1 {name=l311 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MOid2_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2530 0 1 {name=l312 lab=xid2_1}
-C {lab_pin.sym} -20 2500 0 0 {name=l313 lab=pg}
-C {lab_pin.sym} 20 2470 0 1 {name=l314 lab=yid2_1}
-C {lab_pin.sym} 20 2500 0 1 {name=l315 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2500 0 0 {name=MCid2_1 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2530 0 1 {name=l316 lab=id2}
-C {lab_pin.sym} 280 2500 0 0 {name=l317 lab=vcp}
-C {lab_pin.sym} 320 2470 0 1 {name=l318 lab=xid2_1}
-C {lab_pin.sym} 320 2500 0 1 {name=l319 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2500 0 0 {name=MSid4_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2530 0 1 {name=l320 lab=yid4_0}
-C {lab_pin.sym} 580 2500 0 0 {name=l321 lab=pg}
-C {lab_pin.sym} 620 2470 0 1 {name=l322 lab=VDD}
-C {lab_pin.sym} 620 2500 0 1 {name=l323 lab=VDD}
-T {pair in series, 2.5 nA, tracks to 9 %} 540 2550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2500 0 0 {name=MOid4_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2530 0 1 {name=l324 lab=xid4_0}
-C {lab_pin.sym} 880 2500 0 0 {name=l325 lab=pg}
-C {lab_pin.sym} 920 2470 0 1 {name=l326 lab=yid4_0}
-C {lab_pin.sym} 920 2500 0 1 {name=l327 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2500 0 0 {name=MCid4_0 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2530 0 1 {name=l328 lab=id4}
-C {lab_pin.sym} 1180 2500 0 0 {name=l329 lab=vcp}
-C {lab_pin.sym} 1220 2470 0 1 {name=l330 lab=xid4_0}
-C {lab_pin.sym} 1220 2500 0 1 {name=l331 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=MSid4_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2530 0 1 {name=l332 lab=yid4_1}
-C {lab_pin.sym} 1480 2500 0 0 {name=l333 lab=pg}
-C {lab_pin.sym} 1520 2470 0 1 {name=l334 lab=VDD}
-C {lab_pin.sym} 1520 2500 0 1 {name=l335 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2500 0 0 {name=MOid4_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2530 0 1 {name=l336 lab=xid4_1}
-C {lab_pin.sym} 1780 2500 0 0 {name=l337 lab=pg}
-C {lab_pin.sym} 1820 2470 0 1 {name=l338 lab=yid4_1}
-C {lab_pin.sym} 1820 2500 0 1 {name=l339 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2500 0 0 {name=MCid4_1 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2530 0 1 {name=l340 lab=id4}
-C {lab_pin.sym} 2080 2500 0 0 {name=l341 lab=vcp}
-C {lab_pin.sym} 2120 2470 0 1 {name=l342 lab=xid4_1}
-C {lab_pin.sym} 2120 2500 0 1 {name=l343 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2750 0 0 {name=MSid4_2 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2780 0 1 {name=l344 lab=yid4_2}
-C {lab_pin.sym} -20 2750 0 0 {name=l345 lab=pg}
-C {lab_pin.sym} 20 2720 0 1 {name=l346 lab=VDD}
-C {lab_pin.sym} 20 2750 0 1 {name=l347 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2750 0 0 {name=MOid4_2 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2780 0 1 {name=l348 lab=xid4_2}
-C {lab_pin.sym} 280 2750 0 0 {name=l349 lab=pg}
-C {lab_pin.sym} 320 2720 0 1 {name=l350 lab=yid4_2}
-C {lab_pin.sym} 320 2750 0 1 {name=l351 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2750 0 0 {name=MCid4_2 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2780 0 1 {name=l352 lab=id4}
-C {lab_pin.sym} 580 2750 0 0 {name=l353 lab=vcp}
-C {lab_pin.sym} 620 2720 0 1 {name=l354 lab=xid4_2}
-C {lab_pin.sym} 620 2750 0 1 {name=l355 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2750 0 0 {name=MSid4_3 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2780 0 1 {name=l356 lab=yid4_3}
-C {lab_pin.sym} 880 2750 0 0 {name=l357 lab=pg}
-C {lab_pin.sym} 920 2720 0 1 {name=l358 lab=VDD}
-C {lab_pin.sym} 920 2750 0 1 {name=l359 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2750 0 0 {name=MOid4_3 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2780 0 1 {name=l360 lab=xid4_3}
-C {lab_pin.sym} 1180 2750 0 0 {name=l361 lab=pg}
-C {lab_pin.sym} 1220 2720 0 1 {name=l362 lab=yid4_3}
-C {lab_pin.sym} 1220 2750 0 1 {name=l363 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2750 0 0 {name=MCid4_3 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2780 0 1 {name=l364 lab=id4}
-C {lab_pin.sym} 1480 2750 0 0 {name=l365 lab=vcp}
-C {lab_pin.sym} 1520 2720 0 1 {name=l366 lab=xid4_3}
-C {lab_pin.sym} 1520 2750 0 1 {name=l367 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2750 0 0 {name=MOibt L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2780 0 1 {name=l368 lab=xibt}
-C {lab_pin.sym} 1780 2750 0 0 {name=l369 lab=pg}
-C {lab_pin.sym} 1820 2720 0 1 {name=l370 lab=VDD}
-C {lab_pin.sym} 1820 2750 0 1 {name=l371 lab=VDD}
-T {buffer tail, 1 uA, short L runs 1.7x} 1740 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2750 0 0 {name=MCibt L=0.5 W=60 nf=1 mult=1 ad=17.4 pd=120.58 as=17.4 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2780 0 1 {name=l372 lab=ibt}
-C {lab_pin.sym} 2080 2750 0 0 {name=l373 lab=vcp}
-C {lab_pin.sym} 2120 2720 0 1 {name=l374 lab=xibt}
-C {lab_pin.sym} 2120 2750 0 1 {name=l375 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MOibo L=1 W=36 nf=1 mult=1 ad=10.44 pd=72.58 as=10.44 ps=72.58 nrd=0.00805556 nrs=0.00805556 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 1 {name=l376 lab=xibo}
-C {lab_pin.sym} -20 3000 0 0 {name=l377 lab=pg}
-C {lab_pin.sym} 20 2970 0 1 {name=l378 lab=VDD}
-C {lab_pin.sym} 20 3000 0 1 {name=l379 lab=VDD}
-T {buffer output stage, 1.5 uA} -60 3050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3000 0 0 {name=MCibo L=0.5 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.00322222 nrs=0.00322222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 3030 0 1 {name=l380 lab=ibo}
-C {lab_pin.sym} 280 3000 0 0 {name=l381 lab=vcp}
-C {lab_pin.sym} 320 2970 0 1 {name=l382 lab=xibo}
-C {lab_pin.sym} 320 3000 0 1 {name=l383 lab=VDD}
+T {reset while hold is high} 1740 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1500 0 0 {name=CO model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1470 0 0 {name=l212 lab=ocharge}
+C {lab_pin.sym} 2100 1530 0 0 {name=l213 lab=VSS}
+T {0.3 pF, holdo falls 30 to 55 us after hold} 2040 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=MOIP0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1780 0 1 {name=l214 lab=o1}
+C {lab_pin.sym} -20 1750 0 0 {name=l215 lab=ocharge}
+C {lab_pin.sym} 20 1720 0 1 {name=l216 lab=VDD}
+C {lab_pin.sym} 20 1750 0 1 {name=l217 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1750 0 0 {name=MOIN0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1720 0 1 {name=l218 lab=o1}
+C {lab_pin.sym} 280 1750 0 0 {name=l219 lab=ocharge}
+C {lab_pin.sym} 320 1780 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 320 1750 0 1 {name=l221 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=MOIP1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1780 0 1 {name=l222 lab=o2}
+C {lab_pin.sym} 580 1750 0 0 {name=l223 lab=o1}
+C {lab_pin.sym} 620 1720 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 620 1750 0 1 {name=l225 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=MOIN1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1720 0 1 {name=l226 lab=o2}
+C {lab_pin.sym} 880 1750 0 0 {name=l227 lab=o1}
+C {lab_pin.sym} 920 1780 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 920 1750 0 1 {name=l229 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1750 0 0 {name=MOIP2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1780 0 1 {name=l230 lab=holdo}
+C {lab_pin.sym} 1180 1750 0 0 {name=l231 lab=o2}
+C {lab_pin.sym} 1220 1720 0 1 {name=l232 lab=VDD}
+C {lab_pin.sym} 1220 1750 0 1 {name=l233 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=MOIN2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1720 0 1 {name=l234 lab=holdo}
+C {lab_pin.sym} 1480 1750 0 0 {name=l235 lab=o2}
+C {lab_pin.sym} 1520 1780 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 1520 1750 0 1 {name=l237 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=MOisig L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1720 0 1 {name=l238 lab=xisig}
+C {lab_pin.sym} 1780 1750 0 0 {name=l239 lab=ng}
+C {lab_pin.sym} 1820 1780 0 1 {name=l240 lab=VSS}
+C {lab_pin.sym} 1820 1750 0 1 {name=l241 lab=VSS}
+T {signal follower sink, 100 nA, 100 um2} 1740 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1750 0 0 {name=MCisig L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1720 0 1 {name=l242 lab=isig}
+C {lab_pin.sym} 2080 1750 0 0 {name=l243 lab=vcn}
+C {lab_pin.sym} 2120 1780 0 1 {name=l244 lab=xisig}
+C {lab_pin.sym} 2120 1750 0 1 {name=l245 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MOirep L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l246 lab=xirep}
+C {lab_pin.sym} -20 2000 0 0 {name=l247 lab=ng}
+C {lab_pin.sym} 20 2030 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} 20 2000 0 1 {name=l249 lab=VSS}
+T {replica sink, 100 um2} -60 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MCirep L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l250 lab=irep}
+C {lab_pin.sym} 280 2000 0 0 {name=l251 lab=vcn}
+C {lab_pin.sym} 320 2030 0 1 {name=l252 lab=xirep}
+C {lab_pin.sym} 320 2000 0 1 {name=l253 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MOithr L=5 W=25 nf=1 mult=1 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 1 {name=l254 lab=xithr}
+C {lab_pin.sym} 580 2000 0 0 {name=l255 lab=ng}
+C {lab_pin.sym} 620 2030 0 1 {name=l256 lab=VSS}
+C {lab_pin.sym} 620 2000 0 1 {name=l257 lab=VSS}
+T {threshold sink, 100 nA plus DAC} 540 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MCithr L=0.5 W=12.5 nf=1 mult=1 ad=3.625 pd=25.58 as=3.625 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1970 0 1 {name=l258 lab=ithr}
+C {lab_pin.sym} 880 2000 0 0 {name=l259 lab=vcn}
+C {lab_pin.sym} 920 2030 0 1 {name=l260 lab=xithr}
+C {lab_pin.sym} 920 2000 0 1 {name=l261 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=MOiocp L=5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l262 lab=xiocp}
+C {lab_pin.sym} 1180 2000 0 0 {name=l263 lab=ng}
+C {lab_pin.sym} 1220 2030 0 1 {name=l264 lab=VSS}
+C {lab_pin.sym} 1220 2000 0 1 {name=l265 lab=VSS}
+T {OTA P cascode stack} 1140 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=MCiocp L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 1 {name=l266 lab=iocp}
+C {lab_pin.sym} 1480 2000 0 0 {name=l267 lab=vcn}
+C {lab_pin.sym} 1520 2030 0 1 {name=l268 lab=xiocp}
+C {lab_pin.sym} 1520 2000 0 1 {name=l269 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MOico L=6.6 W=5.016 nf=1 mult=1 ad=1.45464 pd=10.612 as=1.45464 ps=10.612 nrd=0.057815 nrs=0.057815 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2030 0 1 {name=l270 lab=xico}
+C {lab_pin.sym} 1780 2000 0 0 {name=l271 lab=pg}
+C {lab_pin.sym} 1820 1970 0 1 {name=l272 lab=VDD}
+C {lab_pin.sym} 1820 2000 0 1 {name=l273 lab=VDD}
+T {comparator output stage} 1740 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=MCico L=1 W=3.8 nf=1 mult=1 ad=1.102 pd=8.18 as=1.102 ps=8.18 nrd=0.0763158 nrs=0.0763158 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2030 0 1 {name=l274 lab=ico}
+C {lab_pin.sym} 2080 2000 0 0 {name=l275 lab=vcp}
+C {lab_pin.sym} 2120 1970 0 1 {name=l276 lab=xico}
+C {lab_pin.sym} 2120 2000 0 1 {name=l277 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2250 0 0 {name=MOigen L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2280 0 1 {name=l278 lab=xigen}
+C {lab_pin.sym} -20 2250 0 0 {name=l279 lab=pg}
+C {lab_pin.sym} 20 2220 0 1 {name=l280 lab=VDD}
+C {lab_pin.sym} 20 2250 0 1 {name=l281 lab=VDD}
+T {detector gate generator, 100 nA} -60 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2250 0 0 {name=MCigen L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2280 0 1 {name=l282 lab=igen}
+C {lab_pin.sym} 280 2250 0 0 {name=l283 lab=vcp}
+C {lab_pin.sym} 320 2220 0 1 {name=l284 lab=xigen}
+C {lab_pin.sym} 320 2250 0 1 {name=l285 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2250 0 0 {name=MOiota L=2 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2280 0 1 {name=l286 lab=xiota}
+C {lab_pin.sym} 580 2250 0 0 {name=l287 lab=pg}
+C {lab_pin.sym} 620 2220 0 1 {name=l288 lab=VDD}
+C {lab_pin.sym} 620 2250 0 1 {name=l289 lab=VDD}
+T {OTA tail, 400 nA, short for a light pg} 540 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2250 0 0 {name=MCiota L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2280 0 1 {name=l290 lab=iota}
+C {lab_pin.sym} 880 2250 0 0 {name=l291 lab=vcp}
+C {lab_pin.sym} 920 2220 0 1 {name=l292 lab=xiota}
+C {lab_pin.sym} 920 2250 0 1 {name=l293 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2250 0 0 {name=MOiocn L=6.6 W=5.016 nf=1 mult=1 ad=1.45464 pd=10.612 as=1.45464 ps=10.612 nrd=0.057815 nrs=0.057815 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2280 0 1 {name=l294 lab=xiocn}
+C {lab_pin.sym} 1180 2250 0 0 {name=l295 lab=pg}
+C {lab_pin.sym} 1220 2220 0 1 {name=l296 lab=VDD}
+C {lab_pin.sym} 1220 2250 0 1 {name=l297 lab=VDD}
+T {OTA N cascode stack, narrow runs 1.3x} 1140 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2250 0 0 {name=MCiocn L=1 W=3.8 nf=1 mult=1 ad=1.102 pd=8.18 as=1.102 ps=8.18 nrd=0.0763158 nrs=0.0763158 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2280 0 1 {name=l298 lab=iocn}
+C {lab_pin.sym} 1480 2250 0 0 {name=l299 lab=vcp}
+C {lab_pin.sym} 1520 2220 0 1 {name=l300 lab=xiocn}
+C {lab_pin.sym} 1520 2250 0 1 {name=l301 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2250 0 0 {name=MOict L=2 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2280 0 1 {name=l302 lab=xict}
+C {lab_pin.sym} 1780 2250 0 0 {name=l303 lab=pg}
+C {lab_pin.sym} 1820 2220 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 1820 2250 0 1 {name=l305 lab=VDD}
+T {comparator tail, 400 nA} 1740 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2250 0 0 {name=MCict L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2280 0 1 {name=l306 lab=ict}
+C {lab_pin.sym} 2080 2250 0 0 {name=l307 lab=vcp}
+C {lab_pin.sym} 2120 2220 0 1 {name=l308 lab=xict}
+C {lab_pin.sym} 2120 2250 0 1 {name=l309 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MSid0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2530 0 1 {name=l310 lab=yid0}
+C {lab_pin.sym} -20 2500 0 0 {name=l311 lab=pg}
+C {lab_pin.sym} 20 2470 0 1 {name=l312 lab=VDD}
+C {lab_pin.sym} 20 2500 0 1 {name=l313 lab=VDD}
+T {pair in series, 2.5 nA, tracks to 9 %} -60 2550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2500 0 0 {name=MOid0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2530 0 1 {name=l314 lab=xid0}
+C {lab_pin.sym} 280 2500 0 0 {name=l315 lab=pg}
+C {lab_pin.sym} 320 2470 0 1 {name=l316 lab=yid0}
+C {lab_pin.sym} 320 2500 0 1 {name=l317 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2500 0 0 {name=MCid0 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2530 0 1 {name=l318 lab=id0}
+C {lab_pin.sym} 580 2500 0 0 {name=l319 lab=vcp}
+C {lab_pin.sym} 620 2470 0 1 {name=l320 lab=xid0}
+C {lab_pin.sym} 620 2500 0 1 {name=l321 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2500 0 0 {name=MSid1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2530 0 1 {name=l322 lab=yid1}
+C {lab_pin.sym} 880 2500 0 0 {name=l323 lab=pg}
+C {lab_pin.sym} 920 2470 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 920 2500 0 1 {name=l325 lab=VDD}
+T {pair in series, 2.5 nA, tracks to 9 %} 840 2550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2500 0 0 {name=MOid1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2530 0 1 {name=l326 lab=xid1}
+C {lab_pin.sym} 1180 2500 0 0 {name=l327 lab=pg}
+C {lab_pin.sym} 1220 2470 0 1 {name=l328 lab=yid1}
+C {lab_pin.sym} 1220 2500 0 1 {name=l329 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=MCid1 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2530 0 1 {name=l330 lab=id1}
+C {lab_pin.sym} 1480 2500 0 0 {name=l331 lab=vcp}
+C {lab_pin.sym} 1520 2470 0 1 {name=l332 lab=xid1}
+C {lab_pin.sym} 1520 2500 0 1 {name=l333 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2500 0 0 {name=MSid2_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2530 0 1 {name=l334 lab=yid2_0}
+C {lab_pin.sym} 1780 2500 0 0 {name=l335 lab=pg}
+C {lab_pin.sym} 1820 2470 0 1 {name=l336 lab=VDD}
+C {lab_pin.sym} 1820 2500 0 1 {name=l337 lab=VDD}
+T {pair in series, 2.5 nA, tracks to 9 %} 1740 2550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2500 0 0 {name=MOid2_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2530 0 1 {name=l338 lab=xid2_0}
+C {lab_pin.sym} 2080 2500 0 0 {name=l339 lab=pg}
+C {lab_pin.sym} 2120 2470 0 1 {name=l340 lab=yid2_0}
+C {lab_pin.sym} 2120 2500 0 1 {name=l341 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2750 0 0 {name=MCid2_0 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2780 0 1 {name=l342 lab=id2}
+C {lab_pin.sym} -20 2750 0 0 {name=l343 lab=vcp}
+C {lab_pin.sym} 20 2720 0 1 {name=l344 lab=xid2_0}
+C {lab_pin.sym} 20 2750 0 1 {name=l345 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2750 0 0 {name=MSid2_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2780 0 1 {name=l346 lab=yid2_1}
+C {lab_pin.sym} 280 2750 0 0 {name=l347 lab=pg}
+C {lab_pin.sym} 320 2720 0 1 {name=l348 lab=VDD}
+C {lab_pin.sym} 320 2750 0 1 {name=l349 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2750 0 0 {name=MOid2_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2780 0 1 {name=l350 lab=xid2_1}
+C {lab_pin.sym} 580 2750 0 0 {name=l351 lab=pg}
+C {lab_pin.sym} 620 2720 0 1 {name=l352 lab=yid2_1}
+C {lab_pin.sym} 620 2750 0 1 {name=l353 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2750 0 0 {name=MCid2_1 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2780 0 1 {name=l354 lab=id2}
+C {lab_pin.sym} 880 2750 0 0 {name=l355 lab=vcp}
+C {lab_pin.sym} 920 2720 0 1 {name=l356 lab=xid2_1}
+C {lab_pin.sym} 920 2750 0 1 {name=l357 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2750 0 0 {name=MSid4_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2780 0 1 {name=l358 lab=yid4_0}
+C {lab_pin.sym} 1180 2750 0 0 {name=l359 lab=pg}
+C {lab_pin.sym} 1220 2720 0 1 {name=l360 lab=VDD}
+C {lab_pin.sym} 1220 2750 0 1 {name=l361 lab=VDD}
+T {pair in series, 2.5 nA, tracks to 9 %} 1140 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2750 0 0 {name=MOid4_0 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2780 0 1 {name=l362 lab=xid4_0}
+C {lab_pin.sym} 1480 2750 0 0 {name=l363 lab=pg}
+C {lab_pin.sym} 1520 2720 0 1 {name=l364 lab=yid4_0}
+C {lab_pin.sym} 1520 2750 0 1 {name=l365 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2750 0 0 {name=MCid4_0 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2780 0 1 {name=l366 lab=id4}
+C {lab_pin.sym} 1780 2750 0 0 {name=l367 lab=vcp}
+C {lab_pin.sym} 1820 2720 0 1 {name=l368 lab=xid4_0}
+C {lab_pin.sym} 1820 2750 0 1 {name=l369 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2750 0 0 {name=MSid4_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2780 0 1 {name=l370 lab=yid4_1}
+C {lab_pin.sym} 2080 2750 0 0 {name=l371 lab=pg}
+C {lab_pin.sym} 2120 2720 0 1 {name=l372 lab=VDD}
+C {lab_pin.sym} 2120 2750 0 1 {name=l373 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MOid4_1 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 1 {name=l374 lab=xid4_1}
+C {lab_pin.sym} -20 3000 0 0 {name=l375 lab=pg}
+C {lab_pin.sym} 20 2970 0 1 {name=l376 lab=yid4_1}
+C {lab_pin.sym} 20 3000 0 1 {name=l377 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3000 0 0 {name=MCid4_1 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3030 0 1 {name=l378 lab=id4}
+C {lab_pin.sym} 280 3000 0 0 {name=l379 lab=vcp}
+C {lab_pin.sym} 320 2970 0 1 {name=l380 lab=xid4_1}
+C {lab_pin.sym} 320 3000 0 1 {name=l381 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3000 0 0 {name=MSid4_2 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3030 0 1 {name=l382 lab=yid4_2}
+C {lab_pin.sym} 580 3000 0 0 {name=l383 lab=pg}
+C {lab_pin.sym} 620 2970 0 1 {name=l384 lab=VDD}
+C {lab_pin.sym} 620 3000 0 1 {name=l385 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3000 0 0 {name=MOid4_2 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3030 0 1 {name=l386 lab=xid4_2}
+C {lab_pin.sym} 880 3000 0 0 {name=l387 lab=pg}
+C {lab_pin.sym} 920 2970 0 1 {name=l388 lab=yid4_2}
+C {lab_pin.sym} 920 3000 0 1 {name=l389 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MCid4_2 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3030 0 1 {name=l390 lab=id4}
+C {lab_pin.sym} 1180 3000 0 0 {name=l391 lab=vcp}
+C {lab_pin.sym} 1220 2970 0 1 {name=l392 lab=xid4_2}
+C {lab_pin.sym} 1220 3000 0 1 {name=l393 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=MSid4_3 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3030 0 1 {name=l394 lab=yid4_3}
+C {lab_pin.sym} 1480 3000 0 0 {name=l395 lab=pg}
+C {lab_pin.sym} 1520 2970 0 1 {name=l396 lab=VDD}
+C {lab_pin.sym} 1520 3000 0 1 {name=l397 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3000 0 0 {name=MOid4_3 L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3030 0 1 {name=l398 lab=xid4_3}
+C {lab_pin.sym} 1780 3000 0 0 {name=l399 lab=pg}
+C {lab_pin.sym} 1820 2970 0 1 {name=l400 lab=yid4_3}
+C {lab_pin.sym} 1820 3000 0 1 {name=l401 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3000 0 0 {name=MCid4_3 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3030 0 1 {name=l402 lab=id4}
+C {lab_pin.sym} 2080 3000 0 0 {name=l403 lab=vcp}
+C {lab_pin.sym} 2120 2970 0 1 {name=l404 lab=xid4_3}
+C {lab_pin.sym} 2120 3000 0 1 {name=l405 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3250 0 0 {name=MOibt L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3280 0 1 {name=l406 lab=xibt}
+C {lab_pin.sym} -20 3250 0 0 {name=l407 lab=pg}
+C {lab_pin.sym} 20 3220 0 1 {name=l408 lab=VDD}
+C {lab_pin.sym} 20 3250 0 1 {name=l409 lab=VDD}
+T {buffer tail, 1 uA, short L runs 1.7x} -60 3300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3250 0 0 {name=MCibt L=0.5 W=60 nf=1 mult=1 ad=17.4 pd=120.58 as=17.4 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3280 0 1 {name=l410 lab=ibt}
+C {lab_pin.sym} 280 3250 0 0 {name=l411 lab=vcp}
+C {lab_pin.sym} 320 3220 0 1 {name=l412 lab=xibt}
+C {lab_pin.sym} 320 3250 0 1 {name=l413 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3250 0 0 {name=MOibo L=1 W=36 nf=1 mult=1 ad=10.44 pd=72.58 as=10.44 ps=72.58 nrd=0.00805556 nrs=0.00805556 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3280 0 1 {name=l414 lab=xibo}
+C {lab_pin.sym} 580 3250 0 0 {name=l415 lab=pg}
+C {lab_pin.sym} 620 3220 0 1 {name=l416 lab=VDD}
+C {lab_pin.sym} 620 3250 0 1 {name=l417 lab=VDD}
+T {buffer output stage, 1.5 uA} 540 3300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3250 0 0 {name=MCibo L=0.5 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.00322222 nrs=0.00322222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3280 0 1 {name=l418 lab=ibo}
+C {lab_pin.sym} 880 3250 0 0 {name=l419 lab=vcp}
+C {lab_pin.sym} 920 3220 0 1 {name=l420 lab=xibo}
+C {lab_pin.sym} 920 3250 0 1 {name=l421 lab=VDD}

@@ -19,7 +19,7 @@ PSEUDO = (0.42, 4)
 HOLD_SWITCH, HOLD_DUMMY = (1, 0.35), (0.5, 0.35)
 GAIN_SWITCH = (0.42, 0.15)
 INVERTER = (0.42, 1)
-HOLD_PULL_UP, HOLD_PULL_DOWN = (2, 0.15), (0.42, 0.15)
+HOLD_DRIVER = (0.42, 8)
 UNIT = 6.92              # 0.1 pF MIM unit
 INPUT_UNITS = 66
 
@@ -63,7 +63,9 @@ def devices():
     out += [mos("M22", "pfet_01v8_lvt", "fb", "holdb", "xn", "xn", *HOLD_SWITCH, "1 um, low charge injection"),
             mos("M23", "pfet_01v8_lvt", "vbase", "holdb", "xp", "xp", *HOLD_SWITCH),
             mos("M24", "pfet_01v8_lvt", "xn", "holdd", "xn", "xn", *HOLD_DUMMY, "half-size charge dummy"),
-            mos("M25", "pfet_01v8_lvt", "xp", "holdd", "xp", "xp", *HOLD_DUMMY)]
+            mos("M25", "pfet_01v8_lvt", "xp", "holdd", "xp", "xp", *HOLD_DUMMY),
+            mos("M44", "pfet_01v8_lvt", "fb", "holdd", "fb", "fb", *HOLD_DUMMY, "outer-side dummies, so the"),
+            mos("M45", "pfet_01v8_lvt", "vbase", "holdd", "vbase", "vbase", *HOLD_DUMMY, "release spares the sinks")]
 
     # GAIN SWITCHES
     out += [mos("M26", "nfet_01v8", "fb", "g0n", "f0", "VSS", *GAIN_SWITCH, "Cf plate switches"),
@@ -75,9 +77,9 @@ def devices():
     number = 30
     for source, sink in (("hold", "holdb"), ("holdb", "holdd"), ("GAIN0", "g0n"), ("g0n", "g0p"),
                          ("GAIN1", "g1n"), ("g1n", "g1p")):
-        down, up = (HOLD_PULL_DOWN, HOLD_PULL_UP) if sink == "holdb" else (INVERTER, INVERTER)
-        out += [mos(f"M{number}", "nfet_01v8", sink, source, "VSS", "VSS", *down, "static pin drivers" if number == 30 else ""),
-                mos(f"M{number + 1}", "pfet_01v8", sink, source, "VDD", "VDD", *up, "fast holdb edge" if sink == "holdb" else "")]
+        size = HOLD_DRIVER if sink in ("holdb", "holdd") else INVERTER
+        out += [mos(f"M{number}", "nfet_01v8", sink, source, "VSS", "VSS", *size, "static pin drivers" if number == 30 else ""),
+                mos(f"M{number + 1}", "pfet_01v8", sink, source, "VDD", "VDD", *size, "slow hold edges" if sink == "holdb" else "")]
         number += 2
 
     # CAPACITORS
@@ -91,6 +93,12 @@ def devices():
     out += [cap(f"Cp{index + 1}", "xp", "vbase", UNIT, UNIT, "0.4 pF, matches xn side" if index == 0 else "")
             for index in range(4)]
     out.append(cap("Cc1", "bb", "VSS", UNIT, UNIT, "0.1 pF, phase margin"))
+
+    # HOLD EDGES
+    # Weak drivers into 0.2 pF give edges of tens of nanoseconds. A 1 ns release edge kicked vbase and bb
+    # fast enough that the bias sinks on those nets read 7 to 40 % off for a nanosecond.
+    out += [cap(f"Ch{index + 1}", net, "VSS", UNIT, UNIT, "0.2 pF each, slows the switch edges" if index == 0 else "")
+            for index, net in enumerate(("holdb", "holdb", "holdd", "holdd"))]
 
     notes = {}
     for device in out:

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the
 plan. They worked concrete cases by hand and reported nine faults, each with its failing case. A second
-reading of the plan added two more cases (10 and 11). The plan was changed for every one of them and no
+reading of the plan added two more cases (10 and 11). Case 12 was found in simulation and changed the
+hold scheme of the plan, so it is listed here too. The plan was changed for every one of them and no
 limit of the specification was eased. The last column names the bench or test that now covers each case.
 
 .. list-table::
@@ -83,11 +84,20 @@ limit of the specification was eased. The last column names the bench or test th
        code 100, and DOUT stays low after about six repetitions.
      - high
      - The nominal threshold code is 010 (12 mV at 27 C, 13.7 mV at 70 C), below half the smallest swing.
-     - row ``decode_settled`` at every corner (see ``signoff/pending`` while it is open)
+     - row ``decode_settled`` at every corner
    * - 11
      - Mismatch in the comparator's cross-coupled loads can cancel its 3 mV of hysteresis, and no corner
        run shows it because corners have no mismatch and transients no device noise.
      - medium
      - Both trips are measured in every ``comp_offset`` sample, and mean hysteresis minus three sigma must
-       stay above zero.
+       stay above zero. The cross-coupled loads were resized to a ratio of 1.06, which gives a mean of
+       about 8 mV and a sigma of about 2.4 mV over 30 samples at tt.
      - ``comp_offset`` bench, row ``comp_hysteresis``
+   * - 12
+     - One ``hold`` released the detector and the amplifier together. At ss_cold ``vdet`` and ``vbase``
+       were still rising at different rates then, and their difference moved by 0.6 mV afterwards. Times
+       31.6 that left ``bb`` 22 mV above ``vbase`` and DOUT high, for the high-pass time of about 100 ms.
+     - high
+     - pw_bias makes a second line, ``holdo``, that falls 30 to 55 us after ``hold`` and releases only the
+       amplifier. Its switches have slow edges, so the release does not kick the bias sinks.
+     - ``startup`` bench, rows ``powerup_offset_low``, ``powerup_offset_high`` and ``powerup_quiet``

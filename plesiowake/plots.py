@@ -8,9 +8,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .post import BIAS, BUFFER, bias_columns, read_bias_op  # noqa: E402
 from .waves import read_wrdata  # noqa: E402
 
 CHAIN_RUN = Path("build/signoff/plesiowake.sim.chain/spec/chain/tt")
+STARTUP_RUN = Path("build/signoff/plesiowake.sim.startup/spec/startup/tt")
 
 
 def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic, tt"):
@@ -34,10 +36,41 @@ def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic,
     plt.close(figure)
 
 
+def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic, tt"):
+    folder = Path(folder)
+    final = read_bias_op(folder)
+    time, currents = bias_columns(folder / "startup_ramp.dat")
+    nodes = read_wrdata(folder / "startup_nodes.dat", ["bb", "vbase", "dout"])
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
+    for port, _ in BIAS:
+        if port not in BUFFER:
+            axes[0].plot(time * 1e6, 100 * (currents[port] * 1e9 / final[port] - 1), linewidth=0.8, label=port)
+    axes[0].axhspan(-2, 2, color="tab:green", alpha=0.15)
+    axes[0].set_ylim(-10, 10)
+    axes[0].set_ylabel("bias error (%)")
+    axes[0].legend(ncol=5, fontsize=6, loc="lower right")
+    axes[1].plot(nodes["x"] * 1e6, 1e3 * (nodes["bb"] - nodes["vbase"]), color="tab:green")
+    axes[1].set_ylim(-20, 20)
+    axes[1].set_ylabel("bb - vbase\n(mV)")
+    axes[2].plot(nodes["x"] * 1e6, nodes["dout"], color="tab:red")
+    axes[2].set_ylabel("DOUT (V)")
+    axes[2].set_xlabel("time from the start of the ramp (us)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+FIGURES = {"demo": (chain_figure, CHAIN_RUN), "startup": (startup_figure, STARTUP_RUN)}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[0] != "demo":
-        raise SystemExit("usage: python3 -m plesiowake.plots demo OUT.png")
-    chain_figure(CHAIN_RUN, argv[1])
+    if len(argv) != 2 or argv[0] not in FIGURES:
+        raise SystemExit(f"usage: python3 -m plesiowake.plots {{{','.join(FIGURES)}}} OUT.png")
+    draw, folder = FIGURES[argv[0]]
+    draw(folder, argv[1])
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ NOISE_BAND = (1e3, 20e3)
 BUFFER_HZ = 10e3
 GAIN_HZ = 5e3
 KELVIN = 273.15
+POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
 
 
 def emit(name, value):
@@ -121,9 +122,22 @@ def post_bias_supply(folder, supply, temperature):
     emit("worst_pct", worst)
 
 
+def largest_offset(time, value, reference, window):
+    """The signed difference value - reference of largest magnitude inside the time window."""
+    inside = (time >= window[0]) & (time <= window[1])
+    if not inside.any():
+        raise MeasurementError(f"no samples between {window[0]:.3g} and {window[1]:.3g} s")
+    difference = (value - reference)[inside]
+    return float(difference[np.argmax(np.abs(difference))])
+
+
 def post_startup(folder, supply, temperature):
     final = read_bias_op(folder)
     check_bias(final, test_on=False)
+    nodes = read_wrdata(Path(folder) / "startup_nodes.dat", ["bb", "vbase", "dout"])
+    emit("powerup_bb_mv", largest_offset(nodes["x"], nodes["bb"], nodes["vbase"], POWERUP_WINDOW) * 1e3)
+    late = nodes["x"] >= POWERUP_WINDOW[0]
+    emit("powerup_dout_high", int(np.any(nodes["dout"][late] > supply / 2)))
     live = [port for port, _ in BIAS if port not in BUFFER]
     for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
         time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")

@@ -116,3 +116,33 @@ def test_printed_values(tmp_path):
     (tmp_path / "bad.txt").write_text("threshold_mv = twelve\n")
     with pytest.raises(MeasurementError):
         post.read_printed(tmp_path / "bad.txt", ["threshold_mv"])
+
+
+# POWER-UP OFFSET
+
+def test_largest_offset_known_answer():
+    time = np.linspace(0, 200e-6, 201)
+    reference = np.full_like(time, 0.47)
+    value = reference + np.where(time < 120e-6, 0.050, 0.002)
+    assert post.largest_offset(time, value, reference, (130e-6, 150e-6)) == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("first, second", [(0.003, -0.001), (-0.001, 0.003), (-0.003, 0.001)])
+def test_largest_offset_keeps_sign_of_larger(first, second):
+    time = np.linspace(0, 200e-6, 201)
+    reference = np.zeros_like(time)
+    value = np.where(time < 140e-6, first, second)
+    expected = first if abs(first) > abs(second) else second
+    assert post.largest_offset(time, value, reference, (130e-6, 150e-6)) == pytest.approx(expected)
+
+
+def test_largest_offset_empty_window_fails():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasurementError):
+        post.largest_offset(time, time, time, (130e-6, 150e-6))
+
+
+def test_startup_without_node_file_fails(tmp_path):
+    write_bias(tmp_path)
+    with pytest.raises(MeasurementError):
+        post.post_startup(tmp_path, 1.8, 27)

@@ -68,3 +68,23 @@ down and strengthens that copy. The start-up now has two detectors, each a casco
 against a half-strength cascoded copy of the other, and each kicks only its own side. Both sides carry
 the same branch current in normal operation, so neither kick can hold itself on, and the operating
 point converges at all four corners.
+
+Trapezoidal ringing in the start-up probes
+------------------------------------------
+
+The first full ``startup`` runs reported ``igen`` 2.7 % above its operating-point value 60 us into the
+start from the held-off reference at tt, and the post stopped with the waveform outside its band. Every
+node voltage of pw_bias matched the operating point within 0.3 mV at that time. Extra 0 V probes in
+pw_det showed currents that alternated sign from one time step to the next, by up to 120 nA, with a
+mean equal to the operating-point value. The trapezoidal rule rings in capacitor currents, and the
+output samples of the deck happened to pick one phase of the ring. The ``startup`` deck now uses Gear
+integration, and the same start reads within 0.1 % of the operating point.
+
+Hold fell after 50 us
+---------------------
+
+With Gear integration every bias current of the ``startup`` bench settled within 2 % by 19 to 25 us at
+the four corners, but the row still read 46 to 64 us. The fall of ``hold`` releases the detector's fast
+path and kicks the ``igen`` line by up to 37 % for about 100 ns, and ``hold`` fell at 64 us at ss_hot.
+The hold capacitor was halved to 0.15 pF. ``hold`` now falls at 26 to 39 us and the row reads 25.6 to
+38.9 us (``signoff sim ... startup``, one corner at a time, schematic).

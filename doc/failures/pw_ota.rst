@@ -52,3 +52,15 @@ so their difference settles with about (700 kOhm + 700 kOhm) x Cin = 9 us. Any l
 difference is amplified by 33 and held for the high-pass time constant. This is not fixed in the cell.
 The hold signal must stay high until the detector outputs agree to within about 30 uV of their final
 difference, which is roughly 90 us after they stop moving.
+
+Power-up offset in the receiver
+-------------------------------
+
+The case above showed up in the receiver's ``startup`` bench. At ss_cold the single ``hold`` fell at
+30 us, ``vdet`` - ``vbase`` moved by 0.6 mV afterwards, and ``bb`` settled 22 mV above ``vbase`` with
+DOUT high. The amplifier now has its own hold line, ``holdo``, which pw_bias releases 30 to 55 us after
+``hold``. With fast switch edges that release kicked ``vbase`` and ``bb`` so sharply that the replica and
+comparator sinks read 7 to 43 % off for a nanosecond. Outer-side charge dummies alone made it worse,
+because they switch one inverter later. The hold drivers are now 8 um long into 0.2 pF, which gives edges
+of tens of nanoseconds. After the release every bias current stays within 0.6 % and ``bb`` - ``vbase``
+is 0.34 to 0.63 mV at the four corners (``startup`` bench, schematic, one corner at a time).
