@@ -3,7 +3,7 @@
 
 import sys
 
-from schematic import mos, res, write
+from schematic import cap, mos, res, write
 
 PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TH0", "ipin"), ("TH1", "ipin"), ("TH2", "ipin"), ("ict", "ipin"),
          ("ico", "ipin"), ("id0", "ipin"), ("id1", "ipin"), ("id2", "ipin"), ("id4", "ipin"), ("bb", "ipin"),
@@ -15,7 +15,7 @@ SIZES = dict(
     cross=(4.24, 5),       # cross-coupled loads, B = 1.06
     second=(1, 4),         # second stage NMOS
     mirror=(1, 4),         # second stage PMOS mirror
-    steer=(1, 1),          # DAC steering
+    steer=(0.42, 0.35),    # DAC steering, least charge per edge
     limit=(2, 8),          # output pull-down limit
     limit_diode=(1, 8),
     threshold=173,         # res_xhigh_po length, 1.28 MOhm
@@ -30,7 +30,7 @@ def devices(size):
             mos("M2", "pfet_01v8_lvt", "outb", "vtop", "ict", "ict", *size["pair"]),
             mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "20 um2, light latch nodes"),
             mos("M4", "nfet_01v8", "outb", "outb", "VSS", "VSS", *size["diode"]),
-            mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"], "B = 1.06, 7 mV hysteresis, sigma 1.9 mV"),
+            mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"], "B = 1.06, about 8 mV hysteresis at tt"),
             mos("M6", "nfet_01v8", "outb", "outa", "VSS", "VSS", *size["cross"])]
 
     # SECOND STAGE
@@ -61,6 +61,7 @@ def devices(size):
         number += 4
     out.append(res("R1", "res_xhigh_po_0p35", "vtop", "vthb", "VSS", 0.35, size["threshold"],
                    "1.28 MOhm, 4 mV per 3.1 nA unit"))
+    out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))
     return out
 
 

@@ -46,7 +46,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=outa}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=outb}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {B = 1.06, 7 mV hysteresis, sigma 1.9 mV} 1140 50 0 0 0.2 0.2 {}
+T {B = 1.06, about 8 mV hysteresis at tt} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=5 W=4.24 nf=1 mult=1 ad=1.2296 pd=9.06 as=1.2296 ps=9.06 nrd=0.0683962 nrs=0.0683962 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outb}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outa}
@@ -96,38 +96,38 @@ C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=ico}
 C {lab_pin.sym} 1480 250 0 0 {name=l54 lab=ico}
 C {lab_pin.sym} 1520 280 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1520 250 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 250 0 0 {name=M15 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 250 0 0 {name=M15 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 280 0 1 {name=l57 lab=vtop}
 C {lab_pin.sym} 1780 250 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 1820 220 0 1 {name=l59 lab=id0}
 C {lab_pin.sym} 1820 250 0 1 {name=l60 lab=id0}
 T {DAC steering switches} 1740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=M16 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=M16 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 280 0 1 {name=l61 lab=vtop}
 C {lab_pin.sym} 2080 250 0 0 {name=l62 lab=th0_n}
 C {lab_pin.sym} 2120 220 0 1 {name=l63 lab=id1}
 C {lab_pin.sym} 2120 250 0 1 {name=l64 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M17 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M17 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l65 lab=vthb}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=th0_p}
 C {lab_pin.sym} 20 470 0 1 {name=l67 lab=id1}
 C {lab_pin.sym} 20 500 0 1 {name=l68 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=M18 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 530 0 1 {name=l69 lab=vtop}
 C {lab_pin.sym} 280 500 0 0 {name=l70 lab=th1_n}
 C {lab_pin.sym} 320 470 0 1 {name=l71 lab=id2}
 C {lab_pin.sym} 320 500 0 1 {name=l72 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=M19 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l73 lab=vthb}
 C {lab_pin.sym} 580 500 0 0 {name=l74 lab=th1_p}
 C {lab_pin.sym} 620 470 0 1 {name=l75 lab=id2}
 C {lab_pin.sym} 620 500 0 1 {name=l76 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=M20 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 530 0 1 {name=l77 lab=vtop}
 C {lab_pin.sym} 880 500 0 0 {name=l78 lab=th2_n}
 C {lab_pin.sym} 920 470 0 1 {name=l79 lab=id4}
 C {lab_pin.sym} 920 500 0 1 {name=l80 lab=id4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=M21 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=vthb}
 C {lab_pin.sym} 1180 500 0 0 {name=l82 lab=th2_p}
 C {lab_pin.sym} 1220 470 0 1 {name=l83 lab=id4}
@@ -198,3 +198,7 @@ C {lab_pin.sym} 300 970 0 0 {name=l133 lab=vtop}
 C {lab_pin.sym} 300 1030 0 0 {name=l134 lab=vthb}
 C {lab_pin.sym} 280 1000 0 0 {name=l135 lab=VSS}
 T {1.28 MOhm, 4 mV per 3.1 nA unit} 240 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l136 lab=vtop}
+C {lab_pin.sym} 600 1030 0 0 {name=l137 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 540 1050 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ PSEUDO = (0.42, 4)
 HOLD_SWITCH, HOLD_DUMMY = (1, 0.35), (0.5, 0.35)
 GAIN_SWITCH = (0.42, 0.15)
 INVERTER = (0.42, 1)
-HOLD_DRIVER = (0.42, 8)
+SLOW_DRIVER = (0.42, 8)
 UNIT = 6.92              # 0.1 pF MIM unit
 INPUT_UNITS = 66
 
@@ -77,9 +77,8 @@ def devices():
     number = 30
     for source, sink in (("hold", "holdb"), ("holdb", "holdd"), ("GAIN0", "g0n"), ("g0n", "g0p"),
                          ("GAIN1", "g1n"), ("g1n", "g1p")):
-        size = HOLD_DRIVER if sink in ("holdb", "holdd") else INVERTER
-        out += [mos(f"M{number}", "nfet_01v8", sink, source, "VSS", "VSS", *size, "static pin drivers" if number == 30 else ""),
-                mos(f"M{number + 1}", "pfet_01v8", sink, source, "VDD", "VDD", *size, "slow hold edges" if sink == "holdb" else "")]
+        out += [mos(f"M{number}", "nfet_01v8", sink, source, "VSS", "VSS", *SLOW_DRIVER, "slow pin drivers" if number == 30 else ""),
+                mos(f"M{number + 1}", "pfet_01v8", sink, source, "VDD", "VDD", *SLOW_DRIVER)]
         number += 2
 
     # CAPACITORS
@@ -94,11 +93,13 @@ def devices():
             for index in range(4)]
     out.append(cap("Cc1", "bb", "VSS", UNIT, UNIT, "0.1 pF, phase margin"))
 
-    # HOLD EDGES
-    # Weak drivers into 0.2 pF give edges of tens of nanoseconds. A 1 ns release edge kicked vbase and bb
-    # fast enough that the bias sinks on those nets read 7 to 40 % off for a nanosecond.
-    out += [cap(f"Ch{index + 1}", net, "VSS", UNIT, UNIT, "0.2 pF each, slows the switch edges" if index == 0 else "")
-            for index, net in enumerate(("holdb", "holdb", "holdd", "holdd"))]
+    # SWITCH EDGES
+    # Weak drivers into 0.2 pF give edges of tens of nanoseconds. A 1 ns hold release kicked vbase and bb
+    # fast enough that the bias sinks on those nets read 7 to 40 % off for a nanosecond. Slow GAIN edges let
+    # the amplifier take up the switch charge on bb.
+    nets = ("holdb", "holdd", "g0n", "g0p", "g1n", "g1p")
+    out += [cap(f"Ch{index + 1}", net, "VSS", UNIT, UNIT, "0.2 pF on each, slows the switch edges" if index == 0 else "")
+            for index, net in enumerate(net for net in nets for _ in range(2))]
 
     notes = {}
     for device in out:

@@ -134,7 +134,12 @@ def largest_offset(time, value, reference, window):
 def post_startup(folder, supply, temperature):
     final = read_bias_op(folder)
     check_bias(final, test_on=False)
-    nodes = read_wrdata(Path(folder) / "startup_nodes.dat", ["bb", "vbase", "dout"])
+    nodes = read_wrdata(Path(folder) / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
+    for line in ("hold", "holdo"):
+        edges = logic_edges(nodes["x"], nodes[line], supply)
+        if not edges or edges[-1][1] != -1:
+            raise MeasurementError(f"{line} does not fall after the ramp")
+        emit(f"{line}_fall_us", edges[-1][0] * 1e6)
     emit("powerup_bb_mv", largest_offset(nodes["x"], nodes["bb"], nodes["vbase"], POWERUP_WINDOW) * 1e3)
     late = nodes["x"] >= POWERUP_WINDOW[0]
     emit("powerup_dout_high", int(np.any(nodes["dout"][late] > supply / 2)))

@@ -63,3 +63,13 @@ again is a few nanoamperes into about 1 pF. The tail is now 400 nA and the loads
 With the smaller loads, 30 mismatch samples at tt (DC sweeps both ways, scratch deck) give 6.9 mV of
 hysteresis with a sigma of 1.9 mV, so the mean less three sigma is 1.2 mV, and the rising-trip offset
 sigma is 2.1 mV. The hysteresis is therefore larger than the 3 mV first planned.
+
+Threshold steps kicked bb
+-------------------------
+
+At every TH edge ``bb`` jumped by about a quarter of the threshold step (up to 4.6 mV for the step from
+code 111 to 010), through the input pair's gate capacitance, and ``vbase`` followed by up to 0.13 mV
+(``trim_step`` bench, ff_hot). The 1 um by 1 um steering switches also put about 10 fC on ``vtop`` at each
+edge. The steering switches are now 0.42 um by 0.35 um, and a 1 pF MIM across the threshold resistor
+makes each step a 1.5 us exponential, slower than the amplifier's recovery. TH steps now move ``vbase``
+by at most 0.059 mV at ff_hot.

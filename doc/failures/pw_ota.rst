@@ -64,3 +64,21 @@ comparator sinks read 7 to 43 % off for a nanosecond. Outer-side charge dummies 
 because they switch one inverter later. The hold drivers are now 8 um long into 0.2 pF, which gives edges
 of tens of nanoseconds. After the release every bias current stays within 0.6 % and ``bb`` - ``vbase``
 is 0.34 to 0.63 mV at the four corners (``startup`` bench, schematic, one corner at a time).
+
+GAIN steps kicked vbase
+-----------------------
+
+The ``trim_step`` bench at ff_hot moved ``vbase`` by up to 0.13 mV for about 3 us at each GAIN edge,
+against our own limit of 0.1 mV. The plate switch on the ``bb`` side puts its channel charge on a node of
+about 0.6 pF, which kicks ``bb`` by about 1 mV, and a fifth of that reaches ``vbase`` through Cf and Cin.
+Three changes were tried at ff_hot, each one ``trim_step`` run:
+
+- Half-size dummies on ``vbase`` and ``bb`` with switches of twice the width made it 0.245 mV.
+- Full-size dummies with the original switches made it 0.181 mV. Each dummy switches one inverter after
+  its switch and leaves a 10 ns spike.
+- Weak pin drivers into 0.2 pF with those dummies made it 0.229 mV, since the gap between switch and
+  dummy grew with the edge.
+
+Weak drivers into 0.2 pF without dummies worked. An edge of tens of nanoseconds lets the amplifier take
+up the switch charge on ``bb``. The bench now reads 0.046 to 0.092 mV at the four corners (``signoff sim
+... trim_step``, one corner at a time, schematic), with TH steps included.
