@@ -11,8 +11,8 @@ PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TH0", "ipin"), ("TH1", "ipin"), (
 
 SIZES = dict(
     pair=(8, 10),          # input pair
-    diode=(4, 5),          # latch diode loads
-    cross=(4.24, 5),       # cross-coupled loads, B = 1.06
+    diode=(5.66, 7.07),    # latch diode loads
+    cross=(6, 7.07),       # cross-coupled loads, B = 1.06
     second=(1, 4),         # second stage NMOS
     mirror=(1, 4),         # second stage PMOS mirror
     steer=(0.42, 0.35),    # DAC steering, least charge per edge
@@ -28,7 +28,7 @@ def devices(size):
     # INPUT PAIR AND LATCH LOADS
     out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "80 um2, 1.8 mV offset sigma"),
             mos("M2", "pfet_01v8_lvt", "outb", "vtop", "ict", "ict", *size["pair"]),
-            mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "20 um2, light latch nodes"),
+            mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "40 um2, hysteresis sigma 1.9 mV"),
             mos("M4", "nfet_01v8", "outb", "outb", "VSS", "VSS", *size["diode"]),
             mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"], "B = 1.06, about 8 mV hysteresis at tt"),
             mos("M6", "nfet_01v8", "outb", "outa", "VSS", "VSS", *size["cross"])]

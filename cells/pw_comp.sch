@@ -30,24 +30,24 @@ C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtop}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=ict}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=ict}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=7.07 W=5.66 nf=1 mult=1 ad=1.6414 pd=11.9 as=1.6414 ps=11.9 nrd=0.0512367 nrs=0.0512367 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=outa}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=outa}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {20 um2, light latch nodes} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40 um2, hysteresis sigma 1.9 mV} 540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=7.07 W=5.66 nf=1 mult=1 ad=1.6414 pd=11.9 as=1.6414 ps=11.9 nrd=0.0512367 nrs=0.0512367 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=outb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=outb}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=5 W=4.24 nf=1 mult=1 ad=1.2296 pd=9.06 as=1.2296 ps=9.06 nrd=0.0683962 nrs=0.0683962 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=7.07 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=outa}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=outb}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
 T {B = 1.06, about 8 mV hysteresis at tt} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=5 W=4.24 nf=1 mult=1 ad=1.2296 pd=9.06 as=1.2296 ps=9.06 nrd=0.0683962 nrs=0.0683962 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=7.07 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outb}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outa}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}

@@ -90,8 +90,8 @@ limit of the specification was eased. The last column names the bench or test th
        run shows it because corners have no mismatch and transients no device noise.
      - medium
      - Both trips are measured in every ``comp_offset`` sample, and mean hysteresis minus three sigma must
-       stay above zero. The cross-coupled loads were resized to a ratio of 1.06, which gives a mean of
-       about 8 mV and a sigma of about 2.4 mV over 30 samples at tt.
+       stay above zero. The cross-coupled loads have a ratio of 1.06 and 40 um2 each, which gives a mean
+       of about 8.5 mV and a sigma of about 1.9 mV over 30 samples at tt.
      - ``comp_offset`` bench, row ``comp_hysteresis``
    * - 12
      - One ``hold`` released the detector and the amplifier together. At ss_cold ``vdet`` and ``vbase``

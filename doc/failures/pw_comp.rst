@@ -73,3 +73,15 @@ code 111 to 010), through the input pair's gate capacitance, and ``vbase`` follo
 edge. The steering switches are now 0.42 um by 0.35 um, and a 1 pF MIM across the threshold resistor
 makes each step a 1.5 us exponential, slower than the amplifier's recovery. TH steps now move ``vbase``
 by at most 0.059 mV at ff_hot.
+
+Hysteresis margin depended on the sample set
+--------------------------------------------
+
+With 20 um2 latch loads the ``comp_hysteresis`` row read a mean less three sigma of 1.30 mV in one
+``signoff run`` and -0.05 mV in the next, after devices added elsewhere in pw_comp changed the
+mismatch draws. The 30 hysteresis values ran from 3.2 to 16.1 mV with a long upper tail, a sigma near
+2.7 mV around a mean of 8.3 mV. The loads are now 5.66/7.07 and 6/7.07 um, twice the area at the same
+ratio. The same bench gives a sigma of 1.92 mV and a mean less three sigma of 2.72 mV (``signoff sim
+... comp_offset --samples 30``, tt). The larger latch nodes add about 4 us to DOUT's fall, which is now
+34.0 us after the carrier stops at ss_cold, 3.5 us before the sampling instant (``chain`` bench,
+ss_cold).
