@@ -68,18 +68,114 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-DATASHEET_TABLE
+Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run``
+on a clean clone of commit b9de0a6 (2026-12-25), on the schematic. Ranges span the four corners unless
+a corner is named. The delays and swings were read from that run's ``chain`` waveforms, and the trip
+statistics from its 30 ``comp_offset`` samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Bench
+   * - Supply current
+     - TEST low, no carrier
+     - 2.33 uA at tt; 1.83 (ss_cold), 2.24 (ss_hot), 3.14 (ff_hot)
+     - chain
+   * - Sensitivity
+     - 0xCA71 at 20 kb/s, TH 010, GAIN 10
+     - 20 mV peak decoded with no bit error at all four corners; 10 mV peak with TH 000 gives 8 bit errors
+     - chain
+   * - Baseband swing at 20 mV peak
+     - bb - vbase during a long mark
+     - 48.9 mV (tt), 54.6 (ss_cold), 44.9 (ss_hot), 41.6 (ff_hot)
+     - chain waveforms
+   * - DOUT delay
+     - 20 mV peak, from the carrier edge
+     - rise 9.4 to 12.2 us, fall 22.0 to 34.0 us (worst ss_cold)
+     - chain waveforms
+   * - Baseband noise
+     - 1 to 20 kHz, referred to the detector, ss_hot
+     - 42.5 uV rms
+     - noise (.noise estimate)
+   * - Amplifier gain
+     - 5 kHz, GAIN 10
+     - 30.19 to 30.23 dB
+     - ota_loop
+   * - Amplifier high-pass corner
+     - GAIN 10
+     - 1.0 to 2.5 Hz
+     - ota_loop
+   * - Amplifier phase margin
+     - loop gain with real loads
+     - 105.7 to 107.4 deg
+     - ota_loop
+   * - bb - vbase
+     - no carrier, operating point
+     - 0.006 to 0.056 mV
+     - chain
+   * - Threshold (vtop - vthb)
+     - TH 010, operating point, tt
+     - 11.9 mV mean, sigma 0.26 mV
+     - comp_offset, 30 samples
+   * - Rising trip above vthb
+     - TH 010, 10 uV/us ramp, tt
+     - 15.3 mV mean (12.1 to 19.5)
+     - comp_offset, 30 samples
+   * - Falling trip above vthb
+     - TH 010, 10 uV/us ramp, tt
+     - 6.8 mV mean (1.4 to 11.1)
+     - comp_offset, 30 samples
+   * - Comparator offset
+     - rising trip less nominal, tt
+     - sigma 2.02 mV, mean 3.4 mV
+     - comp_offset, 30 samples
+   * - Hysteresis
+     - tt
+     - 8.5 mV mean, sigma 1.9 mV
+     - comp_offset, 30 samples
+   * - Bias current supply rejection
+     - 1.62 to 1.98 V against 1.8 V
+     - 0.12 % worst (ss_cold)
+     - bias_supply
+   * - Bias start-up
+     - 10 us ramp from zero, within 2 %
+     - 25.6 to 38.9 us
+     - startup
+   * - hold and holdo release
+     - 10 us ramp from zero
+     - hold 25.5 to 38.9 us, holdo 59.2 to 92.6 us
+     - startup
+   * - bb - vbase after power-up
+     - 130 to 150 us after the ramp starts
+     - -0.02 to 0.72 mV
+     - startup
+   * - vbase movement on trim steps
+     - every TH and GAIN code, no carrier
+     - 0.046 to 0.092 mV, no DOUT edge
+     - trim_step
+   * - Test buffer gain error
+     - TEST high, 20 pF, 100 mV peak to peak at 10 kHz
+     - 0.07 to 0.20 %
+     - buffer_gain
+   * - Test buffer phase margin
+     - 20 pF
+     - 57.0 to 60.3 deg
+     - buffer_loop
 
 Typical operation
 -----------------
 
 .. image:: chain_tt.png
 
-The plot is the ``chain`` bench at tt (``make demo``, schematic). After 200 us with no carrier the
-pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb`` rises 49 mV above ``vbase`` during a mark.
-DOUT rises 8.2 us after the carrier starts and falls 23.4 to 24.0 us after it stops, because the falling
-trip lies only a few millivolts above the baseline. Both lie inside the 37.5 us sampling instant of each
-bit.
+The plot is the ``chain`` bench at tt (``make demo``, schematic, commit b9de0a6). After 200 us with
+no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb`` rises 49 mV above ``vbase``
+during a mark. DOUT rises 9.8 us after the carrier starts and falls 26.7 to 27.4 us after it stops,
+because ``bb`` decays with a time constant of about 8 us towards a falling trip only a few millivolts
+above the baseline. The slowest fall, 34.0 us at ss_cold, leaves 3.5 us before the 37.5 us sampling
+instant of each bit.
 
 Power-up
 --------
@@ -88,10 +184,11 @@ Power-up
 
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
-``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us. DOUT can pulse
+``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
+bench, CI b9de0a6). DOUT can pulse
 high during the first 20 us while the supply rises and is valid once ``holdo`` has fallen, so a host
 should ignore DOUT for 100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``,
-schematic). HOLD_FIGURES
+schematic, commit b9de0a6).
 
 Trim and test
 -------------
@@ -99,7 +196,7 @@ Trim and test
 The rising threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The design value
 is 4 + 4 x code mV at 27 C, 12 mV at the nominal code 010. Only the nominal code is measured so far.
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most TRIM_FIGURE (``trim_step`` bench), mostly in a kick of about 3 us at each GAIN edge.
+moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI b9de0a6), mostly in a kick of about 3 us at each GAIN edge.
 A TH step settles as a 1.5 us exponential.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. The movement of ``bb`` and of the bias
@@ -118,5 +215,7 @@ Limitations
   ``vbase`` to within their matching.
 - Transient runs carry no device noise. The noise figure is a ``.noise`` estimate at the operating
   point.
-- The stretch goal of decoding at 10 mV peak with TH 000 is missed (7 to 8 bit errors), with no false
-  DOUT edge.
+- The stretch goal of decoding at 10 mV peak with TH 000 is missed (8 bit errors at every corner),
+  with no false DOUT edge.
+- Under mismatch the falling trip came as close as 1.4 mV to ``vthb`` in one of 30 samples at tt. No
+  row covers the falling trip against noise on ``bb`` yet.

@@ -40,7 +40,7 @@ def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic
     folder = Path(folder)
     final = read_bias_op(folder)
     time, currents = bias_columns(folder / "startup_ramp.dat")
-    nodes = read_wrdata(folder / "startup_nodes.dat", ["bb", "vbase", "dout"])
+    nodes = read_wrdata(folder / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
     for port, _ in BIAS:
         if port not in BUFFER:
@@ -52,8 +52,11 @@ def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic
     axes[1].plot(nodes["x"] * 1e6, 1e3 * (nodes["bb"] - nodes["vbase"]), color="tab:green")
     axes[1].set_ylim(-20, 20)
     axes[1].set_ylabel("bb - vbase\n(mV)")
-    axes[2].plot(nodes["x"] * 1e6, nodes["dout"], color="tab:red")
-    axes[2].set_ylabel("DOUT (V)")
+    axes[2].plot(nodes["x"] * 1e6, nodes["dout"], color="tab:red", label="DOUT")
+    axes[2].plot(nodes["x"] * 1e6, nodes["hold"], color="tab:gray", linestyle="--", label="hold")
+    axes[2].plot(nodes["x"] * 1e6, nodes["holdo"], color="black", linestyle=":", label="holdo")
+    axes[2].legend(fontsize=7, loc="upper right")
+    axes[2].set_ylabel("(V)")
     axes[2].set_xlabel("time from the start of the ramp (us)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
