@@ -185,9 +185,8 @@ Power-up
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
-bench, CI b9de0a6). DOUT can pulse
-high during the first 20 us while the supply rises and is valid once ``holdo`` has fallen, so a host
-should ignore DOUT for 100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``,
+bench, CI b9de0a6). At tt DOUT pulses high from about 7 to 20 us while the supply and the bias come up.
+It is valid once ``holdo`` has fallen, so a host should ignore DOUT for 100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``,
 schematic, commit b9de0a6).
 
 Trim and test
@@ -196,8 +195,8 @@ Trim and test
 The rising threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The design value
 is 4 + 4 x code mV at 27 C, 12 mV at the nominal code 010. Only the nominal code is measured so far.
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI b9de0a6), mostly in a kick of about 3 us at each GAIN edge.
-A TH step settles as a 1.5 us exponential.
+moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI b9de0a6), mostly in a kick of about 3 us
+at each GAIN edge. A TH step settles as a 1.5 us exponential.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. The movement of ``bb`` and of the bias
 currents on a TEST edge, the largest carrier that still decodes and the recovery from overload are not
@@ -206,8 +205,9 @@ measured yet.
 Limitations
 -----------
 
-- The kit's res_xhigh_po model loses its temperature coefficient in ngspice, so the drift of the
-  reference current and of the threshold with temperature is not simulated.
+- The kit's res_xhigh_po model loses its temperature coefficient in ngspice. A scratch deck gave
+  634.1 kOhm at 0, 27 and 70 C for the reference resistor's size. The drift of the reference current
+  and of the threshold with the resistor's temperature is therefore not simulated.
 - The kit's poly resistors make almost no thermal noise in ngspice ``.noise``. A scratch deck at tt gave
   1.9 nV/rtHz for a 634 kOhm res_xhigh_po against 103 nV/rtHz for 4kTR. The reference resistor's noise
   is therefore missing from the noise figure. By hand it moves every sink together by about 0.02 %

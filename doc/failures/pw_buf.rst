@@ -6,7 +6,7 @@ All figures below are schematic simulations in ngspice.
 Output switch leakage with TEST low
 -----------------------------------
 
-``/work/scratch/pw_buf/off_ff_hot.sp`` (ff_hot, TEST low, TESTOUT held at
+A scratch deck outside the project (ff_hot, TEST low, TESTOUT held at
 0.45 V) drew 41.6 nA from the supply against the 1 nA limit, all of it
 through the output current switch M9 into TESTOUT. M9 was a pfet_01v8_lvt
 4/0.5 with its source and well on ibo. With TEST low the idle ibo node rises

@@ -6,7 +6,7 @@ All figures below are schematic simulations in ngspice.
 Hysteresis read from a fast ramp
 --------------------------------
 
-The first trip bench (``/work/scratch/pw_comp/trip_tt.sp``, tt) swept bb at
+The first trip deck, a scratch deck outside the project (tt), swept bb at
 12.5 µV/µs and reported 7.2 mV of hysteresis for a latch ratio B of 1.05,
 about twice the value we expected. Close to the trip point the latch
 regenerates very slowly, so it flips late on both edges and the delay shows
@@ -23,7 +23,7 @@ latch flips.
 Hysteresis lost at low input common mode
 ----------------------------------------
 
-``/work/scratch/pw_comp/cm/trip_ff_hot_cm0.35.sp`` (ff_hot, vthb near
+A scratch trip deck at ff_hot (vthb near
 0.37 V) gave 0.1 mV of hysteresis, against 2.1 mV at the nominal 0.46 V. The
 wide pfet_01v8_lvt pair (20/4) needed only 0.19 V of gate drive, so ict sat
 at 0.58 V, while the 4/20 diode loads held outa at 0.51 V. With 68 mV across
@@ -38,7 +38,7 @@ point the pair now keeps 0.25 V, and the hysteresis stays between 3.0 and
 Mismatch runs without the simulator setup
 -----------------------------------------
 
-The first 30-sample mismatch run (``/work/scratch/pw_comp/run_mc.sh``, tt_mm)
+The first 30-sample mismatch run, a scratch script outside the project (tt_mm),
 wrote its per-seed decks into ``mc/`` without a ``.spiceinit``, so ngspice ran
 without the hsa compatibility mode and with its default thread count. It
 reported a hysteresis sigma of 0.71 mV for the 8/10 loads. With the
