@@ -196,7 +196,8 @@ The rising threshold is set by TH as a DAC current into a poly resistor above ``
 is 4 + 4 x code mV at 27 C, 12 mV at the nominal code 010. Only the nominal code is measured so far.
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
 moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI b9de0a6), mostly in a kick of about 3 us
-at each GAIN edge. A TH step settles as a 1.5 us exponential.
+at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
+and its 1 pF MIM.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. The movement of ``bb`` and of the bias
 currents on a TEST edge, the largest carrier that still decodes and the recovery from overload are not
