@@ -136,7 +136,7 @@ statistics from its 30 ``comp_offset`` samples.
      - tt
      - 8.5 mV mean, sigma 1.9 mV
      - comp_offset, 30 samples
-   * - Bias current supply rejection
+   * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
      - 0.12 % worst (ss_cold)
      - bias_supply
@@ -186,8 +186,8 @@ pw_bias starts its reference with two kick detectors and then holds the detector
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
 bench, CI b9de0a6). At tt DOUT pulses high from about 7 to 20 us while the supply and the bias come up.
-It is valid once ``holdo`` has fallen, so a host should ignore DOUT for 100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``,
-schematic, commit b9de0a6).
+It is valid once ``holdo`` has fallen, so a host should ignore DOUT for 100 us after power-up. The
+plot is the ``startup`` bench at tt (``make plots``, schematic, commit b9de0a6).
 
 Trim and test
 -------------
