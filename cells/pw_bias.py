@@ -51,6 +51,21 @@ def cascode_size(units):
     return round(UNIT_WIDTH * units * length, 3), length
 
 
+def delay(letter, source, node, capacitor, side, resets, stages, notes):
+    """A cascoded copy of the P line charging a MIM, held at zero by each reset device, then inverters."""
+    nfet, pfet = "nfet_01v8", "pfet_01v8"
+    charge_note, reset_note, cap_note = notes
+    out = [mos(f"M{letter}P", pfet, source, "pg", "VDD", "VDD", 0.5, 20, charge_note),
+           mos(f"M{letter}PC", pfet, node, "vcp", source, "VDD", 0.42, CASCODE)]
+    out += [mos(name, nfet, node, gate, "VSS", "VSS", 2, 0.5, reset_note if index == 0 else "")
+            for index, (name, gate) in enumerate(resets)]
+    out.append(cap(capacitor, node, "VSS", side, side, cap_note))
+    for index, (before, after) in enumerate(zip((node,) + stages[:-1], stages)):
+        out.append(mos(f"M{letter}IP{index}", pfet, after, before, "VDD", "VDD", 0.42, 1))
+        out.append(mos(f"M{letter}IN{index}", nfet, after, before, "VSS", "VSS", 0.42, 1))
+    return out
+
+
 def devices():
     nfet, pfet = "nfet_01v8", "pfet_01v8"
     out = []
@@ -102,25 +117,16 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # HOLD
-    out.append(mos("MHP", pfet, "hc", "pg", "VDD", "VDD", 0.5, 20, "about 4 nA into 0.15 pF, 20 to 30 us"))
-    out.append(mos("MHPC", pfet, "charge", "vcp", "hc", "VDD", 0.42, CASCODE))
-    out.append(mos("MHR", nfet, "charge", "sense", "VSS", "VSS", 2, 0.5, "reset while kicking"))
-    out.append(mos("MHQ", nfet, "charge", "pkick", "VSS", "VSS", 2, 0.5))
-    out.append(cap("CH", "charge", "VSS", 8.6, 8.6, "hold delay, 0.15 pF, falls before 50 us at ss_hot"))
-    for index, (source, sink) in enumerate((("charge", "h1"), ("h1", "h2"), ("h2", "hold"))):
-        out.append(mos(f"MIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))
-        out.append(mos(f"MIN{index}", nfet, sink, source, "VSS", "VSS", 0.42, 1))
+    out += delay("H", "hc", "charge", "CH", 8.6, (("MHR", "sense"), ("MHQ", "pkick")), ("h1", "h2", "hold"),
+                 ("about 4 nA into 0.15 pF, 20 to 30 us", "reset while kicking",
+                  "hold delay, 0.15 pF, falls before 50 us at ss_hot"))
 
     # AMPLIFIER HOLD
     # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
     # its release reaches bb times 31.6. The second delay starts when hold falls.
-    out.append(mos("MOP", pfet, "oc", "pg", "VDD", "VDD", 0.5, 20, "same charging current as MHP"))
-    out.append(mos("MOPC", pfet, "ocharge", "vcp", "oc", "VDD", 0.42, CASCODE))
-    out.append(mos("MOR", nfet, "ocharge", "hold", "VSS", "VSS", 2, 0.5, "reset while hold is high"))
-    out.append(cap("CO", "ocharge", "VSS", 12.2, 12.2, "0.3 pF, holdo falls 30 to 55 us after hold"))
-    for index, (source, sink) in enumerate((("ocharge", "o1"), ("o1", "o2"), ("o2", "holdo"))):
-        out.append(mos(f"MOIP{index}", pfet, sink, source, "VDD", "VDD", 0.42, 1))
-        out.append(mos(f"MOIN{index}", nfet, sink, source, "VSS", "VSS", 0.42, 1))
+    out += delay("O", "oc", "ocharge", "CO", 12.2, (("MOR", "hold"),), ("o1", "o2", "holdo"),
+                 ("same charging current as MHP", "reset while hold is high",
+                  "0.3 pF, holdo falls 30 to 55 us after hold"))
 
     # MIRROR ARRAY
     for name, polarity, units, copies, length, note in OUTPUTS:

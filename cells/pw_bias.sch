@@ -270,32 +270,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CH model=cap_mim_m3_1 W=8.
 C {lab_pin.sym} 1500 1220 0 0 {name=l174 lab=charge}
 C {lab_pin.sym} 1500 1280 0 0 {name=l175 lab=VSS}
 T {hold delay, 0.15 pF, falls before 50 us at ss_hot} 1440 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MIP0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MHIP0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1280 0 1 {name=l176 lab=h1}
 C {lab_pin.sym} 1780 1250 0 0 {name=l177 lab=charge}
 C {lab_pin.sym} 1820 1220 0 1 {name=l178 lab=VDD}
 C {lab_pin.sym} 1820 1250 0 1 {name=l179 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MIN0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MHIN0 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1220 0 1 {name=l180 lab=h1}
 C {lab_pin.sym} 2080 1250 0 0 {name=l181 lab=charge}
 C {lab_pin.sym} 2120 1280 0 1 {name=l182 lab=VSS}
 C {lab_pin.sym} 2120 1250 0 1 {name=l183 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MIP1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MHIP1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l184 lab=h2}
 C {lab_pin.sym} -20 1500 0 0 {name=l185 lab=h1}
 C {lab_pin.sym} 20 1470 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 20 1500 0 1 {name=l187 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MIN1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MHIN1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 1 {name=l188 lab=h2}
 C {lab_pin.sym} 280 1500 0 0 {name=l189 lab=h1}
 C {lab_pin.sym} 320 1530 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 320 1500 0 1 {name=l191 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MIP2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MHIP2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 1 {name=l192 lab=hold}
 C {lab_pin.sym} 580 1500 0 0 {name=l193 lab=h2}
 C {lab_pin.sym} 620 1470 0 1 {name=l194 lab=VDD}
 C {lab_pin.sym} 620 1500 0 1 {name=l195 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MIN2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MHIN2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l196 lab=hold}
 C {lab_pin.sym} 880 1500 0 0 {name=l197 lab=h2}
 C {lab_pin.sym} 920 1530 0 1 {name=l198 lab=VSS}

@@ -63,9 +63,7 @@ def devices():
     out += [mos("M22", "pfet_01v8_lvt", "fb", "holdb", "xn", "xn", *HOLD_SWITCH, "1 um, low charge injection"),
             mos("M23", "pfet_01v8_lvt", "vbase", "holdb", "xp", "xp", *HOLD_SWITCH),
             mos("M24", "pfet_01v8_lvt", "xn", "holdd", "xn", "xn", *HOLD_DUMMY, "half-size charge dummy"),
-            mos("M25", "pfet_01v8_lvt", "xp", "holdd", "xp", "xp", *HOLD_DUMMY),
-            mos("M44", "pfet_01v8_lvt", "fb", "holdd", "fb", "fb", *HOLD_DUMMY, "outer-side dummies, so the"),
-            mos("M45", "pfet_01v8_lvt", "vbase", "holdd", "vbase", "vbase", *HOLD_DUMMY, "release spares the sinks")]
+            mos("M25", "pfet_01v8_lvt", "xp", "holdd", "xp", "xp", *HOLD_DUMMY)]
 
     # GAIN SWITCHES
     out += [mos("M26", "nfet_01v8", "fb", "g0n", "f0", "VSS", *GAIN_SWITCH, "Cf plate switches"),

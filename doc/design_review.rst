@@ -94,10 +94,11 @@ limit of the specification was eased. The last column names the bench or test th
        of about 8.5 mV and a sigma of about 1.9 mV over 30 samples at tt.
      - ``comp_offset`` bench, row ``comp_hysteresis``
    * - 12
-     - One ``hold`` released the detector and the amplifier together. At ss_cold ``vdet`` and ``vbase``
+     - One ``hold`` released the detector and the amplifier together. At ss_cold (a copy of the
+       ``startup`` deck that also wrote ``bb`` and ``vbase``, schematic) ``vdet`` and ``vbase``
        were still rising at different rates then, and their difference moved by 0.6 mV afterwards. Times
        31.6 that left ``bb`` 22 mV above ``vbase`` and DOUT high, for the high-pass time of about 100 ms.
      - high
      - pw_bias makes a second line, ``holdo``, that falls 30 to 55 us after ``hold`` and releases only the
        amplifier. Its switches have slow edges, so the release does not kick the bias sinks.
-     - ``startup`` bench, rows ``powerup_offset_low``, ``powerup_offset_high`` and ``powerup_quiet``
+     - ``startup`` bench, rows ``powerup_offset`` and ``powerup_quiet``

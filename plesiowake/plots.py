@@ -15,6 +15,15 @@ CHAIN_RUN = Path("build/signoff/plesiowake.sim.chain/spec/chain/tt")
 STARTUP_RUN = Path("build/signoff/plesiowake.sim.startup/spec/startup/tt")
 
 
+def finish(figure, axes, title, out):
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic, tt"):
     data = read_wrdata(Path(folder) / "chain.dat", ["dout", "idd", "bb", "vbase", "vdet", "env"])
     time = data["x"] * 1e6
@@ -28,12 +37,7 @@ def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic,
     axes[3].plot(time, data["dout"], color="tab:red")
     axes[3].set_ylabel("DOUT (V)")
     axes[3].set_xlabel("time (us)")
-    for axis in axes:
-        axis.grid(True, alpha=0.3)
-    axes[0].set_title(title)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axes, title, out)
 
 
 def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic, tt"):
@@ -58,12 +62,7 @@ def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic
     axes[2].legend(fontsize=7, loc="upper right")
     axes[2].set_ylabel("(V)")
     axes[2].set_xlabel("time from the start of the ramp (us)")
-    for axis in axes:
-        axis.grid(True, alpha=0.3)
-    axes[0].set_title(title)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axes, title, out)
 
 
 FIGURES = {"demo": (chain_figure, CHAIN_RUN), "startup": (startup_figure, STARTUP_RUN)}

@@ -146,3 +146,40 @@ def test_startup_without_node_file_fails(tmp_path):
     write_bias(tmp_path)
     with pytest.raises(MeasurementError):
         post.post_startup(tmp_path, 1.8, 27)
+
+
+def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_high=False):
+    time = np.linspace(0, 150e-6, 1501)
+    ramp = np.clip(time / 10e-6, 0, 1) * 1.8
+    vbase = np.full_like(time, 0.47)
+    columns = [vbase + offset, vbase, np.full_like(time, 1.8 if dout_high else 0.0),
+               np.where(time < hold_fall, ramp, 0.0), np.where(time < holdo_fall, ramp, 0.0)]
+    rows = [[value for column in columns for value in (moment, column[index])] for index, moment in enumerate(time)]
+    (folder / "startup_nodes.dat").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_startup_hold_edges_and_offset(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_nodes(tmp_path, hold_fall=30e-6, holdo_fall=70e-6, offset=-0.5e-3)
+    with pytest.raises(MeasurementError):     # the bias columns are not written here
+        post.post_startup(tmp_path, 1.8, 27)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["hold_fall_us"]) == pytest.approx(30, abs=0.2)
+    assert float(printed["holdo_fall_us"]) == pytest.approx(70, abs=0.2)
+    assert float(printed["powerup_bb_mv"]) == pytest.approx(-0.5)
+    assert printed["powerup_dout_high"] == "0"
+
+
+def test_startup_dout_high_is_counted(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_nodes(tmp_path, dout_high=True)
+    with pytest.raises(MeasurementError):
+        post.post_startup(tmp_path, 1.8, 27)
+    assert "powerup_dout_high = 1" in capsys.readouterr().out
+
+
+def test_startup_holdo_that_never_falls_fails(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_nodes(tmp_path, holdo_fall=1.0)
+    with pytest.raises(MeasurementError, match="holdo does not fall"):
+        post.post_startup(tmp_path, 1.8, 27)

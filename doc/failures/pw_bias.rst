@@ -73,12 +73,13 @@ Trapezoidal ringing in the start-up probes
 ------------------------------------------
 
 The first full ``startup`` runs reported ``igen`` 2.7 % above its operating-point value 60 us into the
-start from the held-off reference at tt, and the post stopped with the waveform outside its band. Every
-node voltage of pw_bias matched the operating point within 0.3 mV at that time. Extra 0 V probes in
-pw_det showed currents that alternated sign from one time step to the next, by up to 120 nA, with a
+start from the held-off reference at tt, and the post stopped with the waveform outside its band. In a
+copy of that deck (tt, schematic) every node voltage of pw_bias matched the operating point within
+0.3 mV at that time, and extra 0 V probes in pw_det showed currents that alternated sign from one time step to the next, by up to 120 nA, with a
 mean equal to the operating-point value. The trapezoidal rule rings in capacitor currents, and the
 output samples of the deck happened to pick one phase of the ring. The ``startup`` deck now uses Gear
-integration, and the same start reads within 0.1 % of the operating point.
+integration, and the same start reads within 0.1 % of the operating point (``startup`` bench, tt,
+schematic).
 
 Hold fell after 50 us
 ---------------------

@@ -56,14 +56,15 @@ difference, which is roughly 90 us after they stop moving.
 Power-up offset in the receiver
 -------------------------------
 
-The case above showed up in the receiver's ``startup`` bench. At ss_cold the single ``hold`` fell at
-30 us, ``vdet`` - ``vbase`` moved by 0.6 mV afterwards, and ``bb`` settled 22 mV above ``vbase`` with
+The case above showed up in a copy of the receiver's ``startup`` deck that also wrote ``bb``, ``vbase``
+and ``vdet`` (ss_cold, schematic). The single ``hold`` fell at 30 us, ``vdet`` - ``vbase`` moved by 0.6 mV afterwards, and ``bb`` settled 22 mV above ``vbase`` with
 DOUT high. The amplifier now has its own hold line, ``holdo``, which pw_bias releases 30 to 55 us after
 ``hold``. With fast switch edges that release kicked ``vbase`` and ``bb`` so sharply that the replica and
 comparator sinks read 7 to 43 % off for a nanosecond. Outer-side charge dummies alone made it worse,
-because they switch one inverter later. The hold drivers are now 8 um long into 0.2 pF, which gives edges
+because they switch one inverter later, and with slow edges they changed nothing, so they were left out. The hold drivers are now 8 um long into 0.2 pF, which gives edges
 of tens of nanoseconds. After the release every bias current stays within 0.6 % and ``bb`` - ``vbase``
-is 0.34 to 0.63 mV at the four corners (``startup`` bench, schematic, one corner at a time).
+stays within 0.72 mV at the four corners (``startup`` bench and its copy, schematic, one corner at a
+time).
 
 GAIN steps kicked vbase
 -----------------------
