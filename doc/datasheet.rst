@@ -69,7 +69,7 @@ Electrical characteristics
 --------------------------
 
 Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run``
-on a clean clone of commit b9de0a6 (2026-12-25), on the schematic. Ranges span the four corners unless
+on a clean clone of commit 772375b (2026-12-25), on the schematic. Ranges span the four corners unless
 a corner is named. The delays and swings were read from that run's ``chain`` waveforms, and the trip
 statistics from its 30 ``comp_offset`` samples.
 
@@ -114,7 +114,7 @@ statistics from its 30 ``comp_offset`` samples.
      - ota_loop
    * - bb - vbase
      - no carrier, operating point
-     - 0.006 to 0.056 mV
+     - 0.029 to 0.057 mV
      - chain
    * - Threshold (vtop - vthb)
      - TH 010, operating point, tt
@@ -150,7 +150,7 @@ statistics from its 30 ``comp_offset`` samples.
      - startup
    * - bb - vbase after power-up
      - 130 to 150 us after the ramp starts
-     - -0.02 to 0.72 mV
+     - 0.02 to 0.72 mV
      - startup
    * - vbase movement on trim steps
      - every TH and GAIN code, no carrier
@@ -162,7 +162,7 @@ statistics from its 30 ``comp_offset`` samples.
      - buffer_gain
    * - Test buffer phase margin
      - 20 pF
-     - 57.0 to 60.3 deg
+     - 56.9 to 60.3 deg
      - buffer_loop
 
 Typical operation
@@ -170,9 +170,9 @@ Typical operation
 
 .. image:: chain_tt.png
 
-The plot is the ``chain`` bench at tt (``make demo``, schematic, commit b9de0a6). After 200 us with
+The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b). After 200 us with
 no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb`` rises 49 mV above ``vbase``
-during a mark. DOUT rises 9.8 us after the carrier starts and falls 26.7 to 27.4 us after it stops,
+during a mark. DOUT rises 9.8 us after the carrier starts and falls 26.8 to 27.4 us after it stops,
 because ``bb`` decays with a time constant of about 8 us towards a falling trip only a few millivolts
 above the baseline. The slowest fall, 34.0 us at ss_cold, leaves 3.5 us before the 37.5 us sampling
 instant of each bit.
@@ -185,9 +185,9 @@ Power-up
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
-bench, CI b9de0a6). At tt DOUT pulses high from about 7 to 20 us while the supply and the bias come up.
+bench, CI 772375b). At tt DOUT pulses high from about 7 to 20 us while the supply and the bias come up.
 It is valid once ``holdo`` has fallen, so a host should ignore DOUT for 100 us after power-up. The
-plot is the ``startup`` bench at tt (``make plots``, schematic, commit b9de0a6).
+plot is the ``startup`` bench at tt (``make plots``, schematic, commit 772375b).
 
 Trim and test
 -------------
@@ -195,7 +195,7 @@ Trim and test
 The rising threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The design value
 is 4 + 4 x code mV at 27 C, 12 mV at the nominal code 010. Only the nominal code is measured so far.
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI b9de0a6), mostly in a kick of about 3 us
+moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI 772375b), mostly in a kick of about 3 us
 at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
 and its 1 pF MIM.
 

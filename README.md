@@ -22,43 +22,43 @@ gates are held by separate bias stacks, so the currents stay flat over supply an
 
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
 loads), simulated in ngspice by `signoff run signoff/plesiowake.toml` inside `.ci/run` on a clean clone
-of commit b9de0a6 on 2026-12-25 ("CI b9de0a6" below). Nothing is drawn or extracted yet. Each row is
+of commit 772375b on 2026-12-25 ("CI 772375b" below). Nothing is drawn or extracted yet. Each row is
 measured at the four corners unless it names one, and the worst corner is given.
 
 Rows of the specification:
 
 | Row | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|---|
-| decode_typical | bit errors, 0xCA71 at 20 kb/s, 20 mV peak, tt | 0 | 0 | tt | CI b9de0a6, schematic |
-| quiet_typical | DOUT edges in 200 us with no carrier, tt | 0 | 0 | tt | CI b9de0a6, schematic |
-| decode | bit errors, every corner | 0 | 0 | all four | CI b9de0a6, schematic |
-| quiet | DOUT edges with no carrier, every corner | 0 | 0 | all four | CI b9de0a6, schematic |
-| supply_current | supply current, TEST low (uA) | at most 4 | 2.33 | tt | CI b9de0a6, schematic |
-| noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.5 | ss_hot | CI b9de0a6, schematic |
-| bias_supply | bias current change over 1.62 to 1.98 V (%) | at most 2 | 0.12 | ss_cold | CI b9de0a6, schematic |
-| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 38.9 | ss_hot | CI b9de0a6, schematic |
-| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 2.02 | tt | CI b9de0a6, schematic |
-| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.20 | ff_hot | CI b9de0a6, schematic |
-| ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.7 | tt | CI b9de0a6, schematic |
-| buffer_stability | buffer loop phase margin (deg) | at least 45 | 57.0 | ff_hot | CI b9de0a6, schematic |
+| decode_typical | bit errors, 0xCA71 at 20 kb/s, 20 mV peak, tt | 0 | 0 | tt | CI 772375b, schematic |
+| quiet_typical | DOUT edges in 200 us with no carrier, tt | 0 | 0 | tt | CI 772375b, schematic |
+| decode | bit errors, every corner | 0 | 0 | all four | CI 772375b, schematic |
+| quiet | DOUT edges with no carrier, every corner | 0 | 0 | all four | CI 772375b, schematic |
+| supply_current | supply current, TEST low (uA) | at most 4 | 2.33 | tt | CI 772375b, schematic |
+| noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.5 | ss_hot | CI 772375b, schematic |
+| bias_supply | bias current change over 1.62 to 1.98 V (%) | at most 2 | 0.12 | ss_cold | CI 772375b, schematic |
+| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 38.9 | ss_hot | CI 772375b, schematic |
+| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 2.02 | tt | CI 772375b, schematic |
+| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.20 | ff_hot | CI 772375b, schematic |
+| ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.7 | tt | CI 772375b, schematic |
+| buffer_stability | buffer loop phase margin (deg) | at least 45 | 56.9 | ff_hot | CI 772375b, schematic |
 | model_agreement | model against transistors on bb amplitude (%) | at most 10 | not built | pending | - |
-| decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 8, missed | all four | CI b9de0a6, schematic |
-| quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four | CI b9de0a6, schematic |
+| decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 8, missed | all four | CI 772375b, schematic |
+| quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four | CI 772375b, schematic |
 
 Our own rows, from the design review:
 
 | Row | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|---|
-| trim_vbase | vbase movement while TH and GAIN step (mV) | at most 0.1 | 0.092 | ff_hot | CI b9de0a6, schematic |
-| trim_quiet | DOUT edges while TH and GAIN step | 0 | 0 | all four | CI b9de0a6, schematic |
-| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.056 | ff_hot | CI b9de0a6, schematic |
-| tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 249 | ss_cold | CI b9de0a6, schematic |
-| ota_gain_low, ota_gain_high | amplifier closed-loop gain at 5 kHz (dB) | 29.5 to 30.5 | 30.19 to 30.23 | ss_hot, tt | CI b9de0a6, schematic |
-| ota_highpass | amplifier high-pass corner (Hz) | at most 50 | 2.48 | ff_hot | CI b9de0a6, schematic |
-| comp_hysteresis | hysteresis, mean less three sigma, 30 samples (mV) | at least 0 | 2.72 | tt | CI b9de0a6, schematic |
-| powerup_offset_low, powerup_offset_high | bb - vbase 130 to 150 us after power-up (mV) | within 3 | 0.72 | ss_cold | CI b9de0a6, schematic |
-| powerup_quiet | DOUT high 130 to 150 us after power-up | 0 | 0 | all four | CI b9de0a6, schematic |
-| decode_settled | bit errors from the settled baseline of a repeated pattern | 0 | 0 | all four | CI b9de0a6, schematic |
+| trim_vbase | vbase movement while TH and GAIN step (mV) | at most 0.1 | 0.092 | ff_hot | CI 772375b, schematic |
+| trim_quiet | DOUT edges while TH and GAIN step | 0 | 0 | all four | CI 772375b, schematic |
+| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.057 | ff_hot | CI 772375b, schematic |
+| tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 249 | ss_cold | CI 772375b, schematic |
+| ota_gain_low, ota_gain_high | amplifier closed-loop gain at 5 kHz (dB) | 29.5 to 30.5 | 30.19 to 30.23 | ss_hot, tt | CI 772375b, schematic |
+| ota_highpass | amplifier high-pass corner (Hz) | at most 50 | 2.48 | ff_hot | CI 772375b, schematic |
+| comp_hysteresis | hysteresis, mean less three sigma, 30 samples (mV) | at least 0 | 2.72 | tt | CI 772375b, schematic |
+| powerup_offset | bb - vbase 130 to 150 us after power-up (mV) | within 3 | 0.72 | ss_cold | CI 772375b, schematic |
+| powerup_quiet | DOUT high 130 to 150 us after power-up | 0 | 0 | all four | CI 772375b, schematic |
+| decode_settled | bit errors from the settled baseline of a repeated pattern | 0 | 0 | all four | CI 772375b, schematic |
 
 The noise figure is a `.noise` estimate at the operating point. It lacks the thermal noise of the
 kit's poly resistors, whose models make almost none in ngspice (see the datasheet). The verdict of that run is
