@@ -4,13 +4,13 @@
 
 * BIAS
 * The detector sinks are mirror outputs wired straight to the follower sources.
-xbias VDD VSS hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ibt ibo pw_bias
+xbias VDD VSS hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
 
 * SIGNAL CHAIN
 xdet VDD VSS RFIN hold igen vdet vbase vthb pw_det
 * The amplifier's feedback input fb is joined to bb here, so that the loop bench can open it.
 xota VDD VSS holdo GAIN0 GAIN1 iota iocn iocp vdet vbase bb bb pw_ota
-xcomp VDD VSS TH0 TH1 TH2 ict ico id0 id1 id2 id4 bb vthb DOUT pw_comp
+xcomp VDD VSS holdo TH0 TH1 TH2 ict ico id0 id1 id2 id4 ihy bb vthb DOUT pw_comp
 * The buffer's inverting input is joined to TESTOUT here, so that the loop bench can open it.
 xbuf VDD VSS TEST ibt ibo bb TESTOUT TESTOUT pw_buf
 
@@ -32,6 +32,7 @@ cw_id0 id0 VSS 15f
 cw_id1 id1 VSS 15f
 cw_id2 id2 VSS 15f
 cw_id4 id4 VSS 15f
+cw_ihy ihy VSS 15f
 cw_ibt ibt VSS 20f
 cw_ibo ibo VSS 20f
 

@@ -13,7 +13,7 @@ PORTS = [
     ("VDD", "iopin"), ("VSS", "iopin"), ("hold", "opin"), ("holdo", "opin"),
     ("isig", "iopin"), ("irep", "iopin"), ("ithr", "iopin"), ("iocp", "iopin"), ("ico", "iopin"),
     ("igen", "iopin"), ("iota", "iopin"), ("iocn", "iopin"), ("ict", "iopin"),
-    ("id0", "iopin"), ("id1", "iopin"), ("id2", "iopin"), ("id4", "iopin"),
+    ("id0", "iopin"), ("id1", "iopin"), ("id2", "iopin"), ("id4", "iopin"), ("ihy", "iopin"),
     ("ibt", "iopin"), ("ibo", "iopin"),
 ]
 
@@ -22,7 +22,7 @@ PORTS = [
 OUTPUTS = [
     ("isig", "n", 4, 1, 5, "signal follower sink, 100 nA, 100 um2"),
     ("irep", "n", 4, 1, 5, "replica sink, 100 um2"),
-    ("ithr", "n", 5.0, 1, 5, "threshold sink, 100 nA plus DAC"),
+    ("ithr", "n", 5.125, 1, 5, "threshold sink, 100 nA plus DAC and hysteresis"),
     ("iocp", "n", 1, 1, 5, "OTA P cascode stack"),
     ("ico", "p", 0.76, 1, 6.6, "comparator output stage"),
     ("igen", "p", 4, 1, 5, "detector gate generator, 100 nA"),
@@ -33,6 +33,7 @@ OUTPUTS = [
     ("id1", "p", 0.1, 1, 20, ""),
     ("id2", "p", 0.1, 2, 20, ""),
     ("id4", "p", 0.1, 4, 20, ""),
+    ("ihy", "p", 0.1, 1, 20, "comparator hysteresis unit"),
     ("ibt", "p", 24, 1, 1, "buffer tail, 1 uA, short L runs 1.7x"),
     ("ibo", "p", 36, 1, 1, "buffer output stage, 1.5 uA"),
 ]
@@ -136,7 +137,7 @@ def devices():
                                             else (pfet, "pg", "vcp", "VDD", "VDD"))
         for copy in range(copies):
             suffix = f"_{copy}" if copies > 1 else ""
-            if name.startswith("id"):
+            if name.startswith("id") or name == "ihy":
                 out.append(mos(f"MS{name}{suffix}", model, f"y{name}{suffix}", gate, rail, body, 2, 20,
                                "pair in series, 2.5 nA, tracks to 9 %" if copy == 0 else ""))
                 out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, f"y{name}{suffix}", body, 2, 20))

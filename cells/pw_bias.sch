@@ -22,8 +22,9 @@ C {iopin.sym} -400 -140 0 0 {name=p13 lab=id0}
 C {iopin.sym} -400 -120 0 0 {name=p14 lab=id1}
 C {iopin.sym} -400 -100 0 0 {name=p15 lab=id2}
 C {iopin.sym} -400 -80 0 0 {name=p16 lab=id4}
-C {iopin.sym} -400 -60 0 0 {name=p17 lab=ibt}
-C {iopin.sym} -400 -40 0 0 {name=p18 lab=ibo}
+C {iopin.sym} -400 -60 0 0 {name=p17 lab=ihy}
+C {iopin.sym} -400 -40 0 0 {name=p18 lab=ibt}
+C {iopin.sym} -400 -20 0 0 {name=p19 lab=ibo}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=p1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
@@ -373,13 +374,13 @@ C {lab_pin.sym} 320 1970 0 1 {name=l250 lab=irep}
 C {lab_pin.sym} 280 2000 0 0 {name=l251 lab=vcn}
 C {lab_pin.sym} 320 2030 0 1 {name=l252 lab=xirep}
 C {lab_pin.sym} 320 2000 0 1 {name=l253 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MOithr L=5 W=25 nf=1 mult=1 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MOithr L=5 W=25.625 nf=1 mult=1 ad=7.43125 pd=51.83 as=7.43125 ps=51.83 nrd=0.0113171 nrs=0.0113171 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 1 {name=l254 lab=xithr}
 C {lab_pin.sym} 580 2000 0 0 {name=l255 lab=ng}
 C {lab_pin.sym} 620 2030 0 1 {name=l256 lab=VSS}
 C {lab_pin.sym} 620 2000 0 1 {name=l257 lab=VSS}
-T {threshold sink, 100 nA plus DAC} 540 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MCithr L=0.5 W=12.5 nf=1 mult=1 ad=3.625 pd=25.58 as=3.625 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {threshold sink, 100 nA plus DAC and hysteresis} 540 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MCithr L=0.5 W=12.812 nf=1 mult=1 ad=3.71548 pd=26.204 as=3.71548 ps=26.204 nrd=0.022635 nrs=0.022635 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1970 0 1 {name=l258 lab=ithr}
 C {lab_pin.sym} 880 2000 0 0 {name=l259 lab=vcn}
 C {lab_pin.sym} 920 2030 0 1 {name=l260 lab=xithr}
@@ -574,25 +575,41 @@ C {lab_pin.sym} 2120 3030 0 1 {name=l402 lab=id4}
 C {lab_pin.sym} 2080 3000 0 0 {name=l403 lab=vcp}
 C {lab_pin.sym} 2120 2970 0 1 {name=l404 lab=xid4_3}
 C {lab_pin.sym} 2120 3000 0 1 {name=l405 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3250 0 0 {name=MOibt L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3280 0 1 {name=l406 lab=xibt}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3250 0 0 {name=MSihy L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3280 0 1 {name=l406 lab=yihy}
 C {lab_pin.sym} -20 3250 0 0 {name=l407 lab=pg}
 C {lab_pin.sym} 20 3220 0 1 {name=l408 lab=VDD}
 C {lab_pin.sym} 20 3250 0 1 {name=l409 lab=VDD}
-T {buffer tail, 1 uA, short L runs 1.7x} -60 3300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3250 0 0 {name=MCibt L=0.5 W=60 nf=1 mult=1 ad=17.4 pd=120.58 as=17.4 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 3280 0 1 {name=l410 lab=ibt}
-C {lab_pin.sym} 280 3250 0 0 {name=l411 lab=vcp}
-C {lab_pin.sym} 320 3220 0 1 {name=l412 lab=xibt}
+T {pair in series, 2.5 nA, tracks to 9 %} -60 3300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3250 0 0 {name=MOihy L=20 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3280 0 1 {name=l410 lab=xihy}
+C {lab_pin.sym} 280 3250 0 0 {name=l411 lab=pg}
+C {lab_pin.sym} 320 3220 0 1 {name=l412 lab=yihy}
 C {lab_pin.sym} 320 3250 0 1 {name=l413 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3250 0 0 {name=MOibo L=1 W=36 nf=1 mult=1 ad=10.44 pd=72.58 as=10.44 ps=72.58 nrd=0.00805556 nrs=0.00805556 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 3280 0 1 {name=l414 lab=xibo}
-C {lab_pin.sym} 580 3250 0 0 {name=l415 lab=pg}
-C {lab_pin.sym} 620 3220 0 1 {name=l416 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3250 0 0 {name=MCihy L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3280 0 1 {name=l414 lab=ihy}
+C {lab_pin.sym} 580 3250 0 0 {name=l415 lab=vcp}
+C {lab_pin.sym} 620 3220 0 1 {name=l416 lab=xihy}
 C {lab_pin.sym} 620 3250 0 1 {name=l417 lab=VDD}
-T {buffer output stage, 1.5 uA} 540 3300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 3250 0 0 {name=MCibo L=0.5 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.00322222 nrs=0.00322222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 3280 0 1 {name=l418 lab=ibo}
-C {lab_pin.sym} 880 3250 0 0 {name=l419 lab=vcp}
-C {lab_pin.sym} 920 3220 0 1 {name=l420 lab=xibo}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3250 0 0 {name=MOibt L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3280 0 1 {name=l418 lab=xibt}
+C {lab_pin.sym} 880 3250 0 0 {name=l419 lab=pg}
+C {lab_pin.sym} 920 3220 0 1 {name=l420 lab=VDD}
 C {lab_pin.sym} 920 3250 0 1 {name=l421 lab=VDD}
+T {buffer tail, 1 uA, short L runs 1.7x} 840 3300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3250 0 0 {name=MCibt L=0.5 W=60 nf=1 mult=1 ad=17.4 pd=120.58 as=17.4 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3280 0 1 {name=l422 lab=ibt}
+C {lab_pin.sym} 1180 3250 0 0 {name=l423 lab=vcp}
+C {lab_pin.sym} 1220 3220 0 1 {name=l424 lab=xibt}
+C {lab_pin.sym} 1220 3250 0 1 {name=l425 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3250 0 0 {name=MOibo L=1 W=36 nf=1 mult=1 ad=10.44 pd=72.58 as=10.44 ps=72.58 nrd=0.00805556 nrs=0.00805556 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3280 0 1 {name=l426 lab=xibo}
+C {lab_pin.sym} 1480 3250 0 0 {name=l427 lab=pg}
+C {lab_pin.sym} 1520 3220 0 1 {name=l428 lab=VDD}
+C {lab_pin.sym} 1520 3250 0 1 {name=l429 lab=VDD}
+T {buffer output stage, 1.5 uA} 1440 3300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3250 0 0 {name=MCibo L=0.5 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.00322222 nrs=0.00322222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3280 0 1 {name=l430 lab=ibo}
+C {lab_pin.sym} 1780 3250 0 0 {name=l431 lab=vcp}
+C {lab_pin.sym} 1820 3220 0 1 {name=l432 lab=xibo}
+C {lab_pin.sym} 1820 3250 0 1 {name=l433 lab=VDD}

@@ -5,8 +5,8 @@ import sys
 
 from schematic import cap, mos, res, write
 
-PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TH0", "ipin"), ("TH1", "ipin"), ("TH2", "ipin"), ("ict", "ipin"),
-         ("ico", "ipin"), ("id0", "ipin"), ("id1", "ipin"), ("id2", "ipin"), ("id4", "ipin"), ("bb", "ipin"),
+PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("holdo", "ipin"), ("TH0", "ipin"), ("TH1", "ipin"), ("TH2", "ipin"), ("ict", "ipin"),
+         ("ico", "ipin"), ("id0", "ipin"), ("id1", "ipin"), ("id2", "ipin"), ("id4", "ipin"), ("ihy", "ipin"), ("bb", "ipin"),
          ("vthb", "iopin"), ("DOUT", "opin")]
 
 SIZES = dict(
@@ -59,6 +59,7 @@ def devices(size):
                 mos(f"M{number + 2}", "pfet_01v8", f"th{bit}_p", f"th{bit}_n", "VDD", "VDD", 0.42, 0.5),
                 mos(f"M{number + 3}", "nfet_01v8", f"th{bit}_p", f"th{bit}_n", "VSS", "VSS", 0.42, 0.5)]
         number += 4
+    out.append(mos("M34", "pfet_01v8_lvt", "vthb", "VSS", "ihy", "ihy", *size["steer"], "hysteresis unit, idle"))
     out.append(res("R1", "res_xhigh_po_0p35", "vtop", "vthb", "VSS", 0.35, size["threshold"],
                    "1.28 MOhm, 4 mV per 3.1 nA unit"))
     out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))

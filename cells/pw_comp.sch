@@ -7,18 +7,20 @@ E {}
 T {Typed out by cells/pw_comp.py; edit the script, not this file.} -400 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -400 -360 0 0 {name=p2 lab=TH0}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=TH1}
-C {ipin.sym} -400 -320 0 0 {name=p4 lab=TH2}
-C {ipin.sym} -400 -300 0 0 {name=p5 lab=ict}
-C {ipin.sym} -400 -280 0 0 {name=p6 lab=ico}
-C {ipin.sym} -400 -260 0 0 {name=p7 lab=id0}
-C {ipin.sym} -400 -240 0 0 {name=p8 lab=id1}
-C {ipin.sym} -400 -220 0 0 {name=p9 lab=id2}
-C {ipin.sym} -400 -200 0 0 {name=p10 lab=id4}
-C {ipin.sym} -400 -180 0 0 {name=p11 lab=bb}
-C {iopin.sym} -400 -160 0 0 {name=p12 lab=vthb}
-C {opin.sym} -400 -140 0 0 {name=p13 lab=DOUT}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=holdo}
+C {ipin.sym} -400 -340 0 0 {name=p3 lab=TH0}
+C {ipin.sym} -400 -320 0 0 {name=p4 lab=TH1}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=TH2}
+C {ipin.sym} -400 -280 0 0 {name=p6 lab=ict}
+C {ipin.sym} -400 -260 0 0 {name=p7 lab=ico}
+C {ipin.sym} -400 -240 0 0 {name=p8 lab=id0}
+C {ipin.sym} -400 -220 0 0 {name=p9 lab=id1}
+C {ipin.sym} -400 -200 0 0 {name=p10 lab=id2}
+C {ipin.sym} -400 -180 0 0 {name=p11 lab=id4}
+C {ipin.sym} -400 -160 0 0 {name=p12 lab=ihy}
+C {ipin.sym} -400 -140 0 0 {name=p13 lab=bb}
+C {iopin.sym} -400 -120 0 0 {name=p14 lab=vthb}
+C {opin.sym} -400 -100 0 0 {name=p15 lab=DOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bb}
@@ -193,12 +195,18 @@ C {lab_pin.sym} 20 970 0 1 {name=l129 lab=th2_p}
 C {lab_pin.sym} -20 1000 0 0 {name=l130 lab=th2_n}
 C {lab_pin.sym} 20 1030 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1000 0 0 {name=R1 W=0.35 L=173 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 970 0 0 {name=l133 lab=vtop}
-C {lab_pin.sym} 300 1030 0 0 {name=l134 lab=vthb}
-C {lab_pin.sym} 280 1000 0 0 {name=l135 lab=VSS}
-T {1.28 MOhm, 4 mV per 3.1 nA unit} 240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l136 lab=vtop}
-C {lab_pin.sym} 600 1030 0 0 {name=l137 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M34 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 1 {name=l133 lab=vthb}
+C {lab_pin.sym} 280 1000 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 320 970 0 1 {name=l135 lab=ihy}
+C {lab_pin.sym} 320 1000 0 1 {name=l136 lab=ihy}
+T {hysteresis unit, idle} 240 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1000 0 0 {name=R1 W=0.35 L=173 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 970 0 0 {name=l137 lab=vtop}
+C {lab_pin.sym} 600 1030 0 0 {name=l138 lab=vthb}
+C {lab_pin.sym} 580 1000 0 0 {name=l139 lab=VSS}
+T {1.28 MOhm, 4 mV per 3.1 nA unit} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 970 0 0 {name=l140 lab=vtop}
+C {lab_pin.sym} 900 1030 0 0 {name=l141 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 840 1050 0 0 0.2 0.2 {}
