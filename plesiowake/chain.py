@@ -10,6 +10,7 @@ BIT_TIME = 50e-6          # 20 kb/s
 PATTERN_START = 200e-6    # after 200 us with no carrier
 SAMPLE_DELAY = 37.5e-6    # DOUT is read this long after each bit starts
 IDD_WINDOW = (50e-6, 200e-6)
+EYE_STEP = 0.1e-6         # resolution of the sampling offset
 
 
 def pattern_bits(pattern=PATTERN, count=PATTERN_BITS):
@@ -40,6 +41,39 @@ def bit_errors(time, dout, supply, bits=None, start=PATTERN_START, bit_time=BIT_
     window = time >= start
     edges = logic_edges(time[window], np.asarray(dout, float)[window], supply)
     return wrong + max(0, len(edges) - own_edges(bits))
+
+
+def eye(time, dout, supply, bits=None, start=PATTERN_START, bit_time=BIT_TIME, step=EYE_STEP):
+    """The widest window of sampling offsets, within a bit, at which every bit reads right.
+
+    Returns (opening, closing) as offsets from the bit's start in seconds, or None when no offset reads
+    every bit. A level between the logic thresholds reads wrong.
+    """
+    bits = np.array(pattern_bits() if bits is None else list(bits))
+    time, dout = np.asarray(time, float), np.asarray(dout, float)
+    if time[-1] < start + len(bits) * bit_time:
+        raise MeasurementError("the record ends before the last bit does")
+    offsets = np.arange(int(round(bit_time / step))) * step
+    instants = start + np.arange(len(bits))[:, None] * bit_time + offsets[None, :]
+    levels = np.interp(instants, time, dout)
+    right = np.where(bits[:, None] == 1, levels >= 0.7 * supply, levels <= 0.3 * supply).all(axis=0)
+    best, run_start = None, None
+    for index, good in enumerate([*right, False]):
+        if good and run_start is None:
+            run_start = index
+        elif not good and run_start is not None:
+            if best is None or index - run_start > best[1] - best[0]:
+                best = (run_start, index)
+            run_start = None
+    if best is None:
+        return None
+    return float(offsets[best[0]]), float(offsets[best[1] - 1] + step)
+
+
+def eye_margin(window, instant=SAMPLE_DELAY):
+    """Distance from the sampling instant to the nearer edge of the window, negative outside it."""
+    opening, closing = window
+    return min(instant - opening, closing - instant)
 
 
 def idle_toggles(time, dout, supply, end=PATTERN_START):

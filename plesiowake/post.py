@@ -27,10 +27,20 @@ BUFFER_HZ = 10e3
 GAIN_HZ = 5e3
 KELVIN = 273.15
 POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
+TRANSIENT_OP = "Transient op started"
 
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def check_operating_point(folder):
+    """Raise when the run's log is missing or shows that ngspice fell back to a transient operating point."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    if TRANSIENT_OP in path.read_text(errors="replace"):
+        raise MeasurementError(f"{path}: '{TRANSIENT_OP}', the operating point did not converge")
 
 
 def read_bias_op(folder):
@@ -80,6 +90,15 @@ def post_chain(folder, supply, temperature):
     time = data["x"]
     emit("bit_errors", chain.bit_errors(time, data["dout"], supply))
     emit("idle_toggles", chain.idle_toggles(time, data["dout"], supply))
+    window = chain.eye(time, data["dout"], supply)
+    if window is None:
+        print("eye closed: no sampling offset reads every bit; margin reported as minus one bit time")
+        emit("eye_us", 0.0)
+        emit("eye_margin_us", -chain.BIT_TIME * 1e6)
+    else:
+        print(f"eye from {window[0] * 1e6:.1f} to {window[1] * 1e6:.1f} us after each bit starts")
+        emit("eye_us", (window[1] - window[0]) * 1e6)
+        emit("eye_margin_us", chain.eye_margin(window) * 1e6)
     emit("idd_ua", -chain.mean_current(time, data["idd"]) * 1e6)
 
 
@@ -244,6 +263,7 @@ def main(argv=None):
     if not args.folder or not np.isfinite(args.vdd):
         parser.error("needs the run folder and the supply ($SIGNOFF_DIR, $SIGNOFF_VDD or --folder, --vdd)")
     try:
+        check_operating_point(args.folder)
         POSTS[args.bench](args.folder, args.vdd, args.temp)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

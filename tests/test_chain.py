@@ -70,3 +70,44 @@ def test_mean_current_known_answer():
 def test_mean_current_short_record():
     with pytest.raises(MeasurementError):
         chain.mean_current(np.linspace(0, 100e-6, 11), np.zeros(11))
+
+
+# EYE
+
+def test_eye_of_ideal_dout():
+    # rise and fall 15 us late: every offset from 15 us to the bit's end reads right
+    bits = chain.pattern_bits()
+    opening, closing = chain.eye(*dout_for(bits), SUPPLY)
+    assert opening == pytest.approx(15e-6, abs=0.15e-6)
+    assert closing == pytest.approx(50e-6, abs=0.15e-6)
+    assert chain.eye_margin((opening, closing)) == pytest.approx(12.5e-6, abs=0.15e-6)
+
+
+def test_eye_closes_with_slow_fall():
+    # a fall 30 us late but a rise 10 us late: the late fall sets the opening
+    bits = chain.pattern_bits()
+    time, dout = dout_for(bits, latency=10e-6)
+    late = dout_for(bits, latency=30e-6)[1]
+    falling = (dout < late)
+    dout = np.where(falling, late, dout)
+    opening, closing = chain.eye(time, dout, SUPPLY)
+    assert opening == pytest.approx(30e-6, abs=0.15e-6)
+    assert chain.eye_margin((opening, closing)) == pytest.approx(7.5e-6, abs=0.15e-6)
+
+
+def test_eye_margin_sign_and_nearer_edge():
+    assert chain.eye_margin((10e-6, 40e-6)) == pytest.approx(2.5e-6)
+    assert chain.eye_margin((40e-6, 50e-6)) == pytest.approx(-2.5e-6)
+    assert chain.eye_margin((20e-6, 50e-6)) == pytest.approx(12.5e-6)
+    assert chain.eye_margin((35e-6, 39e-6)) == pytest.approx(1.5e-6)
+
+
+def test_eye_of_inverted_dout_is_closed():
+    time, dout = dout_for(chain.pattern_bits())
+    assert chain.eye(time, SUPPLY - dout, SUPPLY) is None
+
+
+def test_eye_needs_the_whole_pattern():
+    time, dout = dout_for(chain.pattern_bits(), end=0.6e-3)
+    with pytest.raises(MeasurementError):
+        chain.eye(time, dout, SUPPLY)

@@ -183,3 +183,13 @@ def test_startup_holdo_that_never_falls_fails(tmp_path, capsys):
     write_nodes(tmp_path, holdo_fall=1.0)
     with pytest.raises(MeasurementError, match="holdo does not fall"):
         post.post_startup(tmp_path, 1.8, 27)
+
+
+def test_transient_operating_point_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.check_operating_point(tmp_path)
+    (tmp_path / "run.log").write_text("Circuit: deck\nNote: Transient op started\nNote: Transient op finished\n")
+    with pytest.raises(MeasurementError):
+        post.check_operating_point(tmp_path)
+    (tmp_path / "run.log").write_text("Circuit: deck\nDoing analysis at TEMP = 27.000000\n")
+    post.check_operating_point(tmp_path)
