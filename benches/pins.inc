@@ -9,8 +9,3 @@ vgain1 gain1 0 {vdd*floor(gain_code/2)}
 vtest test 0 {vdd*test}
 cload_testout testout 0 20p
 cload_dout dout 0 0.1p
-
-* OPERATING-POINT GUESSES
-* At 1.62 V ngspice's gmin and source stepping can fail on the bias loop and fall back to a transient
-* operating point with the start-up still kicking. These guesses on the four bias lines avoid that.
-.nodeset v(xdut.xbias.ng)=0.44 v(xdut.xbias.pg)={vdd-0.96} v(xdut.xbias.vcn)=0.62 v(xdut.xbias.vcp)={vdd-1.05}

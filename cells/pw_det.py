@@ -46,7 +46,10 @@ add('pfet_01v8', 'MIP', (1, 0.5), {'S': 'VDD', 'D': 'holdb', 'G': 'hold', 'B': '
 add('nfet_01v8', 'MIN', SWITCH, {'D': 'holdb', 'G': 'hold', 'S': 'VSS', 'B': 'VSS'}, '')
 for suffix, gate in (('S', 'gs'), ('R', 'gr'), ('T', 'gt')):
     add('pfet_01v8', f'PH{suffix}', SWITCH, {'S': 'vfast', 'D': gate, 'G': 'holdb', 'B': 'vfast'}, '')
-add('pfet_01v8', 'PK', SWITCH, {'S': 'igen', 'D': 'vfast', 'G': 'holdd', 'B': 'igen'}, 'parks vfast on igen')
+# PK follows hold itself, not the delayed holdd. On holdd it could conduct together with PSO while
+# Newton passed through a half-held state, the buffer then drove its own input, and the operating
+# point fell back to a transient one at sf and at ff with high passives.
+add('pfet_01v8', 'PK', SWITCH, {'S': 'igen', 'D': 'vfast', 'G': 'hold', 'B': 'igen'}, 'parks vfast on igen')
 add('pfet_01v8', 'MDP', (1, 0.5), {'S': 'VDD', 'D': 'holdd', 'G': 'holdb', 'B': 'VDD'}, 'delayed hold, slow fall')
 add('nfet_01v8', 'MDN', (0.42, 8), {'D': 'holdd', 'G': 'holdb', 'S': 'VSS', 'B': 'VSS'}, '')
 

@@ -128,7 +128,7 @@ C {lab_pin.sym} 1520 470 0 1 {name=l75 lab=vfast}
 C {lab_pin.sym} 1520 500 0 1 {name=l76 lab=vfast}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 500 0 0 {name=PK L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 530 0 1 {name=l77 lab=vfast}
-C {lab_pin.sym} 1780 500 0 0 {name=l78 lab=holdd}
+C {lab_pin.sym} 1780 500 0 0 {name=l78 lab=hold}
 C {lab_pin.sym} 1820 470 0 1 {name=l79 lab=igen}
 C {lab_pin.sym} 1820 500 0 1 {name=l80 lab=igen}
 T {parks vfast on igen} 1740 550 0 0 0.2 0.2 {}

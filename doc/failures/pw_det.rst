@@ -72,3 +72,20 @@ The tail is now a long NMOS (0.42/8 um) driven by holdd, with no load on vmid.
 The gates now settle 24.5 us after the start of the ramp at ss_cold, 1.4 us
 after igen itself, and the residual error after release is below 0.4 mV at
 every corner.
+
+Operating point fell back to a transient one
+--------------------------------------------
+
+At fs (1.8 V, 27 °C), sf, and ff with high passives, ngspice's gmin and
+source stepping both failed on the whole receiver and it took a transient
+operating point. With hold forced to either level in a scratch copy the
+operating point converged, and removing PK, PSO or the gate switches also
+made it converge. While Newton passed through a half-held state, PSO and PK
+(then on holdd) conducted together, so the buffer drove its own input igen and
+the Jacobian became nearly singular. The bias-line guesses in ``pins.inc`` did
+not cure it and hid part of it.
+
+PK now takes hold itself. The overlap with PSO at the fall of hold only ties the
+buffer output to igen, which it already copies. The noise bench converges at
+all twelve corners and crossings of ``benches/crossings.toml`` with no
+``.nodeset`` at all, and the bias-line guesses were removed from ``pins.inc``.
