@@ -2,15 +2,16 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pw_bias pw_det pw_ota pw_comp pw_buf
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics test signoff check demo plots clean
+.PHONY: all netlists schematics test signoff check demo plots clean layout layout-drc extract
 
-all: netlists build/plesiowake_probed.spice
+all: netlists build/plesiowake_probed.spice layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +24,27 @@ build/%.spice: cells/%.sch
 
 build/plesiowake_probed.spice: cells/plesiowake.spice build/pw_bias.spice plesiowake/probe.py
 	$(PYTHON) -m plesiowake.probe $< build/pw_bias.spice $@
+
+# LAYOUT
+# The bias core is drawn by layout/pw_bias.tcl from its schematic's netlist, in build/layout.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pw_bias.gds
+
+build/layout/pw_bias.gds: layout/pw_bias.tcl build/pw_bias.spice
+	@mkdir -p build/layout
+	cd build/layout && rm -f pw_bias.mag pw_bias.gds && \
+	  NETLIST=$(abspath build/pw_bias.spice) $(MAGIC) $(abspath layout/pw_bias.tcl) > magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@; see build/layout/magic.log"; exit 1; }
+
+layout-drc: build/layout/pw_bias.gds
+	cd build/layout && $(MAGIC) $(abspath layout/drc.tcl) 2>&1 | sed -n '/^Magic DRC errors/,$$p'
+
+extract: build/layout/pw_bias.gds
+	signoff extract signoff/pw_bias.toml pw_bias
+
+doc/pw_bias_layout.png: build/layout/pw_bias.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 700
 
 # Schematics typed out by their scripts must match what is committed.
 schematics:

@@ -67,6 +67,30 @@ def delay(letter, source, node, capacitor, side, resets, stages, notes):
     return out
 
 
+def segments(name, plus, minus, count, length, note):
+    """A res_xhigh_po_0p35 split into equal series segments, one per drawn strip."""
+    nodes = [plus] + [f"{name.lower()}_{index}" for index in range(1, count)] + [minus]
+    return [res(f"{name}_{index}", "res_xhigh_po_0p35", nodes[index], nodes[index + 1], "VSS", 0.35,
+                round(length / count, 3), note if index == 0 else "")
+            for index in range(count)]
+
+
+# DUMMIES
+# name, polarity, width, length, copies; every terminal on the row's rail
+DUMMIES = [
+    ("MDR", "n", 20, 5, 6),        # reference centroid rows
+    ("MDN", "n", 5, 5, 2),         # N mirror row
+    ("MDNC", "n", 5, 1, 2),        # N cascode row
+    ("MDP", "p", 5, 5, 2),         # P reference row
+    ("MDPT", "p", 4, 2, 2),        # OTA and comparator tails
+    ("MDPB", "p", 4, 1, 2),        # buffer outputs
+    ("MDPO", "p", 5.016, 6.6, 2),  # one-unit outputs
+    ("MDPD", "p", 2, 20, 8),       # DAC rows
+    ("MDPC", "p", 5, 1, 2),        # P cascode row
+    ("MDPW", "p", 5, 0.5, 2),      # wide P cascodes
+]
+
+
 def devices():
     nfet, pfet = "nfet_01v8", "pfet_01v8"
     out = []
@@ -81,15 +105,15 @@ def devices():
     out.append(mos("MNC2", nfet, "pg", "vcn", "n2", "VSS", 20, CASCODE))
     for index in range(8):
         out.append(mos(f"MN2_{index}", nfet, "n2", "ng", "rs", "VSS", 20, 5, "K = 8" if index == 0 else ""))
-    out.append(res("RREF", "res_xhigh_po_0p35", "rs", "VSS", "VSS", 0.35, 86, "U_T ln K over 100 nA"))
+    out += segments("RREF", "rs", "VSS", 4, 86, "U_T ln K over 100 nA, 4 strips")
 
     # CASCODE STACKS
     out.append(mos("MPSN", pfet, "vcn", "pg", "VDD", "VDD", 10, 5, "uncascoded feed, 50 nA"))
     out.append(mos("MNSD", nfet, "vcn", "vcn", "ns", "VSS", 10, CASCODE, "cascode density"))
-    out.append(res("RSN", "res_xhigh_po_0p35", "ns", "VSS", "VSS", 0.35, 380, "5.8 U_T across lower devices"))
+    out += segments("RSN", "ns", "VSS", 20, 380, "5.8 U_T across lower devices, 20 strips")
     out.append(mos("MNSP", nfet, "vcp", "ng", "VSS", "VSS", 10, 5, "uncascoded feed, 50 nA"))
     out.append(mos("MPSD", pfet, "vcp", "vcp", "ps", "VDD", 10, CASCODE, "cascode density"))
-    out.append(res("RSP", "res_xhigh_po_0p35", "VDD", "ps", "VSS", 0.35, 420, "P cascodes need more"))
+    out += segments("RSP", "VDD", "ps", 20, 420, "P cascodes need more, 20 strips")
 
     # START-UP
     # Two detectors each weigh a cascoded copy of one side against a half-strength cascoded copy of the
@@ -145,6 +169,12 @@ def devices():
                 out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, rail, body, *lower,
                                note if copy == 0 else ""))
             out.append(mos(f"MC{name}{suffix}", model, name, cascode, f"x{name}{suffix}", body, *upper))
+
+    # DUMMIES
+    for name, polarity, width, length, copies in DUMMIES:
+        model, rail = (nfet, "VSS") if polarity == "n" else (pfet, "VDD")
+        out += [mos(f"{name}{index}", model, rail, rail, rail, rail, width, length) for index in range(copies)]
+    out += [res(f"RD{index}", "res_xhigh_po_0p35", "VSS", "VSS", "VSS", 0.35, 20) for index in range(2)]
     return out
 
 
