@@ -13,6 +13,7 @@ def main(argv):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(layers)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     box = view.box()

@@ -7,7 +7,7 @@ set finger_gap 80               ;# diffusion to diffusion between fingers
 set segment_pitch 250           ;# resistor strips
 set ring_margin 100             ;# row contents to guard ring
 set ring_width 82
-set track_pitch 100
+set track_pitch 160
 set trunk_pitch 160
 set row_gap 440                 ;# least space between two guard rings, wells included
 
@@ -29,22 +29,28 @@ set rows [list \
     {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
         MCithr MCithr MDNC1} \
     {n MQN MSIN MPIN MSUN MSUP MSUC MHR MHQ MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
-    {p MRP MLK MSIP MPIP MSUV MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
-    {p MDPD0 MSid4_0 MOid4_0 MSid0 MOid0 MHP MDPD1} \
-    {p MDPD2 MSid2_0 MOid2_0 MSid4_1 MOid4_1 MOP MDPD3} \
+    {p MHP MOP MRP MRPC MQPC MHPC MOPC MLK MSIP MPIP MSUV MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
+    {p MDPD0 MSid4_0 MOid4_0 MSid0 MOid0 MDPD1} \
+    {p MDPD2 MSid2_0 MOid2_0 MSid4_1 MOid4_1 MDPD3} \
     {p MDPD4 MSid1 MOid1 MSid4_2 MOid4_2 MSihy MDPD5} \
     {p MDPD6 MOihy MSid2_1 MOid2_1 MSid4_3 MOid4_3 MDPD7} \
     {p MDPT0 MOiota MOict*2 MOiota*2 MOict*2 MOiota*2 MOict*2 MOiota*2 MOict*2 MOiota MDPT1
         MDPB0 MOibo MOibt MOibo*2 MOibt MOibo MOibt MOibo MOibt MOibo*2 MOibt MOibo MOibt MOibo MDPB1
         MDPO0 MOico MOiocn MDPO1} \
     {p MDPW0 MCigen MCiota*4 MCict*4 MCibt*6 MCibo*18 MCibt*6 MCict*4 MCiota*4 MCigen MDPW1} \
-    {p MDPC0 MPC1 MPC2*2 MPC1 MPSD MRPC MQPC MCico MCiocn MHPC MOPC MCid0 MCid4_0 MCid2_0 MCid4_1 MCihy
+    {p MDPC0 MPC1 MPC2*2 MPC1 MPSD MCico MCiocn MCid0 MCid4_0 MCid2_0 MCid4_1 MCihy
         MCid1 MCid4_2 MCid2_1 MCid4_3 MPSD MPC1 MPC2*2 MPC1 MDPC1} \
     {p MDP0 MOigen*2 MPSN MP1 MP2*2 MP1 MQP MP1 MP2*2 MP1 MPSN MOigen*2 MDP1} \
 ]
 
-# Capacitors left of the trunks, bottom to top
+# Capacitors left of the trunks, bottom to top from the first logic row
 set capacitors {CO CH CSU CSP}
+set capacitor_row 6
+
+# Start-up and hold nets swing rail to rail. Their trunks go next to the rows, widely spaced, so that
+# their tracks stay short, and the supply trunks separate them from the bias trunks. The hold delay
+# inverters would otherwise couple back onto their own charging nodes.
+set switching {sense psense kickb pkick hc oc charge ocharge h1 h2 hold o1 o2 holdo}
 
 # Nets with a trunk and a label besides the ports: the benches probe them
 set probed {ng pg vcn vcp xiota xict}
@@ -292,11 +298,17 @@ dict for {net found} $sides {
     if {[llength [lsort -unique $found]] > 1} {lappend trunks $net}
 }
 set trunks [lsort -unique $trunks]
-set trunk_x [dict create]
-set index 0
+set quiet {}
+set loud {}
 foreach net $trunks {
-    dict set trunk_x $net [expr {-400 - $index * $trunk_pitch}]
-    incr index
+    if {$net in $switching} {lappend loud $net} elseif {$net ni {VDD VSS}} {lappend quiet $net}
+}
+set trunks [concat $loud VDD VSS $quiet]
+set trunk_x [dict create]
+set trunk_edge -400
+foreach net $trunks {
+    dict set trunk_x $net $trunk_edge
+    set trunk_edge [expr {$trunk_edge - ($net in $loud ? 2 * $trunk_pitch : $trunk_pitch)}]
 }
 
 # CHANNELS
@@ -378,8 +390,8 @@ foreach shape $shapes where $placement {
 }
 
 # Capacitors stacked left of the trunks, leads on metal 4
-set x_right [expr {-400 - [llength $trunks] * $trunk_pitch - 400}]
-set y 0
+set x_right [expr {$trunk_edge - 400}]
+set y [lindex $placement $capacitor_row 0]
 foreach name $capacitors {
     set device [dict get $devices $name]
     set x [expr {$x_right - 332 - [u [dict get $device W]]}]

@@ -89,3 +89,21 @@ the four corners, but the row still read 46 to 64 us. The fall of ``hold`` relea
 path and kicks the ``igen`` line by up to 37 % for about 100 ns, and ``hold`` fell at 64 us at ss_hot.
 The hold capacitor was halved to 0.15 pF. ``hold`` now falls at 26 to 39 us and the row reads 25.6 to
 38.9 us (``signoff sim ... startup``, one corner at a time, schematic).
+
+Layout: contact overlaps in the first drawing
+---------------------------------------------
+
+The first GDS from ``layout/pw_bias.tcl`` gave 2,596 errors in Magic's full deck (``make layout-drc``).
+Local interconnect ended flush with every poly contact and every guard-ring contact (li.5 asks for
+0.08 um past the contact in one direction), and metal 1 ended 0.03 um past the mcon at the resistor
+heads and the ring taps (met1.5 asks for 0.06 um in one direction). The gate contacts now carry li
+across the full gate length, the ring has a li strip 0.08 um wider than its contacts, and every strap
+starts 0.06 um before its mcon. The next run reported no errors in either deck.
+
+Layout: dummy count out of step with the script
+-----------------------------------------------
+
+The first run of the script stopped with ``key "MDPD2" not known in dictionary``. The DAC devices
+were split over four rows, each with its own end dummies, while ``cells/pw_bias.py`` still typed two
+DAC dummies. The schematic now has eight, and every row token must name a device of the netlist, so
+such a slip stops the script before any GDS is written.
