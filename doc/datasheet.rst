@@ -10,8 +10,9 @@ wide-swing cascode mirrors whose cascode gates come from separate bias stacks. A
 ``bb`` to TESTOUT when TEST is high, so gain and threshold can be trimmed without RF.
 
 Every figure in this datasheet comes from schematic simulation in ngspice with junction areas and
-estimated wire loads. No part is drawn or extracted yet. Each figure names the bench and the run that
-made it.
+estimated wire loads, made before pw_bias was drawn. The benches now simulate pw_bias as its extracted
+layout (capacitance only), and its figures are in the pw_bias layout note. Each figure names the bench
+and the run that made it.
 
 Pins
 ----

@@ -107,3 +107,25 @@ The first run of the script stopped with ``key "MDPD2" not known in dictionary``
 were split over four rows, each with its own end dummies, while ``cells/pw_bias.py`` still typed two
 DAC dummies. The schematic now has eight, and every row token must name a device of the netlist, so
 such a slip stops the script before any GDS is written.
+
+Layout: hold delay and DAC nodes loaded by the wiring
+-----------------------------------------------------
+
+The first extracted ``startup`` run (tt) gave ``hold`` at 51.9 us and ``holdo`` at 113.5 us, and
+``id0`` never came back within 2 % of its operating point. The extraction showed 82 fF of wiring on
+``charge``, of which 18 fF coupled to ``h1``, the first inverter's output, and 7 fF between ``hc`` and
+the DAC node ``xid0``. The start-up and hold trunks were placed among the bias trunks and their tracks
+ran the full width of the rows. The switching nets now have their own trunks next to the rows at
+twice the pitch, behind the supply trunks, their devices are gathered in the two logic rows, the track
+pitch went from 0.5 to 0.8 um and the capacitors moved beside the logic rows. ``charge`` now carries
+55 fF with 9 fF to ``h1``, ``hold`` falls at 44.8 us and ``id0`` settles, but ``settle_us`` still
+reads 103.9 us because of a kick on ``ithr`` when ``holdo`` falls (open).
+
+Layout: no operating point at ff_hot
+------------------------------------
+
+``bias_supply`` at ff_hot on the extracted pw_bias fell back to a transient operating point, with a
+singular matrix at a resistor strip node during source stepping. The same bench converges on the
+schematic, which has the same strips, and the ``bias_core`` bench converges on the extracted block
+alone. Raising itl1, gmin stepping counts, KLU and a smaller gmin did not help in a copy of the deck.
+This is open.
