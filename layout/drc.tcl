@@ -1,4 +1,3 @@
-# Magic's full rule deck on the drawn cell; prints the count and each rule that fires.
 load pw_bias
 select top cell
 drc style drc(full)

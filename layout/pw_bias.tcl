@@ -1,6 +1,6 @@
-# Run from the output folder: NETLIST=.../pw_bias.spice magic -dnull -noconsole -rcfile sky130A.magicrc pw_bias.tcl
-# Sizes and nets come from the schematic's netlist; this script only places and wires them.
-
+# SIZES
+# Every device size and net is read from the schematic's netlist (NETLIST); the units below are Magic's
+# internal 5 nm grid.
 set um 200                      ;# internal units per micron
 set sd 58                       ;# diffusion beyond the gate, with its contact column
 set finger_gap 80               ;# diffusion to diffusion between fingers
