@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import chain, spectra
-from .waves import MeasurementError, logic_edges, read_wrdata, settling_time
+from .waves import MeasurementError, logic_edges, read_wrdata, recovery_time, settling_time
 
 # BIAS OUTPUTS
 # Port, nominal current at tt in nA (sign dropped), in pw_bias's port order.
@@ -28,6 +28,8 @@ GAIN_HZ = 5e3
 KELVIN = 273.15
 POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
 TRANSIENT_OP = "Transient op started"
+TEST_BB_BAND = 1e-3
+TEST_LEAD = 1e-6           # the level before a TEST edge is the mean over this time
 
 
 def emit(name, value):
@@ -188,6 +190,42 @@ def post_trim_step(folder, supply, temperature):
     emit("dout_edges", len(logic_edges(data["x"], data["dout"], supply)))
 
 
+def level_before(time, value, edge):
+    window = (time >= edge - TEST_LEAD) & (time < edge)
+    if not window.any():
+        raise MeasurementError(f"no samples in the {TEST_LEAD * 1e6:g} us before the edge at {edge * 1e6:.3f} us")
+    return float(np.mean(value[window]))
+
+
+def post_test_step(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    live = [port for port, _ in BIAS if port not in BUFFER]
+    data = read_wrdata(Path(folder) / "test_step.dat", ["test", "dout", "bb", *live])
+    time = data["x"]
+    edges = logic_edges(time, data["test"], supply)
+    if [direction for _, direction in edges] != [1, -1]:
+        raise MeasurementError("TEST must rise once and then fall once")
+    emit("dout_edges", len(logic_edges(time, data["dout"], supply)))
+
+    # Each edge is judged up to the next one.
+    windows = {"rise": (edges[0][0], edges[1][0]), "fall": (edges[1][0], time[-1])}
+    for name, window in windows.items():
+        moves, times = {}, {}
+        for port in live:
+            current = np.abs(data[port])
+            reference = level_before(time, current, window[0])
+            moves[port] = largest_offset(time, current, reference, window) / reference * 100
+            times[port] = recovery_time(time, current, reference, SETTLE_BAND * reference, *window)
+        worst = max(moves, key=lambda port: abs(moves[port]))
+        last = max(times, key=times.get)
+        print(f"TEST {name}: largest bias move {worst}, last back within {SETTLE_BAND:.0%} {last}")
+        emit(f"{name}_bias_pct", moves[worst])
+        emit(f"{name}_bias_us", times[last] * 1e6)
+        baseline = level_before(time, data["bb"], window[0])
+        emit(f"{name}_bb_mv", largest_offset(time, data["bb"], baseline, window) * 1e3)
+        emit(f"{name}_bb_us", recovery_time(time, data["bb"], baseline, TEST_BB_BAND, *window) * 1e6)
+
+
 def loop_margin(folder):
     loop = read_wrdata(Path(folder) / "loop.dat", ["real", "imag"])
     margin, unity = spectra.phase_margin(loop["x"], loop["real"] + 1j * loop["imag"])
@@ -250,7 +288,8 @@ def post_comp_offset(folder, supply, temperature):
 
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
          "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
-         "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "trim_step": post_trim_step}
+         "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "trim_step": post_trim_step,
+         "test_step": post_test_step}
 
 
 def main(argv=None):

@@ -117,3 +117,33 @@ def settling_time(time, value, final, tolerance, start=0.0):
     edge = final * (1 + math.copysign(tolerance, v0 / final - 1))
     settled = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
     return max(settled - start, 0.0)
+
+
+
+def recovery_time(time, value, reference, band, start, stop=None):
+    """Time from start after which value stays within band (absolute) of reference, up to stop.
+
+    stop defaults to the end of the waveform. Returns zero when value never leaves the band, and raises
+    when it is still outside at stop.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    stop = time[-1] if stop is None else stop
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasurementError("a waveform needs at least two points and equal lengths")
+    if not band > 0:
+        raise MeasurementError("the band must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the waveform")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        raise MeasurementError(f"fewer than two samples between {start:g} and {stop:g} s")
+    outside = np.abs(value[inside] - reference) > band
+    if outside[-1]:
+        raise MeasurementError(f"the waveform is still outside its band at {stop:g} s")
+    if not outside.any():
+        return 0.0
+    last = inside[np.nonzero(outside)[0][-1]]
+    t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
+    edge = reference + math.copysign(band, v0 - reference)
+    back = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    return max(back - start, 0.0)

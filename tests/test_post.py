@@ -193,3 +193,94 @@ def test_transient_operating_point_fails(tmp_path):
         post.check_operating_point(tmp_path)
     (tmp_path / "run.log").write_text("Circuit: deck\nDoing analysis at TEMP = 27.000000\n")
     post.check_operating_point(tmp_path)
+
+
+# TEST EDGES
+
+LIVE = [port for port, _ in post.BIAS if port not in post.BUFFER]
+RISE, FALL = 20e-6 - 1e-9, 270e-6 - 1e-9    # just ahead of a sample
+
+
+def step_kick(time, start, height, tau):
+    return np.where(time >= start, height * np.exp(-(time - start) / tau), 0.0)
+
+
+def write_test_step(folder, moves=None, bb_kicks=(5e-3, -3e-3), dout_pulse=False, test_falls=True, skip=None):
+    """moves maps a port to (fraction, time constant) applied after the rise and, halved, after the fall."""
+    time = np.linspace(0, 520e-6, 26001)
+    # TEST switches up to 30 ns ahead of the kicks, inside the 0.05 us that the checks allow.
+    test = np.where((time > RISE - 30e-9) & ((time < FALL - 30e-9) | (not test_falls)), 1.8, 0.0)
+    dout = np.where(dout_pulse & (time > 30e-6) & (time < 40e-6), 1.8, 0.0)
+    bb = 0.47 + step_kick(time, RISE, bb_kicks[0], 5e-6) + step_kick(time, FALL, bb_kicks[1], 5e-6)
+    columns = [test, dout, bb]
+    for port, nominal in post.BIAS:
+        if port in post.BUFFER or port == skip:
+            continue
+        fraction, tau = (moves or {}).get(port, (0.0, 1e-6))
+        current = nominal * 1e-9 * (1 + step_kick(time, RISE, fraction, tau) + step_kick(time, FALL, fraction / 2, tau))
+        columns.append(-current if port in ("isig", "irep") else current)
+    rows = [[value for column in columns for value in (moment, column[index])] for index, moment in enumerate(time)]
+    (folder / "test_step.dat").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)
+            if not name.startswith("bias")}
+
+
+@pytest.mark.parametrize("large, slow", [("ict", "id0"), ("id0", "ict"), ("isig", "iocn"), ("iocn", "isig")])
+def test_test_step_known_answer(tmp_path, capsys, large, slow):
+    write_bias(tmp_path)
+    write_test_step(tmp_path, moves={large: (0.10, 2e-6), slow: (-0.05, 6e-6)})
+    post.post_test_step(tmp_path, 1.8, 27)
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    assert figures["rise_bias_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["fall_bias_pct"] == pytest.approx(5, rel=1e-3)
+    assert figures["rise_bias_us"] == pytest.approx(6 * np.log(2.5), abs=0.05)
+    assert figures["fall_bias_us"] == pytest.approx(2 * np.log(2.5), abs=0.05)     # halved moves: the fast one is last
+    assert f"TEST rise: largest bias move {large}, last back within 2% {slow}" in out
+    assert figures["rise_bb_mv"] == pytest.approx(5, rel=1e-3)
+    assert figures["fall_bb_mv"] == pytest.approx(-3, rel=1e-3)
+    assert figures["rise_bb_us"] == pytest.approx(5 * np.log(5), abs=0.05)
+    assert figures["fall_bb_us"] == pytest.approx(5 * np.log(3), abs=0.05)
+    assert figures["dout_edges"] == 0
+
+
+def test_test_step_counts_dout_pulse(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_test_step(tmp_path, dout_pulse=True)
+    post.post_test_step(tmp_path, 1.8, 27)
+    assert printed_figures(capsys.readouterr().out)["dout_edges"] == 2
+
+
+def test_test_step_rise_judged_before_fall(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_test_step(tmp_path, bb_kicks=(0.0, -20e-3))
+    post.post_test_step(tmp_path, 1.8, 27)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["rise_bb_us"] == 0 and figures["rise_bb_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["fall_bb_us"] == pytest.approx(5 * np.log(20), abs=0.05)
+
+
+def test_test_step_never_back_fails(tmp_path):
+    write_bias(tmp_path)
+    write_test_step(tmp_path, moves={"ict": (0.5, 100e-6)})
+    with pytest.raises(MeasurementError, match="outside its band"):
+        post.post_test_step(tmp_path, 1.8, 27)
+
+
+def test_test_step_without_fall_fails(tmp_path):
+    write_bias(tmp_path)
+    write_test_step(tmp_path, test_falls=False)
+    with pytest.raises(MeasurementError, match="TEST must rise once and then fall once"):
+        post.post_test_step(tmp_path, 1.8, 27)
+
+
+def test_test_step_missing_or_short_file_fails(tmp_path):
+    write_bias(tmp_path)
+    with pytest.raises(MeasurementError):
+        post.post_test_step(tmp_path, 1.8, 27)
+    write_test_step(tmp_path, skip="ihy")
+    with pytest.raises(MeasurementError):
+        post.post_test_step(tmp_path, 1.8, 27)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from plesiowake.waves import MeasurementError, crossings, level_at, logic_edges, read_wrdata, settling_time
+from plesiowake.waves import (MeasurementError, crossings, level_at, logic_edges, read_wrdata, recovery_time,
+                              settling_time)
 
 
 def write(path, rows):
@@ -70,3 +71,50 @@ def test_settling_time_overshoot_from_above():
 def test_settling_never():
     with pytest.raises(MeasurementError):
         settling_time([0, 1], [0, 0.5], 1.0, 0.02)
+
+
+# RECOVERY AFTER AN EDGE
+
+def kick(time, start, height, tau):
+    return np.where(time >= start, height * np.exp(-(time - start) / tau), 0.0)
+
+
+@pytest.mark.parametrize("height", [10e-3, -10e-3])
+def test_recovery_time_either_sign(height):
+    time = np.linspace(0, 100e-6, 20001)
+    value = 0.47 + kick(time, 20e-6, height, 5e-6)
+    assert recovery_time(time, value, 0.47, 1e-3, 20e-6) == pytest.approx(5e-6 * np.log(10), rel=1e-3)
+
+
+def test_recovery_time_ignores_what_lies_outside_the_window():
+    time = np.linspace(0, 100e-6, 20001)
+    value = kick(time, 5e-6, 1.0, 1e-6) + kick(time, 20e-6, 4e-3, 2e-6) + kick(time, 60e-6, 1.0, 1e-6)
+    found = recovery_time(time, value, 0.0, 1e-3, 20e-6, 60e-6 - 1e-9)
+    assert found == pytest.approx(2e-6 * np.log(4), rel=1e-3)
+
+
+def test_recovery_time_inside_band_is_zero():
+    time = np.linspace(0, 10e-6, 101)
+    assert recovery_time(time, np.full_like(time, 0.5e-3), 0.0, 1e-3, 1e-6) == 0.0
+
+
+def test_recovery_time_outside_at_stop_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    value = kick(time, 20e-6, 10e-3, 50e-6)
+    with pytest.raises(MeasurementError):
+        recovery_time(time, value, 0.0, 1e-3, 20e-6, 40e-6)
+    with pytest.raises(MeasurementError):
+        recovery_time(time, value, 0.0, 1e-3, 20e-6)
+
+
+@pytest.mark.parametrize("band, start, stop", [(0.0, 1e-6, None), (1e-3, -1e-6, None), (1e-3, 5e-6, 2e-5),
+                                              (1e-3, 8e-6, 4e-6)])
+def test_recovery_time_bad_window_fails(band, start, stop):
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        recovery_time(time, np.zeros_like(time), 0.0, band, start, stop)
+
+
+def test_recovery_time_unequal_lengths_fail():
+    with pytest.raises(MeasurementError):
+        recovery_time([0, 1e-6, 2e-6], [0, 0], 0.0, 1e-3, 0.0)
