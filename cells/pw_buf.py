@@ -11,14 +11,13 @@ PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TEST", "ipin"), ("ibt", "ipin"), 
          ("TESTOUT", "opin"), ("fb", "ipin")]
 
 SIZES = dict(
-    input=(4, 4),       # pair, load side
-    dump=(12, 4),       # pair, share sent to VSS
-    mirror=(2, 2),
-    output=(24, 2),
-    miller=34,          # MIM side
+    input=(0.5, 0.7),   # pair, load side: its gate charge is what a TEST edge throws onto bb
+    dump=(1.5, 0.7),    # pair, share sent to VSS; L above 0.5 keeps the pair out of triode at ff_hot
+    mirror=(4, 1),      # wide so its drains sit low under the short pair at ff_hot
+    output=(48, 1),     # 12x mirror
+    miller=27,          # MIM side, for the pair's lower gm at L = 0.7
     switch=4,           # output current switch width
 )
-
 
 def devices(size):
     return [
@@ -32,7 +31,7 @@ def devices(size):
 
         # OUTPUT STAGE
         mos("M7", "nfet_01v8", "TESTOUT", "stage1", "VSS", "VSS", *size["output"], "12x mirror, weak inversion gm"),
-        cap("C1", "stage1", "TESTOUT", size["miller"], size["miller"], "2.3 pF, 60 deg into 20 pF"),
+        cap("C1", "stage1", "TESTOUT", size["miller"], size["miller"], "1.5 pF, 60 deg into 20 pF"),
 
         # TEST SWITCHES
         mos("M8", "pfet_01v8", "tail", "test_n", "ibt", "ibt", 2, 0.5, "TEST switches, wells on source"),
