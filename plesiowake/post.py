@@ -207,8 +207,8 @@ def post_test_step(folder, supply, temperature):
         raise MeasurementError("TEST must rise once and then fall once")
     emit("dout_edges", len(logic_edges(time, data["dout"], supply)))
 
-    # Each edge is judged up to the next one.
-    windows = {"rise": (edges[0][0], edges[1][0]), "fall": (edges[1][0], time[-1])}
+    # Each edge is judged until TEST_LEAD before the next, where the next one's level is taken.
+    windows = {"rise": (edges[0][0], edges[1][0] - TEST_LEAD), "fall": (edges[1][0], time[-1])}
     for name, window in windows.items():
         moves, times = {}, {}
         for port in live:
