@@ -158,11 +158,11 @@ statistics from its 30 ``comp_offset`` samples.
      - trim_step
    * - Test buffer gain error
      - TEST high, 20 pF, 100 mV peak to peak at 10 kHz
-     - 0.07 to 0.20 %
+     - 0.005 to 0.046 % (signoff sim, commit 13ca353)
      - buffer_gain
    * - Test buffer phase margin
      - 20 pF
-     - 56.9 to 60.3 deg
+     - 54.9 to 64.3 deg (signoff sim, commit 13ca353)
      - buffer_loop
 
 Typical operation
@@ -199,9 +199,33 @@ moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI 772375b), mostly in a
 at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
 and its 1 pF MIM.
 
-With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. The movement of ``bb`` and of the bias
-currents on a TEST edge, the largest carrier that still decodes and the recovery from overload are not
-measured yet.
+With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. TEST should change only with no carrier.
+A TEST edge then gives no DOUT edge at any corner, and none at TH code 000 at tt either, so DOUT stays
+valid. The buffer's two mirror outputs in pw_bias switch on and off with TEST, which kicks the shared
+P cascode line, so every P bias current spikes for a few nanoseconds and stays a few percent off for
+a few microseconds. The table gives the ranges over the four corners from the ``test_step`` bench
+(``signoff sim`` at each corner, schematic, commit 5a27d4d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - TEST rising
+     - TEST falling
+   * - Largest move of ``bb``
+     - 9.5 to 12.5 mV, a spike under 0.3 us
+     - -4.6 to -8.0 mV
+   * - ``bb`` back within 1 mV
+     - 3.3 to 8.6 us
+     - 0.36 to 1.2 us
+   * - Largest bias current move
+     - +401 to +1010 % (DAC units, a few ns)
+     - -59 to -65 %
+   * - Every bias current back within 2 %
+     - 2.4 to 3.5 us
+     - 2.8 to 4.1 us
+
+The largest carrier that still decodes and the recovery from overload are not measured yet.
 
 Limitations
 -----------
