@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics test signoff check demo plots clean layout layout-drc extract
+.PHONY: all netlists schematics test signoff check demo plots clean layout layout-drc extract crossings
 
 all: netlists build/plesiowake_probed.spice layout
 
@@ -72,6 +72,21 @@ demo: all
 plots: demo
 	signoff sim signoff/plesiowake.toml startup --corner tt
 	$(PYTHON) -m plesiowake.plots startup doc/startup_tt.png
+
+# CROSSINGS
+# Each block's shortest bench, and the short decision bench, once at every corner of
+# benches/crossings.toml with no mismatch. Outside CI; doc/crossings.rst keeps the results.
+CROSSING_CORNERS := tt ss_cold ss_hot ff_hot ff_low_hot ss_high_cold sf_typ fs_typ \
+  ss_passive_low_cold ss_passive_low_hot ff_passive_high_cold ff_passive_high_hot
+CROSSING_BENCHES := bias_supply noise ota_loop th_sweep buffer_loop test_step startup decision
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.txt 2>&1; \
+	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.txt || echo "no figures, see build/crossings/$$bench.$$corner.txt"; \
+	done; done
 
 clean:
 	rm -rf build spec

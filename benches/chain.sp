@@ -4,7 +4,7 @@
 .param test=0
 .include pins.inc
 xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_probed
-.param amp_mv=20 settled=0 steady=0 offset=0
+.param amp_mv=20 settled=0 steady=0 offset=0 summing=0 baseline=0 armed=0
 
 vdd vdd 0 {vdd}
 
@@ -17,16 +17,18 @@ rsource source rfin 1k
 
 * SETTLED BASELINE
 * With settled = 1 the pattern starts from the baseline that a repeated DC-balanced pattern settles to,
-* where the high-pass has removed the mean and bb sits half the swing below vbase. A first run with a
-* steady carrier gives the swing. The second starts with bb held half of it below vbase and the
-* amplifier's summing node held at vbase, and releases both at 1 us, so the feedback capacitor keeps
-* the offset for the high-pass time.
+* where the high-pass has removed the mean and bb sits half the swing below its no-carrier level. A
+* first run with a steady carrier gives the swing. The second starts with bb held half of it below its
+* operating-point value and the amplifier's summing node held at its own operating-point value, and
+* releases both at 1 us, so the feedback capacitor keeps the offset for the high-pass time and the
+* amplifier's own offset is not released onto bb. The holds are armed only after the operating point.
 vsettled flag 0 {settled}
 .model release sw vt=0.5 vh=0.1 ron=10 roff=1e15
-vrelease held 0 pwl(0 {settled} 1u {settled} 1.01u 0)
-btarget target 0 v = v(xdut.vbase) - {offset}
+vrelease held 0 pwl(0 {settled*armed} 1u {settled*armed} 1.01u 0)
+vtarget target 0 {baseline - offset}
+vsumming summing_target 0 {summing}
 sbaseline xdut.bb target held 0 release
-ssumming xdut.xota.xn xdut.vbase held 0 release
+ssumming xdut.xota.xn summing_target held 0 release
 
 .control
 save v(flag) v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
@@ -36,12 +38,17 @@ op
 let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
 if v(flag) > 0.5
+  let bb_op = v(xdut.bb)
+  let summing_op = v(xdut.xota.xn)
+  set bb_level = $&bb_op
+  alterparam baseline = $&bb_op
+  alterparam summing = $&summing_op
+  alterparam armed = 1
   alterparam steady=1
   reset
   tran 5n 150u 0 7n
   meas tran swing avg v(xdut.bb) from=130u to=150u
-  meas tran base avg v(xdut.vbase) from=130u to=150u
-  let half = (swing - base) / 2
+  let half = (swing - $bb_level) / 2
   print half > settled.txt
   alterparam steady=0
   alterparam offset = $&half

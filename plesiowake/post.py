@@ -26,6 +26,7 @@ NOISE_BAND = (1e3, 20e3)
 BUFFER_HZ = 10e3
 GAIN_HZ = 5e3
 KELVIN = 273.15
+DECISION_START = 20e-6      # first bit of the decision bench
 POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
 TRANSIENT_OP = "Transient op started"
 TEST_BB_BAND = 1e-3
@@ -86,13 +87,9 @@ def bias_columns(path):
 
 # BENCHES
 
-def post_chain(folder, supply, temperature):
-    check_bias(read_bias_op(folder), test_on=False)
-    data = read_wrdata(Path(folder) / "chain.dat", ["dout", "idd", "bb", "vbase", "vdet", "env"])
-    time = data["x"]
-    emit("bit_errors", chain.bit_errors(time, data["dout"], supply))
-    emit("idle_toggles", chain.idle_toggles(time, data["dout"], supply))
-    window = chain.eye(time, data["dout"], supply)
+def emit_decoding(time, dout, supply, start):
+    emit("bit_errors", chain.bit_errors(time, dout, supply, start=start))
+    window = chain.eye(time, dout, supply, start=start)
     if window is None:
         print("eye closed: no sampling offset reads every bit; margin reported as minus one bit time")
         emit("eye_us", 0.0)
@@ -101,7 +98,21 @@ def post_chain(folder, supply, temperature):
         print(f"eye from {window[0] * 1e6:.1f} to {window[1] * 1e6:.1f} us after each bit starts")
         emit("eye_us", (window[1] - window[0]) * 1e6)
         emit("eye_margin_us", chain.eye_margin(window) * 1e6)
+
+
+def post_chain(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    data = read_wrdata(Path(folder) / "chain.dat", ["dout", "idd", "bb", "vbase", "vdet", "env"])
+    time = data["x"]
+    emit_decoding(time, data["dout"], supply, chain.PATTERN_START)
+    emit("idle_toggles", chain.idle_toggles(time, data["dout"], supply))
     emit("idd_ua", -chain.mean_current(time, data["idd"]) * 1e6)
+
+
+def post_decision(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    data = read_wrdata(Path(folder) / "decision.dat", ["dout", "bb", "vbase", "env"])
+    emit_decoding(data["x"], data["dout"], supply, DECISION_START)
 
 
 def post_noise(folder, supply, temperature):
@@ -289,7 +300,7 @@ def post_comp_offset(folder, supply, temperature):
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
          "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
          "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "trim_step": post_trim_step,
-         "test_step": post_test_step}
+         "test_step": post_test_step, "decision": post_decision}
 
 
 def main(argv=None):

@@ -284,3 +284,55 @@ def test_test_step_missing_or_short_file_fails(tmp_path):
     write_test_step(tmp_path, skip="ihy")
     with pytest.raises(MeasurementError):
         post.post_test_step(tmp_path, 1.8, 27)
+
+
+# DECISION BENCH
+
+def write_decision(folder, rise_delay=5e-6, fall_delay=12e-6, invert=False, end=875e-6):
+    """DOUT follows the pattern from 20 us, late by the given delays."""
+    from plesiowake import chain
+    time = np.arange(0, end, 0.05e-6)
+    bits = chain.pattern_bits()
+    levels = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = post.DECISION_START + index * chain.BIT_TIME
+        before = bits[index - 1] if index else 0
+        after = bits[index + 1] if index + 1 < len(bits) else 0
+        if bit:
+            begin = start + (rise_delay if not before else 0)
+            finish = start + chain.BIT_TIME + (fall_delay if not after else 0)
+            levels[(time >= begin) & (time < finish)] = 1.8
+    if invert:
+        levels = 1.8 - levels
+    columns = [levels, np.full_like(time, 0.47), np.full_like(time, 0.47), np.zeros_like(time)]
+    rows = [[value for column in columns for value in (moment, column[index])] for index, moment in enumerate(time)]
+    (folder / "decision.dat").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_decision_known_eye(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_decision(tmp_path, rise_delay=5e-6, fall_delay=12e-6)
+    post.post_decision(tmp_path, 1.8, 27)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["bit_errors"] == 0
+    # A 1 reads from its rise at 5 us, a 0 after a 1 from 12 us, so the eye is 12 to 50 us.
+    assert figures["eye_us"] == pytest.approx(38.0, abs=0.2)
+    assert figures["eye_margin_us"] == pytest.approx(12.5, abs=0.2)
+
+
+def test_decision_inverted_output_misreads_every_bit(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_decision(tmp_path, invert=True)
+    post.post_decision(tmp_path, 1.8, 27)
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["bit_errors"] >= 16
+    assert figures["eye_us"] == 0
+
+
+def test_decision_short_or_missing_record_fails(tmp_path):
+    write_bias(tmp_path)
+    with pytest.raises((MeasurementError, OSError)):
+        post.post_decision(tmp_path, 1.8, 27)
+    write_decision(tmp_path, end=700e-6)
+    with pytest.raises(MeasurementError):
+        post.post_decision(tmp_path, 1.8, 27)
