@@ -28,8 +28,8 @@ set rows [list \
         MOisig MOithr MDN1} \
     {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
         MCithr MCithr MDNC1} \
-    {n MQN MSIN MPIN MSUN MSUP MSUC MHR MHQ MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
-    {p MHP MOP MRP MRPC MQPC MHPC MOPC MLK MSIP MPIP MSUV MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
+    {n MQN MSUN MSUP MSUC MSIN MPIN MHR MHQ MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
+    {p MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MLK MSIP MPIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
     {p MDPD0 MSid4_0 MOid4_0 MSid0 MOid0 MDPD1} \
     {p MDPD2 MSid2_0 MOid2_0 MSid4_1 MOid4_1 MDPD3} \
     {p MDPD4 MSid1 MOid1 MSid4_2 MOid4_2 MSihy MDPD5} \
@@ -43,13 +43,15 @@ set rows [list \
     {p MDP0 MOigen*2 MPSN MP1 MP2*2 MP1 MQP MP1 MP2*2 MP1 MPSN MOigen*2 MDP1} \
 ]
 
-# Capacitors left of the trunks, bottom to top from the first logic row
+# Capacitors right of the switching trunks, bottom to top from the first logic row
 set capacitors {CO CH CSU CSP}
 set capacitor_row 6
 
-# Start-up and hold nets swing rail to rail. Their trunks go next to the rows, widely spaced, so that
-# their tracks stay short, and the supply trunks separate them from the bias trunks. The hold delay
-# inverters would otherwise couple back onto their own charging nodes.
+# Start-up and hold nets swing rail to rail. Their trunks are right of the logic rows and every other
+# trunk is on the left, so no bias track crosses them. In the logic rows the devices on bias lines come
+# first, so that bias tracks end before the switching terminals begin. A channel holding a switching
+# track has its rail tracks run on to supply trunks beside the switching ones. Without this the fall of
+# holdo kicked ithr by 23 % through 2 fF of parallel track.
 set switching {sense psense kickb pkick hc oc charge ocharge h1 h2 hold o1 o2 holdo}
 
 # Nets with a trunk and a label besides the ports: the benches probe them
@@ -144,19 +146,20 @@ proc cap {name x y} {
     set width [u [dict get $device W]]
     set length [u [dict get $device L]]
     lassign [dict get $device nets] top bottom
-    set x2 [expr {$x + $width}]
+    set x2 [expr {$x + 332 + $width}]
+    set x1 [expr {$x + 332}]
     set y2 [expr {$y + $length}]
-    rect m3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x2 + 332}] [expr {$y2 + 40}]
-    rect mimcap $x $y $x2 $y2
-    rect mimcc [expr {$x + 40}] [expr {$y + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
-    rect m4 [expr {$x + 39}] [expr {$y + 39}] [expr {$x2 - 39}] [expr {$y2 - 39}]
-    rect via3 [expr {$x2 + 248}] [expr {$y - 12}] [expr {$x2 + 312}] [expr {$y2 + 12}]
-    rect m4 [expr {$x2 + 232}] [expr {$y - 28}] [expr {$x2 + 328}] [expr {$y2 + 28}]
+    rect m3 $x [expr {$y - 40}] [expr {$x2 + 40}] [expr {$y2 + 40}]
+    rect mimcap $x1 $y $x2 $y2
+    rect mimcc [expr {$x1 + 40}] [expr {$y + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
+    rect m4 [expr {$x1 + 39}] [expr {$y + 39}] [expr {$x2 - 39}] [expr {$y2 - 39}]
+    rect via3 [expr {$x + 20}] [expr {$y - 12}] [expr {$x + 84}] [expr {$y2 + 12}]
+    rect m4 [expr {$x + 4}] [expr {$y - 28}] [expr {$x + 100}] [expr {$y2 + 28}]
     # The top plate leaves over its upper edge, clear of the bottom plate's via column.
     set lead [expr {$y2 + 160}]
-    rect m4 [expr {$x + 80}] [expr {$y2 - 39}] [expr {$x + 160}] [expr {$lead + 80}]
-    return [list [list $top [expr {$x + 80}] [expr {$lead + 40}]] \
-                 [list $bottom [expr {$x2 + 232}] [expr {($y + $y2) / 2}]] [expr {$lead + 80}]]
+    rect m4 [expr {$x2 - 160}] [expr {$y2 - 39}] [expr {$x2 - 80}] [expr {$lead + 80}]
+    return [list [list $top [expr {$x2 - 80}] [expr {$lead + 40}]] \
+                 [list $bottom [expr {$x + 100}] [expr {($y + $y2) / 2}]] [expr {$lead + 80}]]
 }
 
 # PLACEMENT
@@ -226,12 +229,16 @@ proc ring {kind x1 y1 x2 y2} {
         rect li [expr {$a + 8}] [expr {$b + 8}] [expr {$c - 8}] [expr {$d - 8}]
     }
     if {$kind eq "p"} {rect nwell [expr {$x1 - 60}] [expr {$y1 - 60}] [expr {$x2 + 60}] [expr {$y2 + 60}]}
-    rect mcon [expr {$x1 + 24}] [expr {$y2 - 58}] [expr {$x1 + 58}] [expr {$y2 - 24}]
+    foreach {cx cy} [list $x1 $y1 $x1 [expr {$y2 - 82}] [expr {$x2 - 82}] $y1 [expr {$x2 - 82}] [expr {$y2 - 82}]] {
+        rect mcon [expr {$cx + 24}] [expr {$cy + 24}] [expr {$cx + 58}] [expr {$cy + 58}]
+    }
 }
 
 # Left-edge packing: nets with a trunk get a track each, the rest share tracks where their spans allow.
+# Switching nets take the tracks nearest the row, then the row's rail, then every quiet net, so that the
+# rail lies between the two kinds over the whole row.
 proc tracks {terminals} {
-    global trunks
+    global trunks switching
     set spans [dict create]
     foreach terminal $terminals {
         lassign $terminal net x
@@ -242,30 +249,37 @@ proc tracks {terminals} {
             dict set spans $net [list $x $x]
         }
     }
-    set order {}
-    dict for {net span} $spans {lappend order [list $net {*}$span [expr {$net in $trunks}]]}
-    set order [lsort -integer -decreasing -index 3 [lsort -integer -index 1 $order]]
-    set ends {}
+    set groups [dict create loud {} rail {} quiet {}]
+    dict for {net span} $spans {
+        set group [expr {$net in $switching ? "loud" : ($net in {VDD VSS} ? "rail" : "quiet")}]
+        dict lappend groups $group [list $net {*}$span [expr {$net in $trunks}]]
+    }
+    set count 0
     set assigned [dict create]
-    foreach entry $order {
-        lassign $entry net low high global
-        set slot -1
-        if {!$global} {
-            for {set index 0} {$index < [llength $ends]} {incr index} {
-                if {[lindex $ends $index] != "trunk" && [lindex $ends $index] + 200 < $low} {
-                    set slot $index
-                    break
+    dict for {group entries} $groups {
+        set order [lsort -integer -decreasing -index 3 [lsort -integer -index 1 $entries]]
+        set ends {}
+        foreach entry $order {
+            lassign $entry net low high global
+            set slot -1
+            if {!$global} {
+                for {set index 0} {$index < [llength $ends]} {incr index} {
+                    if {[lindex $ends $index] != "trunk" && [lindex $ends $index] + 200 < $low} {
+                        set slot $index
+                        break
+                    }
                 }
             }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends 0
+            }
+            lset ends $slot [expr {$global ? "trunk" : $high}]
+            dict set assigned $net [list [expr {$count + $slot}] $low $high]
         }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends 0
-        }
-        lset ends $slot [expr {$global ? "trunk" : $high}]
-        dict set assigned $net [list $slot $low $high]
+        incr count [llength $ends]
     }
-    return [list [llength $ends] $assigned]
+    return [list $count $assigned]
 }
 
 # FIRST PASS
@@ -279,8 +293,12 @@ foreach row $rows {
     set margin [expr {$ring_margin + ($kind eq "r" ? 60 : 0)}]
     set box [list [expr {-$margin - $ring_width}] [expr {$bottom - $margin - $ring_width}] \
                  [expr {$width + $margin + $ring_width}] [expr {$height + $margin + $ring_width}]]
-    lappend terminals [list [expr {$kind eq "p" ? "VDD" : "VSS"}] [expr {[lindex $box 0] + 41}] \
-                           [expr {[lindex $box 3] - 70}] up]
+    # The rail is strapped at all four ring corners, so its tracks span the row on both sides.
+    set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    lassign $box x1 y1 x2 y2
+    foreach x [list [expr {$x1 + 41}] [expr {$x2 - 41}]] {
+        lappend terminals [list $rail $x [expr {$y2 - 70}] up] [list $rail $x [expr {$y1 + 70}] down]
+    }
     lappend shapes [list $kind $tokens $box $terminals]
 }
 
@@ -303,12 +321,26 @@ set loud {}
 foreach net $trunks {
     if {$net in $switching} {lappend loud $net} elseif {$net ni {VDD VSS}} {lappend quiet $net}
 }
-set trunks [concat $loud VDD VSS $quiet]
 set trunk_x [dict create]
 set trunk_edge -400
-foreach net $trunks {
+foreach net [concat VDD VSS $quiet] {
     dict set trunk_x $net $trunk_edge
-    set trunk_edge [expr {$trunk_edge - ($net in $loud ? 2 * $trunk_pitch : $trunk_pitch)}]
+    set trunk_edge [expr {$trunk_edge - $trunk_pitch}]
+}
+
+# Switching trunks, then a VDD and a VSS trunk (keys +VDD, +VSS), right of every row that has a
+# switching terminal
+set right_edge 0
+foreach shape $shapes {
+    foreach terminal [lindex $shape 3] {
+        if {[lindex $terminal 0] in $switching} {
+            set right_edge [expr {max($right_edge, [lindex $shape 2 2] + 400)}]
+        }
+    }
+}
+foreach net [concat $loud +VDD +VSS] {
+    dict set trunk_x $net $right_edge
+    set right_edge [expr {$right_edge + ($net in $loud ? 2 * $trunk_pitch : $trunk_pitch)}]
 }
 
 # CHANNELS
@@ -340,7 +372,21 @@ foreach shape $shapes {
         dict set tracks_of "$net up" [list [expr {$ring_top + 120 + $index * $track_pitch}] $low $high]
     }
     set cursor [expr {$ring_top + 120 + max(0, $count_above - 1) * $track_pitch}]
-    lappend placement [list $origin $tracks_of]
+    set noisy {}
+    foreach slots [list $slots_below $slots_above] {
+        set found 0
+        foreach net [dict keys $slots] {if {$net in $switching} {set found 1}}
+        lappend noisy $found
+    }
+    lappend placement [list $origin $tracks_of $noisy]
+}
+
+# A channel is loud when either side has a switching track
+set loud_channels {}
+for {set index 0} {$index <= [llength $placement]} {incr index} {
+    set below [expr {$index > 0 ? [lindex $placement $index-1 2 1] : 0}]
+    set above [expr {$index < [llength $placement] ? [lindex $placement $index 2 0] : 0}]
+    lappend loud_channels [expr {$below || $above}]
 }
 
 # DRAWING
@@ -359,13 +405,21 @@ proc reach {net y} {
     }
 }
 
-proc track {net y low high} {
-    global trunks trunk_x
-    if {$net in $trunks} {
-        set low [dict get $trunk_x $net]
-        rect via2 [expr {$low - 28}] [expr {$y - 28}] [expr {$low + 28}] [expr {$y + 28}]
-        reach $net $y
+proc via2 {net y} {
+    set x [dict get $::trunk_x $net]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    reach $net $y
+    return $x
+}
+
+proc track {net y low high loud} {
+    global trunks switching
+    if {$net in $switching && $net in $trunks} {
+        set high [via2 $net $y]
+    } elseif {$net in $trunks} {
+        set low [via2 $net $y]
     }
+    if {$loud && $net in {VDD VSS}} {set high [expr {max($high, [via2 +$net $y])}]}
     rect m2 [expr {$low - 66}] [expr {$y - 30}] [expr {$high + 66}] [expr {$y + 30}]
 }
 
@@ -375,9 +429,11 @@ proc strap {x from to} {
     rect via1 [expr {$x - 26}] [expr {$to - 26}] [expr {$x + 26}] [expr {$to + 26}]
 }
 
+set index 0
 foreach shape $shapes where $placement {
     lassign $shape kind tokens box terminals
     lassign $where origin tracks_of
+    set loud [dict create down [lindex $loud_channels $index] up [lindex $loud_channels [incr index]]]
     set dy $origin
     place $kind $tokens
     ring $kind {*}$box
@@ -386,20 +442,18 @@ foreach shape $shapes where $placement {
         lassign $terminal net x y direction
         strap $x [expr {$y + $origin}] [lindex [dict get $tracks_of "$net $direction"] 0]
     }
-    dict for {key found} $tracks_of {track [lindex $key 0] {*}$found}
+    dict for {key found} $tracks_of {track [lindex $key 0] {*}$found [dict get $loud [lindex $key 1]]}
 }
 
-# Capacitors stacked left of the trunks, leads on metal 4
-set x_right [expr {$trunk_edge - 400}]
+# Capacitors stacked right of the trunks, leads on metal 4
 set y [lindex $placement $capacitor_row 0]
 foreach name $capacitors {
-    set device [dict get $devices $name]
-    set x [expr {$x_right - 332 - [u [dict get $device W]]}]
-    lassign [cap $name $x $y] top bottom ceiling
+    lassign [cap $name [expr {$right_edge + 400}] $y] top bottom ceiling
     foreach lead [list $top $bottom] {
         lassign $lead net from height
+        if {$net in {VDD VSS}} {set net +$net}
         set tx [dict get $trunk_x $net]
-        rect m4 $from [expr {$height - 40}] [expr {$tx + 52}] [expr {$height + 40}]
+        rect m4 [expr {$tx - 52}] [expr {$height - 40}] $from [expr {$height + 40}]
         rect via3 [expr {$tx - 32}] [expr {$height - 32}] [expr {$tx + 32}] [expr {$height + 32}]
         reach $net $height
     }
@@ -411,6 +465,7 @@ dict for {net span} $trunk_ends {
     lassign $span low high
     set tx [dict get $trunk_x $net]
     rect m3 [expr {$tx - 40}] [expr {$low - 60}] [expr {$tx + 40}] [expr {$high + 60}]
+    if {[string match +* $net]} continue
     box values [expr {$tx - 40}] [expr {$high + 20}] [expr {$tx + 40}] [expr {$high + 60}]
     label $net center metal3
     if {$net in $ports} {port make}
