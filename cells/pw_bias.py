@@ -142,16 +142,18 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # HOLD
-    out += delay("H", "hc", "charge", "CH", 8.6, (("MHR", "sense"), ("MHQ", "pkick")), ("h1", "h2", "hold"),
-                 ("about 4 nA into 0.15 pF, 20 to 30 us", "reset while kicking",
-                  "hold delay, 0.15 pF, falls before 50 us at ss_hot"))
+    # The drawn charge and ocharge nodes carry about 50 fF of wiring and coupling each, so both MIMs are
+    # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
+    out += delay("H", "hc", "charge", "CH", 5.7, (("MHR", "sense"), ("MHQ", "pkick")), ("h1", "h2", "hold"),
+                 ("about 4 nA, hold falls near 30 us at tt", "reset while kicking",
+                  "hold delay, 69 fF plus wiring, falls before 50 us at ss_hot"))
 
     # AMPLIFIER HOLD
     # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
     # its release reaches bb times 31.6. The second delay starts when hold falls.
-    out += delay("O", "oc", "ocharge", "CO", 12.2, (("MOR", "hold"),), ("o1", "o2", "holdo"),
+    out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"),), ("o1", "o2", "holdo"),
                  ("same charging current as MHP", "reset while hold is high",
-                  "0.3 pF, holdo falls 30 to 55 us after hold"))
+                  "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
 
     # MIRROR ARRAY
     for name, polarity, units, copies, length, note in OUTPUTS:
