@@ -15,6 +15,12 @@ vdd vdd 0 pwl(0u 1.80 100u 1.80 105u 1.76 205u 1.76 210u 1.72 310u 1.72 315u 1.6
 + 940u 1.74 945u 1.78 1045u 1.78 1050u 1.82 1150u 1.82 1155u 1.86 1255u 1.86 1260u 1.90 1360u 1.90 
 + 1365u 1.94 1465u 1.94 1470u 1.98 1570u 1.98)
 
+* OPERATING POINT
+* With the extracted pw_bias at ss_cold, ngspice's first direct Newton step threw a resistor body's
+* voltage out of range and logged an error before gmin stepping converged. The operating point now
+* starts with gmin stepping.
+.options noopiter
+
 .control
 op
 .include bias_op.inc
