@@ -17,8 +17,9 @@ device listed four times in a row is drawn as four fingers of a quarter of its w
 own guard ring (p-tap to VSS around NMOS rows and the resistor, n-tap to VDD in the PMOS rows' well).
 Sources and drains leave upwards on metal 1 to tracks in the channel above the row, and gates leave
 downwards to the channel below. Nets that reach more than one channel, the ports and the probed nodes
-run on vertical metal 3 trunks left of the rows. The MIM capacitors sit left of the trunks beside the
-logic rows and reach their trunks on metal 4.
+run on vertical metal 3 trunks. Bias, reference and supply trunks are left of the rows. The switching
+trunks are right of the logic rows, with a VDD and a VSS trunk beside them, and the MIM capacitors sit
+right of those and reach their trunks on metal 4.
 
 Rows, bottom to top:
 
@@ -66,10 +67,20 @@ Each cascode row is placed next to the lower devices it cascodes. The schematic 
 strip and every dummy as an instance of its own (``cells/pw_bias.py``), so the layout and the schematic
 have the same devices. Dummies have every terminal on their row's rail.
 
-The start-up and hold nets (``sense``, ``psense``, ``kickb``, ``pkick``, ``charge``, ``ocharge`` and
-the inverter chains) swing rail to rail. Their trunks sit next to the rows at twice the trunk pitch,
-with the VDD and VSS trunks between them and the bias trunks, and their devices are gathered in the two
-logic rows so that their tracks stay short.
+The start-up and hold nets (``sense``, ``psense``, ``kickb``, ``pkick``, ``hc``, ``oc``, ``charge``,
+``ocharge`` and the inverter chains) swing rail to rail. We keep them away from every bias line:
+
+- their devices are gathered in the two logic rows, and their trunks are on the other side of the rows
+  from the bias trunks, so no bias track crosses a switching trunk;
+- in the logic rows the devices on bias lines (the kick switches and the charging sources) come first,
+  so the bias tracks end before the switching terminals begin;
+- within a channel the switching tracks lie next to their row, then the rail, then the quiet tracks;
+- every ring is strapped to its rail at all four corners, and in a channel with a switching track the
+  rail tracks run on to the VDD and VSS trunks beside the switching trunks, so a rail lies between
+  the switching tracks and the other row's tracks along their whole length.
+
+In the netlist from ``make extract`` no net of the hold chain (``charge`` to ``holdo``) has more than
+0.05 fF to any bias or reference net.
 
 Labels
 ------
@@ -111,36 +122,37 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 77,491 um2
+     - 65,465 um2
      - signoff's lvs
    * - bias_core, worst output over 1.62 to 1.98 V
      - 0.10 to 0.22 % over tt, ss_cold, ss_hot and ff_hot (ff_hot worst), limit 2 %
      - signoff's spec
    * - bias_supply (whole receiver), worst output
-     - 0.140 % at tt, 0.178 % at ss_cold, no operating point at ff_hot
+     - 0.140 % at tt, 0.177 % at ss_cold, 0.105 % at ss_hot, 0.216 % at ff_hot
      - ``signoff sim ... bias_supply``
-   * - bias_supply on the schematic, for comparison
-     - 0.099 % at tt, 0.077 % at ff_hot
-     - ``signoff sim ... bias_supply --schematic``
    * - startup, settle_us
-     - 103.9 us at tt (limit 50 us), hold falls at 44.8 us and holdo at 103.8 us
+     - 30.5 us at tt, 36.3 us at ss_cold, 37.4 us at ss_hot, 25.8 us at ff_hot (limit 50 us)
+     - ``signoff sim ... startup``
+   * - startup, hold and holdo fall
+     - 30.1 and 68.8 us at tt (schematic with the former 0.15 and 0.3 pF: 30.3 and 69.1 us)
+     - ``signoff sim ... startup``
+   * - startup, largest bias move when holdo falls
+     - 0.3 to 0.7 % over the four corners (schematic at tt: 0.3 %)
      - ``signoff sim ... startup``
 
 The bias_core bench loads each output with the devices it meets in the receiver: followers on the
 detector sinks with their gates on the generator's diodes, the DAC units into ``vthb``, lvt input pairs
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
-bias_supply at ss_hot and the other receiver benches were not run on the extracted view, and no
-mismatch run was made.
+powerup_offset and powerup_quiet are met at the four corners in the same startup runs. The other
+receiver benches were not run on this layout, and no mismatch run was made.
 
 Known limits of this first cut:
 
 - The cell is large for what it holds, because every net that leaves its channel gets a trunk and the
   DAC's 20 um devices set the width of four rows.
-- Wire capacitance on the slow nets is real. The hold delay's charging node carries about 55 fF of
-  wiring on its 0.15 pF capacitor, which delays ``hold`` against the schematic.
-- The startup row is missed on the extracted view: ``ithr`` dips by 23.5 % for a short time when
-  ``holdo`` falls, and ``holdo`` falls at 103.8 us. The source of that kick is not found yet.
-- At ff_hot the whole receiver's operating point does not converge with the extracted pw_bias (gmin
-  and source stepping both fail), although it does with the schematic and the block converges alone.
+- Wiring and coupling on ``charge`` and ``ocharge`` (about 44 and 52 fF, with the Miller coupling
+  to the first inverter outputs) slow both delays. CH and CO were trimmed from 8.6 and 12.2 um to 5.7
+  and 9.6 um for the extracted view. The schematic has no wiring, so its edges will come earlier. It
+  was not rerun with the trimmed sizes.
 - RREF, RSN and RSP are in one row but not interleaved with each other.
 - Antenna rules are not run, and resistance is not extracted.

@@ -119,13 +119,38 @@ ran the full width of the rows. The switching nets now have their own trunks nex
 twice the pitch, behind the supply trunks, their devices are gathered in the two logic rows, the track
 pitch went from 0.5 to 0.8 um and the capacitors moved beside the logic rows. ``charge`` now carries
 55 fF with 9 fF to ``h1``, ``hold`` falls at 44.8 us and ``id0`` settles, but ``settle_us`` still
-reads 103.9 us because of a kick on ``ithr`` when ``holdo`` falls (open).
+read 103.9 us because of a kick on ``ithr`` when ``holdo`` fell (next section).
 
-Layout: no operating point at ff_hot
-------------------------------------
+Layout: holdo kicked ithr through a parallel track
+--------------------------------------------------
+
+When ``holdo`` fell, ``ithr`` moved by 23.5 % for about 0.1 us and the DAC units by 2 to 3 % (tt,
+extracted), so ``settle_us`` read the holdo edge. The extraction gave 2.1 fF between ``ithr`` and
+``o2``, the inverter output before ``holdo``. Both had tracks in the channel between the N cascode
+row and the N logic row, on adjacent slots over about 50 um. ``holdo`` also had 0.8 fF to ``pg``.
+
+The switching trunks and their capacitors moved to the right of the logic rows, away from the bias
+trunks, and the devices on bias lines now come first in each logic row. Every ring is strapped to its
+rail at all four corners, and in a channel with a switching track the rail tracks run on to a VDD and
+a VSS trunk beside the switching ones, so a rail separates the switching tracks from the rest. The
+largest coupling from the hold chain to a bias net fell below 0.05 fF, and the largest bias move at
+the fall of ``holdo`` is 0.3 to 0.7 % over the four corners (schematic, tt: 0.3 %).
+
+``hold`` still fell at 43.9 us and ``holdo`` at 101.2 us at tt against 30.3 and 69.2 us on the
+schematic, because wiring and the coupling to the first inverter outputs load ``charge`` and
+``ocharge`` (48 and 57 fF). Three runs at tt with CH and CO sides of 6.0/9.0, 6.5/9.5 and 7.0/10.0 um
+moved the edges linearly, and CH and CO are now 5.7 and 9.6 um. ``hold`` and ``holdo`` fall at 30.1
+and 68.8 us at tt, and ``settle_us`` reads 25.8 to 37.4 us over the four corners (``startup``, one
+corner at a time, extracted).
+
+Layout: operating point at ff_hot and ss_cold
+---------------------------------------------
 
 ``bias_supply`` at ff_hot on the extracted pw_bias fell back to a transient operating point, with a
-singular matrix at a resistor strip node during source stepping. The same bench converges on the
-schematic, which has the same strips, and the ``bias_core`` bench converges on the extracted block
-alone. Raising itl1, gmin stepping counts, KLU and a smaller gmin did not help in a copy of the deck.
-This is open.
+singular matrix at a resistor strip node during source stepping. That was cured in the receiver by
+parking switch PK of pw_det on ``hold`` (see the pw_det notes). With the rerouted layout, ss_cold then
+logged ``out of range for ^`` in a resistor body on ngspice's first direct Newton step, and signoff
+refused the run although gmin stepping converged. The same deck with the previous layout passed, so
+the failing step depends on the netlist order. ``bias_supply`` now starts its operating point with
+gmin stepping (``.options noopiter``). It reads 0.177 % at ss_cold, and the same figures as without
+the option at tt, ss_hot and ff_hot (0.140, 0.105 and 0.216 %).
