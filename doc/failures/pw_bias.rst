@@ -115,10 +115,10 @@ The first extracted ``startup`` run (tt) gave ``hold`` at 51.9 us and ``holdo`` 
 ``id0`` never came back within 2 % of its operating point. The extraction showed 82 fF of wiring on
 ``charge``, of which 18 fF coupled to ``h1``, the first inverter's output, and 7 fF between ``hc`` and
 the DAC node ``xid0``. The start-up and hold trunks were placed among the bias trunks and their tracks
-ran the full width of the rows. The switching nets now have their own trunks next to the rows at
-twice the pitch, behind the supply trunks, their devices are gathered in the two logic rows, the track
-pitch went from 0.5 to 0.8 um and the capacitors moved beside the logic rows. ``charge`` now carries
-55 fF with 9 fF to ``h1``, ``hold`` falls at 44.8 us and ``id0`` settles, but ``settle_us`` still
+ran the full width of the rows. The switching nets were given their own trunks next to the rows at
+twice the pitch, behind the supply trunks, their devices were gathered in the two logic rows, the track
+pitch went from 0.5 to 0.8 um and the capacitors moved beside the logic rows. ``charge`` then carried
+55 fF with 9 fF to ``h1``, ``hold`` fell at 44.8 us and ``id0`` settled, but ``settle_us`` still
 read 103.9 us because of a kick on ``ithr`` when ``holdo`` fell (next section).
 
 Layout: holdo kicked ithr through a parallel track
@@ -154,3 +154,14 @@ refused the run although gmin stepping converged. The same deck with the previou
 the failing step depends on the netlist order. ``bias_supply`` now starts its operating point with
 gmin stepping (``.options noopiter``). It reads 0.177 % at ss_cold, and the same figures as without
 the option at tt, ss_hot and ff_hot (0.140, 0.105 and 0.216 %).
+
+Planted start-up fault gave no value
+------------------------------------
+
+A planted fault left the four kick switches (MSUN, MSUV, MSUP and MSUC) out of the schematic script
+and the layout rows. In the ``startup`` bench the bias currents then stayed at a few picoamperes to
+150 us, and the operating point fell back to a transient one, so the post stopped and ``bias_startup``
+had no value at any corner. ``signoff run signoff/plesiowake.toml --only faults`` reported the fault
+as not caught, because an item with no value is not a pass turned into a fail. Lengthening the
+switches to 20 um instead left ``settle_us`` at 45.4 us (tt) and 37.9 us (ff_hot), and stopped
+ngspice at ss_cold and ss_hot. The fault is not in the configuration yet.
