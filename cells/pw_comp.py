@@ -10,13 +10,13 @@ PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("holdo", "ipin"), ("TH0", "ipin"),
          ("vthb", "iopin"), ("DOUT", "opin")]
 
 SIZES = dict(
-    pair=(8, 10),          # input pair
-    diode=(5.66, 7.07),    # latch diode loads
-    cross=(6, 7.07),       # cross-coupled loads, B = 1.06
-    second=(1, 4),         # second stage NMOS
-    mirror=(1, 4),         # second stage PMOS mirror
-    steer=(0.42, 0.35),    # DAC steering, least charge per edge
-    limit=(2, 8),          # output pull-down limit
+    pair=(16, 10),         # input pair
+    diode=(8, 8),          # first stage diode loads
+    cross=(6.8, 8),        # cross-coupled loads, B = 0.85
+    second=(2, 8),         # second stage NMOS
+    mirror=(2, 8),         # second stage PMOS mirror
+    steer=(0.42, 0.35),    # DAC and hysteresis steering, least charge per edge
+    limit=(2, 8),          # first gate pull-down limit
     limit_diode=(1, 8),
     threshold=173,         # res_xhigh_po length, 1.28 MOhm
 )
@@ -25,33 +25,43 @@ SIZES = dict(
 def devices(size):
     out = []
 
-    # INPUT PAIR AND LATCH LOADS
-    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "80 um2, 1.8 mV offset sigma"),
+    # INPUT PAIR AND LOADS
+    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "160 um2, about 1.3 mV offset sigma"),
             mos("M2", "pfet_01v8_lvt", "outb", "vtop", "ict", "ict", *size["pair"]),
-            mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "40 um2, hysteresis sigma 1.9 mV"),
+            mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "64 um2 against load mismatch"),
             mos("M4", "nfet_01v8", "outb", "outb", "VSS", "VSS", *size["diode"]),
-            mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"], "B = 1.06, about 8 mV hysteresis at tt"),
+            mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"],
+                "B = 0.85, gain 6.7x a diode, several sigma short of latching"),
             mos("M6", "nfet_01v8", "outb", "outa", "VSS", "VSS", *size["cross"])]
 
     # SECOND STAGE
-    out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "0.3 of the branch current"),
+    out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "a quarter of the diode, 27 nA"),
             mos("M8", "nfet_01v8", "stage2", "outb", "VSS", "VSS", *size["second"]),
             mos("M9", "pfet_01v8", "mir", "mir", "VDD", "VDD", *size["mirror"], "mirror, low leakage"),
             mos("M10", "pfet_01v8", "stage2", "mir", "VDD", "VDD", *size["mirror"])]
 
     # OUTPUT STAGE
-    out += [mos("M11", "pfet_01v8", "DOUT", "stage2", "VDD", "VDD", 1, 0.5, "output inverter"),
-            mos("M12", "nfet_01v8", "DOUT", "stage2", "limit", "VSS", 1, 0.5),
-            mos("M13", "nfet_01v8", "limit", "ico", "VSS", "VSS", *size["limit"], "pull-down limit 2x ico"),
-            mos("M14", "nfet_01v8", "ico", "ico", "VSS", "VSS", *size["limit_diode"])]
+    # The first gate is a NOR with holdo, so DOUT stays low until the amplifier is released. Only the
+    # stage2 side of its pull-down is limited, because ico is not yet flowing early in the supply ramp.
+    out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 0.42, 0.5, "NOR of stage2 and holdo"),
+            mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 0.5),
+            mos("M13", "nfet_01v8", "on", "stage2", "limit", "VSS", 0.42, 0.5),
+            mos("M14", "nfet_01v8", "on", "holdo", "VSS", "VSS", 0.42, 0.5),
+            mos("M15", "nfet_01v8", "limit", "ico", "VSS", "VSS", *size["limit"],
+                "2x ico while stage2 sits mid-rail on a slow input"),
+            mos("M16", "nfet_01v8", "ico", "ico", "VSS", "VSS", *size["limit_diode"]),
+            mos("M17", "pfet_01v8", "onb", "on", "VDD", "VDD", 0.42, 0.5, "inverters"),
+            mos("M18", "nfet_01v8", "onb", "on", "VSS", "VSS", 0.42, 0.5),
+            mos("M19", "pfet_01v8", "DOUT", "onb", "VDD", "VDD", 1, 0.5, "drives 0.1 pF"),
+            mos("M20", "nfet_01v8", "DOUT", "onb", "VSS", "VSS", 1, 0.5)]
 
     # THRESHOLD DAC
     # Each unit flows into vtop or straight into vthb, so vthb always takes the full scale.
-    out.append(mos("M15", "pfet_01v8_lvt", "vtop", "VSS", "id0", "id0", *size["steer"], "DAC steering switches"))
-    for bit, unit, number in (("0", "id1", 16), ("1", "id2", 18), ("2", "id4", 20)):
+    out.append(mos("M21", "pfet_01v8_lvt", "vtop", "VSS", "id0", "id0", *size["steer"], "DAC steering switches"))
+    for bit, unit, number in (("0", "id1", 22), ("1", "id2", 24), ("2", "id4", 26)):
         out += [mos(f"M{number}", "pfet_01v8_lvt", "vtop", f"th{bit}_n", unit, unit, *size["steer"]),
                 mos(f"M{number + 1}", "pfet_01v8_lvt", "vthb", f"th{bit}_p", unit, unit, *size["steer"])]
-    number = 22
+    number = 28
     for bit in "012":
         out += [mos(f"M{number}", "pfet_01v8", f"th{bit}_n", f"TH{bit}", "VDD", "VDD", 0.42, 0.5,
                     "bit inverters" if bit == "0" else ""),
@@ -59,7 +69,13 @@ def devices(size):
                 mos(f"M{number + 2}", "pfet_01v8", f"th{bit}_p", f"th{bit}_n", "VDD", "VDD", 0.42, 0.5),
                 mos(f"M{number + 3}", "nfet_01v8", f"th{bit}_p", f"th{bit}_n", "VSS", "VSS", 0.42, 0.5)]
         number += 4
-    out.append(mos("M34", "pfet_01v8_lvt", "vthb", "VSS", "ihy", "ihy", *size["steer"], "hysteresis unit, idle"))
+
+    # HYSTERESIS
+    # One DAC unit adds to the threshold while the output is low and goes straight into vthb while it
+    # is high, so the hysteresis is one threshold step and matches like the DAC.
+    out += [mos("M40", "pfet_01v8_lvt", "vtop", "on", "ihy", "ihy", *size["steer"], "hysteresis steering"),
+            mos("M41", "pfet_01v8_lvt", "vthb", "onb", "ihy", "ihy", *size["steer"])]
+
     out.append(res("R1", "res_xhigh_po_0p35", "vtop", "vthb", "VSS", 0.35, size["threshold"],
                    "1.28 MOhm, 4 mV per 3.1 nA unit"))
     out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))

@@ -21,192 +21,229 @@ C {ipin.sym} -400 -160 0 0 {name=p12 lab=ihy}
 C {ipin.sym} -400 -140 0 0 {name=p13 lab=bb}
 C {iopin.sym} -400 -120 0 0 {name=p14 lab=vthb}
 C {opin.sym} -400 -100 0 0 {name=p15 lab=DOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bb}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ict}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=ict}
-T {80 um2, 1.8 mV offset sigma} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {160 um2, about 1.3 mV offset sigma} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtop}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=ict}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=ict}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=7.07 W=5.66 nf=1 mult=1 ad=1.6414 pd=11.9 as=1.6414 ps=11.9 nrd=0.0512367 nrs=0.0512367 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=outa}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=outa}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {40 um2, hysteresis sigma 1.9 mV} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=7.07 W=5.66 nf=1 mult=1 ad=1.6414 pd=11.9 as=1.6414 ps=11.9 nrd=0.0512367 nrs=0.0512367 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {64 um2 against load mismatch} 540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=8 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=outb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=outb}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=7.07 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=8 W=6.8 nf=1 mult=1 ad=1.972 pd=14.18 as=1.972 ps=14.18 nrd=0.0426471 nrs=0.0426471 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=outa}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=outb}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {B = 1.06, about 8 mV hysteresis at tt} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=7.07 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {B = 0.85, gain 6.7x a diode, several sigma short of latching} 1140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=8 W=6.8 nf=1 mult=1 ad=1.972 pd=14.18 as=1.972 ps=14.18 nrd=0.0426471 nrs=0.0426471 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outb}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outa}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=mir}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=outa}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=VSS}
-T {0.3 of the branch current} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M8 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a quarter of the diode, 27 nA} 1740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M8 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=stage2}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=outb}
 C {lab_pin.sym} 2120 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M9 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 280 0 1 {name=l33 lab=mir}
 C {lab_pin.sym} -20 250 0 0 {name=l34 lab=mir}
 C {lab_pin.sym} 20 220 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 250 0 1 {name=l36 lab=VDD}
 T {mirror, low leakage} -60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M10 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 280 0 1 {name=l37 lab=stage2}
 C {lab_pin.sym} 280 250 0 0 {name=l38 lab=mir}
 C {lab_pin.sym} 320 220 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 320 250 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 280 0 1 {name=l41 lab=DOUT}
-C {lab_pin.sym} 580 250 0 0 {name=l42 lab=stage2}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 280 0 1 {name=l41 lab=nor}
+C {lab_pin.sym} 580 250 0 0 {name=l42 lab=holdo}
 C {lab_pin.sym} 620 220 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 620 250 0 1 {name=l44 lab=VDD}
-T {output inverter} 540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 220 0 1 {name=l45 lab=DOUT}
+T {NOR of stage2 and holdo} 540 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 280 0 1 {name=l45 lab=on}
 C {lab_pin.sym} 880 250 0 0 {name=l46 lab=stage2}
-C {lab_pin.sym} 920 280 0 1 {name=l47 lab=limit}
-C {lab_pin.sym} 920 250 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=limit}
-C {lab_pin.sym} 1180 250 0 0 {name=l50 lab=ico}
-C {lab_pin.sym} 1220 280 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 920 220 0 1 {name=l47 lab=nor}
+C {lab_pin.sym} 920 250 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=on}
+C {lab_pin.sym} 1180 250 0 0 {name=l50 lab=stage2}
+C {lab_pin.sym} 1220 280 0 1 {name=l51 lab=limit}
 C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=VSS}
-T {pull-down limit 2x ico} 1140 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M14 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=ico}
-C {lab_pin.sym} 1480 250 0 0 {name=l54 lab=ico}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=on}
+C {lab_pin.sym} 1480 250 0 0 {name=l54 lab=holdo}
 C {lab_pin.sym} 1520 280 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1520 250 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 250 0 0 {name=M15 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 280 0 1 {name=l57 lab=vtop}
-C {lab_pin.sym} 1780 250 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1820 220 0 1 {name=l59 lab=id0}
-C {lab_pin.sym} 1820 250 0 1 {name=l60 lab=id0}
-T {DAC steering switches} 1740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=M16 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 280 0 1 {name=l61 lab=vtop}
-C {lab_pin.sym} 2080 250 0 0 {name=l62 lab=th0_n}
-C {lab_pin.sym} 2120 220 0 1 {name=l63 lab=id1}
-C {lab_pin.sym} 2120 250 0 1 {name=l64 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M17 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=l65 lab=vthb}
-C {lab_pin.sym} -20 500 0 0 {name=l66 lab=th0_p}
-C {lab_pin.sym} 20 470 0 1 {name=l67 lab=id1}
-C {lab_pin.sym} 20 500 0 1 {name=l68 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=M18 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 530 0 1 {name=l69 lab=vtop}
-C {lab_pin.sym} 280 500 0 0 {name=l70 lab=th1_n}
-C {lab_pin.sym} 320 470 0 1 {name=l71 lab=id2}
-C {lab_pin.sym} 320 500 0 1 {name=l72 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=M19 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 530 0 1 {name=l73 lab=vthb}
-C {lab_pin.sym} 580 500 0 0 {name=l74 lab=th1_p}
-C {lab_pin.sym} 620 470 0 1 {name=l75 lab=id2}
-C {lab_pin.sym} 620 500 0 1 {name=l76 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 530 0 1 {name=l77 lab=vtop}
-C {lab_pin.sym} 880 500 0 0 {name=l78 lab=th2_n}
-C {lab_pin.sym} 920 470 0 1 {name=l79 lab=id4}
-C {lab_pin.sym} 920 500 0 1 {name=l80 lab=id4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M15 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l57 lab=limit}
+C {lab_pin.sym} 1780 250 0 0 {name=l58 lab=ico}
+C {lab_pin.sym} 1820 280 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1820 250 0 1 {name=l60 lab=VSS}
+T {2x ico while stage2 sits mid-rail on a slow input} 1740 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=M16 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 220 0 1 {name=l61 lab=ico}
+C {lab_pin.sym} 2080 250 0 0 {name=l62 lab=ico}
+C {lab_pin.sym} 2120 280 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 2120 250 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M17 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l65 lab=onb}
+C {lab_pin.sym} -20 500 0 0 {name=l66 lab=on}
+C {lab_pin.sym} 20 470 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 20 500 0 1 {name=l68 lab=VDD}
+T {inverters} -60 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l69 lab=onb}
+C {lab_pin.sym} 280 500 0 0 {name=l70 lab=on}
+C {lab_pin.sym} 320 530 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 320 500 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 530 0 1 {name=l73 lab=DOUT}
+C {lab_pin.sym} 580 500 0 0 {name=l74 lab=onb}
+C {lab_pin.sym} 620 470 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 620 500 0 1 {name=l76 lab=VDD}
+T {drives 0.1 pF} 540 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l77 lab=DOUT}
+C {lab_pin.sym} 880 500 0 0 {name=l78 lab=onb}
+C {lab_pin.sym} 920 530 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 920 500 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=vthb}
-C {lab_pin.sym} 1180 500 0 0 {name=l82 lab=th2_p}
-C {lab_pin.sym} 1220 470 0 1 {name=l83 lab=id4}
-C {lab_pin.sym} 1220 500 0 1 {name=l84 lab=id4}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 530 0 1 {name=l85 lab=th0_n}
-C {lab_pin.sym} 1480 500 0 0 {name=l86 lab=TH0}
-C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 1520 500 0 1 {name=l88 lab=VDD}
-T {bit inverters} 1440 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M23 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l89 lab=th0_n}
-C {lab_pin.sym} 1780 500 0 0 {name=l90 lab=TH0}
-C {lab_pin.sym} 1820 530 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1820 500 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 500 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 530 0 1 {name=l93 lab=th0_p}
-C {lab_pin.sym} 2080 500 0 0 {name=l94 lab=th0_n}
-C {lab_pin.sym} 2120 470 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 2120 500 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M25 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l97 lab=th0_p}
-C {lab_pin.sym} -20 750 0 0 {name=l98 lab=th0_n}
-C {lab_pin.sym} 20 780 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 750 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=M26 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 780 0 1 {name=l101 lab=th1_n}
-C {lab_pin.sym} 280 750 0 0 {name=l102 lab=TH1}
-C {lab_pin.sym} 320 720 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 320 750 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M27 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 720 0 1 {name=l105 lab=th1_n}
-C {lab_pin.sym} 580 750 0 0 {name=l106 lab=TH1}
-C {lab_pin.sym} 620 780 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 620 750 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=vtop}
+C {lab_pin.sym} 1180 500 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 1220 470 0 1 {name=l83 lab=id0}
+C {lab_pin.sym} 1220 500 0 1 {name=l84 lab=id0}
+T {DAC steering switches} 1140 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 530 0 1 {name=l85 lab=vtop}
+C {lab_pin.sym} 1480 500 0 0 {name=l86 lab=th0_n}
+C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=id1}
+C {lab_pin.sym} 1520 500 0 1 {name=l88 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 530 0 1 {name=l89 lab=vthb}
+C {lab_pin.sym} 1780 500 0 0 {name=l90 lab=th0_p}
+C {lab_pin.sym} 1820 470 0 1 {name=l91 lab=id1}
+C {lab_pin.sym} 1820 500 0 1 {name=l92 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 530 0 1 {name=l93 lab=vtop}
+C {lab_pin.sym} 2080 500 0 0 {name=l94 lab=th1_n}
+C {lab_pin.sym} 2120 470 0 1 {name=l95 lab=id2}
+C {lab_pin.sym} 2120 500 0 1 {name=l96 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 780 0 1 {name=l97 lab=vthb}
+C {lab_pin.sym} -20 750 0 0 {name=l98 lab=th1_p}
+C {lab_pin.sym} 20 720 0 1 {name=l99 lab=id2}
+C {lab_pin.sym} 20 750 0 1 {name=l100 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 750 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 780 0 1 {name=l101 lab=vtop}
+C {lab_pin.sym} 280 750 0 0 {name=l102 lab=th2_n}
+C {lab_pin.sym} 320 720 0 1 {name=l103 lab=id4}
+C {lab_pin.sym} 320 750 0 1 {name=l104 lab=id4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 780 0 1 {name=l105 lab=vthb}
+C {lab_pin.sym} 580 750 0 0 {name=l106 lab=th2_p}
+C {lab_pin.sym} 620 720 0 1 {name=l107 lab=id4}
+C {lab_pin.sym} 620 750 0 1 {name=l108 lab=id4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 780 0 1 {name=l109 lab=th1_p}
-C {lab_pin.sym} 880 750 0 0 {name=l110 lab=th1_n}
+C {lab_pin.sym} 920 780 0 1 {name=l109 lab=th0_n}
+C {lab_pin.sym} 880 750 0 0 {name=l110 lab=TH0}
 C {lab_pin.sym} 920 720 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 920 750 0 1 {name=l112 lab=VDD}
+T {bit inverters} 840 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 1 {name=l113 lab=th1_p}
-C {lab_pin.sym} 1180 750 0 0 {name=l114 lab=th1_n}
+C {lab_pin.sym} 1220 720 0 1 {name=l113 lab=th0_n}
+C {lab_pin.sym} 1180 750 0 0 {name=l114 lab=TH0}
 C {lab_pin.sym} 1220 780 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1220 750 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 780 0 1 {name=l117 lab=th2_n}
-C {lab_pin.sym} 1480 750 0 0 {name=l118 lab=TH2}
+C {lab_pin.sym} 1520 780 0 1 {name=l117 lab=th0_p}
+C {lab_pin.sym} 1480 750 0 0 {name=l118 lab=th0_n}
 C {lab_pin.sym} 1520 720 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1520 750 0 1 {name=l120 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 720 0 1 {name=l121 lab=th2_n}
-C {lab_pin.sym} 1780 750 0 0 {name=l122 lab=TH2}
+C {lab_pin.sym} 1820 720 0 1 {name=l121 lab=th0_p}
+C {lab_pin.sym} 1780 750 0 0 {name=l122 lab=th0_n}
 C {lab_pin.sym} 1820 780 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 750 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 780 0 1 {name=l125 lab=th2_p}
-C {lab_pin.sym} 2080 750 0 0 {name=l126 lab=th2_n}
+C {lab_pin.sym} 2120 780 0 1 {name=l125 lab=th1_n}
+C {lab_pin.sym} 2080 750 0 0 {name=l126 lab=TH1}
 C {lab_pin.sym} 2120 720 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 2120 750 0 1 {name=l128 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l129 lab=th2_p}
-C {lab_pin.sym} -20 1000 0 0 {name=l130 lab=th2_n}
+C {lab_pin.sym} 20 970 0 1 {name=l129 lab=th1_n}
+C {lab_pin.sym} -20 1000 0 0 {name=l130 lab=TH1}
 C {lab_pin.sym} 20 1030 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M34 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l133 lab=vthb}
-C {lab_pin.sym} 280 1000 0 0 {name=l134 lab=VSS}
-C {lab_pin.sym} 320 970 0 1 {name=l135 lab=ihy}
-C {lab_pin.sym} 320 1000 0 1 {name=l136 lab=ihy}
-T {hysteresis unit, idle} 240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1000 0 0 {name=R1 W=0.35 L=173 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 970 0 0 {name=l137 lab=vtop}
-C {lab_pin.sym} 600 1030 0 0 {name=l138 lab=vthb}
-C {lab_pin.sym} 580 1000 0 0 {name=l139 lab=VSS}
-T {1.28 MOhm, 4 mV per 3.1 nA unit} 540 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 970 0 0 {name=l140 lab=vtop}
-C {lab_pin.sym} 900 1030 0 0 {name=l141 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 840 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 1 {name=l133 lab=th1_p}
+C {lab_pin.sym} 280 1000 0 0 {name=l134 lab=th1_n}
+C {lab_pin.sym} 320 970 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 320 1000 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l137 lab=th1_p}
+C {lab_pin.sym} 580 1000 0 0 {name=l138 lab=th1_n}
+C {lab_pin.sym} 620 1030 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 620 1000 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1030 0 1 {name=l141 lab=th2_n}
+C {lab_pin.sym} 880 1000 0 0 {name=l142 lab=TH2}
+C {lab_pin.sym} 920 970 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 920 1000 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l145 lab=th2_n}
+C {lab_pin.sym} 1180 1000 0 0 {name=l146 lab=TH2}
+C {lab_pin.sym} 1220 1030 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1030 0 1 {name=l149 lab=th2_p}
+C {lab_pin.sym} 1480 1000 0 0 {name=l150 lab=th2_n}
+C {lab_pin.sym} 1520 970 0 1 {name=l151 lab=VDD}
+C {lab_pin.sym} 1520 1000 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l153 lab=th2_p}
+C {lab_pin.sym} 1780 1000 0 0 {name=l154 lab=th2_n}
+C {lab_pin.sym} 1820 1030 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 1820 1000 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1000 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 1030 0 1 {name=l157 lab=vtop}
+C {lab_pin.sym} 2080 1000 0 0 {name=l158 lab=on}
+C {lab_pin.sym} 2120 970 0 1 {name=l159 lab=ihy}
+C {lab_pin.sym} 2120 1000 0 1 {name=l160 lab=ihy}
+T {hysteresis steering} 2040 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 1 {name=l161 lab=vthb}
+C {lab_pin.sym} -20 1250 0 0 {name=l162 lab=onb}
+C {lab_pin.sym} 20 1220 0 1 {name=l163 lab=ihy}
+C {lab_pin.sym} 20 1250 0 1 {name=l164 lab=ihy}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1250 0 0 {name=R1 W=0.35 L=173 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1220 0 0 {name=l165 lab=vtop}
+C {lab_pin.sym} 300 1280 0 0 {name=l166 lab=vthb}
+C {lab_pin.sym} 280 1250 0 0 {name=l167 lab=VSS}
+T {1.28 MOhm, 4 mV per 3.1 nA unit} 240 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1250 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1220 0 0 {name=l168 lab=vtop}
+C {lab_pin.sym} 600 1280 0 0 {name=l169 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 540 1300 0 0 0.2 0.2 {}
