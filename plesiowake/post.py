@@ -150,6 +150,14 @@ def largest_offset(time, value, reference, window):
     return float(difference[np.argmax(np.abs(difference))])
 
 
+def first_high(time, value, supply):
+    """The first instant at which value exceeds half the supply, or None when it never does."""
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasurementError("a waveform needs at least two points and equal lengths")
+    above = np.flatnonzero(np.asarray(value) > supply / 2)
+    return float(time[above[0]]) if above.size else None
+
+
 def post_startup(folder, supply, temperature):
     final = read_bias_op(folder)
     check_bias(final, test_on=False)
@@ -160,8 +168,19 @@ def post_startup(folder, supply, temperature):
             raise MeasurementError(f"{line} does not fall after the ramp")
         emit(f"{line}_fall_us", edges[-1][0] * 1e6)
     emit("powerup_bb_mv", largest_offset(nodes["x"], nodes["bb"], nodes["vbase"], POWERUP_WINDOW) * 1e3)
-    late = nodes["x"] >= POWERUP_WINDOW[0]
-    emit("powerup_dout_high", int(np.any(nodes["dout"][late] > supply / 2)))
+
+    # DOUT over each whole start
+    records = {"ramp": (nodes["x"], nodes["dout"])}
+    for name in ("off", "slow"):
+        other = read_wrdata(Path(folder) / f"startup_{name}_nodes.dat", ["dout", "holdo"])
+        records[name] = (other["x"], other["dout"])
+    high = 0
+    for name, (time, dout) in records.items():
+        moment = first_high(time, dout, supply)
+        if moment is not None:
+            print(f"DOUT high {moment * 1e6:.2f} us into the {name} start")
+            high += 1
+    emit("powerup_dout_high", high)
     live = [port for port, _ in BIAS if port not in BUFFER]
     for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
         time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")
@@ -246,11 +265,23 @@ def post_comp_offset(folder, supply, temperature):
           f"trips {rise:.3f} and {fall:.3f} mV")
     emit("offset_mv", rise - printed["threshold_mv"])
     emit("hyst_mv", rise - fall)
+    emit("fall_mv", fall)
+
+
+def post_th_sweep(folder, supply, temperature):
+    printed = read_printed(Path(folder) / "comp_op.txt", ["threshold_mv", "follower_mv"])
+    data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp"])
+    rise, fall = trips(data["x"], data["dout"], (data["bb"] - data["vbase"]) * 1e3, supply)
+    print(f"threshold {printed['threshold_mv']:.3f} mV, vthb - vbase {printed['follower_mv']:.3f} mV")
+    emit("rise_mv", rise)
+    emit("fall_mv", fall)
+    emit("hyst_mv", rise - fall)
 
 
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
          "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
-         "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "trim_step": post_trim_step}
+         "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "th_sweep": post_th_sweep,
+         "trim_step": post_trim_step}
 
 
 def main(argv=None):

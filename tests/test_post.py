@@ -108,6 +108,57 @@ def test_trips_without_edges_fail():
         post.trips(time, np.where(time > 0.5, 1.8, 0.0), time, 1.8)
 
 
+def write_sweep(folder, rise, fall, threshold=16.0):
+    (folder / "comp_op.txt").write_text(f"threshold_mv = {threshold:e}\nfollower_mv = 2.0e-01\n")
+    time = np.linspace(0, 8e-3, 8001)
+    level = np.interp(time, [0, 4e-3, 8e-3], [-10, 70, -10])
+    dout = np.where((level > rise) | ((time > 4e-3) & (level > fall)), 1.8, 0.0)
+    vbase = np.full_like(time, 0.45)
+    write_columns(folder / "comp.dat", time, [dout, vbase + level * 1e-3, vbase, level * 1e-3])
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("rise, fall", [(8.0, 4.0), (36.0, 32.0), (12.0, -3.0)])
+def test_th_sweep_trips(tmp_path, capsys, rise, fall):
+    write_sweep(tmp_path, rise, fall)
+    post.post_th_sweep(tmp_path, 1.8, 27)
+    printed = figures(capsys.readouterr().out)
+    assert printed["rise_mv"] == pytest.approx(rise, abs=0.1)
+    assert printed["fall_mv"] == pytest.approx(fall, abs=0.1)
+    assert printed["hyst_mv"] == pytest.approx(rise - fall, abs=0.1)
+
+
+def test_comp_offset_fall_and_offset(tmp_path, capsys):
+    write_sweep(tmp_path, 18.0, 13.0, threshold=16.0)
+    post.post_comp_offset(tmp_path, 1.8, 27)
+    printed = figures(capsys.readouterr().out)
+    assert printed["offset_mv"] == pytest.approx(2.0, abs=0.1)
+    assert printed["fall_mv"] == pytest.approx(13.0, abs=0.1)
+    assert printed["hyst_mv"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_th_sweep_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.post_th_sweep(tmp_path, 1.8, 27)
+    write_sweep(tmp_path, 8.0, 4.0)
+    (tmp_path / "comp_op.txt").write_text("threshold_mv = 16\n")
+    with pytest.raises(MeasurementError, match="follower_mv"):
+        post.post_th_sweep(tmp_path, 1.8, 27)
+    write_sweep(tmp_path, 8.0, 4.0)
+    (tmp_path / "comp.dat").write_text("0 0 0\n")
+    with pytest.raises(MeasurementError):
+        post.post_th_sweep(tmp_path, 1.8, 27)
+
+
+def test_th_sweep_without_a_trip_fails(tmp_path):
+    write_sweep(tmp_path, 90.0, 80.0)
+    with pytest.raises(MeasurementError, match="never rose"):
+        post.post_th_sweep(tmp_path, 1.8, 27)
+
+
 def test_printed_values(tmp_path):
     (tmp_path / "op.txt").write_text("threshold_mv = 1.200000e+01\nfollower_mv = -3.0e-01\n")
     assert post.read_printed(tmp_path / "op.txt", ["threshold_mv"])["follower_mv"] == -0.3
@@ -148,14 +199,30 @@ def test_startup_without_node_file_fails(tmp_path):
         post.post_startup(tmp_path, 1.8, 27)
 
 
-def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_high=False):
+def write_columns(path, time, columns):
+    rows = [[value for column in columns for value in (moment, column[index])] for index, moment in enumerate(time)]
+    path.write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def pulse(time, start, stop):
+    return np.where((time >= start) & (time < stop), 1.8, 0.0)
+
+
+def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_high=False, pulses=None):
+    """The ramp start's nodes and the other two starts' DOUT; pulses maps a start to a DOUT pulse (start, stop)."""
+    pulses = dict(pulses or {})
+    if dout_high:
+        pulses["ramp"] = (0.0, 1.0)
     time = np.linspace(0, 150e-6, 1501)
     ramp = np.clip(time / 10e-6, 0, 1) * 1.8
     vbase = np.full_like(time, 0.47)
-    columns = [vbase + offset, vbase, np.full_like(time, 1.8 if dout_high else 0.0),
-               np.where(time < hold_fall, ramp, 0.0), np.where(time < holdo_fall, ramp, 0.0)]
-    rows = [[value for column in columns for value in (moment, column[index])] for index, moment in enumerate(time)]
-    (folder / "startup_nodes.dat").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    write_columns(folder / "startup_nodes.dat", time,
+                  [vbase + offset, vbase, pulse(time, *pulses.get("ramp", (0, 0))),
+                   np.where(time < hold_fall, ramp, 0.0), np.where(time < holdo_fall, ramp, 0.0)])
+    for name, length in (("off", 100e-6), ("slow", 1.1e-3)):
+        other = np.linspace(0, length, 1101)
+        write_columns(folder / f"startup_{name}_nodes.dat", other,
+                      [pulse(other, *pulses.get(name, (0, 0))), np.where(other < length / 2, 1.8, 0.0)])
 
 
 def test_startup_hold_edges_and_offset(tmp_path, capsys):
@@ -176,6 +243,36 @@ def test_startup_dout_high_is_counted(tmp_path, capsys):
     with pytest.raises(MeasurementError):
         post.post_startup(tmp_path, 1.8, 27)
     assert "powerup_dout_high = 1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("starts", [{"ramp": (8e-6, 20e-6)}, {"off": (2e-6, 3e-6)}, {"slow": (600e-6, 601e-6)},
+                                    {"ramp": (8e-6, 9e-6), "slow": (500e-6, 700e-6)}])
+def test_startup_dout_pulse_in_any_start_is_counted(tmp_path, capsys, starts):
+    write_bias(tmp_path)
+    write_nodes(tmp_path, pulses=starts)
+    with pytest.raises(MeasurementError):
+        post.post_startup(tmp_path, 1.8, 27)
+    out = capsys.readouterr().out
+    assert f"powerup_dout_high = {len(starts)}" in out
+    for name, (start, _) in starts.items():
+        assert f"DOUT high {start * 1e6:.2f} us into the {name} start" in out
+
+
+def test_startup_without_other_starts_fails(tmp_path):
+    write_bias(tmp_path)
+    write_nodes(tmp_path)
+    (tmp_path / "startup_slow_nodes.dat").unlink()
+    with pytest.raises(MeasurementError, match="startup_slow_nodes.dat is missing"):
+        post.post_startup(tmp_path, 1.8, 27)
+
+
+def test_first_high():
+    time = np.linspace(0, 10e-6, 101)
+    assert post.first_high(time, np.where(time > 4e-6, 1.0, 0.0), 1.8) == pytest.approx(4.05e-6, abs=0.1e-6)
+    assert post.first_high(time, np.where(time > 4e-6, 0.8, 0.0), 1.8) is None
+    assert post.first_high(time, np.where(time > 4e-6, 1.0, 0.0), 1.62) == pytest.approx(4.05e-6, abs=0.1e-6)
+    with pytest.raises(MeasurementError):
+        post.first_high(time, np.zeros(5), 1.8)
 
 
 def test_startup_holdo_that_never_falls_fails(tmp_path, capsys):

@@ -1,0 +1,46 @@
+* PlesioWake threshold sweep: bb ramped up and back down around vbase at one TH code
+
+.param th_code=2
+
+* BLOCKS
+* As in comp_offset: the detector gives vbase and vthb, and bb is driven from vbase plus a triangle
+* through 1 MOhm, about the amplifier's output impedance.
+xbias vdd 0 hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
+xdet vdd 0 rfin hold igen vdet vbase vthb pw_det
+xcomp vdd 0 holdo th0 th1 th2 ict ico id0 id1 id2 id4 ihy bb vthb dout pw_comp
+vdd vdd 0 {vdd}
+rsource rfin 0 1k
+cin_det vdet 0 6.6p
+cin_base vbase 0 6.6p
+cload_dout dout 0 0.1p
+vota_tail iota vdd 0
+vota_n iocn vdd 0
+vota_p iocp 0 0
+vbuffer_tail ibt vdd 0
+vbuffer_out ibo vdd 0
+
+* TRIM PINS
+vth0 th0 0 {vdd*(th_code-2*floor(th_code/2))}
+vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
+vth2 th2 0 {vdd*floor(th_code/4)}
+
+* RAMP
+* From 10 mV below vbase to 70 mV above it and back at 20 uV/us, which covers the top code at ss_hot
+* and keeps the delay's share of each trip under 0.1 mV.
+vramp ramp 0 pwl(0 -10m 50u -10m 4.05m 70m 8.05m -10m)
+bdrive drive 0 v = v(vbase) + v(ramp)
+rdrive drive bb 1meg
+cbb bb 0 150f
+
+.nodeset v(xbias.ng)=0.44 v(xbias.pg)={vdd-0.96} v(xbias.vcn)=0.62 v(xbias.vcp)={vdd-1.05}
+
+.control
+save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
+op
+let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
+let follower_mv = 1000 * (v(vthb) - v(vbase))
+print threshold_mv follower_mv > comp_op.txt
+tran 1u 8.05m 0 1u
+wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
+.endc
+.end
