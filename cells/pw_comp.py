@@ -10,10 +10,10 @@ PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("holdo", "ipin"), ("TH0", "ipin"),
          ("vthb", "iopin"), ("DOUT", "opin")]
 
 SIZES = dict(
-    pair=(16, 10),         # input pair
+    pair=(12, 10),         # input pair
     diode=(8, 8),          # first stage diode loads
-    cross=(6.8, 8),        # cross-coupled loads, B = 0.85
-    second=(2, 8),         # second stage NMOS
+    cross=(4, 8),          # cross-coupled loads, B = 0.5
+    second=(4, 8),         # second stage NMOS
     mirror=(2, 8),         # second stage PMOS mirror
     steer=(0.42, 0.35),    # DAC and hysteresis steering, least charge per edge
     limit=(2, 8),          # first gate pull-down limit
@@ -26,16 +26,16 @@ def devices(size):
     out = []
 
     # INPUT PAIR AND LOADS
-    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "160 um2, about 1.3 mV offset sigma"),
+    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "120 um2, 1.5x the old pair; more would slow bb"),
             mos("M2", "pfet_01v8_lvt", "outb", "vtop", "ict", "ict", *size["pair"]),
             mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "64 um2 against load mismatch"),
             mos("M4", "nfet_01v8", "outb", "outb", "VSS", "VSS", *size["diode"]),
             mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"],
-                "B = 0.85, gain 6.7x a diode, several sigma short of latching"),
+                "B = 0.5, linear to about 25 mV of input, so no side collapses"),
             mos("M6", "nfet_01v8", "outb", "outa", "VSS", "VSS", *size["cross"])]
 
     # SECOND STAGE
-    out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "a quarter of the diode, 27 nA"),
+    out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "half the diode, 67 nA, sets the stage2 slew"),
             mos("M8", "nfet_01v8", "stage2", "outb", "VSS", "VSS", *size["second"]),
             mos("M9", "pfet_01v8", "mir", "mir", "VDD", "VDD", *size["mirror"], "mirror, low leakage"),
             mos("M10", "pfet_01v8", "stage2", "mir", "VDD", "VDD", *size["mirror"])]

@@ -21,13 +21,13 @@ C {ipin.sym} -400 -160 0 0 {name=p12 lab=ihy}
 C {ipin.sym} -400 -140 0 0 {name=p13 lab=bb}
 C {iopin.sym} -400 -120 0 0 {name=p14 lab=vthb}
 C {opin.sym} -400 -100 0 0 {name=p15 lab=DOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bb}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ict}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=ict}
-T {160 um2, about 1.3 mV offset sigma} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {120 um2, 1.5x the old pair; more would slow bb} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtop}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=ict}
@@ -43,24 +43,24 @@ C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=outb}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=outb}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=8 W=6.8 nf=1 mult=1 ad=1.972 pd=14.18 as=1.972 ps=14.18 nrd=0.0426471 nrs=0.0426471 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=outa}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=outb}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {B = 0.85, gain 6.7x a diode, several sigma short of latching} 1140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=8 W=6.8 nf=1 mult=1 ad=1.972 pd=14.18 as=1.972 ps=14.18 nrd=0.0426471 nrs=0.0426471 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {B = 0.5, linear to about 25 mV of input, so no side collapses} 1140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outb}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outa}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=mir}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=outa}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=VSS}
-T {a quarter of the diode, 27 nA} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M8 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half the diode, 67 nA, sets the stage2 slew} 1740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M8 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=stage2}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=outb}
 C {lab_pin.sym} 2120 30 0 1 {name=l31 lab=VSS}
