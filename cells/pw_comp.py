@@ -16,9 +16,9 @@ SIZES = dict(
     second=(4, 8),         # second stage NMOS
     mirror=(2, 8),         # second stage PMOS mirror
     steer=(0.42, 0.35),    # DAC and hysteresis steering, least charge per edge
-    limit=(2, 8),          # first gate pull-down limit
+    limit=(6, 8),          # first gate pull-down limit
     limit_diode=(1, 8),
-    threshold=173,         # res_xhigh_po length, 1.28 MOhm
+    threshold=43.25,       # res_xhigh_po segment length, a quarter of 1.28 MOhm
 )
 
 
@@ -43,12 +43,13 @@ def devices(size):
     # OUTPUT STAGE
     # The first gate is a NOR with holdo, so DOUT stays low until the amplifier is released. Only the
     # stage2 side of its pull-down is limited, because ico is not yet flowing early in the supply ramp.
-    out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 0.42, 0.5, "NOR of stage2 and holdo"),
-            mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 0.5),
+    out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 1, 0.5, "NOR of stage2 and holdo"),
+            mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 3,
+                "long, so at 6x ico it trips near V(mir)"),
             mos("M13", "nfet_01v8", "on", "stage2", "limit", "VSS", 0.42, 0.5),
             mos("M14", "nfet_01v8", "on", "holdo", "VSS", "VSS", 0.42, 0.5),
             mos("M15", "nfet_01v8", "limit", "ico", "VSS", "VSS", *size["limit"],
-                "2x ico while stage2 sits mid-rail on a slow input"),
+                "6x ico, only while stage2 is mid-rail"),
             mos("M16", "nfet_01v8", "ico", "ico", "VSS", "VSS", *size["limit_diode"]),
             mos("M17", "pfet_01v8", "onb", "on", "VDD", "VDD", 0.42, 0.5, "inverters"),
             mos("M18", "nfet_01v8", "onb", "on", "VSS", "VSS", 0.42, 0.5),
@@ -71,14 +72,17 @@ def devices(size):
         number += 4
 
     # HYSTERESIS
-    # One DAC unit adds to the threshold while the output is low and goes straight into vthb while it
-    # is high, so the hysteresis is one threshold step and matches like the DAC.
+    # One DAC unit flows into vtop while the output is low and into the tap a quarter of the way up the
+    # threshold resistor while it is high. The hysteresis is then three quarters of a threshold step and
+    # matches like the DAC, and the falling trip sits a quarter step above the code's threshold.
     out += [mos("M40", "pfet_01v8_lvt", "vtop", "on", "ihy", "ihy", *size["steer"], "hysteresis steering"),
-            mos("M41", "pfet_01v8_lvt", "vthb", "onb", "ihy", "ihy", *size["steer"])]
+            mos("M41", "pfet_01v8_lvt", "tap", "onb", "ihy", "ihy", *size["steer"])]
 
-    out.append(res("R1", "res_xhigh_po_0p35", "vtop", "vthb", "VSS", 0.35, size["threshold"],
-                   "1.28 MOhm, 4 mV per 3.1 nA unit"))
+    out += [res("R1", "res_xhigh_po_0p35", "vtop", "tap", "VSS", 0.35, 3 * size["threshold"],
+                "1.28 MOhm in all, 4 mV per 3.1 nA unit"),
+            res("R2", "res_xhigh_po_0p35", "tap", "vthb", "VSS", 0.35, size["threshold"])]
     out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))
+    out.append(cap("C2", "tap", "vthb", 7, 7, "0.1 pF, damps the tap against the steering edges"))
     return out
 
 

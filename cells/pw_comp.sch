@@ -76,17 +76,18 @@ C {lab_pin.sym} 320 280 0 1 {name=l37 lab=stage2}
 C {lab_pin.sym} 280 250 0 0 {name=l38 lab=mir}
 C {lab_pin.sym} 320 220 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 320 250 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 280 0 1 {name=l41 lab=nor}
 C {lab_pin.sym} 580 250 0 0 {name=l42 lab=holdo}
 C {lab_pin.sym} 620 220 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 620 250 0 1 {name=l44 lab=VDD}
 T {NOR of stage2 and holdo} 540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M12 L=3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 280 0 1 {name=l45 lab=on}
 C {lab_pin.sym} 880 250 0 0 {name=l46 lab=stage2}
 C {lab_pin.sym} 920 220 0 1 {name=l47 lab=nor}
 C {lab_pin.sym} 920 250 0 1 {name=l48 lab=VDD}
+T {long, so at 6x ico it trips near V(mir)} 840 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=on}
 C {lab_pin.sym} 1180 250 0 0 {name=l50 lab=stage2}
@@ -97,12 +98,12 @@ C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=on}
 C {lab_pin.sym} 1480 250 0 0 {name=l54 lab=holdo}
 C {lab_pin.sym} 1520 280 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1520 250 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M15 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M15 L=8 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l57 lab=limit}
 C {lab_pin.sym} 1780 250 0 0 {name=l58 lab=ico}
 C {lab_pin.sym} 1820 280 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1820 250 0 1 {name=l60 lab=VSS}
-T {2x ico while stage2 sits mid-rail on a slow input} 1740 300 0 0 0.2 0.2 {}
+T {6x ico, only while stage2 is mid-rail} 1740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=M16 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 220 0 1 {name=l61 lab=ico}
 C {lab_pin.sym} 2080 250 0 0 {name=l62 lab=ico}
@@ -234,16 +235,24 @@ C {lab_pin.sym} 2120 970 0 1 {name=l159 lab=ihy}
 C {lab_pin.sym} 2120 1000 0 1 {name=l160 lab=ihy}
 T {hysteresis steering} 2040 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1280 0 1 {name=l161 lab=vthb}
+C {lab_pin.sym} 20 1280 0 1 {name=l161 lab=tap}
 C {lab_pin.sym} -20 1250 0 0 {name=l162 lab=onb}
 C {lab_pin.sym} 20 1220 0 1 {name=l163 lab=ihy}
 C {lab_pin.sym} 20 1250 0 1 {name=l164 lab=ihy}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1250 0 0 {name=R1 W=0.35 L=173 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1250 0 0 {name=R1 W=0.35 L=129.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1220 0 0 {name=l165 lab=vtop}
-C {lab_pin.sym} 300 1280 0 0 {name=l166 lab=vthb}
+C {lab_pin.sym} 300 1280 0 0 {name=l166 lab=tap}
 C {lab_pin.sym} 280 1250 0 0 {name=l167 lab=VSS}
-T {1.28 MOhm, 4 mV per 3.1 nA unit} 240 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1250 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 1220 0 0 {name=l168 lab=vtop}
+T {1.28 MOhm in all, 4 mV per 3.1 nA unit} 240 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1250 0 0 {name=R2 W=0.35 L=43.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1220 0 0 {name=l168 lab=tap}
 C {lab_pin.sym} 600 1280 0 0 {name=l169 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 540 1300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 1250 0 0 {name=l170 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1250 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1220 0 0 {name=l171 lab=vtop}
+C {lab_pin.sym} 900 1280 0 0 {name=l172 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 840 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1220 0 0 {name=l173 lab=tap}
+C {lab_pin.sym} 1200 1280 0 0 {name=l174 lab=vthb}
+T {0.1 pF, damps the tap against the steering edges} 1140 1300 0 0 0.2 0.2 {}
