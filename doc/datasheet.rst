@@ -203,6 +203,76 @@ With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. The movement of `
 currents on a TEST edge, the largest carrier that still decodes and the recovery from overload are not
 measured yet.
 
+Comparator
+----------
+
+pw_comp compares ``bb`` with ``vtop``, which sits above ``vthb`` by a DAC current through a poly
+resistor. ``vthb`` is the detector's third follower, a copy of ``vbase`` that takes every DAC current, so
+a code change moves no gate line. The threshold resistor is res_xhigh_po of 1.28 MOhm in two series
+pieces, R1 (three quarters) from ``vtop`` to a tap and R2 (one quarter) from the tap to ``vthb``. A
+1 pF MIM across the whole resistor slows code steps.
+
+The DAC units come from pw_bias as series-pair mirror outputs, each about 3.1 nA at tt, so one unit
+gives U = I_unit x R, about 4 mV. The base unit ``id0`` always flows into ``vtop``, and ``id1``, ``id2``
+and ``id4`` (1, 2 and 4 units) flow into ``vtop`` when their TH bit is high and into ``vthb`` when it is
+low. The hysteresis unit ``ihy`` is steered by the comparator's own output. It flows into ``vtop``
+while DOUT is low and into the tap while DOUT is high, so with code n the trips are:
+
+- rising trip, ``bb`` - ``vthb`` = (n + 2) U, 16 mV at the nominal code 010;
+- falling trip, ``bb`` - ``vthb`` = (n + 1.25) U, 13 mV at code 010;
+- hysteresis, 0.75 U, about 3 mV at every code.
+
+Because the hysteresis is a unit current into a resistor, it matches like a DAC step and tracks the
+threshold over process and temperature. The falling trip stays 1.25 U above ``vthb`` even at code 000.
+The steering switches see only the small voltage of the resistor, and the tap carries a 0.1 pF MIM to
+``vthb``, which damps the edges of the steering switches (without it the transient stalled at ss_cold).
+
+The comparator itself is a pfet_01v8_lvt pair with its well tied to its common source, fed by the
+400 nA ``ict`` tail, into diode loads with cross-coupled loads of ratio B = 0.5. A differential-to-
+single-ended second stage (NMOS copies of the loads into a PMOS mirror) drives ``stage2``, which a NOR
+gate with ``holdo`` and two inverters turn into DOUT. The NOR holds DOUT low while ``holdo`` is high,
+from the first microseconds of the supply ramp until the amplifier is released. Its pull-down from
+``stage2`` is limited to 6 x ``ico`` through a mirror, while the pull-down from ``holdo`` is direct
+because ``ico`` is not yet flowing early in the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - M1, M2 input pair
+     - 12/10
+     - 120 um2 for an offset sigma under 2 mV; a 16/10 pair lowered the amplifier's loop bandwidth from 43.7 to 37.0 kHz at ss_cold
+   * - M3, M4 diode loads
+     - 8/8
+     - 64 um2, so the loads add less offset than the pair
+   * - M5, M6 cross-coupled loads
+     - 4/8
+     - B = 0.5 doubles the first stage's gain and keeps it linear to about 25 mV of input, so neither side collapses
+   * - M7, M8 second stage
+     - 4/8
+     - half of a diode, 67 nA each, which sets how fast ``stage2`` slews
+   * - M9, M10 mirror
+     - 2/8
+     - regular PMOS for low leakage, narrow to keep ``stage2`` light
+   * - M12 NOR input
+     - 0.42/3
+     - long, so at 6 x ``ico`` the gate trips near the mirror's own level and the second stage adds no systematic offset
+   * - M15 limit
+     - 6/8
+     - 6 x ``ico``, flows only while ``stage2`` is between the rails
+   * - steering switches
+     - 0.42/0.35
+     - least charge per edge on ``vtop``
+
+We chose B = 0.5 rather than a ratio close to one. With B = 0.85 the first stage is linear only within
+about 5 mV of its trip, the far side collapses to about 0.1 V, and the recovery took 4.5 us at ss_cold in
+the receiver (see the design failure notes).
+
+The comparator draws the 400 nA tail, 133 nA in the second stage and the 19 nA of ``ico``, about 550 nA
+in all, against the 200 nA planned. The tail is set in pw_bias.
+
 Limitations
 -----------
 

@@ -85,3 +85,47 @@ ratio. The same bench gives a sigma of 1.92 mV and a mean less three sigma of 2.
 ... comp_offset --samples 30``, tt). The larger latch nodes add about 4 us to DOUT's fall, which is now
 34.0 us after the carrier stops at ss_cold, 3.5 us before the sampling instant (``chain`` bench,
 ss_cold).
+
+Latch loads near one collapsed the first stage
+----------------------------------------------
+
+The first cut of the new comparator had unit hysteresis from ``ihy`` and kept latch-like loads with
+B = 0.85, a 16/10 pair and a second stage at a quarter of the diode current. Its trips were right
+(``th_sweep``, all codes, tt, ss_cold and ff_hot) and 30 ``comp_offset`` samples at tt gave an offset
+sigma of 1.31 mV with a mean of -0.06 mV. In the receiver it was still slow. The ``chain`` bench at
+ss_cold (schematic) gave 4.5 us from the rising trip crossing to DOUT and 4.8 us for the falling one,
+and an eye of 26.1 us. With B = 0.85 the first stage is linear only within about 5 mV of its trip. Any
+larger input steers the whole tail to one side, the other side falls to about 0.1 V, and it has to
+climb back on a few nanoamperes when the input returns.
+
+We lowered B to 0.5, which keeps the first stage linear to about 25 mV of input, and doubled the
+second stage's current to 67 nA per side. A scratch deck with a chain-like ``bb`` at ss_cold gave
+1.6 us and 2.8 us instead of 4.2 us and 5.6 us. In the ``chain`` bench at ss_cold the comparator's delay
+fell to 1.6 us (rising) and 2.4 us (falling), and the eye opened to 29.2 us.
+
+A larger pair slowed bb
+-----------------------
+
+The 16/10 pair loads ``bb`` with about 0.47 pF of gate. The ``ota_loop`` bench at ss_cold gave a loop
+unity-gain frequency of 37.0 kHz with it and 43.7 kHz with the old 8/10 pair, so ``bb`` decays more
+slowly after a mark. The pair is now 12/10.
+
+Systematic offset from the second stage
+---------------------------------------
+
+With B = 0.5 the first stage gains only about 1.6, so the second stage's own offset reaches the input.
+The NOR that reads ``stage2`` tripped at 0.95 V while the mirror sat at 0.73 V (tt), and the NMOS and
+PMOS of the second stage then needed unequal currents. The ``th_sweep`` bench at code 010 put the
+rising trip 0.62 mV (tt), 0.57 mV (ss_cold) and 0.70 mV (ff_hot) below the printed threshold. The NOR's
+stage2 PMOS is now 0.42/3 um and its limited pull-down 6 x ``ico``, so the gate trips near the mirror's
+level. The same bench now gives -0.04 mV (tt), -0.31 mV (ss_cold) and -0.05 mV (ff_hot).
+
+Segmented threshold resistor
+----------------------------
+
+The hysteresis tap was first drawn as four equal res_xhigh_po segments. ngspice found a false
+operating point at tt (``vtop`` - ``vthb`` of 1.5 V) and overflowed in the resistor's expression at
+ss_cold (``th_sweep`` at code 010). Two pieces, three quarters and one quarter, give the right
+operating point at every corner we ran. With nothing but the resistors on the tap, the transient at
+ss_cold then stopped with a time step too small at the falling trip, where the steering switches
+change over. A 0.1 pF MIM from the tap to ``vthb`` cured it.
