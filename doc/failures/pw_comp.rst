@@ -99,8 +99,8 @@ larger input steers the whole tail to one side, the other side falls to about 0.
 climb back on a few nanoamperes when the input returns.
 
 We lowered B to 0.5, which keeps the first stage linear to about 25 mV of input, and doubled the
-second stage's current to 67 nA per side. A scratch deck with a chain-like ``bb`` at ss_cold gave
-1.6 us and 2.8 us instead of 4.2 us and 5.6 us. In the ``chain`` bench at ss_cold the comparator's delay
+second stage's current to 67 nA per side. A scratch deck at ss_cold, with ``bb`` rising and decaying
+through two 4 us poles, gave 1.5 us and 2.6 us instead of 4.2 us and 5.6 us. In the ``chain`` bench at ss_cold the comparator's delay
 fell to 1.6 us (rising) and 2.4 us (falling), and the eye opened to 29.2 us.
 
 A larger pair slowed bb
