@@ -42,14 +42,14 @@ alterparam start=1
 alterparam clamp=1
 reset
 tran 50n 100u uic
-wrdata startup_off_nodes.dat v(dout) v(xdut.holdo)
+wrdata startup_off_nodes.dat v(dout) v(xdut.holdo) v(xdut.bb) v(xdut.vbase)
 wrdata startup_off.dat i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ihy) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)
 alterparam start=0
 alterparam clamp=0
 alterparam ramp=1m
 reset
 tran 500n 1.1m uic
-wrdata startup_slow_nodes.dat v(dout) v(xdut.holdo)
+wrdata startup_slow_nodes.dat v(dout) v(xdut.holdo) v(xdut.bb) v(xdut.vbase)
 wrdata startup_slow.dat i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ihy) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)
 .endc
 .end

@@ -16,7 +16,7 @@ SIZES = dict(
     second=(4, 8),         # second stage NMOS
     mirror=(2, 8),         # second stage PMOS mirror
     steer=(0.42, 0.35),    # DAC and hysteresis steering, least charge per edge
-    limit=(6, 8),          # first gate pull-down limit
+    limit=(18, 8),         # first gate pull-down limit
     limit_diode=(1, 8),
     threshold=43.25,       # res_xhigh_po segment length, a quarter of 1.28 MOhm
 )
@@ -44,13 +44,14 @@ def devices(size):
     # The first gate is a NOR with holdo, so DOUT stays low until the amplifier is released. Only the
     # stage2 side of its pull-down is limited, because ico is not yet flowing early in the supply ramp.
     out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 1, 0.5, "NOR of stage2 and holdo"),
-            mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 3,
-                "long, so at 6x ico it trips near V(mir)"),
+            mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 1,
+                "at 18x ico it trips near V(mir)"),
             mos("M13", "nfet_01v8", "on", "stage2", "limit", "VSS", 0.42, 0.5),
             mos("M14", "nfet_01v8", "on", "holdo", "VSS", "VSS", 0.42, 0.5),
             mos("M15", "nfet_01v8", "limit", "ico", "VSS", "VSS", *size["limit"],
-                "6x ico, only while stage2 is mid-rail"),
+                "18x ico, only while stage2 is mid-rail"),
             mos("M16", "nfet_01v8", "ico", "ico", "VSS", "VSS", *size["limit_diode"]),
+            cap("C3", "ico", "VSS", 16, 16, "0.5 pF, keeps the holdo edge off the ico line"),
             mos("M17", "pfet_01v8", "onb", "on", "VDD", "VDD", 0.42, 0.5, "inverters"),
             mos("M18", "nfet_01v8", "onb", "on", "VSS", "VSS", 0.42, 0.5),
             mos("M19", "pfet_01v8", "DOUT", "onb", "VDD", "VDD", 1, 0.5, "drives 0.1 pF"),

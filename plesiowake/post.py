@@ -172,7 +172,7 @@ def post_startup(folder, supply, temperature):
     # DOUT over each whole start
     records = {"ramp": (nodes["x"], nodes["dout"])}
     for name in ("off", "slow"):
-        other = read_wrdata(Path(folder) / f"startup_{name}_nodes.dat", ["dout", "holdo"])
+        other = read_wrdata(Path(folder) / f"startup_{name}_nodes.dat", ["dout", "holdo", "bb", "vbase"])
         records[name] = (other["x"], other["dout"])
     high = 0
     for name, (time, dout) in records.items():

@@ -222,7 +222,8 @@ def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_h
     for name, length in (("off", 100e-6), ("slow", 1.1e-3)):
         other = np.linspace(0, length, 1101)
         write_columns(folder / f"startup_{name}_nodes.dat", other,
-                      [pulse(other, *pulses.get(name, (0, 0))), np.where(other < length / 2, 1.8, 0.0)])
+                      [pulse(other, *pulses.get(name, (0, 0))), np.where(other < length / 2, 1.8, 0.0),
+                       np.full_like(other, 0.47), np.full_like(other, 0.47)])
 
 
 def test_startup_hold_edges_and_offset(tmp_path, capsys):
