@@ -232,8 +232,9 @@ The comparator itself is a pfet_01v8_lvt pair with its well tied to its common s
 single-ended second stage (NMOS copies of the loads into a PMOS mirror) drives ``stage2``, which a NOR
 gate with ``holdo`` and two inverters turn into DOUT. The NOR holds DOUT low while ``holdo`` is high,
 from the first microseconds of the supply ramp until the amplifier is released. Its pull-down from
-``stage2`` is limited to 6 x ``ico`` through a mirror, while the pull-down from ``holdo`` is direct
-because ``ico`` is not yet flowing early in the ramp.
+``stage2`` is limited to 18 x ``ico`` through a mirror, while the pull-down from ``holdo`` is direct
+because ``ico`` is not yet flowing early in the ramp. A 0.5 pF MIM on the ``ico`` line absorbs the charge
+that the ``holdo`` edge couples into it.
 
 .. list-table::
    :header-rows: 1
@@ -257,11 +258,11 @@ because ``ico`` is not yet flowing early in the ramp.
      - 2/8
      - regular PMOS for low leakage, narrow to keep ``stage2`` light
    * - M12 NOR input
-     - 0.42/3
-     - long, so at 6 x ``ico`` the gate trips near the mirror's own level and the second stage adds no systematic offset
+     - 0.42/1
+     - at 18 x ``ico`` the gate trips near the mirror's own level, so the second stage adds almost no systematic offset
    * - M15 limit
-     - 6/8
-     - 6 x ``ico``, flows only while ``stage2`` is between the rails
+     - 18/8
+     - 18 x ``ico``, flows only while ``stage2`` is between the rails
    * - steering switches
      - 0.42/0.35
      - least charge per edge on ``vtop``

@@ -117,8 +117,11 @@ With B = 0.5 the first stage gains only about 1.6, so the second stage's own off
 The NOR that reads ``stage2`` tripped at 0.95 V while the mirror sat at 0.73 V (tt), and the NMOS and
 PMOS of the second stage then needed unequal currents. The ``th_sweep`` bench at code 010 put the
 rising trip 0.62 mV (tt), 0.57 mV (ss_cold) and 0.70 mV (ff_hot) below the printed threshold. The NOR's
-stage2 PMOS is now 0.42/3 um and its limited pull-down 6 x ``ico``, so the gate trips near the mirror's
-level. The same bench now gives -0.04 mV (tt), -0.31 mV (ss_cold) and -0.05 mV (ff_hot).
+stage2 PMOS became 0.42/3 um and its limited pull-down 6 x ``ico``, so the gate trips near the mirror's
+level. The same bench then gave -0.04 mV (tt), -0.31 mV (ss_cold) and -0.05 mV (ff_hot). That input
+device added about 10 fF to ``stage2``, and the ``chain`` bench at ss_cold gave an eye of 29.6 us with the
+comparator's fall at 2.9 us. The final gate has the same current density at less area, a 0.42/1 um
+input and 18 x ``ico``, which cut the fall by 0.5 us in a scratch deck at ss_cold.
 
 Segmented threshold resistor
 ----------------------------
@@ -129,3 +132,12 @@ ss_cold (``th_sweep`` at code 010). Two pieces, three quarters and one quarter, 
 operating point at every corner we ran. With nothing but the resistors on the tap, the transient at
 ss_cold then stopped with a time step too small at the falling trip, where the steering switches
 change over. A 0.1 pF MIM from the tap to ``vthb`` cured it.
+
+Holdo edge on the ico line
+--------------------------
+
+With ``holdo`` on the NOR, the ``startup`` bench (tt, ss_cold and ff_hot) missed the bias_startup row.
+The ``ico`` probe showed a spike of 5 % for less than a microsecond exactly when ``holdo`` fell, so the
+settling time became the fall of ``holdo`` (69.2 us at tt). The edge reaches the limit node through the
+NOR and couples into the 19 nA ``ico`` line through the limit device's gate. A 0.5 pF MIM from ``ico``
+to VSS now takes that charge, and the same bench at tt gives 30.4 us.
