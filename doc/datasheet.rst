@@ -267,6 +267,84 @@ that the ``holdo`` edge couples into it.
      - 0.42/0.35
      - least charge per edge on ``vtop``
 
+The trips in the table below are ``bb`` - ``vbase`` in mV, so they include the small offset of the
+threshold follower. They come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven
+through 1 MOhm and ramped at 20 uV/us up to 70 mV and back), one run per code at each of tt, ss_cold
+and ff_hot, schematic, with no mismatch. ss_hot was not run. The falling trip stays at least 4.45 mV
+above the baseline at every code and corner, and the hysteresis lies between 2.84 and 3.14 mV. At code
+010 the rising trip sits 0.07 mV (tt), 0.37 mV (ss_cold) and 0.07 mV (ff_hot) below the printed threshold
+plus the follower's offset, which is the comparator's systematic offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TH
+     - Rising trip, tt
+     - Falling trip, tt
+     - Rising trip, ss_cold
+     - Falling trip, ss_cold
+     - Rising trip, ff_hot
+     - Falling trip, ff_hot
+   * - 000
+     - 7.6
+     - 4.7
+     - 7.3
+     - 4.5
+     - 7.6
+     - 4.5
+   * - 001
+     - 11.6
+     - 8.7
+     - 11.1
+     - 8.3
+     - 11.9
+     - 8.7
+   * - 010
+     - 15.6
+     - 12.7
+     - 14.9
+     - 12.1
+     - 16.1
+     - 13.0
+   * - 011
+     - 19.6
+     - 16.7
+     - 18.7
+     - 15.8
+     - 20.4
+     - 17.3
+   * - 100
+     - 23.6
+     - 20.6
+     - 22.5
+     - 19.6
+     - 24.7
+     - 21.6
+   * - 101
+     - 27.6
+     - 24.6
+     - 26.3
+     - 23.4
+     - 29.0
+     - 25.8
+   * - 110
+     - 31.6
+     - 28.6
+     - 30.1
+     - 27.2
+     - 33.2
+     - 30.1
+   * - 111
+     - 35.5
+     - 32.6
+     - 33.9
+     - 31.0
+     - 37.5
+     - 34.4
+
+In the receiver (``chain`` bench at ss_cold, 20 mV peak, schematic) DOUT follows a crossing of the
+rising trip by 1.7 us and a crossing of the falling trip by 2.3 us.
+
 We chose B = 0.5 rather than a ratio close to one. With B = 0.85 the first stage is linear only within
 about 5 mV of its trip, the far side collapses to about 0.1 V, and the recovery took 4.5 us at ss_cold in
 the receiver (see the design failure notes).
