@@ -71,7 +71,8 @@ Electrical characteristics
 Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run``
 on a clean clone of commit 772375b (2026-12-25), on the schematic. Ranges span the four corners unless
 a corner is named. The delays and swings were read from that run's ``chain`` waveforms, and the trip
-statistics from its 30 ``comp_offset`` samples.
+statistics from its 30 ``comp_offset`` samples. The comparator rows come instead from ``signoff sim``
+runs of commit c3f097d (schematic), which replaced the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -117,25 +118,25 @@ statistics from its 30 ``comp_offset`` samples.
      - 0.029 to 0.057 mV
      - chain
    * - Threshold (vtop - vthb)
-     - TH 010, operating point, tt
-     - 11.9 mV mean, sigma 0.26 mV
-     - comp_offset, 30 samples
-   * - Rising trip above vthb
+     - TH 010, DOUT low, operating point, tt
+     - 15.87 mV mean, sigma 0.31 mV
+     - comp_offset, 30 samples (c3f097d)
+   * - Rising trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 15.3 mV mean (12.1 to 19.5)
-     - comp_offset, 30 samples
-   * - Falling trip above vthb
+     - 15.73 mV mean (11.14 to 19.08)
+     - comp_offset, 30 samples (c3f097d)
+   * - Falling trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 6.8 mV mean (1.4 to 11.1)
-     - comp_offset, 30 samples
+     - 12.87 mV mean (8.30 to 16.21), mean less three sigma 7.79 mV
+     - comp_offset, 30 samples (c3f097d)
    * - Comparator offset
-     - rising trip less nominal, tt
-     - sigma 2.02 mV, mean 3.4 mV
-     - comp_offset, 30 samples
+     - rising trip less the printed threshold, tt
+     - sigma 1.74 mV, mean -0.14 mV
+     - comp_offset, 30 samples (c3f097d)
    * - Hysteresis
-     - tt
-     - 8.5 mV mean, sigma 1.9 mV
-     - comp_offset, 30 samples
+     - TH 010, tt
+     - 2.84 mV mean, sigma 0.07 mV
+     - comp_offset, 30 samples (c3f097d)
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
      - 0.12 % worst (ss_cold)
@@ -185,15 +186,21 @@ Power-up
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
-bench, CI 772375b). At tt DOUT pulses high from about 7 to 20 us while the supply and the bias come up.
-It is valid once ``holdo`` has fallen, so a host should ignore DOUT for 100 us after power-up. The
-plot is the ``startup`` bench at tt (``make plots``, schematic, commit 772375b).
+bench, CI 772375b). The comparator's output gate is a NOR with ``holdo``, so DOUT stays low until the
+amplifier is released. DOUT stays low over the whole record of all three starts of the ``startup``
+bench (10 us ramp, reference held off at full supply, 1 ms ramp) at tt and ss_cold. At ff_hot the 1 ms
+ramp releases ``holdo`` when the supply is only about 1.0 V, ``bb`` then sits 0.26 to 0.37 V above
+``vbase`` and decays through the high-pass, and DOUT is high from 500 us to the end of the record
+(``startup`` bench, schematic, commit c3f097d). A host should ignore DOUT for
+100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``, schematic, commit
+772375b).
 
 Trim and test
 -------------
 
-The rising threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The design value
-is 4 + 4 x code mV at 27 C, 12 mV at the nominal code 010. Only the nominal code is measured so far.
+The threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The rising trip is
+(code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV at 27 C, 16 and 13 mV at the nominal code
+010. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
 moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI 772375b), mostly in a kick of about 3 us
 at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
@@ -365,7 +372,8 @@ Limitations
   ``vbase`` to within their matching.
 - Transient runs carry no device noise. The noise figure is a ``.noise`` estimate at the operating
   point.
-- The stretch goal of decoding at 10 mV peak with TH 000 is missed (8 bit errors at every corner),
-  with no false DOUT edge.
-- Under mismatch the falling trip came as close as 1.4 mV to ``vthb`` in one of 30 samples at tt. No
-  row covers the falling trip against noise on ``bb`` yet.
+- The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
+  errors at every corner, CI 772375b). With the present comparator it decodes with no error at ss_cold
+  (``chain`` bench, schematic). The other corners are listed in the comparator work's report.
+- No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.45 mV
+  above the baseline at every code on the nominal schematic (``th_sweep``).
