@@ -37,7 +37,7 @@ Rows of the specification:
 | noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.5 | ss_hot | CI 772375b, schematic |
 | bias_supply | bias current change over 1.62 to 1.98 V (%) | at most 2 | 0.12 | ss_cold | CI 772375b, schematic |
 | bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 38.9 | ss_hot | CI 772375b, schematic |
-| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 2.02 | tt | CI 772375b, schematic |
+| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 1.74 | tt | signoff sim of c3f097d, schematic |
 | buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.20 | ff_hot | CI 772375b, schematic |
 | ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.7 | tt | CI 772375b, schematic |
 | buffer_stability | buffer loop phase margin (deg) | at least 45 | 56.9 | ff_hot | CI 772375b, schematic |
@@ -55,9 +55,12 @@ Our own rows, from the design review:
 | tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 249 | ss_cold | CI 772375b, schematic |
 | ota_gain_low, ota_gain_high | amplifier closed-loop gain at 5 kHz (dB) | 29.5 to 30.5 | 30.19 to 30.23 | ss_hot, tt | CI 772375b, schematic |
 | ota_highpass | amplifier high-pass corner (Hz) | at most 50 | 2.48 | ff_hot | CI 772375b, schematic |
-| comp_hysteresis | hysteresis, mean less three sigma, 30 samples (mV) | at least 0 | 2.72 | tt | CI 772375b, schematic |
+| comp_hysteresis | hysteresis, mean less three sigma, 30 samples (mV) | at least 0 | 2.64 | tt | signoff sim of c3f097d, schematic |
+| comp_fall_margin | falling trip above vbase, mean less three sigma, 30 samples (mV) | at least 1 | 7.79 | tt | signoff sim of c3f097d, schematic |
+| th_fall_margin | falling trip above vbase at every TH code (mV) | at least 1 | 4.45 | ff_hot | signoff sim of c3f097d (tt, ss_cold, ff_hot), schematic |
+| th_hysteresis | rising less falling trip at every TH code (mV) | at least 2 | 2.84 | ss_cold | signoff sim of c3f097d (tt, ss_cold, ff_hot), schematic |
 | powerup_offset | bb - vbase 130 to 150 us after power-up (mV) | within 3 | 0.72 | ss_cold | CI 772375b, schematic |
-| powerup_quiet | DOUT high 130 to 150 us after power-up | 0 | 0 | all four | CI 772375b, schematic |
+| powerup_quiet | starts (10 us ramp, off state, 1 ms ramp) with DOUT high anywhere | 0 | 1, missed | ff_hot | signoff sim of c3f097d (tt, ss_cold, ff_hot), schematic |
 | decode_settled | bit errors from the settled baseline of a repeated pattern | 0 | 0 | all four | CI 772375b, schematic |
 
 The noise figure is a `.noise` estimate at the operating point. It lacks the thermal noise of the
