@@ -67,8 +67,9 @@ The noise figure is a `.noise` estimate at the operating point. It lacks the the
 kit's poly resistors, whose models make almost none in ngspice (see the datasheet). The verdict of that run is
 SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and the receiver is not
 signed off yet. What is still open stands in `signoff/pending`, which CI prints: the behavioural model
-and its agreement row, the drawn and extracted pw_bias, the three planted faults, and the missed
-stretch row at 10 mV.
+and its agreement row, the drawn and extracted pw_bias, the three planted faults, the missed
+stretch row at 10 mV as CI last judged it, and DOUT high after the 1 ms supply ramp at ff_hot
+(powerup_quiet).
 
 ## Pins
 
