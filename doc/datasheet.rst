@@ -95,7 +95,7 @@ runs of commit c3f097d (schematic), which replaced the comparator.
      - chain waveforms
    * - DOUT delay
      - 20 mV peak, from the carrier edge
-     - rise 9.4 to 12.2 us, fall 22.0 to 34.0 us (worst ss_cold)
+     - rise 6.0 to 6.1 us and fall 13.9 to 14.2 us at tt, rise 6.6 to 6.8 us and fall 19.1 to 19.3 us at ss_cold (c3f097d)
      - chain waveforms
    * - Baseband noise
      - 1 to 20 kHz, referred to the detector, ss_hot
@@ -171,12 +171,13 @@ Typical operation
 
 .. image:: chain_tt.png
 
-The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b). After 200 us with
-no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb`` rises 49 mV above ``vbase``
-during a mark. DOUT rises 9.8 us after the carrier starts and falls 26.8 to 27.4 us after it stops,
-because ``bb`` decays with a time constant of about 8 us towards a falling trip only a few millivolts
-above the baseline. The slowest fall, 34.0 us at ss_cold, leaves 3.5 us before the 37.5 us sampling
-instant of each bit.
+The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b, with the earlier
+comparator). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb``
+rises 49 mV above ``vbase`` during a mark. With the present comparator (``chain`` bench, commit
+c3f097d, schematic) DOUT rises 6.0 to 6.1 us after the carrier starts and falls 13.9 to 14.2 us after
+it stops at tt. Most of the fall is the decay of ``bb`` towards the falling trip, and the comparator adds
+2.1 us. The slowest fall, 19.1 to 19.3 us at ss_cold, leaves an eye of 30.1 us that opens 19.9 us into
+each bit, 17.6 us before the 37.5 us sampling instant.
 
 Power-up
 --------
