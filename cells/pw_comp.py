@@ -26,7 +26,7 @@ def devices(size):
     out = []
 
     # INPUT PAIR AND LOADS
-    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "120 um2, 1.5x the old pair; more would slow bb"),
+    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "120 um2, offset sigma under 2 mV, a larger pair slows bb"),
             mos("M2", "pfet_01v8_lvt", "outb", "vtop", "ict", "ict", *size["pair"]),
             mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "64 um2 against load mismatch"),
             mos("M4", "nfet_01v8", "outb", "outb", "VSS", "VSS", *size["diode"]),
@@ -79,6 +79,7 @@ def devices(size):
     out += [mos("M40", "pfet_01v8_lvt", "vtop", "on", "ihy", "ihy", *size["steer"], "hysteresis steering"),
             mos("M41", "pfet_01v8_lvt", "tap", "onb", "ihy", "ihy", *size["steer"])]
 
+    # THRESHOLD RESISTOR
     out += [res("R1", "res_xhigh_po_0p35", "vtop", "tap", "VSS", 0.35, 3 * size["threshold"],
                 "1.28 MOhm in all, 4 mV per 3.1 nA unit"),
             res("R2", "res_xhigh_po_0p35", "tap", "vthb", "VSS", 0.35, size["threshold"])]

@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bb}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ict}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=ict}
-T {120 um2, 1.5x the old pair; more would slow bb} -60 50 0 0 0.2 0.2 {}
+T {120 um2, offset sigma under 2 mV, a larger pair slows bb} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtop}
