@@ -374,7 +374,7 @@ Limitations
 - Transient runs carry no device noise. The noise figure is a ``.noise`` estimate at the operating
   point.
 - The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
-  errors at every corner, CI 772375b). With the present comparator it decodes with no error at ss_cold
-  (``chain`` bench, schematic). The other corners are listed in the comparator work's report.
+  errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
+  idle toggle at tt, ss_cold and ff_hot (``chain`` bench, commit c3f097d, schematic). ss_hot was not run.
 - No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.45 mV
   above the baseline at every code on the nominal schematic (``th_sweep``).
