@@ -350,6 +350,13 @@ plus the follower's offset, which is the comparator's systematic offset.
      - 37.5
      - 34.4
 
+Under mismatch (``comp_offset`` bench, code 010, 30 fixed-seed samples, commit c3f097d, schematic) the
+offset sigma is 1.74 mV at tt, 1.76 mV at ss_cold and 1.72 mV at ff_hot, with means of -0.14, -0.06 and
+-0.78 mV. These figures include the threshold follower (``vthb`` - ``vbase``, sigma 0.65 mV, mean -0.83 mV
+at ff_hot). Without it the comparator's own offset has a sigma of 1.36 to 1.39 mV and a mean between
+-0.24 and 0.05 mV. The falling trip, mean less three sigma, stays 7.79 mV (tt), 7.13 mV (ss_cold) and
+8.22 mV (ff_hot) above ``vbase``.
+
 In the receiver (``chain`` bench at ss_cold, 20 mV peak, schematic) DOUT follows a crossing of the
 rising trip by 1.7 us and a crossing of the falling trip by 2.3 us.
 
