@@ -14,3 +14,6 @@ cload_dout dout 0 0.1p
 * At 1.62 V ngspice's gmin and source stepping can fail on the bias loop and fall back to a transient
 * operating point with the start-up still kicking. These guesses on the four bias lines avoid that.
 .nodeset v(xdut.xbias.ng)=0.44 v(xdut.xbias.pg)={vdd-0.96} v(xdut.xbias.vcn)=0.62 v(xdut.xbias.vcp)={vdd-1.05}
+* The comparator's threshold tap sits between two res_xhigh_po pieces. With bb held by the settled-
+* baseline switches at ff_hot the operating point fell back to a transient one without these guesses.
+.nodeset v(xdut.xcomp.tap)=0.45 v(xdut.xcomp.vtop)=0.46
