@@ -141,3 +141,12 @@ The ``ico`` probe showed a spike of 5 % for less than a microsecond exactly when
 settling time became the fall of ``holdo`` (69.2 us at tt). The edge reaches the limit node through the
 NOR and couples into the 19 nA ``ico`` line through the limit device's gate. A 0.5 pF MIM from ``ico``
 to VSS now takes that charge, and the same bench at tt gives 30.4 us.
+
+Operating point with the tap at ff_hot
+--------------------------------------
+
+The ``chain`` bench at ff_hot with ``settled = 1``, where switches hold ``bb`` at the operating point,
+failed because ngspice fell back to a transient operating point. The same deck converged directly
+with the earlier comparator, and with the new one when the tap was removed, so the two res_xhigh_po
+pieces were the cause. Guesses for the tap and ``vtop`` now stand beside the bias-line guesses in the
+benches' pin file, and the deck converges directly (scratch operating-point run of the same deck).
