@@ -72,7 +72,8 @@ Electrical characteristics
 Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run``
 on a clean clone of commit 772375b (2026-12-25), on the schematic. Ranges span the four corners unless
 a corner is named. The delays and swings were read from that run's ``chain`` waveforms, and the trip
-statistics from its 30 ``comp_offset`` samples.
+statistics from its 30 ``comp_offset`` samples. The comparator rows come instead from ``signoff sim``
+runs of commit c3f097d (schematic), which replaced the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +96,7 @@ statistics from its 30 ``comp_offset`` samples.
      - chain waveforms
    * - DOUT delay
      - 20 mV peak, from the carrier edge
-     - rise 9.4 to 12.2 us, fall 22.0 to 34.0 us (worst ss_cold)
+     - rise 6.0 to 6.1 us and fall 13.9 to 14.2 us at tt, rise 6.6 to 6.8 us and fall 19.1 to 19.3 us at ss_cold (c3f097d)
      - chain waveforms
    * - Baseband noise
      - 1 to 20 kHz, referred to the detector, ss_hot
@@ -118,25 +119,25 @@ statistics from its 30 ``comp_offset`` samples.
      - 0.029 to 0.057 mV
      - chain
    * - Threshold (vtop - vthb)
-     - TH 010, operating point, tt
-     - 11.9 mV mean, sigma 0.26 mV
-     - comp_offset, 30 samples
-   * - Rising trip above vthb
+     - TH 010, DOUT low, operating point, tt
+     - 15.87 mV mean, sigma 0.31 mV
+     - comp_offset, 30 samples (c3f097d)
+   * - Rising trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 15.3 mV mean (12.1 to 19.5)
-     - comp_offset, 30 samples
-   * - Falling trip above vthb
+     - 15.73 mV mean (11.14 to 19.08)
+     - comp_offset, 30 samples (c3f097d)
+   * - Falling trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 6.8 mV mean (1.4 to 11.1)
-     - comp_offset, 30 samples
+     - 12.87 mV mean (8.30 to 16.21), mean less three sigma 7.79 mV
+     - comp_offset, 30 samples (c3f097d)
    * - Comparator offset
-     - rising trip less nominal, tt
-     - sigma 2.02 mV, mean 3.4 mV
-     - comp_offset, 30 samples
+     - rising trip less the printed threshold, tt
+     - sigma 1.74 mV, mean -0.14 mV
+     - comp_offset, 30 samples (c3f097d)
    * - Hysteresis
-     - tt
-     - 8.5 mV mean, sigma 1.9 mV
-     - comp_offset, 30 samples
+     - TH 010, tt
+     - 2.84 mV mean, sigma 0.07 mV
+     - comp_offset, 30 samples (c3f097d)
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
      - 0.12 % worst (ss_cold)
@@ -171,12 +172,13 @@ Typical operation
 
 .. image:: chain_tt.png
 
-The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b). After 200 us with
-no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb`` rises 49 mV above ``vbase``
-during a mark. DOUT rises 9.8 us after the carrier starts and falls 26.8 to 27.4 us after it stops,
-because ``bb`` decays with a time constant of about 8 us towards a falling trip only a few millivolts
-above the baseline. The slowest fall, 34.0 us at ss_cold, leaves 3.5 us before the 37.5 us sampling
-instant of each bit.
+The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b, with the earlier
+comparator). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb``
+rises 49 mV above ``vbase`` during a mark. With the present comparator (``chain`` bench, commit
+c3f097d, schematic) DOUT rises 6.0 to 6.1 us after the carrier starts and falls 13.9 to 14.2 us after
+it stops at tt. Most of the fall is the decay of ``bb`` towards the falling trip, and the comparator adds
+2.1 us. The slowest fall, 19.1 to 19.3 us at ss_cold, leaves an eye of 30.1 us that opens 19.9 us into
+each bit, 17.6 us before the 37.5 us sampling instant.
 
 Power-up
 --------
@@ -186,15 +188,21 @@ Power-up
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
-bench, CI 772375b). At tt DOUT pulses high from about 7 to 20 us while the supply and the bias come up.
-It is valid once ``holdo`` has fallen, so a host should ignore DOUT for 100 us after power-up. The
-plot is the ``startup`` bench at tt (``make plots``, schematic, commit 772375b).
+bench, CI 772375b). The comparator's output gate is a NOR with ``holdo``, so DOUT stays low until the
+amplifier is released. DOUT stays low over the whole record of all three starts of the ``startup``
+bench (10 us ramp, reference held off at full supply, 1 ms ramp) at tt and ss_cold. At ff_hot the 1 ms
+ramp releases ``holdo`` when the supply is only about 1.0 V, ``bb`` then sits 0.26 to 0.37 V above
+``vbase`` and decays through the high-pass, and DOUT is high from 500 us to the end of the record
+(``startup`` bench, schematic, commit c3f097d). A host should ignore DOUT for
+100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``, schematic, commit
+772375b).
 
 Trim and test
 -------------
 
-The rising threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The design value
-is 4 + 4 x code mV at 27 C, 12 mV at the nominal code 010. Only the nominal code is measured so far.
+The threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The rising trip is
+(code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV at 27 C, 16 and 13 mV at the nominal code
+010. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
 moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI 772375b), mostly in a kick of about 3 us
 at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
@@ -228,6 +236,162 @@ a few microseconds. The table gives the ranges over the four corners from the ``
 
 The largest carrier that still decodes and the recovery from overload are not measured yet.
 
+Comparator
+----------
+
+pw_comp compares ``bb`` with ``vtop``, which sits above ``vthb`` by a DAC current through a poly
+resistor. ``vthb`` is the detector's third follower, a copy of ``vbase`` that takes every DAC current, so
+a code change moves no gate line. The threshold resistor is res_xhigh_po of 1.28 MOhm in two series
+pieces, R1 (three quarters) from ``vtop`` to a tap and R2 (one quarter) from the tap to ``vthb``. A
+1 pF MIM across the whole resistor slows code steps.
+
+The DAC units come from pw_bias as series-pair mirror outputs, each about 3.1 nA at tt, so one unit
+gives U = I_unit x R, about 4 mV. The base unit ``id0`` always flows into ``vtop``, and ``id1``, ``id2``
+and ``id4`` (1, 2 and 4 units) flow into ``vtop`` when their TH bit is high and into ``vthb`` when it is
+low. The hysteresis unit ``ihy`` is steered by the comparator's own output. It flows into ``vtop``
+while DOUT is low and into the tap while DOUT is high, so with code n the trips are:
+
+- rising trip, ``bb`` - ``vthb`` = (n + 2) U, 16 mV at the nominal code 010;
+- falling trip, ``bb`` - ``vthb`` = (n + 1.25) U, 13 mV at code 010;
+- hysteresis, 0.75 U, about 3 mV at every code.
+
+Because the hysteresis is a unit current into a resistor, it matches like a DAC step and tracks the
+threshold over process and temperature. The falling trip stays 1.25 U above ``vthb`` even at code 000.
+The steering switches see only the small voltage of the resistor, and the tap carries a 0.1 pF MIM to
+``vthb``, which damps the edges of the steering switches (without it the transient stalled at ss_cold).
+
+The comparator itself is a pfet_01v8_lvt pair with its well tied to its common source, fed by the
+400 nA ``ict`` tail, into diode loads with cross-coupled loads of ratio B = 0.5. A differential-to-
+single-ended second stage (NMOS copies of the loads into a PMOS mirror) drives ``stage2``, which a NOR
+gate with ``holdo`` and two inverters turn into DOUT. The NOR holds DOUT low while ``holdo`` is high,
+from the first microseconds of the supply ramp until the amplifier is released. Its pull-down from
+``stage2`` is limited to 18 x ``ico`` through a mirror, while the pull-down from ``holdo`` is direct
+because ``ico`` is not yet flowing early in the ramp. A 0.5 pF MIM on the ``ico`` line absorbs the charge
+that the ``holdo`` edge couples into it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - M1, M2 input pair
+     - 12/10
+     - 120 um2 for an offset sigma under 2 mV; a 16/10 pair lowered the amplifier's loop bandwidth from 43.7 to 37.0 kHz at ss_cold
+   * - M3, M4 diode loads
+     - 8/8
+     - 64 um2, so the loads add less offset than the pair
+   * - M5, M6 cross-coupled loads
+     - 4/8
+     - B = 0.5 doubles the first stage's gain and keeps it linear to about 25 mV of input, so neither side collapses
+   * - M7, M8 second stage
+     - 4/8
+     - half of a diode, 67 nA each, which sets how fast ``stage2`` slews
+   * - M9, M10 mirror
+     - 2/8
+     - regular PMOS for low leakage, narrow to keep ``stage2`` light
+   * - M12 NOR input
+     - 0.42/1
+     - at 18 x ``ico`` the gate trips near the mirror's own level, so the second stage adds almost no systematic offset
+   * - M15 limit
+     - 18/8
+     - 18 x ``ico``, flows only while ``stage2`` is between the rails
+   * - steering switches
+     - 0.42/0.35
+     - least charge per edge on ``vtop``
+
+The trips in the table below are ``bb`` - ``vbase`` in mV, so they include the small offset of the
+threshold follower. They come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven
+through 1 MOhm and ramped at 20 uV/us up to 70 mV and back), one run per code at each of tt, ss_cold
+and ff_hot, schematic, with no mismatch. ss_hot was not run. The falling trip stays at least 4.45 mV
+above the baseline at every code and corner, and the hysteresis lies between 2.84 and 3.14 mV. At code
+010 the rising trip sits 0.07 mV (tt), 0.37 mV (ss_cold) and 0.07 mV (ff_hot) below the printed threshold
+plus the follower's offset, which is the comparator's systematic offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TH
+     - Rising trip, tt
+     - Falling trip, tt
+     - Rising trip, ss_cold
+     - Falling trip, ss_cold
+     - Rising trip, ff_hot
+     - Falling trip, ff_hot
+   * - 000
+     - 7.6
+     - 4.7
+     - 7.3
+     - 4.5
+     - 7.6
+     - 4.5
+   * - 001
+     - 11.6
+     - 8.7
+     - 11.1
+     - 8.3
+     - 11.9
+     - 8.7
+   * - 010
+     - 15.6
+     - 12.7
+     - 14.9
+     - 12.1
+     - 16.1
+     - 13.0
+   * - 011
+     - 19.6
+     - 16.7
+     - 18.7
+     - 15.8
+     - 20.4
+     - 17.3
+   * - 100
+     - 23.6
+     - 20.6
+     - 22.5
+     - 19.6
+     - 24.7
+     - 21.6
+   * - 101
+     - 27.6
+     - 24.6
+     - 26.3
+     - 23.4
+     - 29.0
+     - 25.8
+   * - 110
+     - 31.6
+     - 28.6
+     - 30.1
+     - 27.2
+     - 33.2
+     - 30.1
+   * - 111
+     - 35.5
+     - 32.6
+     - 33.9
+     - 31.0
+     - 37.5
+     - 34.4
+
+Under mismatch (``comp_offset`` bench, code 010, 30 fixed-seed samples, commit c3f097d, schematic) the
+offset sigma is 1.74 mV at tt, 1.76 mV at ss_cold and 1.72 mV at ff_hot, with means of -0.14, -0.06 and
+-0.78 mV. These figures include the threshold follower (``vthb`` - ``vbase``, sigma 0.65 mV, mean -0.83 mV
+at ff_hot). Without it the comparator's own offset has a sigma of 1.36 to 1.39 mV and a mean between
+-0.24 and 0.05 mV. The falling trip, mean less three sigma, stays 7.79 mV (tt), 7.13 mV (ss_cold) and
+8.22 mV (ff_hot) above ``vbase``.
+
+In the receiver (``chain`` bench at ss_cold, 20 mV peak, schematic) DOUT follows a crossing of the
+rising trip by 1.7 us and a crossing of the falling trip by 2.3 us.
+
+We chose B = 0.5 rather than a ratio close to one. With B = 0.85 the first stage is linear only within
+about 5 mV of its trip, the far side collapses to about 0.1 V, and the recovery took 4.5 us at ss_cold in
+the receiver (see the design failure notes).
+
+The comparator draws the 400 nA tail, 133 nA in the second stage and the 19 nA of ``ico``, about 550 nA
+in all, against the 200 nA planned. The tail is set in pw_bias.
+
 Limitations
 -----------
 
@@ -241,7 +405,8 @@ Limitations
   ``vbase`` to within their matching.
 - Transient runs carry no device noise. The noise figure is a ``.noise`` estimate at the operating
   point.
-- The stretch goal of decoding at 10 mV peak with TH 000 is missed (8 bit errors at every corner),
-  with no false DOUT edge.
-- Under mismatch the falling trip came as close as 1.4 mV to ``vthb`` in one of 30 samples at tt. No
-  row covers the falling trip against noise on ``bb`` yet.
+- The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
+  errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
+  idle toggle at tt, ss_cold and ff_hot (``chain`` bench, commit c3f097d, schematic). ss_hot was not run.
+- No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.45 mV
+  above the baseline at every code on the nominal schematic (``th_sweep``).
