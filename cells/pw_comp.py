@@ -3,7 +3,7 @@
 
 import sys
 
-from schematic import cap, mos, res, write
+from schematic import cap, diode, mos, res, write
 
 PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("holdo", "ipin"), ("TH0", "ipin"), ("TH1", "ipin"), ("TH2", "ipin"), ("ict", "ipin"),
          ("ico", "ipin"), ("id0", "ipin"), ("id1", "ipin"), ("id2", "ipin"), ("id4", "ipin"), ("ihy", "ipin"), ("bb", "ipin"),
@@ -85,6 +85,13 @@ def devices(size):
             res("R2", "res_xhigh_po_0p35", "tap", "vthb", "VSS", 0.35, size["threshold"])]
     out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))
     out.append(cap("C2", "tap", "vthb", 7, 7, "0.1 pF, damps the tap against the steering edges"))
+
+    # CLAMPS
+    # Nothing else holds vtop and the tap below VSS, and the poly model's voltage coefficient turns negative
+    # at hundreds of volts, so Newton could settle there (vtop at -32 kV at ff, 0 C, high passives). The
+    # junctions are reverse biased by about 0.5 V in use and leak femtoamperes.
+    out += [diode("D1", "diode_pw2nd_05v5", "VSS", "vtop", 0.2025, 1.8, "minimum n+ junctions"),
+            diode("D2", "diode_pw2nd_05v5", "VSS", "tap", 0.2025, 1.8)]
     return out
 
 

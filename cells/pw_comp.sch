@@ -260,3 +260,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=C2 model=cap_mim_m3_1 W=7 
 C {lab_pin.sym} 1500 1220 0 0 {name=l175 lab=tap}
 C {lab_pin.sym} 1500 1280 0 0 {name=l176 lab=vthb}
 T {0.1 pF, damps the tap against the steering edges} 1440 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1800 1250 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 1800 1280 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 1800 1220 0 0 {name=l178 lab=vtop}
+T {minimum n+ junctions} 1740 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2100 1250 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 2100 1280 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 2100 1220 0 0 {name=l180 lab=tap}

@@ -10,6 +10,7 @@ PINS = {
     "pfet": dict(S=(20, -30), D=(20, 30), G=(-20, 0), B=(20, 0)),
     "res": dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
     "cap": dict(c0=(0, -30), c1=(0, 30)),
+    "diode": dict(d0=(0, 30), d1=(0, -30)),
 }
 
 
@@ -27,6 +28,11 @@ def cap(name, top, bottom, width, length, note=""):
                 note=note)
 
 
+def diode(name, model, anode, cathode, area, perimeter, note=""):
+    return dict(kind="diode", name=name, model=model, symbol="diode", pins=dict(d0=anode, d1=cathode), W=area,
+                L=perimeter, note=note)
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -40,6 +46,8 @@ def attributes(device):
                 f"spiceprefix=X")
     if device["kind"] == "res":
         return f"name={device['name']} W={number(width)} L={number(length)} model={device['model']} spiceprefix=X mult=1"
+    if device["kind"] == "diode":
+        return f"name={device['name']} model={device['model']} area={number(width)} perim={number(length)} spiceprefix=X"
     return f"name={device['name']} model=cap_mim_m3_1 W={number(width)} L={number(length)} MF=1 spiceprefix=X"
 
 
@@ -51,7 +59,7 @@ def text(ports, devices, script, columns=8):
     label = 0
     for index, device in enumerate(devices):
         x, y = 300 * (index % columns), 250 * (index // columns)
-        lines.append(f"C {{sky130_fd_pr/{device['model']}.sym}} {x} {y} 0 0 {{{attributes(device)}}}")
+        lines.append(f"C {{sky130_fd_pr/{device.get('symbol', device['model'])}.sym}} {x} {y} 0 0 {{{attributes(device)}}}")
         for pin, net in device["pins"].items():
             dx, dy = PINS[device["kind"]][pin]
             label += 1

@@ -150,3 +150,18 @@ failed because ngspice fell back to a transient operating point. The same deck c
 with the earlier comparator, and with the new one when the tap was removed, so the two res_xhigh_po
 pieces were the cause. Guesses for the tap and ``vtop`` now stand beside the bias-line guesses in the
 benches' pin file, and the deck converges directly (scratch operating-point run of the same deck).
+
+Threshold resistor settled at kilovolts
+---------------------------------------
+
+At ff, 0 °C with high passives (``bias_supply`` of ``benches/crossings.toml``,
+TEST high) the operating point converged with ``vtop`` at −32 kV and ``vthb``
+at 3.1 V, and the transient stayed there. The res_xhigh_po body resistance
+falls with the voltage across it and turns negative at hundreds of volts, and
+nothing else bounds ``vtop`` or the tap from below, since the steering drains
+only reverse-bias their junctions there. A design review saw the same family
+under mismatch at tt and ss_hot (``vtop`` at −284 V).
+
+Two minimum n+ junctions to VSS (D1, D2) now clamp ``vtop`` and the tap. The
+operating point at that corner is correct (``vtop`` 15.6 mV above ``vthb`` at
+code 010), and the code 000 falling trip at ff_hot moved by 6 uV.
