@@ -389,8 +389,9 @@ We chose B = 0.5 rather than a ratio close to one. With B = 0.85 the first stage
 about 5 mV of its trip, the far side collapses to about 0.1 V, and the recovery took 4.5 us at ss_cold in
 the receiver (see the design failure notes).
 
-The comparator draws the 400 nA tail, 133 nA in the second stage and the 19 nA of ``ico``, about 550 nA
-in all, against the 200 nA planned. The tail is set in pw_bias.
+The comparator draws more than the 200 nA first planned for it: the ``ict`` tail (478 nA at tt), the second
+stage and ``ico`` come to 657 nA at tt and 888 nA at ff_hot (a review's operating point on the schematic).
+The receiver's total stays under the specification's 4 uA, and the tail is set in pw_bias.
 
 Limitations
 -----------

@@ -7,6 +7,12 @@ reading of the plan added two more cases (10 and 11). Case 12 was found in simul
 hold scheme of the plan, so it is listed here too. The plan was changed for every one of them and no
 limit of the specification was eased. The last column names the bench or test that now covers each case.
 
+Cases 13 to 18 come from a review of the circuits of commit 772375b, which read the cells and benches and
+ran cases of its own. The comparator's hysteresis scheme then changed, and a reviewer who had only the
+specification and the changed comparator section worked cases 19 to 24 at the worst corners. Figures in
+those rows are from their own runs on the schematic. Rows that are still missed are listed in
+``signoff/pending`` with their figures.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 18
@@ -102,3 +108,85 @@ limit of the specification was eased. The last column names the bench or test th
      - pw_bias makes a second line, ``holdo``, that falls 30 to 55 us after ``hold`` and releases only the
        amplifier. Its switches have slow edges, so the release does not kick the bias sinks.
      - ``startup`` bench, rows ``powerup_offset`` and ``powerup_quiet``
+   * - 13
+     - Falling trip under mismatch. 30 ``comp_offset`` samples at tt put the falling trip 6.8 mV above the
+       baseline on average (sigma 2.2 mV, one sample at 1.4 mV), and the comparator had a systematic offset
+       of about 3.5 mV. In 8 mismatch samples of the whole chain at ss_cold, 2 misread 4 bits. The settled
+       start held the amplifier's summing node at ``vbase``, so its offset reached ``bb`` times 33 on release.
+     - high
+     - Hysteresis from one DAC unit (``ihy``) steered by DOUT into the threshold resistor, latch ratio 0.5,
+       a 12/10 pair, an output gate that trips at the mirror's own level. The settled start holds ``bb`` and
+       the summing node at the sample's own operating point.
+     - ``decision`` bench, rows ``decision_mismatch_idle`` (ss_cold) and ``decision_mismatch_settled``
+       (ff_hot), 30 samples each; ``comp_offset`` rows ``comp_fall_margin`` and ``comp_hysteresis``
+   * - 14
+     - DOUT rose 9 to 12 us after a carrier edge and fell 22 to 34 us after it stopped. From idle at ss_cold
+       the window of sampling instants that reads every bit opened only at 35.5 us.
+     - high
+     - Faster comparator (trip crossing to DOUT 1.5 to 2.3 us), falling trip a quarter unit below the rising
+       one. The chain post prints the eye and its margin around 37.5 us.
+     - rows ``eye``, ``eye_margin``, ``eye_settled`` and ``eye_margin_settled`` at every corner
+   * - 15
+     - At TH 000 the 8.5 mV of hysteresis exceeded the 4 mV threshold, so the falling trip lay below the
+       baseline and DOUT stayed high after the first mark.
+     - medium
+     - Trips at (n + 2) and (n + 1.25) units above ``vthb``, so the falling trip is 1.25 units up at code 000.
+     - ``th_sweep`` bench at every code and corner, rows ``th_fall_margin`` and ``th_hysteresis``
+   * - 16
+     - At fs, sf and ff with high passives ngspice's gmin and source stepping failed and a transient operating
+       point was taken without any notice. At fs DOUT toggled twice with no carrier.
+     - high
+     - The detector's park switch PK follows ``hold`` so that it never conducts with PSO, the bias-line
+       guesses are gone, and junction clamps bound the threshold resistor (case 22). Every post fails on
+       'Transient op started'.
+     - every bench, ``plesiowake.post`` test ``test_transient_operating_point_fails``; ``make crossings``
+   * - 17
+     - With no carrier, TEST rising kicked ``bb`` by 137 mV and DOUT pulsed for about 29 us. TEST falling
+       moved ``ict`` by -14.5 % and ``id0`` by -47 %.
+     - medium
+     - Test buffer input pair cut from 64 to 1.4 um2 of gate on ``bb``, bias currents recover in under 4.1 us.
+     - ``test_step`` bench, rows ``test_quiet``, ``test_rise_bias``, ``test_fall_bias``, ``test_rise_bb``,
+       ``test_fall_bb``
+   * - 18
+     - DOUT was high from about 7 to 20 us after the start of every supply ramp.
+     - medium
+     - A NOR with ``holdo`` ahead of the output inverters holds DOUT low until the amplifier is released.
+     - row ``powerup_quiet`` over the whole record of all three starts
+   * - 19
+     - At ss_hot from the settled baseline, code 010, marks peak at 22.5 to 23.2 mV against a 15.8 mV rising
+       trip, and the eye is 27.5 us with no mismatch. With 3 sigma of comparator and amplifier offset
+       (2.97 mV in all) the trip is 24.9 mV and no mark is read.
+     - high
+     - None yet. The amplifier's offset at ``bb`` (sigma 2.2 to 2.5 mV) is the larger part; a comparator
+       referred to a slow copy of ``bb`` would remove it.
+     - row ``eye_settled`` at ss_hot; pending
+   * - 20
+     - At code 000 under mismatch the falling trip's mean less 3 sigma is -0.2 mV for the comparator alone at
+       tt, and -3.5 mV with the amplifier's offset added.
+     - high
+     - None yet; rows are met at the nominal code 010, where it is 7.8 mV for the comparator alone.
+     - row ``comp_fall_margin`` at the nominal code; pending for code 000
+   * - 21
+     - The eye from idle at ss_cold is 30.1 us, 0.1 us above its row, because ``bb`` takes 17 us to fall to
+       the falling trip.
+     - medium
+     - None yet; needs more amplifier bandwidth.
+     - row ``eye`` at ss_cold
+   * - 22
+     - In 12 of 30 mismatch samples at tt and at ss_hot the operating point fell back to a transient one,
+       some with ``vtop`` at -284 V. At ff with high passives and 0 C ``vtop`` settled at -32 kV.
+     - medium
+     - Junction clamps D1 and D2 on ``vtop`` and the tap. The poly model's resistance turns negative at
+       hundreds of volts, and nothing else bounded those nodes.
+     - ``bias_supply`` in ``make crossings``; ``decision`` samples fail on a transient operating point
+   * - 23
+     - On the 1 ms supply ramp ``holdo`` falls at 1.23 V (ss_cold) or 1.0 V (ff_hot), and ``bb`` then sits
+       3.9 to 4.5 mV (ss_cold) or 0.26 V (ff_hot) above ``vbase``. At ff_hot DOUT is high to the end.
+     - medium
+     - None yet; the hold must also wait for the supply.
+     - row ``powerup_quiet`` at ff_hot; pending
+   * - 24
+     - The comparator draws 657 nA at tt and 888 nA at ff_hot against a 200 nA budget.
+     - low
+     - Receiver total is 2.44 uA at tt against the 4 uA limit; the budget in the datasheet is restated.
+     - row ``supply_current`` (``chain`` at tt)
