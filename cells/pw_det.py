@@ -64,6 +64,9 @@ add('pfet_01v8_lvt', 'PL2', (16, 8), {'S': 'VDD', 'D': 'p2', 'G': 'oa', 'B': 'VD
 add('pfet_01v8_lvt', 'PC2', (80, 0.5), {'S': 'p2', 'D': 'vout', 'G': 'oa', 'B': 'VDD'}, 'matches PC1')
 # The idle buffer is cut off from vfast, so that nothing leaks between igen and the buffer's floating nodes.
 add('pfet_01v8', 'PSO', (2, 0.5), {'S': 'vout', 'D': 'vfast', 'G': 'holdb', 'B': 'vfast'}, 'disconnects the idle buffer')
+# A floating idle output left the operating point to leakage, and it failed at ss_hot in the buffer's
+# loop bench.
+add('nfet_01v8', 'MSO', SWITCH, {'D': 'vout', 'G': 'holdb', 'S': 'VSS', 'B': 'VSS'}, 'parks the idle output at VSS')
 add('pfet_01v8', 'PU', SWITCH, {'S': 'VDD', 'D': 'oa', 'G': 'holdd', 'B': 'VDD'}, 'turns mirror off')
 add('nfet_01v8', 'MH', (0.42, 8), {'D': 'cs', 'G': 'holdd', 'S': 'VSS', 'B': 'VSS'}, 'tail and switch, 2 to 4 uA')
 

@@ -197,15 +197,21 @@ C {lab_pin.sym} 280 1000 0 0 {name=l122 lab=holdb}
 C {lab_pin.sym} 320 970 0 1 {name=l123 lab=vout}
 C {lab_pin.sym} 320 1000 0 1 {name=l124 lab=vfast}
 T {disconnects the idle buffer} 240 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=PU L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l125 lab=oa}
-C {lab_pin.sym} 580 1000 0 0 {name=l126 lab=holdd}
-C {lab_pin.sym} 620 970 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 620 1000 0 1 {name=l128 lab=VDD}
-T {turns mirror off} 540 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MH L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=l129 lab=cs}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MSO L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l125 lab=vout}
+C {lab_pin.sym} 580 1000 0 0 {name=l126 lab=holdb}
+C {lab_pin.sym} 620 1030 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 620 1000 0 1 {name=l128 lab=VSS}
+T {parks the idle output at VSS} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=PU L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1030 0 1 {name=l129 lab=oa}
 C {lab_pin.sym} 880 1000 0 0 {name=l130 lab=holdd}
-C {lab_pin.sym} 920 1030 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 920 1000 0 1 {name=l132 lab=VSS}
-T {tail and switch, 2 to 4 uA} 840 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 970 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 920 1000 0 1 {name=l132 lab=VDD}
+T {turns mirror off} 840 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MH L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l133 lab=cs}
+C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=holdd}
+C {lab_pin.sym} 1220 1030 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l136 lab=VSS}
+T {tail and switch, 2 to 4 uA} 1140 1050 0 0 0.2 0.2 {}

@@ -89,3 +89,8 @@ PK now takes hold itself. The overlap with PSO at the fall of hold only ties the
 buffer output to igen, which it already copies. The noise bench converges at
 all twelve corners and crossings of ``benches/crossings.toml`` with no
 ``.nodeset`` at all, and the bias-line guesses were removed from ``pins.inc``.
+
+The crossings then found the buffer's loop bench (TEST high) at ss_hot still
+falling back. With the buffer's idle output floating, its level was left to
+leakage. MSO now parks it at VSS while hold is low, and the same benches
+converge again (``make crossings`` and the signoff corners).
