@@ -5,8 +5,6 @@ import sys
 
 from schematic import cap, mos, res, write
 
-UNIT_WIDTH = 5       # 25 nA lower device, N and P
-UNIT_LENGTH = 5
 CASCODE = 1          # cascode length
 
 PORTS = [
@@ -18,38 +16,36 @@ PORTS = [
 ]
 
 # MIRROR ARRAY
-# name, polarity, current in 25 nA units, copies, lower length, reason
+# Every size is per finger, and the layout draws one finger per instance. The kit's models depend
+# strongly on finger width in weak inversion, so an output that must track its reference is built
+# from the reference's own finger (N from MN1's 20/5, P from MP1's 5/5) and set by the finger count.
+# name, polarity, fingers, width, length, cascode fingers, width, length, reason
 OUTPUTS = [
-    ("isig", "n", 4, 1, 5, "signal follower sink, 100 nA, 100 um2"),
-    ("irep", "n", 4, 1, 5, "replica sink, 100 um2"),
-    ("ithr", "n", 5.125, 1, 5, "threshold sink, 100 nA plus DAC and hysteresis"),
-    ("iocp", "n", 1, 1, 5, "OTA P cascode stack"),
-    ("ico", "p", 0.76, 1, 6.6, "comparator output stage"),
-    ("igen", "p", 4, 1, 5, "detector gate generator, 100 nA"),
-    ("iota", "p", 16, 1, 2, "OTA tail, 400 nA, short for a light pg"),
-    ("iocn", "p", 0.76, 1, 6.6, "OTA N cascode stack, narrow runs 1.3x"),
-    ("ict", "p", 16, 1, 2, "comparator tail, 400 nA"),
-    ("id0", "p", 0.1, 1, 20, "DAC unit, 2 nA, narrow"),
-    ("id1", "p", 0.1, 1, 20, ""),
-    ("id2", "p", 0.1, 2, 20, ""),
-    ("id4", "p", 0.1, 4, 20, ""),
-    ("ihy", "p", 0.1, 1, 20, "comparator hysteresis unit"),
-    ("ibt", "p", 24, 1, 1, "buffer tail, 1 uA, short L runs 1.7x"),
-    ("ibo", "p", 36, 1, 1, "buffer output stage, 1.5 uA"),
+    ("isig", "n", 1, 20, 5, 2, 5, 0.5, "MN1's finger, 100 nA"),
+    ("irep", "n", 1, 20, 5, 2, 5, 0.5, "MN1's finger, as isig"),
+    ("ithr", "n", 1, 25.55, 5, 3, 4.27, 0.5, "irep plus 9 DAC units at tt, one wide finger like MN1"),
+    ("iocp", "n", 1, 5, 5, 1, 5, 1, "OTA P cascode stack, 25 nA"),
+    ("ico", "p", 1, 5.016, 5.25, 1, 3.8, 1, "comparator output stage, 24 nA, L set at tt"),
+    ("igen", "p", 4, 5, 5, 2, 5, 0.5, "MP2's finger, 100 nA"),
+    ("iota", "p", 8, 4, 2.13, 8, 5, 0.5, "OTA tail, 480 nA, short for a light pg, L set at tt"),
+    ("iocn", "p", 1, 5.016, 5.25, 1, 3.8, 1, "OTA N cascode stack, as ico"),
+    ("ict", "p", 8, 4, 2.13, 8, 5, 0.5, "comparator tail, as iota"),
+    ("id0", "p", 1, 2, 15.7, 1, 0.5, 1, "DAC unit, series pair, 3.1 nA, L set at tt"),
+    ("id1", "p", 1, 2, 15.7, 1, 0.5, 1, ""),
+    ("id2", "p", 2, 2, 15.7, 1, 0.5, 1, ""),
+    ("id4", "p", 4, 2, 15.7, 1, 0.5, 1, ""),
+    ("ihy", "p", 1, 2, 15.7, 1, 0.5, 1, "comparator hysteresis unit"),
+    ("ibt", "p", 6, 4, 1.036, 12, 5, 0.5, "buffer tail, 1 uA, L set at tt"),
+    ("ibo", "p", 9, 4, 1.044, 18, 5, 0.5, "buffer output stage, 1.5 uA, L set at tt"),
 ]
 
 
-def scaled(units, length):
-    """Width for a current of `units` unit devices at the unit's density and the given length."""
-    return round(UNIT_WIDTH / UNIT_LENGTH * units * length, 3), length
-
-
-def cascode_size(units):
-    """Cascode at the stack diode's density: 1 um long up to 50 nA, then 0.5 um to keep the gate line light."""
-    if units < 0.2:
-        return 0.5, round(0.5 / (UNIT_WIDTH * units), 3)
-    length = CASCODE if units <= 2 else 0.5
-    return round(UNIT_WIDTH * units * length, 3), length
+def fingers(name, count, model, drain, gate, source, body, width, length, note=""):
+    """A device drawn as `count` fingers, one instance each (NAME_0, NAME_1, ...), or NAME alone."""
+    if count == 1:
+        return [mos(name, model, drain, gate, source, body, width, length, note)]
+    return [mos(f"{name}_{index}", model, drain, gate, source, body, width, length, note if index == 0 else "")
+            for index in range(count)]
 
 
 def delay(letter, source, node, capacitor, side, resets, stages, notes):
@@ -82,10 +78,10 @@ DUMMIES = [
     ("MDN", "n", 5, 5, 2),         # N mirror row
     ("MDNC", "n", 5, 1, 2),        # N cascode row
     ("MDP", "p", 5, 5, 2),         # P reference row
-    ("MDPT", "p", 4, 2, 2),        # OTA and comparator tails
-    ("MDPB", "p", 4, 1, 2),        # buffer outputs
-    ("MDPO", "p", 5.016, 6.6, 2),  # one-unit outputs
-    ("MDPD", "p", 2, 20, 8),       # DAC rows
+    ("MDPT", "p", 4, 2.13, 2),        # OTA and comparator tails
+    ("MDPB", "p", 4, 1.04, 2),        # buffer outputs
+    ("MDPO", "p", 5.016, 5.25, 2),  # one-unit outputs
+    ("MDPD", "p", 2, 15.7, 8),       # DAC rows
     ("MDPC", "p", 5, 1, 2),        # P cascode row
     ("MDPW", "p", 5, 0.5, 2),      # wide P cascodes
 ]
@@ -96,23 +92,23 @@ def devices():
     out = []
 
     # REFERENCE
-    out.append(mos("MP1", pfet, "p1", "pg", "VDD", "VDD", 20, 5, "4 units, 100 nA"))
-    out.append(mos("MPC1", pfet, "ng", "vcp", "p1", "VDD", 20, CASCODE))
-    out.append(mos("MNC1", nfet, "ng", "vcn", "n1", "VSS", 20, CASCODE))
+    out += fingers("MP1", 4, pfet, "p1", "pg", "VDD", "VDD", 5, 5, "4 fingers, 100 nA")
+    out += fingers("MPC1", 4, pfet, "ng", "vcp", "p1", "VDD", 5, CASCODE)
+    out += fingers("MNC1", 4, nfet, "ng", "vcn", "n1", "VSS", 5, CASCODE)
     out.append(mos("MN1", nfet, "n1", "ng", "VSS", "VSS", 20, 5, "centre of 3x3 centroid"))
-    out.append(mos("MP2", pfet, "p2", "pg", "VDD", "VDD", 20, 5))
-    out.append(mos("MPC2", pfet, "pg", "vcp", "p2", "VDD", 20, CASCODE))
-    out.append(mos("MNC2", nfet, "pg", "vcn", "n2", "VSS", 20, CASCODE))
+    out += fingers("MP2", 4, pfet, "p2", "pg", "VDD", "VDD", 5, 5)
+    out += fingers("MPC2", 4, pfet, "pg", "vcp", "p2", "VDD", 5, CASCODE)
+    out += fingers("MNC2", 4, nfet, "pg", "vcn", "n2", "VSS", 5, CASCODE)
     for index in range(8):
         out.append(mos(f"MN2_{index}", nfet, "n2", "ng", "rs", "VSS", 20, 5, "K = 8" if index == 0 else ""))
     out += segments("RREF", "rs", "VSS", 4, 86, "U_T ln K over 100 nA, 4 strips")
 
     # CASCODE STACKS
-    out.append(mos("MPSN", pfet, "vcn", "pg", "VDD", "VDD", 10, 5, "uncascoded feed, 50 nA"))
-    out.append(mos("MNSD", nfet, "vcn", "vcn", "ns", "VSS", 10, CASCODE, "cascode density"))
+    out += fingers("MPSN", 2, pfet, "vcn", "pg", "VDD", "VDD", 5, 5, "uncascoded feed, 50 nA")
+    out += fingers("MNSD", 2, nfet, "vcn", "vcn", "ns", "VSS", 5, CASCODE, "cascode density")
     out += segments("RSN", "ns", "VSS", 20, 380, "5.8 U_T across lower devices, 20 strips")
-    out.append(mos("MNSP", nfet, "vcp", "ng", "VSS", "VSS", 10, 5, "uncascoded feed, 50 nA"))
-    out.append(mos("MPSD", pfet, "vcp", "vcp", "ps", "VDD", 10, CASCODE, "cascode density"))
+    out += fingers("MNSP", 2, nfet, "vcp", "ng", "VSS", "VSS", 5, 5, "uncascoded feed, 50 nA")
+    out += fingers("MPSD", 2, pfet, "vcp", "vcp", "ps", "VDD", 5, CASCODE, "cascode density")
     out += segments("RSP", "VDD", "ps", 20, 420, "P cascodes need more, 20 strips")
 
     # START-UP
@@ -156,21 +152,22 @@ def devices():
                   "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
 
     # MIRROR ARRAY
-    for name, polarity, units, copies, length, note in OUTPUTS:
-        lower = scaled(units, length)
-        upper = cascode_size(units)
+    # A DAC unit is two fingers in series, both on the gate line.
+    for name, polarity, count, width, length, cascodes, cascode_width, cascode_length, note in OUTPUTS:
         model, gate, cascode, rail, body = ((nfet, "ng", "vcn", "VSS", "VSS") if polarity == "n"
                                             else (pfet, "pg", "vcp", "VDD", "VDD"))
-        for copy in range(copies):
-            suffix = f"_{copy}" if copies > 1 else ""
-            if name.startswith("id") or name == "ihy":
-                out.append(mos(f"MS{name}{suffix}", model, f"y{name}{suffix}", gate, rail, body, 2, 20,
-                               "pair in series, 2.5 nA, tracks to 9 %" if copy == 0 else ""))
-                out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, f"y{name}{suffix}", body, 2, 20))
-            else:
-                out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, rail, body, *lower,
+        if name.startswith("id") or name == "ihy":
+            for copy in range(count):
+                suffix = f"_{copy}" if count > 1 else ""
+                out.append(mos(f"MS{name}{suffix}", model, f"y{name}{suffix}", gate, rail, body, width, length,
                                note if copy == 0 else ""))
-            out.append(mos(f"MC{name}{suffix}", model, name, cascode, f"x{name}{suffix}", body, *upper))
+                out.append(mos(f"MO{name}{suffix}", model, f"x{name}{suffix}", gate, f"y{name}{suffix}", body,
+                               width, length))
+                out.append(mos(f"MC{name}{suffix}", model, name, cascode, f"x{name}{suffix}", body,
+                               cascode_width, cascode_length))
+            continue
+        out += fingers(f"MO{name}", count, model, f"x{name}", gate, rail, body, width, length, note)
+        out += fingers(f"MC{name}", cascodes, model, name, cascode, f"x{name}", body, cascode_width, cascode_length)
 
     # DUMMIES
     for name, polarity, width, length, copies in DUMMIES:

@@ -12,8 +12,9 @@ set trunk_pitch 160
 set row_gap 440                 ;# least space between two guard rings, wells included
 
 # ROWS
-# Bottom to top. Each token is one finger of a schematic device, so a device with four tokens is drawn as
-# four fingers of a quarter of its width. NAME*K repeats a token. Rows start with their kind: n, p or r.
+# Bottom to top. Each token is one schematic instance, drawn as one finger. A token that names no
+# instance takes the next finger of that device (NAME_0, NAME_1, ...), and NAME*K repeats a token.
+# Rows start with their kind: n, p or r.
 proc strips {name count} {
     set out {}
     for {set index 0} {$index < $count} {incr index} {lappend out ${name}_$index}
@@ -24,8 +25,7 @@ set rows [list \
     {n MDR0 MN2_0 MN2_1 MN2_2 MDR1} \
     {n MDR2 MN2_3 MN1 MN2_4 MDR3} \
     {n MDR4 MN2_5 MN2_6 MN2_7 MDR5} \
-    {n MDN0 MOisig MOirep MOithr MOisig MOirep MOithr MNSP MOiocp MRN MNSP MOithr MOirep MOisig MOithr MOirep
-        MOisig MOithr MDN1} \
+    {n MDN0 MNSP MOiocp MOisig MOithr MOirep MRN MNSP MDN1} \
     {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
         MCithr MCithr MDNC1} \
     {n MQN MSUN MSUP MSUC MSIN MPIN MHR MHQ MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
@@ -165,13 +165,22 @@ proc cap {name x y} {
 # PLACEMENT
 # First pass in row coordinates, to size the channels before anything is drawn.
 
+set taken [dict create]
 proc expand {tokens} {
+    global devices taken
     set out {}
     foreach token $tokens {
-        if {[regexp {^(\w+)\*(\d+)$} $token -> name count]} {
-            lappend out {*}[lrepeat $count $name]
-        } else {
-            lappend out $token
+        set count 1
+        regexp {^(\w+)\*(\d+)$} $token -> token count
+        for {set index 0} {$index < $count} {incr index} {
+            if {[dict exists $devices $token]} {
+                lappend out $token
+                continue
+            }
+            dict incr taken $token
+            set name ${token}_[expr {[dict get $taken $token] - 1}]
+            if {![dict exists $devices $name]} {error "row token $token has no instance $name left"}
+            lappend out $name
         }
     }
     return $out
@@ -179,8 +188,6 @@ proc expand {tokens} {
 
 proc place {kind tokens} {
     global devices sd finger_gap segment_pitch
-    set count [dict create]
-    foreach name $tokens {dict incr count $name}
     set x 0
     set height 0
     set terminals {}
@@ -207,7 +214,7 @@ proc place {kind tokens} {
             set height [expr {max($height, [u [dict get $device L]] - 32 + 432)}]
             set x [expr {$x + $segment_pitch}]
         } else {
-            set width [expr {round([u [dict get $device W]] / double([dict get $count $name]))}]
+            set width [u [dict get $device W]]
             lassign [finger $kind $name $width $x] right found
             set height [expr {max($height, $width + 26)}]
             set x [expr {$right + $finger_gap}]
@@ -300,6 +307,16 @@ foreach row $rows {
         lappend terminals [list $rail $x [expr {$y2 - 70}] up] [list $rail $x [expr {$y1 + 70}] down]
     }
     lappend shapes [list $kind $tokens $box $terminals]
+}
+
+# Every instance of the netlist must be drawn exactly once, so that a finger count kept in step with
+# the schematic by hand cannot slip past as a wrong size.
+set drawn [dict create]
+foreach shape $shapes {foreach name [lindex $shape 1] {dict incr drawn $name}}
+foreach name $capacitors {dict incr drawn $name}
+dict for {name device} $devices {
+    if {![dict exists $drawn $name]} {error "instance $name is not drawn"}
+    if {[dict get $drawn $name] > 1} {error "instance $name is drawn [dict get $drawn $name] times"}
 }
 
 # TRUNKS
