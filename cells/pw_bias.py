@@ -25,18 +25,18 @@ OUTPUTS = [
     ("irep", "n", 1, 20, 5, 2, 5, 0.5, "MN1's finger, as isig"),
     ("ithr", "n", 1, 25.55, 5, 3, 4.27, 0.5, "irep plus 9 DAC units at tt, one wide finger like MN1"),
     ("iocp", "n", 1, 5, 5, 1, 5, 1, "OTA P cascode stack, 25 nA"),
-    ("ico", "p", 1, 5.016, 5.25, 1, 3.8, 1, "comparator output stage, 24 nA, L set at tt"),
+    ("ico", "p", 1, 5.015, 5.25, 1, 3.8, 1, "comparator output stage, 24 nA, L set at tt"),
     ("igen", "p", 4, 5, 5, 2, 5, 0.5, "MP2's finger, 100 nA"),
     ("iota", "p", 8, 4, 2.13, 8, 5, 0.5, "OTA tail, 480 nA, short for a light pg, L set at tt"),
-    ("iocn", "p", 1, 5.016, 5.25, 1, 3.8, 1, "OTA N cascode stack, as ico"),
+    ("iocn", "p", 1, 5.015, 5.25, 1, 3.8, 1, "OTA N cascode stack, as ico"),
     ("ict", "p", 8, 4, 2.13, 8, 5, 0.5, "comparator tail, as iota"),
     ("id0", "p", 1, 2, 15.7, 1, 0.5, 1, "DAC unit, series pair, 3.1 nA, L set at tt"),
     ("id1", "p", 1, 2, 15.7, 1, 0.5, 1, ""),
     ("id2", "p", 2, 2, 15.7, 1, 0.5, 1, ""),
     ("id4", "p", 4, 2, 15.7, 1, 0.5, 1, ""),
     ("ihy", "p", 1, 2, 15.7, 1, 0.5, 1, "comparator hysteresis unit"),
-    ("ibt", "p", 6, 4, 1.036, 12, 5, 0.5, "buffer tail, 1 uA, L set at tt"),
-    ("ibo", "p", 9, 4, 1.044, 18, 5, 0.5, "buffer output stage, 1.5 uA, L set at tt"),
+    ("ibt", "p", 6, 4, 1.035, 12, 5, 0.5, "buffer tail, 1 uA, L set at tt"),
+    ("ibo", "p", 9, 4, 1.045, 18, 5, 0.5, "buffer output stage, 1.5 uA, L set at tt"),
 ]
 
 
@@ -80,7 +80,7 @@ DUMMIES = [
     ("MDP", "p", 5, 5, 2),         # P reference row
     ("MDPT", "p", 4, 2.13, 2),        # OTA and comparator tails
     ("MDPB", "p", 4, 1.04, 2),        # buffer outputs
-    ("MDPO", "p", 5.016, 5.25, 2),  # one-unit outputs
+    ("MDPO", "p", 5.015, 5.25, 2),  # one-unit outputs
     ("MDPD", "p", 2, 15.7, 8),       # DAC rows
     ("MDPC", "p", 5, 1, 2),        # P cascode row
     ("MDPW", "p", 5, 0.5, 2),      # wide P cascodes

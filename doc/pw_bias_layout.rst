@@ -12,8 +12,10 @@ layout`` writes ``build/layout/pw_bias.gds`` and ``.mag``, ``make layout-drc`` r
 Floorplan
 ---------
 
-Every device is a set of identical fingers with vertical gates, one diffusion island per finger. A
-device listed four times in a row is drawn as four fingers of a quarter of its width. Each row has its
+Every device is a set of identical fingers with vertical gates, one diffusion island per finger. The
+schematic holds one instance per finger (``MP1_0`` to ``MP1_3`` for the four fingers of MP1), and a row
+token that names no instance takes the next finger of that device. The script stops when an instance
+is left undrawn or drawn twice. Each row has its
 own guard ring (p-tap to VSS around NMOS rows and the resistor, n-tap to VDD in the PMOS rows' well).
 Sources and drains leave upwards on metal 1 to tracks in the channel above the row, and gates leave
 downwards to the channel below. Nets that reach more than one channel, the ports and the probed nodes
@@ -36,8 +38,8 @@ Rows, bottom to top:
      - MN1 in the centre of a 3 x 3 array of the eight MN2 units, dummies at every row end
      - 20 um / 5 um
    * - N mirror
-     - isig, irep, ithr and iocp lower devices, MNSP and MRN, interdigitated, end dummies
-     - 5 um / 5 um
+     - isig, ithr and irep sinks side by side, iocp, MNSP and MRN, end dummies
+     - 20 um / 5 um (isig, irep), 25.55 um / 5 um (ithr), 5 um / 5 um
    * - N cascode
      - MNC1 and MNC2 in ABBA, the N stack diode MNSD, start-up cascodes, the output cascodes
      - 5 um / 1 um and 0.5 um
@@ -49,10 +51,10 @@ Rows, bottom to top:
      - minimum size, MHP and MOP 0.5 um / 20 um
    * - DAC (four rows)
      - the nine 2.5 nA units, each a series pair, spread over four rows with end dummies
-     - 2 um / 20 um
+     - 2 um / 15.7 um
    * - P mirror
      - iota and ict tails interdigitated, ibt and ibo interdigitated, ico and iocn, each group between dummies
-     - 4 um / 2 um, 4 um / 1 um, 5 um / 6.6 um
+     - 4 um / 2.13 um, 4 um / 1.035 and 1.045 um, 5.015 um / 5.25 um
    * - wide P cascode
      - igen, iota, ict, ibt and ibo cascodes, mirrored about the row centre
      - 5 um / 0.5 um
@@ -63,9 +65,17 @@ Rows, bottom to top:
      - MP1 and MP2 as ABBA ABBA around MQP, MPSN and igen at the outside, end dummies
      - 5 um / 5 um
 
-Each cascode row is placed next to the lower devices it cascodes. The schematic repeats every resistor
-strip and every dummy as an instance of its own (``cells/pw_bias.py``), so the layout and the schematic
-have the same devices. Dummies have every terminal on their row's rail.
+Each cascode row is placed next to the lower devices it cascodes. The schematic repeats every finger,
+resistor strip and dummy as an instance of its own (``cells/pw_bias.py``), so the layout and the
+schematic have the same devices at the same sizes. Dummies have every terminal on their row's rail.
+
+The kit's models depend strongly on finger width in weak inversion, so a mirror output keeps its ratio
+over the corners only when it is built from its reference's own finger. igen uses four of MP2's 5 um /
+5 um fingers, and the detector sinks use MN1's 20 um / 5 um finger. The sinks are therefore no longer
+interdigitated, and they sit side by side in the N mirror row. Outputs at other ratios (the tails, ico,
+iocn, the DAC units and the buffer devices) have their lengths set at tt against the fingered reference.
+A single finger wider than about 25 um fails Magic's LU.3 in a PMOS row, so the wide P outputs stay in
+several fingers.
 
 The start-up and hold nets (``sense``, ``psense``, ``kickb``, ``pkick``, ``hc``, ``oc``, ``charge``,
 ``ocharge`` and the inverter chains) swing rail to rail. We keep them away from every bias line:
@@ -122,29 +132,29 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 65,465 um2
+     - 58,479 um2
      - signoff's lvs
    * - bias_core, worst output over 1.62 to 1.98 V
-     - 0.10 to 0.22 % over tt, ss_cold, ss_hot and ff_hot (ff_hot worst), limit 2 %
+     - 0.130 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot, 0.216 % at ff_hot, limit 2 %
      - signoff's spec
    * - bias_supply (whole receiver), worst output
-     - 0.140 % at tt, 0.177 % at ss_cold, 0.105 % at ss_hot, 0.216 % at ff_hot
+     - 0.132 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot, 0.216 % at ff_hot
      - ``signoff sim ... bias_supply``
    * - startup, settle_us
-     - 30.5 us at tt, 36.3 us at ss_cold, 37.4 us at ss_hot, 25.8 us at ff_hot (limit 50 us)
+     - 31.1 us at tt, 35.7 us at ss_cold, 38.0 us at ss_hot, 26.3 us at ff_hot (limit 50 us)
      - ``signoff sim ... startup``
    * - startup, hold and holdo fall
-     - 30.1 and 68.8 us at tt (schematic with the former 0.15 and 0.3 pF: 30.3 and 69.1 us)
-     - ``signoff sim ... startup``
-   * - startup, largest bias move when holdo falls
-     - 0.3 to 0.7 % over the four corners (schematic at tt: 0.3 %)
+     - 30.7 and 69.4 us at tt, 25.9 to 37.6 and 58.9 to 88.3 us over the four corners
      - ``signoff sim ... startup``
 
 The bias_core bench loads each output with the devices it meets in the receiver: followers on the
 detector sinks with their gates on the generator's diodes, the DAC units into ``vthb``, lvt input pairs
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
-powerup_offset and powerup_quiet are met at the four corners in the same startup runs. The other
-receiver benches were not run on this layout, and no mismatch run was made.
+powerup_offset (at most 0.63 mV) and powerup_quiet are met at the four corners in the same startup
+runs. The bias move at the fall of ``holdo`` was not measured again after the fingers were retuned.
+The other receiver benches (chain among them) were not run on this layout, and no mismatch run was
+made. The operating-point currents of the fingered schematic and its extraction are listed in the
+pw_bias failure notes.
 
 Known limits of this first cut:
 

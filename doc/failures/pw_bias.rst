@@ -154,3 +154,82 @@ refused the run although gmin stepping converged. The same deck with the previou
 the failing step depends on the netlist order. ``bias_supply`` now starts its operating point with
 gmin stepping (``.options noopiter``). It reads 0.177 % at ss_cold, and the same figures as without
 the option at tt, ss_hot and ff_hot (0.140, 0.105 and 0.216 %).
+
+Layout: finger geometry moved the bias currents
+-----------------------------------------------
+
+The layout drew MP1, MP2, igen, the detector sinks, the tails, the buffer devices and the cascodes as
+several fingers, while the schematic held each as one wide device. In weak inversion the kit's models
+depend strongly on finger width (at tt and V_SG = 0.6 V, one pfet_01v8 of 20 um / 5 um gave 42 pA and
+four separate 5 um / 5 um fingers gave 68 pA), so the extracted currents left the schematic's. The
+receiver's operating point at tt (``bias_supply`` on the extracted view) read isig and irep 6.0 % low,
+ico and iocn 23 % low, iota and ict 6.7 % high and the DAC units 21.7 % low. The DAC units fell against
+ithr, which shifted the comparator's trips and closed the chain bench's eye at tt.
+
+The schematic now holds one instance per drawn finger, and the layout script takes the next instance
+for each row token. Outputs that must track their reference are built from its finger (igen from four
+of MP2's 5/5 fingers, the detector sinks from MN1's 20/5), and the other P outputs have their lengths
+set at tt against the fingered P reference. ithr stays equal to irep plus the nine DAC units. Receiver
+operating point, old schematic against the fingered schematic and its extraction (scratch operating-point
+deck with the signoff corner files, pw_bias swapped in, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Old schematic, tt (nA)
+     - Fingered schematic, tt (nA)
+     - Extracted, tt (nA)
+     - Fingered schematic against old, ss_cold / ss_hot / ff_hot
+   * - isig, irep
+     - 101.70
+     - 101.20
+     - 101.20
+     - -0.6 / -0.4 / -0.2 %
+   * - ithr
+     - 130.61
+     - 129.50
+     - 129.50
+     - -1.0 / -0.7 / -0.5 %
+   * - iocp
+     - 24.12
+     - 24.04
+     - 24.04
+     - -0.4 / -0.3 / -0.1 %
+   * - ico, iocn
+     - 24.21
+     - 24.08
+     - 24.08
+     - -4.5 / +5.4 / +4.7 %
+   * - igen
+     - 102.55
+     - 102.03
+     - 102.03
+     - -0.6 / -0.4 / -0.4 %
+   * - iota, ict
+     - 478.3
+     - 475.2
+     - 475.2
+     - -2.2 / +1.0 / +1.4 %
+   * - id0, id1, ihy (id2 and id4 in proportion)
+     - 3.127
+     - 3.119
+     - 3.119
+     - -2.9 / +4.0 / +3.2 %
+   * - ibt
+     - 1028.3
+     - 1028.9
+     - 1029.1
+     - -1.5 / +1.3 / +2.3 %
+   * - ibo
+     - 1522.3
+     - 1519.0
+     - 1519.3
+     - -1.8 / +0.9 / +2.1 %
+
+ico, iocn and the DAC units are 3 to 5 % from the old schematic at the three outer corners. The old
+values did not follow the reference there, because the narrow outputs were ratioed to a single 20 um
+MP2. Against igen the new ico varies by 0.5 % over the four corners (old: 10 %), and the DAC unit by
+5 % (old: 11 %). ithr is within 0.2 % of irep plus nine DAC units at tt and within 0.8 % at every
+corner (old: up to 2.1 % at ss_hot). The old schematic's operating point at ss_hot needed node guesses
+from the extraction, since every homotopy failed without them.
