@@ -78,10 +78,10 @@ DUMMIES = [
     ("MDN", "n", 5, 5, 2),         # N mirror row
     ("MDNC", "n", 5, 1, 2),        # N cascode row
     ("MDP", "p", 5, 5, 2),         # P reference row
-    ("MDPT", "p", 4, 2.13, 2),        # OTA and comparator tails
-    ("MDPB", "p", 4, 1.04, 2),        # buffer outputs
+    ("MDPT", "p", 4, 2.13, 2),     # OTA and comparator tails
+    ("MDPB", "p", 4, 1.04, 2),     # buffer outputs
     ("MDPO", "p", 5.015, 5.25, 2),  # one-unit outputs
-    ("MDPD", "p", 2, 15.7, 8),       # DAC rows
+    ("MDPD", "p", 2, 15.7, 8),     # DAC rows
     ("MDPC", "p", 5, 1, 2),        # P cascode row
     ("MDPW", "p", 5, 0.5, 2),      # wide P cascodes
 ]
@@ -152,7 +152,7 @@ def devices():
                   "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
 
     # MIRROR ARRAY
-    # A DAC unit is two fingers in series, both on the gate line.
+    # A DAC unit is two fingers in series, both on the gate line, and its count is the number of units.
     for name, polarity, count, width, length, cascodes, cascode_width, cascode_length, note in OUTPUTS:
         model, gate, cascode, rail, body = ((nfet, "ng", "vcn", "VSS", "VSS") if polarity == "n"
                                             else (pfet, "pg", "vcp", "VDD", "VDD"))
