@@ -143,6 +143,9 @@ schematic.
    * - startup, settle_us
      - 31.1 us at tt, 35.7 us at ss_cold, 38.0 us at ss_hot, 26.3 us at ff_hot (limit 50 us)
      - ``signoff sim ... startup``
+   * - chain, 20 mV peak at the nominal codes
+     - 0 bit errors, eye 22.8 us, no idle toggle, 2.31 uA at tt
+     - ``signoff sim ... chain --corner tt``
    * - startup, hold and holdo fall
      - 30.7 and 69.4 us at tt, 25.9 to 37.6 and 58.9 to 88.3 us over the four corners
      - ``signoff sim ... startup``
@@ -152,8 +155,8 @@ detector sinks with their gates on the generator's diodes, the DAC units into ``
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
 powerup_offset (at most 0.63 mV) and powerup_quiet are met at the four corners in the same startup
 runs. The bias move at the fall of ``holdo`` was not measured again after the fingers were retuned.
-The other receiver benches (chain among them) were not run on this layout, and no mismatch run was
-made. The operating-point currents of the fingered schematic and its extraction are listed in the
+The chain bench was run at tt only, and the other receiver benches were not run on this layout. No
+mismatch run was made. The operating-point currents of the fingered schematic and its extraction are listed in the
 pw_bias failure notes.
 
 Known limits of this first cut:

@@ -164,7 +164,8 @@ depend strongly on finger width (at tt and V_SG = 0.6 V, one pfet_01v8 of 20 um 
 four separate 5 um / 5 um fingers gave 68 pA), so the extracted currents left the schematic's. The
 receiver's operating point at tt (``bias_supply`` on the extracted view) read isig and irep 6.0 % low,
 ico and iocn 23 % low, iota and ict 6.7 % high and the DAC units 21.7 % low. The DAC units fell against
-ithr, which shifted the comparator's trips and closed the chain bench's eye at tt.
+ithr, which shifted the comparator's trips and closed the chain bench's eye at tt (4 bit errors, eye
+7.6 us).
 
 The schematic now holds one instance per drawn finger, and the layout script takes the next instance
 for each row token. Outputs that must track their reference are built from its finger (igen from four
@@ -233,3 +234,6 @@ MP2. Against igen the new ico varies by 0.5 % over the four corners (old: 10 %),
 5 % (old: 11 %). ithr is within 0.2 % of irep plus nine DAC units at tt and within 0.8 % at every
 corner (old: up to 2.1 % at ss_hot). The old schematic's operating point at ss_hot needed node guesses
 from the extraction, since every homotopy failed without them.
+
+With the retuned fingers and the new extraction, the chain bench at tt decodes with no bit errors and
+a 22.8 us eye (``signoff sim ... chain --corner tt``). It was not run at the other corners.
