@@ -31,7 +31,7 @@ sbaseline xdut.bb target held 0 release
 ssumming xdut.xota.xn summing_target held 0 release
 
 .control
-save v(flag) v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
+save v(flag) v(dout) i(vdd) v(xdut.xota.xn) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
 save i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ihy) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)
 op
 .include bias_op.inc
@@ -40,7 +40,8 @@ print bb_offset_mv
 if v(flag) > 0.5
   let bb_op = v(xdut.bb)
   let summing_op = v(xdut.xota.xn)
-  set bb_level = $&bb_op
+  let op_offset = v(xdut.bb) - v(xdut.vbase)
+  set offset_level = $&op_offset
   alterparam baseline = $&bb_op
   alterparam summing = $&summing_op
   alterparam armed = 1
@@ -48,7 +49,8 @@ if v(flag) > 0.5
   reset
   tran 5n 150u 0 7n
   meas tran swing avg v(xdut.bb) from=130u to=150u
-  let half = (swing - $bb_level) / 2
+  meas tran base avg v(xdut.vbase) from=130u to=150u
+  let half = (swing - base - $offset_level) / 2
   print half > settled.txt
   alterparam steady=0
   alterparam offset = $&half

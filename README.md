@@ -20,56 +20,58 @@ gates are held by separate bias stacks, so the currents stay flat over supply an
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
-loads), simulated in ngspice by `signoff run signoff/plesiowake.toml` inside `.ci/run` on a clean clone
-of commit 772375b on 2026-12-25 ("CI 772375b" below). Nothing is drawn or extracted yet. Each row is
-measured at the four corners unless it names one, and the worst corner is given.
+Every figure below is from `signoff run signoff/plesiowake.toml` inside `.ci/run` on a clean clone of
+commit 217a995 on 2026-12-25 ("CI 217a995"), with pw_bias drawn by `layout/pw_bias.tcl` and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads between blocks. That run
+took 38 minutes of wall time on eight cores and ended SIGNOFF FAIL, because the settled-start rows and
+several false operating points failed outside the pending list. Every failing row is now in
+`signoff/pending` with its figure and reason. The run was not repeated after the pending list and the
+settled-start fix, so the present HEAD has not been through CI. Each row holds at the four corners unless
+it names one, and the worst corner is given.
 
 Rows of the specification:
 
-| Row | Figure | Limit | Result | Worst corner | Source |
-|---|---|---|---|---|---|
-| decode_typical | bit errors, 0xCA71 at 20 kb/s, 20 mV peak, tt | 0 | 0 | tt | CI 772375b, schematic |
-| quiet_typical | DOUT edges in 200 us with no carrier, tt | 0 | 0 | tt | CI 772375b, schematic |
-| decode | bit errors, every corner | 0 | 0 | all four | CI 772375b, schematic |
-| quiet | DOUT edges with no carrier, every corner | 0 | 0 | all four | CI 772375b, schematic |
-| supply_current | supply current, TEST low (uA) | at most 4 | 2.33 | tt | CI 772375b, schematic |
-| noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.5 | ss_hot | CI 772375b, schematic |
-| bias_supply | bias current change over 1.62 to 1.98 V (%) | at most 2 | 0.12 | ss_cold | CI 772375b, schematic |
-| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 38.9 | ss_hot | CI 772375b, schematic |
-| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 1.74 | tt | signoff sim of c3f097d, schematic |
-| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.20 | ff_hot | CI 772375b, schematic |
-| ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.7 | tt | CI 772375b, schematic |
-| buffer_stability | buffer loop phase margin (deg) | at least 45 | 56.9 | ff_hot | CI 772375b, schematic |
-| model_agreement | model against transistors on bb amplitude (%) | at most 10 | not built | pending | - |
-| decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 8, missed | all four | CI 772375b, schematic |
-| quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four | CI 772375b, schematic |
+| Row | Figure | Limit | Result | Worst corner |
+|---|---|---|---|---|
+| decode_typical | bit errors, 0xCA71 at 20 kb/s, 20 mV peak, tt | 0 | 0 | tt |
+| quiet_typical | DOUT edges in 200 us with no carrier, tt | 0 | 0 | tt |
+| decode | bit errors, every corner | 0 | 0 | all four |
+| quiet | DOUT edges with no carrier, every corner | 0 | 0 | all four |
+| supply_current | supply current, TEST low (uA) | at most 4 | 2.42 | tt |
+| noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.4 | ss_hot |
+| bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.216 | ff_hot |
+| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 38.0; no value at ff_hot (pending) | ss_hot |
+| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 1.97 | tt |
+| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.048 | ss_cold |
+| ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.4 | ss_hot |
+| buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.0 | ff_hot |
+| model_agreement | model against transistors on bb amplitude (%) | at most 10 | not built (pending) | - |
+| decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 0 | all four |
+| quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four |
 
-Our own rows, from the design review:
+Our own rows:
 
-| Row | Figure | Limit | Result | Worst corner | Source |
-|---|---|---|---|---|---|
-| trim_vbase | vbase movement while TH and GAIN step (mV) | at most 0.1 | 0.092 | ff_hot | CI 772375b, schematic |
-| trim_quiet | DOUT edges while TH and GAIN step | 0 | 0 | all four | CI 772375b, schematic |
-| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.057 | ff_hot | CI 772375b, schematic |
-| tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 249 | ss_cold | CI 772375b, schematic |
-| ota_gain_low, ota_gain_high | amplifier closed-loop gain at 5 kHz (dB) | 29.5 to 30.5 | 30.19 to 30.23 | ss_hot, tt | CI 772375b, schematic |
-| ota_highpass | amplifier high-pass corner (Hz) | at most 50 | 2.48 | ff_hot | CI 772375b, schematic |
-| comp_hysteresis | hysteresis, mean less three sigma, 30 samples (mV) | at least 0 | 2.64 | tt | signoff sim of c3f097d, schematic |
-| comp_fall_margin | falling trip above vbase, mean less three sigma, 30 samples (mV) | at least 1 | 7.79 | tt | signoff sim of c3f097d, schematic |
-| th_fall_margin | falling trip above vbase at every TH code (mV) | at least 1 | 4.45 | ff_hot | signoff sim of c3f097d (tt, ss_cold, ff_hot), schematic |
-| th_hysteresis | rising less falling trip at every TH code (mV) | at least 2 | 2.84 | ss_cold | signoff sim of c3f097d (tt, ss_cold, ff_hot), schematic |
-| powerup_offset | bb - vbase 130 to 150 us after power-up (mV) | within 3 | 0.72 | ss_cold | CI 772375b, schematic |
-| powerup_quiet | starts (10 us ramp, off state, 1 ms ramp) with DOUT high anywhere | 0 | 1, missed | ff_hot | signoff sim of c3f097d (tt, ss_cold, ff_hot), schematic |
-| decode_settled | bit errors from the settled baseline of a repeated pattern | 0 | 0 | all four | CI 772375b, schematic |
+| Row | Figure | Limit | Result | Worst corner |
+|---|---|---|---|---|
+| eye, eye_margin | window of sampling instants that reads every bit from idle; 37.5 us instant inside it (us) | at least 30; at least 5 | 30.4; 12.5 | ss_cold |
+| eye_settled, eye_margin_settled, decode_settled | the same from the settled baseline | as above; 0 bits | no value (pending) | - |
+| decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in 28 samples, 2 no value (pending) | ss_cold |
+| decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | no value (pending) | ff_hot |
+| th_fall_margin, th_hysteresis | falling trip above vbase and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.2 and 2.74, except one false run (pending) | ss_cold |
+| comp_hysteresis, comp_fall_margin | 30 samples, mean less three sigma (mV) | at least 0; at least 1 | one false sample (pending) | tt |
+| test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.39 | ss_cold |
+| test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.15 | ss_cold |
+| trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.090; 0 | ff_hot |
+| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.35 | ss_cold |
+| tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 289 | ss_cold |
+| ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.20 to 30.25; 2.52 | ss_cold, ff_hot |
+| powerup_offset, powerup_quiet | bb - vbase after power-up (mV); starts with DOUT high | within 3; 0 | 0.38; missed (pending) | ss_cold |
 
-The noise figure is a `.noise` estimate at the operating point. It lacks the thermal noise of the
-kit's poly resistors, whose models make almost none in ngspice (see the datasheet). The verdict of that run is
-SIGNOFF OPEN. Only SIGNOFF PASS is signed off, and the receiver is not
-signed off yet. What is still open stands in `signoff/pending`, which CI prints: the behavioural model
-and its agreement row, the drawn and extracted pw_bias, the three planted faults, the missed
-stretch row at 10 mV as CI last judged it, and DOUT high after the 1 ms supply ramp at ff_hot
-(powerup_quiet).
+The noise figure is a `.noise` estimate at the operating point, and the kit's poly resistors make almost
+no thermal noise in ngspice (see the datasheet). `signoff run signoff/pw_bias.toml` (DRC, LVS and the
+layout fault) was not reached in that CI run, because `make check` stops at the first configuration that
+fails; the last run of it on the drawn cell passed (see `doc/pw_bias_layout.rst`). Only SIGNOFF PASS is
+signed off, and the receiver is not signed off.
 
 ## Pins
 
@@ -87,14 +89,19 @@ stretch row at 10 mV as CI last judged it, and DOUT high after the 1 ms supply r
 
 The test command is `make check`. It types out the schematics and compares them with the committed
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
-in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it, in about
-7 minutes on two cores.
+in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
+last run took 38 minutes on eight cores, over the 30 minutes we aim at, most of it in the chain runs at
+13.56 MHz on the extracted pw_bias and in the 60 mismatch samples of the decision bench.
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
+outside CI. Its results are in `doc/crossings.rst`.
 
 The project needs these tools of the machine image:
 
 - `signoff`, the sign-off command. It runs the benches at each corner, holds every figure to its row and
   compares the locked limits. Its last line is the verdict.
 - ngspice 45 and xschem, with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
+- Magic, Netgen and KLayout for the drawn pw_bias (`make all` draws it).
 - Python 3.11 with NumPy, Matplotlib and pytest.
 
 Other targets:
