@@ -69,8 +69,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run``
-on a clean clone of commit 772375b (2026-12-25), on the schematic. Ranges span the four corners unless
+The figures of the CI run of commit 217a995, with pw_bias drawn and extracted, are in the README's
+results table; this table has not been brought up to that run yet. Every value below comes from the run
+of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run`` on a clean clone of commit 772375b
+(2026-12-25), on the schematic. Ranges span the four corners unless
 a corner is named. The delays and swings were read from that run's ``chain`` waveforms, and the trip
 statistics from its 30 ``comp_offset`` samples. The comparator rows come instead from ``signoff sim``
 runs of commit c3f097d (schematic), which replaced the comparator.
@@ -392,6 +394,21 @@ the receiver (see the design failure notes).
 The comparator draws more than the 200 nA first planned for it: the ``ict`` tail (478 nA at tt), the second
 stage and ``ico`` come to 657 nA at tt and 888 nA at ff_hot (a review's operating point on the schematic).
 The receiver's total stays under the specification's 4 uA, and the tail is set in pw_bias.
+
+Decisions under mismatch
+------------------------
+
+The ``decision`` bench runs the whole receiver, pw_bias extracted, from the operating point of each of
+30 fixed-seed mismatch samples: from idle at ss_cold, and from the settled baseline at ff_hot. To fit 60
+runs into CI its carrier is 1.356 MHz instead of 13.56 MHz. The detector's gate divider and its 40 kHz
+output pole do not depend on the carrier frequency, and the ripple left on ``vdet`` stays far below
+n U_T. At tt with no mismatch (``signoff sim`` of commit 5e7fa14, earlier comparator, extracted pw_bias
+before the finger retune) DOUT rose within 0.3 us of the 13.56 MHz chain and fell 0.9 to 3.1 us earlier,
+with the same 49.5 mV peak on ``bb``, so the bench reads the eye up to 3 us wider than the chain does.
+
+In the CI run of 217a995, 28 of the 30 samples from idle at ss_cold decoded the pattern with no bit error
+(eye 23.9 to 34.3 us); two stopped on a numerical overflow in a poly resistor expression. The settled
+start gave no value in that run, see ``signoff/pending``.
 
 Limitations
 -----------
