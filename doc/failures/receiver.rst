@@ -23,3 +23,14 @@ summing node, about 0.6 pF, so ``vdet`` carried 5 mV of carrier ripple and the f
 the carrier. The average rise fell to about 0.7 mV and ``bb`` swung 21 mV instead of 53 mV. We added a
 4.7 pF MIM from each follower output to VSS in pw_det. The ripple is now under 0.6 mV and ``bb`` swings
 53 mV at tt.
+
+Settled start lost its operating-point values
+---------------------------------------------
+
+The settled start now holds ``bb`` and the amplifier's summing node at the sample's own operating point.
+In the CI run of 217a995 every settled run stopped on ngspice's "Wrong format in line 'alterparam
+summing='", because the deck's ``save`` list left out ``xdut.xota.xn``, so its operating-point value
+was empty. The node is now saved in both decks that use it. The half swing is also taken from
+``bb - vbase`` less the sample's own offset at the operating point, not from ``bb`` alone, which had
+counted the movement of ``vbase`` under a steady carrier. The repaired start at tt still misreads 8 bits
+(see ``signoff/pending``).
