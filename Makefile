@@ -58,7 +58,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: schematics all test signoff
 	@echo "Open items (signoff/pending):"

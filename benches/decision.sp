@@ -4,7 +4,7 @@
 .param test=0
 .include pins.inc
 xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_probed
-.param carrier_hz=1.356e6 amp_mv=20 settled=0 steady=0 offset=0 summing=0 baseline=0 armed=0
+.param carrier_hz=1.356e6 amp_mv=20 settled=0 shift=0 summing=0 baseline=0 armed=0
 
 vdd vdd 0 {vdd}
 
@@ -15,20 +15,15 @@ vdd vdd 0 {vdd}
 * n U_T. The chain bench, at 13.56 MHz, stands beside it at every corner.
 venv env 0 pwl(0 0 20u 0 21u 1 120u 1 121u 0 220u 0 221u 1 270u 1 271u 0 320u 0 321u 1 370u 1 371u 0
 + 470u 0 471u 1 620u 1 621u 0 770u 0 771u 1 820u 1 821u 0)
-brf source 0 v = {amp_mv*1m} * (v(env) + {steady}) * sin(2*3.14159265358979*carrier_hz*time)
+brf source 0 v = {amp_mv*1m} * v(env) * sin(2*3.14159265358979*carrier_hz*time)
 rsource source rfin 1k
 
-* SETTLED BASELINE
-* As in the chain bench, but bb and the amplifier's summing node are held at this sample's own
-* operating point (bb less half the swing), so the amplifier's offset is not released onto bb. The
-* holds are armed only after the operating point has been found.
-vsettled flag 0 {settled}
-.model release sw vt=0.5 vh=0.1 ron=10 roff=1e15
-vrelease held 0 pwl(0 {settled*armed} 1u {settled*armed} 1.01u 0)
-vtarget target 0 {baseline - offset}
-vsumming summing_target 0 {summing}
-sbaseline xdut.bb target held 0 release
-ssumming xdut.xota.xn summing_target held 0 release
+.include settled.inc
+
+* TIME STEP
+* Fixed 100 ns steps, 7.4 to a carrier period. Against 35 ns steps bb stays within 0.5 mV over the
+* pattern (0.3 mV at 70 ns, 0.8 mV at 140 ns), while steps set by the truncation error let bb drift 1
+* to 2 mV high over the spaces.
 
 .control
 save v(dout) v(xdut.bb) v(xdut.xota.xn) v(xdut.vbase) v(env) v(flag)
@@ -37,26 +32,13 @@ op
 .include bias_op.inc
 let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
-if v(flag) > 0.5
-  let bb_op = v(xdut.bb)
-  let summing_op = v(xdut.xota.xn)
-  let op_offset = v(xdut.bb) - v(xdut.vbase)
-  set offset_level = $&op_offset
-  alterparam baseline = $&bb_op
-  alterparam summing = $&summing_op
-  alterparam armed = 1
-  alterparam steady=1
-  reset
-  tran 50n 150u 0 70n
-  meas tran swing avg v(xdut.bb) from=130u to=150u
-  meas tran base avg v(xdut.vbase) from=130u to=150u
-  let half = (swing - base - $offset_level) / 2
-  print half > settled.txt
-  alterparam steady=0
-  alterparam offset = $&half
-  reset
-end
-tran 50n 875u 0 70n
+set pattern_start = 20u
+set pattern_stop = 820u
+set prerun_hz = 1.356e6
+set run_hz = 1.356e6
+set prerun_step = 100n
+.include settled_start.inc
+tran 100n 875u 0 100n
 wrdata decision.dat v(dout) v(xdut.bb) v(xdut.vbase) v(env)
 .endc
 .end

@@ -34,3 +34,17 @@ was empty. The node is now saved in both decks that use it. The half swing is al
 ``bb - vbase`` less the sample's own offset at the operating point, not from ``bb`` alone, which had
 counted the movement of ``vbase`` under a steady carrier. The repaired start at tt still misreads 8 bits
 (see ``signoff/pending``).
+
+Settled start from a steady carrier overshot
+--------------------------------------------
+
+The settled start first took its shift from a pre-run with a steady carrier, as half of the swing of
+``bb - vbase`` 130 to 150 us after the carrier started. At tt that swing was 67.6 mV, while a 50 us mark
+of the pattern levels off at 48.8 mV, so the start was 33.8 mV low against the 24 mV that the pattern's
+mean gives. Marks then peaked at 15 mV against the 15.7 mV rising trip, and the decision bench misread
+8 bits. The pre-run is now the pattern itself from idle, and the shift is the mean of ``bb - vbase``
+over the 16 bits, less the sample's own offset at the operating point. In the chain bench the pre-run
+uses the decision bench's 1.356 MHz carrier to save time. With the repaired start, ``signoff sim``
+at tt (extracted pw_bias, the other blocks from the schematic) gives a shift of 23.3 mV, no bit error,
+an eye of 34.1 us and a margin of 12.5 us in the chain bench, and no bit error with an eye of 34.0 us
+in the decision bench without mismatch.
