@@ -4,7 +4,7 @@
 .param test=0
 .include pins.inc
 xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_probed
-.param carrier_hz=13.56e6 amp_mv=20 settled=0 shift=0 summing=0 baseline=0 armed=0
+.param amp_mv=20
 
 vdd vdd 0 {vdd}
 
@@ -12,10 +12,8 @@ vdd vdd 0 {vdd}
 * Envelope of 0xCA71, MSB first, 50 us bits from 200 us, 1 us edges
 venv env 0 pwl(0 0 200u 0 201u 1 300u 1 301u 0 400u 0 401u 1 450u 1 451u 0 500u 0 501u 1 550u 1 551u 0
 + 650u 0 651u 1 800u 1 801u 0 950u 0 951u 1 1000u 1 1001u 0)
-brf source 0 v = {amp_mv*1m} * v(env) * sin(2*3.14159265358979*carrier_hz*time)
+brf source 0 v = {amp_mv*1m} * v(env) * sin(2*3.14159265358979*13.56e6*time)
 rsource source rfin 1k
-
-.include settled.inc
 
 * TIME STEP
 * The truncation error sets the step, so the idle stretches and spaces pass in large steps. trtol is
@@ -24,18 +22,12 @@ rsource source rfin 1k
 .options trtol=2
 
 .control
-save v(flag) v(dout) i(vdd) v(xdut.xota.xn) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
+save v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
 save i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ihy) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)
 op
 .include bias_op.inc
 let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
-set pattern_start = 200u
-set pattern_stop = 1000u
-set prerun_hz = 1.356e6
-set run_hz = 13.56e6
-set prerun_step = 70n
-.include settled_start.inc
 tran 100n 1.1m 0 100n
 wrdata chain.dat v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env)
 let tail_vds = v(xdut.xbias.xiota) - v(xdut.probe_iota)

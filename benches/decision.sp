@@ -18,7 +18,19 @@ venv env 0 pwl(0 0 20u 0 21u 1 120u 1 121u 0 220u 0 221u 1 270u 1 271u 0 320u 0 
 brf source 0 v = {amp_mv*1m} * v(env) * sin(2*3.14159265358979*carrier_hz*time)
 rsource source rfin 1k
 
-.include settled.inc
+* SETTLED BASELINE
+* With settled = 1 the pattern starts from the baseline that a repeated DC-balanced pattern settles to.
+* The high-pass removes the pattern's mean there, so bb starts that mean below its no-carrier level.
+* bb is held at its own operating-point value less the mean, and the amplifier's summing node at its
+* own operating-point value, so the amplifier's offset is not released onto bb. Both holds open at
+* 1 us and are armed only after the operating point has been found.
+vsettled flag 0 {settled}
+.model release sw vt=0.5 vh=0.1 ron=10 roff=1e15
+vrelease held 0 pwl(0 {settled*armed} 1u {settled*armed} 1.01u 0)
+vtarget target 0 {baseline - shift}
+vsumming summing_target 0 {summing}
+sbaseline xdut.bb target held 0 release
+ssumming xdut.xota.xn summing_target held 0 release
 
 * TIME STEP
 * Fixed 100 ns steps, 7.4 to a carrier period. Against 35 ns steps bb stays within 0.5 mV over the
@@ -32,12 +44,28 @@ op
 .include bias_op.inc
 let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
-set pattern_start = 20u
-set pattern_stop = 820u
-set prerun_hz = 1.356e6
-set run_hz = 1.356e6
-set prerun_step = 100n
-.include settled_start.inc
+
+* SETTLED START
+* A first run of the pattern from idle gives the mean of bb - vbase over the 16 bits. The main run then
+* starts with bb that mean below its own operating point. The holds' levels are set while the operating
+* point is still the current plot.
+if v(flag) > 0.5
+  let bb_op = v(xdut.bb)
+  let summing_op = v(xdut.xota.xn)
+  let op_offset = v(xdut.bb) - v(xdut.vbase)
+  set offset_level = $&op_offset
+  alterparam baseline = $&bb_op
+  alterparam summing = $&summing_op
+  reset
+  tran 100n 820u 0 100n
+  meas tran bb_mean avg v(xdut.bb) from=20u to=820u
+  meas tran base_mean avg v(xdut.vbase) from=20u to=820u
+  let pattern_mean = bb_mean - base_mean - $offset_level
+  print pattern_mean > settled.txt
+  alterparam shift = $&pattern_mean
+  alterparam armed = 1
+  reset
+end
 tran 100n 875u 0 100n
 wrdata decision.dat v(dout) v(xdut.bb) v(xdut.vbase) v(env)
 .endc
