@@ -48,3 +48,24 @@ over the 16 bits, less the sample's own offset at the operating point. With the 
 no bit error, an eye of 34.0 us and a margin of 12.5 us in the decision bench, and the same start in the
 13.56 MHz chain bench of ba3d910 gave no bit error, an eye of 34.1 us and a margin of 12.5 us. The
 settled rows now come from the decision bench alone, to keep CI within its time.
+
+Eye from the settled baseline at ss_hot
+---------------------------------------
+
+From the settled baseline the marks swing about the baseline, so a mark must climb from the pattern's
+mean below it to the rising trip above it. At ss_hot the marks span 44 mV and the PTAT rising trip of
+code 010 sits near 18 mV, 89 % of the way up, while the detector's gain falls as the temperature rises.
+The record of attempts, all with ``signoff sim`` on the decision bench without mismatch (extracted
+pw_bias, the other blocks from the schematic):
+
+- With the steady-carrier start the settled runs gave no value (CI run of 217a995). A review of the
+  schematic found an eye of 27.5 us at ss_hot.
+- With the start from the pattern's own mean (commit ba3d910 and after) the eye is 26.7 us at ss_hot
+  (marks rise 21.4 to 23.3 us into their bit), 32.8 to 34.0 us at the other three corners.
+- At code 001 the same run at ss_hot gives 32.1 us. The nominal code stays 010. Scaled from case 20 of
+  the design review, the falling trip less 3 sigma of comparator and amplifier offset would sit only
+  about 0.5 mV above the baseline at code 001, and that was not run under mismatch.
+
+The row stays pending. The fixes in view are a threshold that follows the detector's gain over
+temperature instead of U_T, or more amplifier and detector bandwidth from the 1.6 uA left in the supply
+budget.
