@@ -32,15 +32,16 @@ bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
 
-.nodeset v(xbias.ng)=0.44 v(xbias.pg)={vdd-0.96} v(xbias.vcn)=0.62 v(xbias.vcp)={vdd-1.05}
-
+* The time step is held to 0.5 us. A longer step that fails to converge as the comparator snaps can restart
+* Newton from a stray iterate, which lands the reference resistor of pw_bias on the kit model's false root
+* at hundreds of volts, and the collapsing bias then drags vbase and bb down.
 .control
 save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
 op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 1u 8.05m 0 1u
+tran 0.5u 8.05m 0 0.5u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
 .endc
 .end

@@ -10,8 +10,8 @@ limit of the specification was eased. The last column names the bench or test th
 Cases 13 to 18 come from a review of the circuits of commit 772375b, which read the cells and benches and
 ran cases of its own. The comparator's hysteresis scheme then changed, and a reviewer who had only the
 specification and the changed comparator section worked cases 19 to 24 at the worst corners. Figures in
-those rows are from their own runs on the schematic. Rows that are still missed are listed in
-``signoff/pending`` with their figures.
+those rows are from their own runs on the schematic. Case 25 was found in simulation after a CI run.
+Rows that are still missed are listed in ``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +190,12 @@ those rows are from their own runs on the schematic. Rows that are still missed 
      - low
      - Receiver total is 2.44 uA at tt against the 4 uA limit; the budget in the datasheet is restated.
      - row ``supply_current`` (``chain`` at tt)
+   * - 25
+     - In the trip sweeps, with a 1 us time step, the reference resistor of pw_bias (extracted) jumped to
+       the kit model's false root at hundreds of volts as the comparator switched. The collapsing bias
+       moved ``bb`` by 228 mV (``comp_offset`` sample 29, tt) and by -70 mV (``th_sweep`` code 110,
+       ff_hot), and both runs reported false trips.
+     - medium
+     - Step held to 0.5 us in both sweeps, and their posts fail a run in which ``vbase`` moves. The
+       reference resistor in pw_bias is still not bounded.
+     - ``comp_offset`` and ``th_sweep`` posts, rows ``comp_kick`` and ``th_kick``

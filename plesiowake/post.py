@@ -31,6 +31,7 @@ POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
 TRANSIENT_OP = "Transient op started"
 TEST_BB_BAND = 1e-3
 TEST_LEAD = 1e-6           # the level before a TEST edge is the mean over this time
+SWEEP_VBASE_BAND = 1e-3    # vbase drift that marks a collapsed bias during a trip sweep
 
 
 def emit(name, value):
@@ -306,25 +307,39 @@ def trips(time, dout, input_level, supply):
     return float(np.interp(rising[0], time, input_level)), float(np.interp(falling[0], time, input_level))
 
 
-def post_comp_offset(folder, supply, temperature):
+def read_sweep(folder, supply):
+    """Printed threshold, both trips and the largest departure of bb from its drive, from a trip sweep.
+
+    vbase carries no signal in these benches, so a drift of more than SWEEP_VBASE_BAND means the bias
+    collapsed during the run and the trips are false.
+    """
     printed = read_printed(Path(folder) / "comp_op.txt", ["threshold_mv", "follower_mv"])
     data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp"])
+    drift = float(np.max(np.abs(data["vbase"] - data["vbase"][0])))
+    if drift > SWEEP_VBASE_BAND:
+        raise MeasurementError(f"vbase moved by {drift * 1e3:.3g} mV during the sweep, so the bias left its operating point")
     rise, fall = trips(data["x"], data["dout"], (data["bb"] - data["vbase"]) * 1e3, supply)
+    kick = float(np.max(np.abs(data["bb"] - data["vbase"] - data["ramp"]))) * 1e3
+    return printed, rise, fall, kick
+
+
+def post_comp_offset(folder, supply, temperature):
+    printed, rise, fall, kick = read_sweep(folder, supply)
     print(f"threshold {printed['threshold_mv']:.3f} mV, vthb - vbase {printed['follower_mv']:.3f} mV, "
           f"trips {rise:.3f} and {fall:.3f} mV")
     emit("offset_mv", rise - printed["threshold_mv"])
     emit("hyst_mv", rise - fall)
     emit("fall_mv", fall)
+    emit("kick_mv", kick)
 
 
 def post_th_sweep(folder, supply, temperature):
-    printed = read_printed(Path(folder) / "comp_op.txt", ["threshold_mv", "follower_mv"])
-    data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp"])
-    rise, fall = trips(data["x"], data["dout"], (data["bb"] - data["vbase"]) * 1e3, supply)
+    printed, rise, fall, kick = read_sweep(folder, supply)
     print(f"threshold {printed['threshold_mv']:.3f} mV, vthb - vbase {printed['follower_mv']:.3f} mV")
     emit("rise_mv", rise)
     emit("fall_mv", fall)
     emit("hyst_mv", rise - fall)
+    emit("kick_mv", kick)
 
 
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,

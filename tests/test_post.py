@@ -108,13 +108,15 @@ def test_trips_without_edges_fail():
         post.trips(time, np.where(time > 0.5, 1.8, 0.0), time, 1.8)
 
 
-def write_sweep(folder, rise, fall, threshold=16.0):
+def write_sweep(folder, rise, fall, threshold=16.0, kicks=(0.0, 0.0), vbase_step=0.0):
     (folder / "comp_op.txt").write_text(f"threshold_mv = {threshold:e}\nfollower_mv = 2.0e-01\n")
     time = np.linspace(0, 8e-3, 8001)
     level = np.interp(time, [0, 4e-3, 8e-3], [-10, 70, -10])
     dout = np.where((level > rise) | ((time > 4e-3) & (level > fall)), 1.8, 0.0)
-    vbase = np.full_like(time, 0.45)
-    write_columns(folder / "comp.dat", time, [dout, vbase + level * 1e-3, vbase, level * 1e-3])
+    vbase = np.where(time > 6e-3, 0.45 + vbase_step, 0.45)
+    departure = kicks[0] * pulse(time, 1e-3, 1.003e-3) / 1.8 + kicks[1] * pulse(time, 7e-3, 7.003e-3) / 1.8
+    bb = vbase + (level + departure) * 1e-3
+    write_columns(folder / "comp.dat", time, [dout, bb, vbase, level * 1e-3])
 
 
 def figures(out):
@@ -138,6 +140,31 @@ def test_comp_offset_fall_and_offset(tmp_path, capsys):
     assert printed["offset_mv"] == pytest.approx(2.0, abs=0.1)
     assert printed["fall_mv"] == pytest.approx(13.0, abs=0.1)
     assert printed["hyst_mv"] == pytest.approx(5.0, abs=0.1)
+
+
+@pytest.mark.parametrize("kicks, largest", [((0.7, -0.3), 0.7), ((-0.3, 0.7), 0.7), ((0.3, -0.7), 0.7), ((0.0, 0.0), 0.0)])
+def test_sweep_kick_is_largest_departure(tmp_path, capsys, kicks, largest):
+    write_sweep(tmp_path, 36.0, 32.0, kicks=kicks)
+    post.post_th_sweep(tmp_path, 1.8, 27)
+    assert figures(capsys.readouterr().out)["kick_mv"] == pytest.approx(largest, abs=0.01)
+    write_sweep(tmp_path, 18.0, 13.0, kicks=kicks)
+    post.post_comp_offset(tmp_path, 1.8, 27)
+    assert figures(capsys.readouterr().out)["kick_mv"] == pytest.approx(largest, abs=0.01)
+
+
+@pytest.mark.parametrize("step", [-0.3, 0.002])
+def test_sweep_with_collapsed_bias_fails(tmp_path, step):
+    write_sweep(tmp_path, 36.0, 32.0, vbase_step=step)
+    with pytest.raises(MeasurementError, match="vbase moved"):
+        post.post_th_sweep(tmp_path, 1.8, 27)
+    with pytest.raises(MeasurementError, match="vbase moved"):
+        post.post_comp_offset(tmp_path, 1.8, 27)
+
+
+def test_sweep_with_small_vbase_drift_passes(tmp_path, capsys):
+    write_sweep(tmp_path, 36.0, 32.0, vbase_step=0.0005)
+    post.post_th_sweep(tmp_path, 1.8, 27)
+    assert figures(capsys.readouterr().out)["rise_mv"] == pytest.approx(36.0, abs=0.1)
 
 
 def test_th_sweep_missing_or_garbled(tmp_path):

@@ -165,3 +165,39 @@ under mismatch at tt and ss_hot (``vtop`` at −284 V).
 Two minimum n+ junctions to VSS (D1, D2) now clamp ``vtop`` and the tap. The
 operating point at that corner is correct (``vtop`` 15.6 mV above ``vthb`` at
 code 010), and the code 000 falling trip at ff_hot moved by 6 uV.
+
+Bias collapse read as a kick on bb
+----------------------------------
+
+Two trip sweeps of the CI run of 217a995 gave false trips. In ``comp_offset`` sample 29 at tt, ``bb``
+rose to 241 mV above ``vbase`` just as DOUT fell. In ``th_sweep`` at ff_hot and code 110, ``bb`` fell
+to 34 mV below ``vbase``, DOUT rose for a few hundred nanoseconds and never rose again at the real trip.
+We first took both for charge from the comparator's switching reaching ``bb``.
+
+With every node saved, both runs showed the same event in pw_bias (extracted), not in the comparator:
+
+- Inside one time step (0.45 ns in sample 29, 1.4 ns at ff_hot) the internal nodes of the reference
+  resistor jumped from below 0.1 V to hundreds of volts (358 V and 300 kV). There the res_xhigh_po
+  body resistance of the kit model is negative, so the jump is a false root, not a circuit response.
+- The supply current went from 2 uA to 14 mA (tt) and 0.2 mA (ff_hot), ``vbase`` fell by 455 mV and
+  383 mV, and ``bb``, driven from ``vbase`` through 1 MOhm, lagged behind it.
+- Each jump followed a long step (1 us, or 0.32 us in sample 29) taken while the NOR output was
+  passing mid-rail, just before the output snapped. Newton fails on such a step and the step is cut,
+  and the retry can start from a stray iterate.
+
+Both decks now hold the time step to 0.5 us, and the two runs are clean (sample 29 trips at 16.09 and
+13.05 mV, ff_hot code 110 at 35.15 and 31.57 mV). A comparator sample takes 78 s instead of 46 s.
+Their posts also fail any run in which ``vbase`` moves by more than 1 mV, so a collapsed bias can no
+longer pass as a trip. The hazard itself stays in pw_bias, whose reference resistor has nothing that
+bounds its nodes.
+
+The comparator's own kick is small. When DOUT switches, the hysteresis unit moves between ``vtop`` and
+the tap, ``vtop`` steps by about 3 mV with the threshold resistor's time constant, the common source
+follows, and ``bb`` follows the common source through the pair's gate capacitance (the pair's well is
+tied to the common source). In sample 29 ``bb`` moved by -0.27 mV at the rising trip and +0.66 mV at
+the falling one. Both oppose the decision but stay far below the hysteresis, so we left the comparator
+as it was. The sweeps now print this departure of ``bb`` from its drive as ``kick_mv``, and our rows
+``comp_kick`` and ``th_kick`` hold it to 1.5 mV, half the hysteresis.
+
+The ``.nodeset`` guesses for the bias lines were removed from both decks. Their operating points
+converge without them at every corner we ran.
