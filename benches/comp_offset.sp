@@ -31,9 +31,10 @@ bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
 
-* The time step is held to 0.5 us. A longer step that fails to converge as the comparator snaps can restart
-* Newton from a stray iterate, which lands the reference resistor of pw_bias on the kit model's false root
-* at hundreds of volts, and the collapsing bias then drags vbase and bb down.
+* A long step that fails to converge as the comparator snaps can restart Newton from a stray iterate and
+* land the reference resistor of pw_bias on the kit model's false root at hundreds of volts. The bias then
+* collapses and drags vbase and bb with it. A 0.5 us step avoids some of these runs but not all, and the
+* post fails any run in which vbase moves.
 .control
 save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
 op

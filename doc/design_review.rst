@@ -196,6 +196,7 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        moved ``bb`` by 228 mV (``comp_offset`` sample 29, tt) and by -70 mV (``th_sweep`` code 110,
        ff_hot), and both runs reported false trips.
      - medium
-     - Step held to 0.5 us in both sweeps, and their posts fail a run in which ``vbase`` moves. The
-       reference resistor in pw_bias is still not bounded.
-     - ``comp_offset`` and ``th_sweep`` posts, rows ``comp_kick`` and ``th_kick``
+     - None in pw_bias yet, where the reference resistor is still not bounded. The sweeps' posts now fail
+       a run in which ``vbase`` moves, so it gives no value instead of a false trip. A 0.5 us step cleared
+       sample 29 but not ff_hot code 110, and samples 14 and 22 then failed instead.
+     - ``comp_offset`` and ``th_sweep`` posts; pending

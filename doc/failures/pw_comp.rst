@@ -185,11 +185,18 @@ With every node saved, both runs showed the same event in pw_bias (extracted), n
   passing mid-rail, just before the output snapped. Newton fails on such a step and the step is cut,
   and the retry can start from a stray iterate.
 
-Both decks now hold the time step to 0.5 us, and the two runs are clean (sample 29 trips at 16.09 and
-13.05 mV, ff_hot code 110 at 35.15 and 31.57 mV). A comparator sample takes 78 s instead of 46 s.
-Their posts also fail any run in which ``vbase`` moves by more than 1 mV, so a collapsed bias can no
-longer pass as a trip. The hazard itself stays in pw_bias, whose reference resistor has nothing that
-bounds its nodes.
+Both decks now hold the time step to 0.5 us. That cleared sample 29 (trips at 15.82 and 13.06 mV),
+but it only moves the hazard:
+
+- ``th_sweep`` at ff_hot and code 110, now without ``.nodeset``, collapsed again at the same point
+  (``vbase`` moved by 407 mV). A hand run of the same deck with a 0.2 us step is clean (34.85 and
+  31.62 mV) and takes about four times as long.
+- ``comp_offset`` samples 14 and 22 at tt, clean at 1 us, now fail. Sample 22 collapses (``vbase``
+  moved by 364 mV) and sample 14 stops on ngspice's 'out of range for ^' in a poly resistor expression.
+
+The posts of both sweeps now fail any run in which ``vbase`` moves by more than 1 mV, so a collapsed
+bias gives no value instead of a false trip. The hazard itself stays in pw_bias, whose reference
+resistor has nothing that bounds its nodes, and it must be cured there.
 
 The comparator's own kick is small. When DOUT switches, the hysteresis unit moves between ``vtop`` and
 the tap, ``vtop`` steps by about 3 mV with the threshold resistor's time constant, the common source
@@ -199,5 +206,6 @@ the falling one. Both oppose the decision but stay far below the hysteresis, so 
 as it was. The sweeps now print this departure of ``bb`` from its drive as ``kick_mv``, and our rows
 ``comp_kick`` and ``th_kick`` hold it to 1.5 mV, half the hysteresis.
 
-The ``.nodeset`` guesses for the bias lines were removed from both decks. Their operating points
-converge without them at every corner we ran.
+The ``.nodeset`` guesses for the bias lines were removed from both decks. No run of either deck
+reported a transient operating point without them (``th_sweep`` at every code and corner,
+``comp_offset`` at tt with 30 samples).
