@@ -31,7 +31,7 @@ POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
 TRANSIENT_OP = "Transient op started"
 TEST_BB_BAND = 1e-3
 TEST_LEAD = 1e-6           # the level before a TEST edge is the mean over this time
-SWEEP_VBASE_BAND = 1e-3    # vbase drift that marks a collapsed bias during a trip sweep
+VBASE_BAND = 1e-3          # vbase drift that marks a collapsed bias during a run
 
 
 def emit(name, value):
@@ -101,9 +101,21 @@ def emit_decoding(time, dout, supply, start):
         emit("eye_margin_us", chain.eye_margin(window) * 1e6)
 
 
+def check_vbase(vbase):
+    """Fails a run whose vbase moved by more than VBASE_BAND from its first sample.
+
+    The replica follower carries no carrier, so vbase moves by well under 1 mV in a sound run (0.4 mV
+    during the pattern). A larger move means that the bias left its operating point.
+    """
+    drift = float(np.max(np.abs(vbase - vbase[0])))
+    if drift > VBASE_BAND:
+        raise MeasurementError(f"vbase moved by {drift * 1e3:.3g} mV during the run, so the bias left its operating point")
+
+
 def post_chain(folder, supply, temperature):
     check_bias(read_bias_op(folder), test_on=False)
     data = read_wrdata(Path(folder) / "chain.dat", ["dout", "idd", "bb", "vbase", "vdet", "env"])
+    check_vbase(data["vbase"])
     time = data["x"]
     emit_decoding(time, data["dout"], supply, chain.PATTERN_START)
     emit("idle_toggles", chain.idle_toggles(time, data["dout"], supply))
@@ -113,6 +125,7 @@ def post_chain(folder, supply, temperature):
 def post_decision(folder, supply, temperature):
     check_bias(read_bias_op(folder), test_on=False)
     data = read_wrdata(Path(folder) / "decision.dat", ["dout", "bb", "vbase", "env"])
+    check_vbase(data["vbase"])
     emit_decoding(data["x"], data["dout"], supply, DECISION_START)
 
 
@@ -310,14 +323,12 @@ def trips(time, dout, input_level, supply):
 def read_sweep(folder, supply):
     """Printed threshold, both trips and the largest departure of bb from its drive, from a trip sweep.
 
-    vbase carries no signal in these benches, so a drift of more than SWEEP_VBASE_BAND means the bias
+    vbase carries no signal in these benches, so a drift of more than VBASE_BAND means the bias
     collapsed during the run and the trips are false.
     """
     printed = read_printed(Path(folder) / "comp_op.txt", ["threshold_mv", "follower_mv"])
     data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp"])
-    drift = float(np.max(np.abs(data["vbase"] - data["vbase"][0])))
-    if drift > SWEEP_VBASE_BAND:
-        raise MeasurementError(f"vbase moved by {drift * 1e3:.3g} mV during the sweep, so the bias left its operating point")
+    check_vbase(data["vbase"])
     rise, fall = trips(data["x"], data["dout"], (data["bb"] - data["vbase"]) * 1e3, supply)
     kick = float(np.max(np.abs(data["bb"] - data["vbase"] - data["ramp"]))) * 1e3
     return printed, rise, fall, kick

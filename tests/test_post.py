@@ -413,8 +413,8 @@ def test_test_step_missing_or_short_file_fails(tmp_path):
 
 # DECISION BENCH
 
-def write_decision(folder, rise_delay=5e-6, fall_delay=12e-6, invert=False, end=875e-6):
-    """DOUT follows the pattern from 20 us, late by the given delays."""
+def write_decision(folder, rise_delay=5e-6, fall_delay=12e-6, invert=False, end=875e-6, vbase_step=0.0):
+    """DOUT follows the pattern from 20 us, late by the given delays; vbase steps at 400 us."""
     from plesiowake import chain
     time = np.arange(0, end, 0.05e-6)
     bits = chain.pattern_bits()
@@ -429,7 +429,8 @@ def write_decision(folder, rise_delay=5e-6, fall_delay=12e-6, invert=False, end=
             levels[(time >= begin) & (time < finish)] = 1.8
     if invert:
         levels = 1.8 - levels
-    columns = [levels, np.full_like(time, 0.47), np.full_like(time, 0.47), np.zeros_like(time)]
+    vbase = 0.47 + vbase_step * (time >= 400e-6)
+    columns = [levels, np.full_like(time, 0.47), vbase, np.zeros_like(time)]
     rows = [[value for column in columns for value in (moment, column[index])] for index, moment in enumerate(time)]
     (folder / "decision.dat").write_text("\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
@@ -461,3 +462,27 @@ def test_decision_short_or_missing_record_fails(tmp_path):
     write_decision(tmp_path, end=700e-6)
     with pytest.raises(MeasurementError):
         post.post_decision(tmp_path, 1.8, 27)
+
+
+@pytest.mark.parametrize("step", [-2e-3, 2e-3, -0.4])
+def test_decision_moving_vbase_fails(tmp_path, step):
+    # A bias collapse drags vbase down by hundreds of mV; a 2 mV step either way must fail too.
+    write_bias(tmp_path)
+    write_decision(tmp_path, vbase_step=step)
+    with pytest.raises(MeasurementError, match="vbase moved"):
+        post.post_decision(tmp_path, 1.8, 27)
+
+
+def test_decision_small_vbase_move_passes(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_decision(tmp_path, vbase_step=0.5e-3)
+    post.post_decision(tmp_path, 1.8, 27)
+    assert printed_figures(capsys.readouterr().out)["bit_errors"] == 0
+
+
+def test_check_vbase_band():
+    post.check_vbase(np.array([0.47, 0.4709, 0.4691]))
+    with pytest.raises(MeasurementError):
+        post.check_vbase(np.array([0.47, 0.4711]))
+    with pytest.raises(MeasurementError):
+        post.check_vbase(np.array([0.47, 0.4689]))
