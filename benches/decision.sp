@@ -46,9 +46,12 @@ let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
 
 * SETTLED START
-* A first run of the pattern from idle gives the mean of bb - vbase over the 16 bits. The main run then
-* starts with bb that mean below its own operating point. The holds' levels are set while the operating
-* point is still the current plot.
+* A repeated pattern settles with the mean of bb - vbase over one period removed. The pre-run takes
+* the first run of marks from idle (11 then 00) and reads its whole area, tail included, and the level
+* at the end of the run. The pattern has 8 marks in 5 runs (2, 1, 1, 3 and 1), and every run's area is
+* that of the 2-bit run plus its extra bits at the plateau level, so the period's area is 5 areas less
+* 2 bits of plateau. The main run then starts with bb that mean below its own operating point. The
+* holds' levels are set while the operating point is still the current plot.
 if v(flag) > 0.5
   let bb_op = v(xdut.bb)
   let summing_op = v(xdut.xota.xn)
@@ -57,10 +60,14 @@ if v(flag) > 0.5
   alterparam baseline = $&bb_op
   alterparam summing = $&summing_op
   reset
-  tran 100n 820u 0 100n
-  meas tran bb_mean avg v(xdut.bb) from=20u to=820u
-  meas tran base_mean avg v(xdut.vbase) from=20u to=820u
-  let pattern_mean = bb_mean - base_mean - $offset_level
+  tran 100n 220u 0 100n
+  meas tran run_bb avg v(xdut.bb) from=20u to=220u
+  meas tran run_base avg v(xdut.vbase) from=20u to=220u
+  meas tran plateau_bb avg v(xdut.bb) from=110u to=120u
+  meas tran plateau_base avg v(xdut.vbase) from=110u to=120u
+  let run_area = (run_bb - run_base - $offset_level) * 200u
+  let plateau = plateau_bb - plateau_base - $offset_level
+  let pattern_mean = (5 * run_area - 100u * plateau) / 800u
   print pattern_mean > settled.txt
   alterparam shift = $&pattern_mean
   alterparam armed = 1

@@ -125,7 +125,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - high
      - Faster comparator (trip crossing to DOUT 1.5 to 2.3 us), falling trip a quarter unit below the rising
        one. The chain post prints the eye and its margin around 37.5 us.
-     - rows ``eye``, ``eye_margin``, ``eye_settled`` and ``eye_margin_settled`` at every corner
+     - rows ``eye`` and ``eye_margin`` (``chain``) and ``eye_settled`` and ``eye_margin_settled``
+       (``decision``) at every corner
    * - 15
      - At TH 000 the 8.5 mV of hysteresis exceeded the 4 mV threshold, so the falling trip lay below the
        baseline and DOUT stayed high after the first mark.

@@ -43,11 +43,17 @@ The settled start first took its shift from a pre-run with a steady carrier, as 
 of the pattern levels off at 48.8 mV, so the start was 33.8 mV low against the 24 mV that the pattern's
 mean gives. Marks then peaked at 15 mV against the 15.7 mV rising trip, and the decision bench misread
 8 bits. The pre-run is now the pattern itself from idle, and the shift is the mean of ``bb - vbase``
-over the 16 bits, less the sample's own offset at the operating point. With the repaired start,
-``signoff sim`` at tt (extracted pw_bias, the other blocks from the schematic) gave a shift of 23.3 mV,
-no bit error, an eye of 34.0 us and a margin of 12.5 us in the decision bench, and the same start in the
-13.56 MHz chain bench of ba3d910 gave no bit error, an eye of 34.1 us and a margin of 12.5 us. The
-settled rows now come from the decision bench alone, to keep CI within its time.
+over the 16 bits, less the sample's own offset at the operating point. With that start, ``signoff sim``
+at tt (extracted pw_bias, the other blocks from the schematic) gave a shift of 23.3 mV, no bit error,
+an eye of 34.0 us and a margin of 12.5 us in the decision bench, and the same start in the 13.56 MHz
+chain bench of ba3d910 gave no bit error, an eye of 34.1 us and a margin of 12.5 us.
+
+To keep CI within its time the settled rows now come from the decision bench alone, and its pre-run
+covers only the pattern's first run of marks (11 then 00). The period's area is composed from that run's
+area, tail included, and its plateau (five runs, eight marks). This counts the tail of the last mark,
+which a window over the pattern from idle cuts off but which a repeated pattern carries into the next
+period. At tt it gives 23.6 mV against 23.3 mV from the whole pattern, and 22.0 against 21.9 mV at
+ss_hot, with the same decisions (eyes of 33.7 and 26.3 us).
 
 Eye from the settled baseline at ss_hot
 ---------------------------------------
@@ -61,7 +67,8 @@ pw_bias, the other blocks from the schematic):
 - With the steady-carrier start the settled runs gave no value (CI run of 217a995). A review of the
   schematic found an eye of 27.5 us at ss_hot.
 - With the start from the pattern's own mean (commit ba3d910 and after) the eye is 26.7 us at ss_hot
-  (marks rise 21.4 to 23.3 us into their bit), 32.8 to 34.0 us at the other three corners.
+  (marks rise 21.4 to 23.3 us into their bit), 32.8 to 34.0 us at the other three corners. With the
+  shift composed from the first run of marks it is 26.3 us at ss_hot.
 - At code 001 the same run at ss_hot gives 32.1 us. The nominal code stays 010. Scaled from case 20 of
   the design review, the falling trip less 3 sigma of comparator and amplifier offset would sit only
   about 0.5 mV above the baseline at code 001, and that was not run under mismatch.
