@@ -103,6 +103,14 @@ def devices():
         out.append(mos(f"MN2_{index}", nfet, "n2", "ng", "rs", "VSS", 20, 5, "K = 8" if index == 0 else ""))
     out += segments("RREF", "rs", "VSS", 4, 86, "U_T ln K over 100 nA, 4 strips")
 
+    # The poly model's resistance turns negative above about 245 V across a strip, and Newton settled
+    # there at ff_hot with the strip nodes near +490 V and every current 1000 times high. The drain
+    # junctions of these off devices hold every strip node below VDD plus a diode drop, and their channels
+    # leak about 4 pA each at ff_hot.
+    for index, node in enumerate(["rs", "rref_1", "rref_2", "rref_3"]):
+        out.append(mos(f"MCLR{index}", pfet, node, "VDD", "VDD", "VDD", 0.42, 1,
+                       "strip clamp, minimum junction" if index == 0 else ""))
+
     # CASCODE STACKS
     out += fingers("MPSN", 2, pfet, "vcn", "pg", "VDD", "VDD", 5, 5, "uncascoded feed, 50 nA")
     out += fingers("MNSD", 2, nfet, "vcn", "vcn", "ns", "VSS", 5, CASCODE, "cascode density")
