@@ -103,13 +103,16 @@ def devices():
         out.append(mos(f"MN2_{index}", nfet, "n2", "ng", "rs", "VSS", 20, 5, "K = 8" if index == 0 else ""))
     out += segments("RREF", "rs", "VSS", 4, 86, "U_T ln K over 100 nA, 4 strips")
 
+    # STRIP CLAMPS
     # The poly model's resistance turns negative above about 245 V across a strip, and Newton settled
     # there at ff_hot with the strip nodes near +490 V and every current 1000 times high. The drain
-    # junctions of these off devices hold every strip node below VDD plus a diode drop, and their channels
-    # leak about 4 pA each at ff_hot.
+    # junctions of these off devices hold every strip node within a diode drop of the rails, and their
+    # channels leak about 4 pA each at ff_hot. The eight MN2 sources already hold rs above VSS.
     for index, node in enumerate(["rs", "rref_1", "rref_2", "rref_3"]):
         out.append(mos(f"MCLR{index}", pfet, node, "VDD", "VDD", "VDD", 0.42, 1,
                        "strip clamp, minimum junction" if index == 0 else ""))
+    for index, node in enumerate(["rref_1", "rref_2", "rref_3"], start=1):
+        out.append(mos(f"MCLN{index}", nfet, node, "VSS", "VSS", "VSS", 0.42, 1))
 
     # CASCODE STACKS
     out += fingers("MPSN", 2, pfet, "vcn", "pg", "VDD", "VDD", 5, 5, "uncascoded feed, 50 nA")
