@@ -4,7 +4,7 @@
 .param test=0
 .include pins.inc
 xdut vdd 0 rfin dout th0 th1 th2 gain0 gain1 test testout plesiowake_probed
-.param ramp=10u start=1 clamp=0
+.param ramp=10u start=0 clamp=0
 
 * SUPPLY
 vdd vdd 0 pwl(0 {start*vdd} {ramp} {vdd})
@@ -16,8 +16,9 @@ rsource rfin 0 1k
 .options method=gear
 
 * INITIAL STATE
-* Every transient here starts with uic. ngspice would take the operating-point guesses of pins.inc as
-* initial values then, so the four bias lines are set to zero like every other node.
+* Every transient here starts with uic, and the deck takes no operating point: a reference that cannot
+* start must stay dead in the record and fail there. The final currents are the end of the 10 us ramp's
+* record. The four bias lines are set to zero like every other node.
 .ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)=0 v(xdut.xbias.vcn)=0 v(xdut.xbias.vcp)=0
 
 * OFF-STATE CLAMPS
@@ -31,10 +32,6 @@ spg xdut.xbias.pg vdd control 0 clamp
 svcp xdut.xbias.vcp vdd control 0 clamp
 
 .control
-op
-.include bias_op.inc
-alterparam start=0
-reset
 tran 50n 150u uic
 wrdata startup_nodes.dat v(xdut.bb) v(xdut.vbase) v(dout) v(xdut.hold) v(xdut.holdo)
 wrdata startup_ramp.dat i(v.xdut.vprobe_isig) i(v.xdut.vprobe_irep) i(v.xdut.vprobe_ithr) i(v.xdut.vprobe_iocp) i(v.xdut.vprobe_ico) i(v.xdut.vprobe_igen) i(v.xdut.vprobe_iota) i(v.xdut.vprobe_iocn) i(v.xdut.vprobe_ict) i(v.xdut.vprobe_id0) i(v.xdut.vprobe_id1) i(v.xdut.vprobe_id2) i(v.xdut.vprobe_id4) i(v.xdut.vprobe_ihy) i(v.xdut.vprobe_ibt) i(v.xdut.vprobe_ibo)

@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .post import BIAS, BUFFER, bias_columns, read_bias_op  # noqa: E402
+from .post import BIAS, BUFFER, bias_columns, final_values  # noqa: E402
 from .waves import read_wrdata  # noqa: E402
 
 CHAIN_RUN = Path("build/signoff/plesiowake.sim.chain/spec/chain/tt")
@@ -42,13 +42,13 @@ def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic,
 
 def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic, tt"):
     folder = Path(folder)
-    final = read_bias_op(folder)
     time, currents = bias_columns(folder / "startup_ramp.dat")
+    final = final_values(time, currents)
     nodes = read_wrdata(folder / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
     for port, _ in BIAS:
         if port not in BUFFER:
-            axes[0].plot(time * 1e6, 100 * (currents[port] * 1e9 / final[port] - 1), linewidth=0.8, label=port)
+            axes[0].plot(time * 1e6, 100 * (currents[port] / final[port] - 1), linewidth=0.8, label=port)
     axes[0].axhspan(-2, 2, color="tab:green", alpha=0.15)
     axes[0].set_ylim(-10, 10)
     axes[0].set_ylabel("bias error (%)")

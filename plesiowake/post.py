@@ -28,6 +28,7 @@ GAIN_HZ = 5e3
 KELVIN = 273.15
 DECISION_START = 20e-6      # first bit of the decision bench
 POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
+FINAL_WINDOW = 10e-6       # end of a start-up record that gives the final currents
 TRANSIENT_OP = "Transient op started"
 TEST_BB_BAND = 1e-3
 TEST_LEAD = 1e-6           # the level before a TEST edge is the mean over this time
@@ -171,9 +172,63 @@ def first_high(time, value, supply):
     return float(time[above[0]]) if above.size else None
 
 
+def final_values(time, currents, window=FINAL_WINDOW):
+    """{port: mean of each current over the last `window` of the record}."""
+    time = np.asarray(time, float)
+    if len(time) < 2 or time[-1] - time[0] <= window:
+        raise MeasurementError(f"the record is shorter than its final window of {window * 1e6:.3g} us")
+    inside = time >= time[-1] - window
+    return {port: float(np.mean(np.asarray(values, float)[inside])) for port, values in currents.items()}
+
+
+def dead_outputs(final):
+    """Outputs whose final current (A) lies outside BAND of nominal, as printable strings."""
+    return [f"{port} {final[port] * 1e9:.3g} nA against {nominal} nA nominal" for port, nominal in BIAS
+            if port in final and not BAND[0] * nominal <= final[port] * 1e9 <= BAND[1] * nominal]
+
+
+def settle_or_end(time, value, final):
+    """Settling time within SETTLE_BAND of final, or the record's end when it is still outside there."""
+    if abs(value[-1] / final - 1) > SETTLE_BAND:
+        return float(time[-1])
+    return settling_time(time, value, final, SETTLE_BAND)
+
+
 def post_startup(folder, supply, temperature):
-    final = read_bias_op(folder)
-    check_bias(final, test_on=False)
+    # FINAL VALUES
+    # Every start begins with uic from zero, so a reference that cannot start stays dead in the record.
+    # The final values come from the end of the 10 us ramp's record and must be live, or every start is
+    # reported as unsettled over its whole record.
+    live = [port for port, _ in BIAS if port not in BUFFER]
+    time, currents = bias_columns(Path(folder) / "startup_ramp.dat")
+    final = final_values(time, currents)
+    for port in BUFFER:
+        if final[port] * 1e9 > OFF_NA:
+            raise MeasurementError(f"{port} carries {final[port] * 1e9:.3g} nA at the end with TEST low")
+    for port, _ in BIAS:
+        print(f"final {port} {final[port] * 1e9:.4g} nA")
+    dead = dead_outputs({port: final[port] for port in live})
+    if dead:
+        print("bias not live at the end of the ramp start: " + "; ".join(dead))
+
+    # SETTLING
+    for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
+        time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")
+        if dead:
+            times = {port: float(time[-1]) for port in live}
+        else:
+            times = {port: settle_or_end(time, currents[port], final[port]) for port in live}
+        last = max(times, key=times.get)
+        if times[last] >= time[-1]:
+            print(f"{last} not settled at the end of the {name} start")
+        else:
+            print(f"last to settle after the {name} start: {last}")
+        emit(figure, (times[last] - start) * 1e6)
+    if dead:
+        print("no hold, offset or DOUT figures from a bias that is not live")
+        return
+
+    # HOLD AND OFFSET
     nodes = read_wrdata(Path(folder) / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
     for line in ("hold", "holdo"):
         edges = logic_edges(nodes["x"], nodes[line], supply)
@@ -182,7 +237,7 @@ def post_startup(folder, supply, temperature):
         emit(f"{line}_fall_us", edges[-1][0] * 1e6)
     emit("powerup_bb_mv", largest_offset(nodes["x"], nodes["bb"], nodes["vbase"], POWERUP_WINDOW) * 1e3)
 
-    # DOUT over each whole start
+    # DOUT OVER EACH WHOLE START
     records = {"ramp": (nodes["x"], nodes["dout"])}
     for name in ("off", "slow"):
         other = read_wrdata(Path(folder) / f"startup_{name}_nodes.dat", ["dout", "holdo", "bb", "vbase"])
@@ -194,13 +249,6 @@ def post_startup(folder, supply, temperature):
             print(f"DOUT high {moment * 1e6:.2f} us into the {name} start")
             high += 1
     emit("powerup_dout_high", high)
-    live = [port for port, _ in BIAS if port not in BUFFER]
-    for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
-        time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")
-        times = {port: settling_time(time, currents[port], final[port] * 1e-9, SETTLE_BAND) for port in live}
-        last = max(times, key=times.get)
-        print(f"last to settle after the {name} start: {last}")
-        emit(figure, (times[last] - start) * 1e6)
 
 
 def post_buffer_gain(folder, supply, temperature):

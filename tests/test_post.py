@@ -193,10 +193,94 @@ def test_largest_offset_empty_window_fails():
         post.largest_offset(time, time, time, (130e-6, 150e-6))
 
 
+def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None):
+    """Bias records of the three starts: each live output ramps linearly to scale times nominal by `settle`
+    after its start; `stuck` names a start whose currents stay at a tenth of that."""
+    names = [port for port, _ in post.BIAS]
+    for name, length, start in (("ramp", 150e-6, 0.0), ("off", 100e-6, 5e-6), ("slow", 1.1e-3, 0.0)):
+        time = np.linspace(0, length, 3001)
+        rise = np.clip((time - start) / settle, 0, 1)
+        columns = []
+        for port, nominal in post.BIAS:
+            if port in post.BUFFER:
+                columns.append(np.full_like(time, nominal * 1e-9 if buffer_on else 0.0))
+            else:
+                level = nominal * scale * 1e-9 * (0.1 if name == stuck else 1.0)
+                columns.append(-level * rise if port in ("isig", "irep") else level * rise)
+        write_columns(folder / f"startup_{name}.dat", time, columns)
+    return names
+
+
 def test_startup_without_node_file_fails(tmp_path):
-    write_bias(tmp_path)
+    write_starts(tmp_path)
     with pytest.raises(MeasurementError):
         post.post_startup(tmp_path, 1.8, 27)
+
+
+def test_startup_without_bias_records_fails(tmp_path):
+    write_nodes(tmp_path)
+    with pytest.raises(MeasurementError):
+        post.post_startup(tmp_path, 1.8, 27)
+
+
+def startup_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_startup_settling_known_answer(tmp_path, capsys):
+    write_starts(tmp_path, settle=20e-6)
+    write_nodes(tmp_path)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    # A linear rise reaches 98 % of its final value at 0.98 of its rise time.
+    assert float(printed["settle_us"]) == pytest.approx(19.6, abs=0.1)
+    assert float(printed["settle_off_us"]) == pytest.approx(19.6, abs=0.1)
+    assert float(printed["settle_slow_us"]) == pytest.approx(19.6, abs=0.5)
+
+
+def test_startup_settling_scales_with_rise(tmp_path, capsys):
+    write_starts(tmp_path, settle=40e-6)
+    write_nodes(tmp_path)
+    post.post_startup(tmp_path, 1.8, 27)
+    assert float(startup_figures(capsys)["settle_us"]) == pytest.approx(39.2, abs=0.1)
+
+
+@pytest.mark.parametrize("scale", [0.001, 3.0])
+def test_startup_dead_or_runaway_bias_reads_whole_record(tmp_path, capsys, scale):
+    write_starts(tmp_path, scale=scale)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    assert float(printed["settle_us"]) == pytest.approx(150)
+    assert float(printed["settle_off_us"]) == pytest.approx(95)
+    assert float(printed["settle_slow_us"]) == pytest.approx(1100)
+    assert "powerup_bb_mv" not in printed and "powerup_dout_high" not in printed
+
+
+def test_startup_stuck_start_reads_its_whole_record(tmp_path, capsys):
+    write_starts(tmp_path, stuck="off")
+    write_nodes(tmp_path)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    assert float(printed["settle_us"]) == pytest.approx(19.6, abs=0.1)
+    assert float(printed["settle_off_us"]) == pytest.approx(95)
+
+
+def test_startup_buffer_on_with_test_low_fails(tmp_path):
+    write_starts(tmp_path, buffer_on=True)
+    write_nodes(tmp_path)
+    with pytest.raises(MeasurementError, match="TEST low"):
+        post.post_startup(tmp_path, 1.8, 27)
+
+
+def test_final_values_take_the_last_window():
+    time = np.linspace(0, 100e-6, 1001)
+    values = np.where(time < 95e-6, 1.0, 3.0)
+    final = post.final_values(time, {"isig": values}, window=4e-6)
+    assert final["isig"] == pytest.approx(3.0)
+    final = post.final_values(time, {"isig": values}, window=10e-6)
+    assert final["isig"] == pytest.approx(2.0, abs=0.05)
+    with pytest.raises(MeasurementError):
+        post.final_values(time[:5], {"isig": values[:5]}, window=10e-6)
 
 
 def write_columns(path, time, columns):
@@ -227,11 +311,10 @@ def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_h
 
 
 def test_startup_hold_edges_and_offset(tmp_path, capsys):
-    write_bias(tmp_path)
+    write_starts(tmp_path)
     write_nodes(tmp_path, hold_fall=30e-6, holdo_fall=70e-6, offset=-0.5e-3)
-    with pytest.raises(MeasurementError):     # the bias columns are not written here
-        post.post_startup(tmp_path, 1.8, 27)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
     assert float(printed["hold_fall_us"]) == pytest.approx(30, abs=0.2)
     assert float(printed["holdo_fall_us"]) == pytest.approx(70, abs=0.2)
     assert float(printed["powerup_bb_mv"]) == pytest.approx(-0.5)
@@ -239,20 +322,18 @@ def test_startup_hold_edges_and_offset(tmp_path, capsys):
 
 
 def test_startup_dout_high_is_counted(tmp_path, capsys):
-    write_bias(tmp_path)
+    write_starts(tmp_path)
     write_nodes(tmp_path, dout_high=True)
-    with pytest.raises(MeasurementError):
-        post.post_startup(tmp_path, 1.8, 27)
+    post.post_startup(tmp_path, 1.8, 27)
     assert "powerup_dout_high = 1" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("starts", [{"ramp": (8e-6, 20e-6)}, {"off": (2e-6, 3e-6)}, {"slow": (600e-6, 601e-6)},
                                     {"ramp": (8e-6, 9e-6), "slow": (500e-6, 700e-6)}])
 def test_startup_dout_pulse_in_any_start_is_counted(tmp_path, capsys, starts):
-    write_bias(tmp_path)
+    write_starts(tmp_path)
     write_nodes(tmp_path, pulses=starts)
-    with pytest.raises(MeasurementError):
-        post.post_startup(tmp_path, 1.8, 27)
+    post.post_startup(tmp_path, 1.8, 27)
     out = capsys.readouterr().out
     assert f"powerup_dout_high = {len(starts)}" in out
     for name, (start, _) in starts.items():
@@ -260,7 +341,7 @@ def test_startup_dout_pulse_in_any_start_is_counted(tmp_path, capsys, starts):
 
 
 def test_startup_without_other_starts_fails(tmp_path):
-    write_bias(tmp_path)
+    write_starts(tmp_path)
     write_nodes(tmp_path)
     (tmp_path / "startup_slow_nodes.dat").unlink()
     with pytest.raises(MeasurementError, match="startup_slow_nodes.dat is missing"):
@@ -277,7 +358,7 @@ def test_first_high():
 
 
 def test_startup_holdo_that_never_falls_fails(tmp_path, capsys):
-    write_bias(tmp_path)
+    write_starts(tmp_path)
     write_nodes(tmp_path, holdo_fall=1.0)
     with pytest.raises(MeasurementError, match="holdo does not fall"):
         post.post_startup(tmp_path, 1.8, 27)
