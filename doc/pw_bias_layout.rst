@@ -44,10 +44,11 @@ Rows, bottom to top:
      - MNC1 and MNC2 in ABBA, the N stack diode MNSD, start-up cascodes, the output cascodes
      - 5 um / 1 um and 0.5 um
    * - N logic
-     - start-up detector copy MQN, kick switches, hold resets and inverters
+     - RREF strip clamps (MCLN), start-up detector copy MQN, kick switches, hold resets and inverters
      - minimum size
    * - P logic
-     - hold charging sources and their cascodes, start-up detector P devices, inverters
+     - RREF strip clamps (MCLR), hold charging sources and their cascodes, start-up detector P devices,
+       inverters
      - minimum size, MHP and MOP 0.5 um / 20 um
    * - DAC (four rows)
      - the nine 2.5 nA units, each a series pair, spread over four rows with end dummies
@@ -132,29 +133,30 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 58,479 um2
+     - 63,539 um2
      - signoff's lvs
    * - bias_core, worst output over 1.62 to 1.98 V
-     - 0.130 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot, 0.216 % at ff_hot, limit 2 %
+     - 0.129 % at tt, 0.164 % at ss_cold, 0.098 % at ss_hot, 0.214 % at ff_hot, limit 2 %
      - signoff's spec
    * - bias_supply (whole receiver), worst output
-     - 0.132 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot, 0.216 % at ff_hot
+     - 0.214 % at ff_hot; 0.132 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot before the strip clamps
      - ``signoff sim ... bias_supply``
    * - startup, settle_us
-     - 31.1 us at tt, 35.7 us at ss_cold, 38.0 us at ss_hot, 26.3 us at ff_hot (limit 50 us)
+     - 31.2 us at tt, 35.9 us at ss_cold, 38.2 us at ss_hot, 26.4 us at ff_hot (limit 50 us)
      - ``signoff sim ... startup``
    * - chain, 20 mV peak at the nominal codes
      - 0 bit errors, eye 22.8 us, no idle toggle, 2.31 uA at tt
      - ``signoff sim ... chain --corner tt``
    * - startup, hold and holdo fall
-     - 30.7 and 69.4 us at tt, 25.9 to 37.6 and 58.9 to 88.3 us over the four corners
+     - 31.0 and 69.7 us at tt, 26.0 to 37.9 and 59.1 to 88.7 us over the four corners
      - ``signoff sim ... startup``
 
 The bias_core bench loads each output with the devices it meets in the receiver: followers on the
 detector sinks with their gates on the generator's diodes, the DAC units into ``vthb``, lvt input pairs
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
-powerup_offset (at most 0.63 mV) and powerup_quiet are met at the four corners in the same startup
-runs. The bias move at the fall of ``holdo`` was not measured again after the fingers were retuned.
+powerup_offset (at most 0.36 mV) is met at the four corners in the same startup runs, and
+powerup_quiet is not (DOUT pulses during power-up, see the pw_bias failure notes). The bias move
+at the fall of ``holdo`` was not measured again after the fingers were retuned.
 The chain bench was run at tt only, and the other receiver benches were not run on this layout. No
 mismatch run was made. The operating-point currents of the fingered schematic and its extraction are listed in the
 pw_bias failure notes.

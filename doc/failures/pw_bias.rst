@@ -164,7 +164,43 @@ and the layout rows. In the ``startup`` bench the bias currents then stayed at a
 had no value at any corner. ``signoff run signoff/plesiowake.toml --only faults`` reported the fault
 as not caught, because an item with no value is not a pass turned into a fail. Lengthening the
 switches to 20 um instead left ``settle_us`` at 45.4 us (tt) and 37.9 us (ff_hot), and stopped
-ngspice at ss_cold and ss_hot. The fault is not in the configuration yet.
+ngspice at ss_cold and ss_hot.
+
+The ``startup`` deck now takes no operating point. Its three starts begin with ``uic`` from zero, the
+final currents are the mean of the last 10 us of the 10 us ramp's record, and every live output must
+end within a factor of two of its nominal value. A reference that is not live there is reported as
+unsettled over the whole record (``settle_us`` = 150 us), and so is a start whose current ends outside
+the 2 % band. With the kick switches left out, ``bias_startup`` reads 150 us at the four corners
+(the fault's own run inside ``signoff run signoff/plesiowake.toml --only faults``), and the fault is
+in the configuration.
+
+False operating point in the reference resistor
+-----------------------------------------------
+
+At ff_hot the operating point of the ``startup`` deck (extracted pw_bias) converged through gmin
+stepping to a state with the RREF strip nodes at +489, +326 and +163 V, ``rs`` at -0.73 V, ``pg`` at
+-0.63 V and ``isig`` at 100 uA. The kit's res_xhigh_po body is r(1.1228 - 0.1228 sqrt(1 + (1.304 |V|
+Efac)^2)), which turns negative at about 245 V across one of our 21.5 um strips, and nothing but the
+strips themselves held the inner nodes. Some mismatch samples of the decision deck also stopped on
+``out of range for ^`` in the first strip's body, because the first Newton steps sent its nodes towards
+1e160 V.
+
+A kit pd2nw diode was tried first as the upper clamp. In ngspice it behaved as about 75 MOhm to ground
+on its anode (0.65 nA at 50 mV in a one-diode deck, against 2 pA of junction current), which moved
+``isig`` by 2.6 % at ff_hot, so it was dropped. Each strip node now has the drain of an off minimum
+PMOS (gate and source on VDD) and each inner node also the drain of an off minimum NMOS (gate and
+source on VSS), so their junctions hold the nodes within a diode drop of the rails. They leak 3.3 to
+3.9 pA each into the strip nodes at ff_hot, and ``isig`` moved by 0.007 %. The devices sit at the
+start of the two logic rows.
+
+Results with the clamps (extracted, scratch copies of the signoff decks unless named):
+
+- ``startup`` at ff_hot converges to the real state (``isig`` 136.9 nA, as in the ``trim_step`` deck).
+- Operating points of the decision deck at ss_cold, seeds 1 to 30: no failure, against two of 30
+  (``out of range for ^`` in RREF's first strip) without the clamps.
+- The same at ff_hot: the RREF strips are clear, but RSN and RSP strips (20 each) still overflow in
+  some samples, for example seed 8 (``out of range for ^`` in an RSN strip during gmin stepping). Their
+  38 inner nodes are not clamped.
 
 Layout: finger geometry moved the bias currents
 -----------------------------------------------
