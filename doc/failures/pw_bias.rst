@@ -198,9 +198,15 @@ Results with the clamps (extracted, scratch copies of the signoff decks unless n
 - ``startup`` at ff_hot converges to the real state (``isig`` 136.9 nA, as in the ``trim_step`` deck).
 - Operating points of the decision deck at ss_cold, seeds 1 to 30: no failure, against two of 30
   (``out of range for ^`` in RREF's first strip) without the clamps.
-- The same at ff_hot: the RREF strips are clear, but RSN and RSP strips (20 each) still overflow in
-  some samples, for example seed 8 (``out of range for ^`` in an RSN strip during gmin stepping). Their
-  38 inner nodes are not clamped.
+- The same at ff_hot: one of 30 samples still stops, on ``out of range for ^`` in an RSN strip during
+  gmin stepping (seed 8). Without the clamps one sample stopped the same way and another converged
+  with ``isig`` at 2.6 nA.
+
+The seeds draw different mismatch in the two netlists, so the counts are not paired. Clamping all 38
+inner nodes of RSN and RSP as well cleared the 30 ff_hot samples and passed DRC and LVS, but doubled
+the cell (127,500 um2, 277 by 460 um, against 63,539 um2), because every clamped node takes a trunk
+and a track in the resistor row's channels. We did not keep it. Fewer and longer RSN and RSP strips
+would leave fewer nodes to clamp.
 
 Layout: finger geometry moved the bias currents
 -----------------------------------------------

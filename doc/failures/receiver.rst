@@ -34,3 +34,37 @@ was empty. The node is now saved in both decks that use it. The half swing is al
 ``bb - vbase`` less the sample's own offset at the operating point, not from ``bb`` alone, which had
 counted the movement of ``vbase`` under a steady carrier. The repaired start at tt still misreads 8 bits
 (see ``signoff/pending``).
+
+DOUT pulses during power-up
+---------------------------
+
+This one is not fixed. In the ``startup`` bench with the extracted pw_bias and the strip clamps,
+``powerup_dout_high`` reads 1 at tt and ss_cold and 2 at ss_hot and ff_hot (``signoff sim ... startup``,
+one corner at a time). The pulses are of three kinds.
+
+- Start from the off state. Every node starts at zero with the supply at full value, so ``holdo`` and
+  the inverters before DOUT start low, and DOUT rises to 1.78 V within 8 ns at tt before ``holdo``
+  reaches its level. It is seen at the four corners.
+- 10 us ramp. Below about 0.9 V of supply the hold inverters cannot drive, so ``hold`` and ``holdo`` sit
+  near 0.1 to 0.2 V. When the logic wakes at about 1.0 V, DOUT follows before ``holdo`` does. At ss_hot
+  DOUT passes half the final supply 5.38 us into the ramp. At tt it peaks at 0.74 V at 5.5 us, with
+  0.99 V of supply, which the row does not count because it compares DOUT with half the final supply.
+- 1 ms ramp at ff_hot. The hold delays run from the start of the bias, and the bias starts below 0.9 V
+  of supply at ff, so ``holdo`` falls at 501 us with 0.99 V of supply. The amplifier is not regulating
+  there (``bb - vbase`` is -28 mV at 0.95 V while still held), and after the release ``bb - vbase``
+  runs to +309 mV and decays only through the pseudo-resistors (+279 mV at 1.55 V). DOUT stays high to
+  the end of the record.
+
+In the same 1 ms ramps we read where the amplifier starts to regulate while it is still held (``bb -
+vbase`` within about 1 mV and ``vbase`` at its final level): 1.15 V at tt and ss_hot, 1.25 V at
+ss_cold, and above 1.0 V at ff_hot. ``holdo`` fell at 1.21, 1.28 and 1.19 V at those three corners,
+so they pass by a margin of a few tens of millivolts only.
+
+The fix we intend is a supply condition on the hold chain. ``hold`` and ``holdo`` must stay asserted,
+and DOUT forced low, until the supply exceeds a threshold between about 1.3 V and 1.55 V at every
+corner and crossing (ff at 1.62 V included). A threshold set by a sum of threshold voltages spreads by
+about 2:1 between ss_cold and ff_hot, so it cannot meet that window. A PTAT drop from a copy of the
+reference current in a poly resistor, added to an NMOS gate-source voltage, stays within the window on
+paper, but it needs about 10 MOhm at 100 nA, roughly 80 more strips in the resistor row, and was not
+built. The off-state pulse also needs DOUT's last stage to start low with every node at zero, for
+example a capacitor from VDD on the input of DOUT's driver. Nothing of this has been simulated yet.
