@@ -117,10 +117,18 @@ def devices():
     # CASCODE STACKS
     out += fingers("MPSN", 2, pfet, "vcn", "pg", "VDD", "VDD", 5, 5, "uncascoded feed, 50 nA")
     out += fingers("MNSD", 2, nfet, "vcn", "vcn", "ns", "VSS", 5, CASCODE, "cascode density")
-    out += segments("RSN", "ns", "VSS", 20, 380, "5.8 U_T across lower devices, 20 strips")
+    out += segments("RSN", "ns", "VSS", 5, 380, "5.8 U_T across lower devices, 5 strips")
     out += fingers("MNSP", 2, nfet, "vcp", "ng", "VSS", "VSS", 5, 5, "uncascoded feed, 50 nA")
     out += fingers("MPSD", 2, pfet, "vcp", "vcp", "ps", "VDD", 5, CASCODE, "cascode density")
-    out += segments("RSP", "VDD", "ps", 20, 420, "P cascodes need more, 20 strips")
+    out += segments("RSP", "VDD", "ps", 5, 420, "P cascodes need more, 5 strips")
+
+    # The stack resistors' inner nodes are clamped like RREF's, because mismatch samples at ff_hot ran
+    # their strips out of range in gmin stepping. Long strips keep the number of clamped nodes small.
+    for chain in ("RSN", "RSP"):
+        for index in range(1, 5):
+            node = f"{chain.lower()}_{index}"
+            out.append(mos(f"MC{chain}P_{index - 1}", pfet, node, "VDD", "VDD", "VDD", 0.42, 1))
+            out.append(mos(f"MC{chain}N_{index - 1}", nfet, node, "VSS", "VSS", "VSS", 0.42, 1))
 
     # START-UP
     # Two detectors each weigh a cascoded copy of one side against a half-strength cascoded copy of the

@@ -32,7 +32,7 @@ Rows, bottom to top:
      - Contents
      - Fingers
    * - resistor
-     - RREF in 4 strips, RSN and RSP in 20 strips each, one dummy strip at each end
+     - RREF in 4 strips, RSN and RSP in 5 strips each, one dummy strip at each end
      - 0.35 um wide strips
    * - reference centroid (three rows)
      - MN1 in the centre of a 3 x 3 array of the eight MN2 units, dummies at every row end
@@ -44,10 +44,11 @@ Rows, bottom to top:
      - MNC1 and MNC2 in ABBA, the N stack diode MNSD, start-up cascodes, the output cascodes
      - 5 um / 1 um and 0.5 um
    * - N logic
-     - RREF strip clamps (MCLN), start-up detector copy MQN, kick switches, hold resets and inverters
+     - strip clamps (MCRSNN, MCRSPN, MCLN), start-up detector copy MQN, kick switches, hold resets and
+       inverters
      - minimum size
    * - P logic
-     - RREF strip clamps (MCLR), hold charging sources and their cascodes, start-up detector P devices,
+     - strip clamps (MCRSNP, MCRSPP, MCLR), hold charging sources and their cascodes, start-up detector P devices,
        inverters
      - minimum size, MHP and MOP 0.5 um / 20 um
    * - DAC (four rows)
@@ -133,10 +134,10 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 63,539 um2
+     - 87,316 um2 (194 by 450 um)
      - signoff's lvs
    * - bias_core, worst output over 1.62 to 1.98 V
-     - 0.129 % at tt, 0.164 % at ss_cold, 0.098 % at ss_hot, 0.214 % at ff_hot, limit 2 %
+     - 0.128 % at tt, 0.164 % at ss_cold, 0.097 % at ss_hot, 0.213 % at ff_hot, limit 2 %
      - signoff's spec
    * - bias_supply (whole receiver), worst output
      - 0.214 % at ff_hot; 0.132 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot before the strip clamps
