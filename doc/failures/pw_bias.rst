@@ -207,8 +207,8 @@ inner nodes of RSN and RSP as well cleared the 30 ff_hot samples and passed DRC 
 the cell (127,500 um2, 277 by 460 um, against 63,539 um2), because every clamped node takes a trunk
 and a track in the resistor row's channels. RSN and RSP are now drawn as five strips each (76 and
 84 um) with both clamps on their four inner nodes. A longer strip also needs a higher voltage before
-its model turns negative (about 710 V for 84 um). Ten strips each gave a larger cell (95,800 um2)
-than five. With five strips the cell is 87,316 um2 (194 by 450 um), ``core_supply`` reads 0.128 to
+its model turns negative (about 710 V for a 76 um strip, against 245 V for 21.5 um). Ten strips each
+gave a larger cell (95,800 um2) than five. With five strips the cell is 87,316 um2 (194 by 450 um), ``core_supply`` reads 0.128 to
 0.213 % over the four corners, and the decision deck's operating points at ss_cold and ff_hot, seeds
 1 to 30 each, converge with no failure (``isig`` 76.0 to 86.2 nA and 131.4 to 146.0 nA).
 
