@@ -186,7 +186,9 @@ Faults found and what became of them
   buffer output is parked, its park switch follows ``hold``, and junction clamps bound the threshold
   resistor (pw_det and pw_comp failure notes). Run B converges at every corner for the benches above,
   except ``trim_step`` at ff_low_hot, where the operating point settled in a false state again (the
-  probed ``isig`` read 58.8 uA). That case is listed in ``signoff/pending``.
+  probed ``isig`` read 58.8 uA). The strip clamps of the pw_bias failure notes repaired it:
+  ``trim_step`` at ff_low_hot now reads a ``vbase`` step of 0.080 mV and no DOUT edge (``signoff sim
+  benches/crossings.toml trim_step``, extracted).
 - ``test_step`` at ff_passive_high_cold (run A) ended with a current still outside its band. Run A
   preceded the clamps, and the run was not repeated.
 - ``th_sweep`` at sf_typ, code 110 (run A) did not finish within signoff's time-out, and ``decision``

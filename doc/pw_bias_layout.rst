@@ -143,19 +143,19 @@ schematic.
      - 0.214 % at ff_hot; 0.132 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot before the strip clamps
      - ``signoff sim ... bias_supply``
    * - startup, settle_us
-     - 31.2 us at tt, 35.9 us at ss_cold, 38.2 us at ss_hot, 26.4 us at ff_hot (limit 50 us)
+     - 31.3 us at tt, 37.0 us at ss_cold, 38.4 us at ss_hot, 26.5 us at ff_hot (limit 50 us)
      - ``signoff sim ... startup``
    * - chain, 20 mV peak at the nominal codes
      - 0 bit errors, eye 22.8 us, no idle toggle, 2.31 uA at tt
      - ``signoff sim ... chain --corner tt``
    * - startup, hold and holdo fall
-     - 31.0 and 69.7 us at tt, 26.0 to 37.9 and 59.1 to 88.7 us over the four corners
+     - 31.0 and 69.9 us at tt, 26.1 to 38.1 and 59.2 to 89.0 us over the four corners
      - ``signoff sim ... startup``
 
 The bias_core bench loads each output with the devices it meets in the receiver: followers on the
 detector sinks with their gates on the generator's diodes, the DAC units into ``vthb``, lvt input pairs
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
-powerup_offset (at most 0.36 mV) is met at the four corners in the same startup runs, and
+powerup_offset (at most 0.29 mV) is met at the four corners in the same startup runs, and
 powerup_quiet is not (DOUT pulses during power-up, see the pw_bias failure notes). The bias move
 at the fall of ``holdo`` was not measured again after the fingers were retuned.
 The chain bench was run at tt only, and the other receiver benches were not run on this layout. No
