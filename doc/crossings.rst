@@ -196,5 +196,8 @@ Faults found and what became of them
 - ``startup`` in run A used the schematic pw_bias, whose hold capacitors are trimmed for the wiring of
   the drawn cell, so its hold fell 8 to 10 us early. DOUT then pulsed and ``bb`` was off by up to
   -16.4 mV (ff_low_hot). The sign-off corners run the extracted pw_bias, where the timing is the
-  designed one. The crossings of ``startup`` on the extracted view are in ``signoff/pending`` until
-  they are run.
+  designed one. On the extracted view with the strip clamps, ``startup`` settles in 25.5 us at
+  ff_low_hot and 34.8 us at ss_high_cold, and ``bb - vbase`` after power-up is -0.47 and 0.31 mV.
+  DOUT pulses at the start of the off start at both, and at ff_low_hot also 5.09 us into the 10 us
+  ramp and from 603.8 us of the 1 ms ramp (``signoff sim benches/crossings.toml startup``, see the
+  receiver failure notes). The other crossings of ``startup`` were not run on the extracted view.
