@@ -193,15 +193,16 @@ def test_largest_offset_empty_window_fails():
         post.largest_offset(time, time, time, (130e-6, 150e-6))
 
 
-def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None):
+def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None, slower=None):
     """Bias records of the three starts: each live output ramps linearly to scale times nominal by `settle`
-    after its start; `stuck` names a start whose currents stay at a tenth of that."""
+    after its start; `stuck` names a start whose currents stay at a tenth of that, and `slower` maps a
+    port to its own rise time."""
     names = [port for port, _ in post.BIAS]
     for name, length, start in (("ramp", 150e-6, 0.0), ("off", 100e-6, 5e-6), ("slow", 1.1e-3, 0.0)):
         time = np.linspace(0, length, 3001)
-        rise = np.clip((time - start) / settle, 0, 1)
         columns = []
         for port, nominal in post.BIAS:
+            rise = np.clip((time - start) / (slower or {}).get(port, settle), 0, 1)
             if port in post.BUFFER:
                 columns.append(np.full_like(time, nominal * 1e-9 if buffer_on else 0.0))
             else:
@@ -243,6 +244,17 @@ def test_startup_settling_scales_with_rise(tmp_path, capsys):
     write_nodes(tmp_path)
     post.post_startup(tmp_path, 1.8, 27)
     assert float(startup_figures(capsys)["settle_us"]) == pytest.approx(39.2, abs=0.1)
+
+
+@pytest.mark.parametrize("slower", [{"isig": 30e-6, "id4": 25e-6}, {"isig": 25e-6, "id4": 30e-6}])
+def test_startup_settling_takes_the_last_output(tmp_path, capsys, slower):
+    write_starts(tmp_path, settle=20e-6, slower=slower)
+    write_nodes(tmp_path)
+    post.post_startup(tmp_path, 1.8, 27)
+    out = capsys.readouterr().out
+    last = max(slower, key=slower.get)
+    assert f"last to settle after the ramp start: {last}" in out
+    assert "settle_us = 29.4" in out
 
 
 @pytest.mark.parametrize("scale", [0.001, 3.0])
