@@ -146,7 +146,7 @@ schematic.
      - 31.3 us at tt, 37.0 us at ss_cold, 38.4 us at ss_hot, 26.5 us at ff_hot (limit 50 us)
      - ``signoff sim ... startup``
    * - chain, 20 mV peak at the nominal codes
-     - 0 bit errors, eye 22.8 us, no idle toggle, 2.31 uA at tt
+     - 0 bit errors, eye 35.9 us, no idle toggle, 2.42 uA at tt
      - ``signoff sim ... chain --corner tt``
    * - startup, hold and holdo fall
      - 31.0 and 69.9 us at tt, 26.1 to 38.1 and 59.2 to 89.0 us over the four corners
