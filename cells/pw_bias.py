@@ -103,13 +103,32 @@ def devices():
         out.append(mos(f"MN2_{index}", nfet, "n2", "ng", "rs", "VSS", 20, 5, "K = 8" if index == 0 else ""))
     out += segments("RREF", "rs", "VSS", 4, 86, "U_T ln K over 100 nA, 4 strips")
 
+    # STRIP CLAMPS
+    # The poly model's resistance turns negative above about 245 V across a strip, and Newton settled
+    # there at ff_hot with the strip nodes near +490 V and every current 1000 times high. The drain
+    # junctions of these off devices hold every strip node within a diode drop of the rails, and their
+    # channels leak about 4 pA each at ff_hot. The eight MN2 sources already hold rs above VSS.
+    for index, node in enumerate(["rs", "rref_1", "rref_2", "rref_3"]):
+        out.append(mos(f"MCLR{index}", pfet, node, "VDD", "VDD", "VDD", 0.42, 1,
+                       "strip clamp, minimum junction" if index == 0 else ""))
+    for index, node in enumerate(["rref_1", "rref_2", "rref_3"], start=1):
+        out.append(mos(f"MCLN{index}", nfet, node, "VSS", "VSS", "VSS", 0.42, 1))
+
     # CASCODE STACKS
     out += fingers("MPSN", 2, pfet, "vcn", "pg", "VDD", "VDD", 5, 5, "uncascoded feed, 50 nA")
     out += fingers("MNSD", 2, nfet, "vcn", "vcn", "ns", "VSS", 5, CASCODE, "cascode density")
-    out += segments("RSN", "ns", "VSS", 20, 380, "5.8 U_T across lower devices, 20 strips")
+    out += segments("RSN", "ns", "VSS", 5, 380, "5.8 U_T across lower devices, 5 strips")
     out += fingers("MNSP", 2, nfet, "vcp", "ng", "VSS", "VSS", 5, 5, "uncascoded feed, 50 nA")
     out += fingers("MPSD", 2, pfet, "vcp", "vcp", "ps", "VDD", 5, CASCODE, "cascode density")
-    out += segments("RSP", "VDD", "ps", 20, 420, "P cascodes need more, 20 strips")
+    out += segments("RSP", "VDD", "ps", 5, 420, "P cascodes need more, 5 strips")
+
+    # The stack resistors' inner nodes are clamped like RREF's, because mismatch samples at ff_hot ran
+    # their strips out of range in gmin stepping. Long strips keep the number of clamped nodes small.
+    for chain in ("RSN", "RSP"):
+        for index in range(1, 5):
+            node = f"{chain.lower()}_{index}"
+            out.append(mos(f"MC{chain}P_{index - 1}", pfet, node, "VDD", "VDD", "VDD", 0.42, 1))
+            out.append(mos(f"MC{chain}N_{index - 1}", nfet, node, "VSS", "VSS", "VSS", 0.42, 1))
 
     # START-UP
     # Two detectors each weigh a cascoded copy of one side against a half-strength cascoded copy of the

@@ -186,7 +186,9 @@ Faults found and what became of them
   buffer output is parked, its park switch follows ``hold``, and junction clamps bound the threshold
   resistor (pw_det and pw_comp failure notes). Run B converges at every corner for the benches above,
   except ``trim_step`` at ff_low_hot, where the operating point settled in a false state again (the
-  probed ``isig`` read 58.8 uA). That case is listed in ``signoff/pending``.
+  probed ``isig`` read 58.8 uA). The strip clamps of the pw_bias failure notes repaired it:
+  ``trim_step`` at ff_low_hot now reads a ``vbase`` step of 0.080 mV and no DOUT edge (``signoff sim
+  benches/crossings.toml trim_step``, extracted).
 - ``test_step`` at ff_passive_high_cold (run A) ended with a current still outside its band. Run A
   preceded the clamps, and the run was not repeated.
 - ``th_sweep`` at sf_typ, code 110 (run A) did not finish within signoff's time-out, and ``decision``
@@ -194,5 +196,8 @@ Faults found and what became of them
 - ``startup`` in run A used the schematic pw_bias, whose hold capacitors are trimmed for the wiring of
   the drawn cell, so its hold fell 8 to 10 us early. DOUT then pulsed and ``bb`` was off by up to
   -16.4 mV (ff_low_hot). The sign-off corners run the extracted pw_bias, where the timing is the
-  designed one. The crossings of ``startup`` on the extracted view are in ``signoff/pending`` until
-  they are run.
+  designed one. On the extracted view with the strip clamps, ``startup`` settles in 25.5 us at
+  ff_low_hot and 34.8 us at ss_high_cold, and ``bb - vbase`` after power-up is -0.47 and 0.31 mV.
+  DOUT pulses at the start of the off start at both, and at ff_low_hot also 5.09 us into the 10 us
+  ramp and from 603.8 us of the 1 ms ramp (``signoff sim benches/crossings.toml startup``, see the
+  receiver failure notes). The other crossings of ``startup`` were not run on the extracted view.
