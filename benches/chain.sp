@@ -16,10 +16,8 @@ brf source 0 v = {amp_mv*1m} * v(env) * sin(2*3.14159265358979*13.56e6*time)
 rsource source rfin 1k
 
 * TIME STEP
-* The truncation error sets the step, so the idle stretches and spaces pass in large steps. trtol is
-* tightened from its default of 7, at which bb sat 1 mV high after each mark against a run with a 3 ns
-* step; at 2 it stays within 0.5 mV.
-.options trtol=2
+* Fixed 7 ns steps, about ten to a carrier period. Steps set by the truncation error (trtol of 2, or Gear
+* at the default) let bb drift 0.4 to 1.5 mV high after the marks at ss_cold, which moved the eye by 1 us.
 
 .control
 save v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
@@ -28,7 +26,7 @@ op
 .include bias_op.inc
 let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
-tran 100n 1.1m 0 100n
+tran 5n 1.1m 0 7n
 wrdata chain.dat v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env)
 let tail_vds = v(xdut.xbias.xiota) - v(xdut.probe_iota)
 let tail_vds_comp = v(xdut.xbias.xict) - v(xdut.probe_ict)

@@ -31,17 +31,17 @@ bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
 
-* A long step that fails to converge as the comparator snaps can restart Newton from a stray iterate and
-* land the reference resistor of pw_bias on the kit model's false root at hundreds of volts. The bias then
-* collapses and drags vbase and bb with it. A 0.5 us step avoids some of these runs but not all, and the
-* post fails any run in which vbase moves.
+* The truncation error sets the step, at most 2 us. Away from the trips the comparator is at rest, so
+* the run takes a few thousand steps. Against fixed 0.5 us steps the trips at
+* ff_hot moved by up to 0.17 mV. The post fails any run in which vbase moves, which is how a bias that
+* left its operating point shows here.
 .control
 save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
 op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 0.5u 12.1m 0 0.5u
+tran 1u 12.1m 0 2u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
 .endc
 .end
