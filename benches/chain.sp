@@ -16,8 +16,9 @@ brf source 0 v = {amp_mv*1m} * v(env) * sin(2*3.14159265358979*13.56e6*time)
 rsource source rfin 1k
 
 * TIME STEP
-* Fixed 7 ns steps, about ten to a carrier period. Steps set by the truncation error (trtol of 2, or Gear
-* at the default) let bb drift 0.4 to 1.5 mV high after the marks at ss_cold, which moved the eye by 1 us.
+* Fixed 7 ns steps, about ten to a carrier period, keep bb within 0.3 mV of a run with 3.5 ns steps over
+* the pattern at ss_cold. Steps set by the truncation error (trtol of 2, or Gear at the default) drifted
+* by up to 1.9 mV, which moved the eye by 1 us.
 
 .control
 save v(dout) i(vdd) v(xdut.bb) v(xdut.vbase) v(xdut.vdet) v(env) v(xdut.xbias.xiota) v(xdut.probe_iota) v(xdut.xbias.xict) v(xdut.probe_ict)
