@@ -10,7 +10,8 @@ limit of the specification was eased. The last column names the bench or test th
 Cases 13 to 18 come from a review of the circuits of commit 772375b, which read the cells and benches and
 ran cases of its own. The comparator's hysteresis scheme then changed, and a reviewer who had only the
 specification and the changed comparator section worked cases 19 to 24 at the worst corners. Figures in
-those rows are from their own runs on the schematic. Case 25 was found in simulation after a CI run.
+those rows are from their own runs on the schematic. Case 25 was found in the trip sweeps on the
+extracted pw_bias after a CI run.
 Rows that are still missed are listed in ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -138,8 +139,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        point was taken without any notice. At fs DOUT toggled twice with no carrier.
      - high
      - The detector's park switch PK follows ``hold`` so that it never conducts with PSO, the bias-line
-       guesses are gone, and junction clamps bound the threshold resistor (case 22). Every post fails on
-       'Transient op started'.
+       guesses are gone, and junction clamps bound the threshold resistor (case 22) and the strips of
+       pw_bias's resistors (case 25). Every post fails on 'Transient op started'.
      - every bench, ``plesiowake.post`` test ``test_transient_operating_point_fails``; ``make crossings``
    * - 17
      - With no carrier, TEST rising kicked ``bb`` by 137 mV and DOUT pulsed for about 29 us. TEST falling
@@ -152,15 +153,18 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - DOUT was high from about 7 to 20 us after the start of every supply ramp.
      - medium
      - A NOR with ``holdo`` ahead of the output inverters holds DOUT low until the amplifier is released.
-     - row ``powerup_quiet`` over the whole record of all three starts
+       DOUT still pulses at the off start and at low supply (case 23).
+     - row ``powerup_quiet`` over the whole record of all three starts; pending
    * - 19
      - At ss_hot from the settled baseline, code 010, marks peak at 22.5 to 23.2 mV against a 15.8 mV rising
        trip, and the eye is 27.5 us with no mismatch. With 3 sigma of comparator and amplifier offset
        (2.97 mV in all) the trip is 24.9 mV and no mark is read.
      - high
-     - None yet. The amplifier's offset at ``bb`` (sigma 2.2 to 2.5 mV) is the larger part; a comparator
-       referred to a slow copy of ``bb`` would remove it.
-     - row ``eye_settled`` at ss_hot; pending
+     - None yet. The amplifier's offset at ``bb`` (sigma 2.4 mV over 30 samples at ss_cold) is the larger
+       part; a comparator referred to a slow copy of ``bb`` would remove it. The PTAT threshold against
+       the detector's falling gain is the rest. With the start from the pattern's mean the eye is 26.3 us
+       at ss_hot; two of 30 samples from the settled baseline at ff_hot read no mark.
+     - rows ``eye_settled`` (ss_hot) and ``decision_mismatch_settled`` (ff_hot); pending
    * - 20
      - At code 000 under mismatch the falling trip's mean less 3 sigma is -0.2 mV for the comparator alone at
        tt, and -3.5 mV with the amplifier's offset added.
@@ -171,8 +175,10 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - The eye from idle at ss_cold is 30.1 us, 0.1 us above its row, because ``bb`` takes 17 us to fall to
        the falling trip.
      - medium
-     - None yet; needs more amplifier bandwidth.
-     - row ``eye`` at ss_cold
+     - None yet; needs more amplifier bandwidth. With fixed 7 ns steps the eye is 30.7 us (30.9 us with
+       3.5 ns steps, 29.7 us with Gear steps set by the truncation error), so the row is met only just.
+       Under mismatch at ss_cold one sample of 30 with +8.5 mV of amplifier offset misreads 6 bits.
+     - row ``eye`` at ss_cold; row ``decision_mismatch_idle``, pending
    * - 22
      - In 12 of 30 mismatch samples at tt and at ss_hot the operating point fell back to a transient one,
        some with ``vtop`` at -284 V. At ff with high passives and 0 C ``vtop`` settled at -32 kV.
@@ -184,8 +190,9 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - On the 1 ms supply ramp ``holdo`` falls at 1.23 V (ss_cold) or 1.0 V (ff_hot), and ``bb`` then sits
        3.9 to 4.5 mV (ss_cold) or 0.26 V (ff_hot) above ``vbase``. At ff_hot DOUT is high to the end.
      - medium
-     - None yet; the hold must also wait for the supply.
-     - row ``powerup_quiet`` at ff_hot; pending
+     - None yet; the hold must also wait for a supply level between about 1.3 and 1.55 V at every corner,
+       which a sum of threshold voltages cannot give (receiver failure notes).
+     - row ``powerup_quiet``; pending
    * - 24
      - The comparator draws 657 nA at tt and 888 nA at ff_hot against a 200 nA budget.
      - low
@@ -197,7 +204,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        moved ``bb`` by 228 mV (``comp_offset`` sample 29, tt) and by -70 mV (``th_sweep`` code 110,
        ff_hot), and both runs reported false trips.
      - medium
-     - None in pw_bias yet, where the reference resistor is still not bounded. The sweeps' posts now fail
-       a run in which ``vbase`` moves, so it gives no value instead of a false trip. A 0.5 us step cleared
-       sample 29 but not ff_hot code 110, and samples 14 and 22 then failed instead.
-     - ``comp_offset`` and ``th_sweep`` posts; pending
+     - Off PMOS and NMOS junctions clamp every inner node of the reference and stack resistors in
+       pw_bias (pw_bias failure notes). The posts of the sweeps, the chain and the decision bench fail a
+       run in which ``vbase`` moves by more than 1 mV.
+     - rows ``comp_hysteresis``, ``comp_fall_margin``, ``th_fall_margin`` and ``th_hysteresis``; every
+       sample and code gave a value in ``signoff sim`` after the clamps

@@ -110,3 +110,26 @@ reference current in a poly resistor, added to an NMOS gate-source voltage, stay
 paper, but it needs about 10 MOhm at 100 nA, roughly 80 more strips in the resistor row, and was not
 built. The off-state pulse also needs DOUT's last stage to start low with every node at zero, for
 example a capacitor from VDD on the input of DOUT's driver. Nothing of this has been simulated yet.
+
+Decisions under mismatch
+------------------------
+
+The decision bench decodes the pattern in 30 fixed-seed mismatch samples from idle at ss_cold and from
+the settled baseline at ff_hot. The record so far:
+
+- Before the present comparator, 2 of 8 samples of the whole chain at ss_cold misread 4 bits (review of
+  772375b).
+- With the present comparator (CI run of 217a995) 28 of 30 samples from idle decoded with no error and
+  two stopped on a resistor-expression overflow. The settled start gave no value.
+- With the strip clamps in pw_bias and the settled start from the pattern's mean (``signoff sim`` of
+  84a74e0's design, extracted pw_bias), every sample gives a value. From idle at ss_cold 29 of 30 decode
+  with no error. Sample 17 misreads 6 bits: its amplifier offset puts ``bb`` 8.5 mV above ``vbase`` at
+  rest (sigma 2.4 mV over the 30 samples), so after each mark ``bb`` settles within about 1 mV of the
+  falling trip and DOUT falls 46 to 50 us after the carrier stops. From the settled baseline at ff_hot
+  28 of 30 decode with no error. In samples 26 and 29 the marks peak 19 mV above ``vbase`` (amplifier
+  offsets of -2.2 and -1.6 mV), below the rising trip with the comparator's own offset added, and no
+  mark is read.
+
+Both failures come from the amplifier's offset at ``bb``, which the comparison against ``vthb`` keeps.
+Referring the comparator to a slow copy of ``bb`` instead would remove it, and is the next change in
+view (design review cases 19 and 21).
