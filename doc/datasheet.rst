@@ -190,14 +190,21 @@ Power-up
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
-bench, CI 772375b). The comparator's output gate is a NOR with ``holdo``, so DOUT stays low until the
-amplifier is released. DOUT stays low over the whole record of all three starts of the ``startup``
-bench (10 us ramp, reference held off at full supply, 1 ms ramp) at tt and ss_cold. At ff_hot the 1 ms
-ramp releases ``holdo`` when the supply is only about 1.0 V, ``bb`` then sits 0.26 to 0.37 V above
-``vbase`` and decays through the high-pass, and DOUT is high from 500 us to the end of the record
-(``startup`` bench, schematic, commit c3f097d). A host should ignore DOUT for
-100 us after power-up. The plot is the ``startup`` bench at tt (``make plots``, schematic, commit
-772375b).
+bench, CI 772375b). The comparator's output gate is a NOR with ``holdo``, so DOUT is held low once the
+logic works. It does not yet stay low over the whole start-up record (``startup`` bench, ``signoff sim``
+on the extracted pw_bias with its strip clamps):
+
+- From the off state, with every node at zero and the supply at full value, DOUT rises to 1.78 V within
+  8 ns at every corner, before ``holdo`` reaches its level.
+- On the 10 us ramp the hold inverters cannot drive below about 0.9 V of supply, and DOUT passes half
+  the supply 5.4 us into the ramp at ss_hot.
+- On the 1 ms ramp at ff_hot ``holdo`` falls at 0.99 V of supply, before the amplifier regulates.
+  ``bb`` then runs to about 0.3 V above ``vbase`` and decays through the high-pass, and DOUT is high to
+  the end of the record.
+
+A host must ignore DOUT until the supply has been within its range for 100 us. A ramp of 2 V/ms gave
+a DOUT pulse lasting past the end of the 1.1 ms record at ff_hot. The fix in view is a supply condition on the
+hold. The plot is the ``startup`` bench at tt (``make plots``, schematic, commit 772375b).
 
 Trim and test
 -------------
