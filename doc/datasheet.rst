@@ -406,16 +406,22 @@ Decisions under mismatch
 ------------------------
 
 The ``decision`` bench runs the whole receiver, pw_bias extracted, from the operating point of each of
-30 fixed-seed mismatch samples: from idle at ss_cold, and from the settled baseline at ff_hot. To fit 60
-runs into CI its carrier is 1.356 MHz instead of 13.56 MHz. The detector's gate divider and its 40 kHz
+30 fixed-seed mismatch samples: from idle at ss_cold, and from the settled baseline at ff_hot. Without
+mismatch it also gives the settled-baseline rows at every corner. To fit these runs into CI its carrier
+is 1.356 MHz instead of 13.56 MHz, with fixed 100 ns steps. The detector's gate divider and its 40 kHz
 output pole do not depend on the carrier frequency, and the ripple left on ``vdet`` stays far below
-n U_T. At tt with no mismatch (``signoff sim`` of commit 5e7fa14, earlier comparator, extracted pw_bias
-before the finger retune) DOUT rose within 0.3 us of the 13.56 MHz chain and fell 0.9 to 3.1 us earlier,
-with the same 49.5 mV peak on ``bb``, so the bench reads the eye up to 3 us wider than the chain does.
+n U_T. At tt from the settled baseline the decision bench gave an eye of 34.0 us and the 13.56 MHz
+chain bench 34.1 us (``signoff sim``, commit ba3d910).
 
-In the CI run of 217a995, 28 of the 30 samples from idle at ss_cold decoded the pattern with no bit error
-(eye 23.9 to 34.3 us); two stopped on a numerical overflow in a poly resistor expression. The settled
-start gave no value in that run, see ``signoff/pending``.
+The settled baseline is the state that a repeated pattern reaches, where the high-pass has removed the
+pattern's mean. The bench holds ``bb`` at its own operating point less that mean and the amplifier's
+summing node at its own operating point, and releases both at 1 us. The mean is composed from a pre-run
+of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot.
+
+From idle at ss_cold 29 of 30 samples decode with no bit error. From the settled baseline at ff_hot 28
+of 30 do. The failing samples carry the largest amplifier offsets at ``bb`` (+8.5 mV from idle, -2.2
+and -1.6 mV settled), see the receiver failure notes. These figures are from ``signoff sim`` on the
+merged design before the CI run named in the README, whose table has the run's own.
 
 Limitations
 -----------
