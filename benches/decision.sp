@@ -23,12 +23,12 @@ rsource source rfin 1k
 * The high-pass removes the pattern's mean there, so bb starts that mean below its no-carrier level.
 * bb is held at its own operating-point value less the mean, and the amplifier's summing node at its
 * own operating-point value, so the amplifier's offset is not released onto bb. Both holds open at
-* 1 us and are armed only after the operating point has been found. bb's hold starts at the operating
-* point and moves to its level in 0.5 us, because a hold that pulls bb away from the amplifier's own
-* level at time zero left no operating point at ff_hot but a transient one.
+* 1 us and are armed only after the operating point has been found. The holds close 10 ns into the
+* run, at the operating point's own values, and bb's hold then moves to its level in 0.5 us. Holds
+* that were closed for the operating point left one sample at ff_hot with only a transient one.
 vsettled flag 0 {settled}
 .model release sw vt=0.5 vh=0.1 ron=10 roff=1e15
-vrelease held 0 pwl(0 {settled*armed} 1u {settled*armed} 1.01u 0)
+vrelease held 0 pwl(0 0 10n {settled*armed} 1u {settled*armed} 1.01u 0)
 vtarget target 0 pwl(0 {baseline} 0.5u {baseline - shift})
 vsumming summing_target 0 {summing}
 sbaseline xdut.bb target held 0 release
