@@ -130,6 +130,10 @@ the settled baseline at ff_hot. The record so far:
   offsets of -2.2 and -1.6 mV), below the rising trip with the comparator's own offset added, and no
   mark is read.
 
+In the CI run of 84a74e0 a third sample from the settled baseline (sample 7 at ff_hot) gave no value,
+because with both holds closed from time zero its operating point fell back to a transient one. The
+holds now close 10 ns into the run at the operating point's own values, and all 30 samples give values.
+
 Both failures come from the amplifier's offset at ``bb``, which the comparison against ``vthb`` keeps.
 Referring the comparator to a slow copy of ``bb`` instead would remove it, and is the next change in
 view (design review cases 19 and 21).
