@@ -69,13 +69,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures of the CI run of commit 217a995, with pw_bias drawn and extracted, are in the README's
-results table; this table has not been brought up to that run yet. Every value below comes from the run
-of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run`` on a clean clone of commit 772375b
-(2026-12-25), on the schematic. Ranges span the four corners unless
-a corner is named. The delays and swings were read from that run's ``chain`` waveforms, and the trip
-statistics from its 30 ``comp_offset`` samples. The comparator rows come instead from ``signoff sim``
-runs of commit c3f097d (schematic), which replaced the comparator.
+Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run`` on a
+clean clone of commit bb57e95 (2026-12-25), with pw_bias extracted and the other blocks as schematics.
+Ranges span the four corners unless a corner is named. The delays and swings were read from that run's
+``chain`` waveforms, the trip statistics from its 30 ``comp_offset`` samples at tt, and the hold
+release times from its ``startup`` records.
 
 .. list-table::
    :header-rows: 1
@@ -86,27 +84,35 @@ runs of commit c3f097d (schematic), which replaced the comparator.
      - Bench
    * - Supply current
      - TEST low, no carrier
-     - 2.33 uA at tt; 1.83 (ss_cold), 2.24 (ss_hot), 3.14 (ff_hot)
+     - 2.42 uA at tt; 1.88 (ss_cold), 2.36 (ss_hot), 3.31 (ff_hot)
      - chain
    * - Sensitivity
      - 0xCA71 at 20 kb/s, TH 010, GAIN 10
-     - 20 mV peak decoded with no bit error at all four corners; 10 mV peak with TH 000 gives 8 bit errors
+     - 20 mV peak decoded with no bit error at all four corners; 10 mV peak with TH 000 also
      - chain
    * - Baseband swing at 20 mV peak
-     - bb - vbase during a long mark
-     - 48.9 mV (tt), 54.6 (ss_cold), 44.9 (ss_hot), 41.6 (ff_hot)
+     - bb - vbase at the end of a three-bit mark
+     - 48.9 mV (tt), 54.6 (ss_cold), 45.0 (ss_hot), 41.6 (ff_hot)
      - chain waveforms
    * - DOUT delay
-     - 20 mV peak, from the carrier edge
-     - rise 6.0 to 6.1 us and fall 13.9 to 14.2 us at tt, rise 6.6 to 6.8 us and fall 19.1 to 19.3 us at ss_cold (c3f097d)
+     - 20 mV peak, from the carrier edge, from idle
+     - rise 5.7 to 7.8 us, fall 8.9 us (ff_hot) to 18.7 us (ss_cold)
      - chain waveforms
+   * - Eye from idle
+     - window of sampling instants that reads all 16 bits
+     - 30.7 us (ss_cold) to 40.4 us (ff_hot)
+     - chain
+   * - Eye from the settled baseline
+     - 1.356 MHz carrier
+     - 26.4 us (ss_hot) to 33.7 us (tt)
+     - decision
    * - Baseband noise
      - 1 to 20 kHz, referred to the detector, ss_hot
-     - 42.5 uV rms
+     - 42.4 uV rms
      - noise (.noise estimate)
    * - Amplifier gain
      - 5 kHz, GAIN 10
-     - 30.19 to 30.23 dB
+     - 30.20 to 30.25 dB
      - ota_loop
    * - Amplifier high-pass corner
      - GAIN 10
@@ -114,59 +120,59 @@ runs of commit c3f097d (schematic), which replaced the comparator.
      - ota_loop
    * - Amplifier phase margin
      - loop gain with real loads
-     - 105.7 to 107.4 deg
+     - 105.4 to 106.2 deg
      - ota_loop
    * - bb - vbase
      - no carrier, operating point
-     - 0.029 to 0.057 mV
+     - -0.002 to 0.054 mV
      - chain
    * - Threshold (vtop - vthb)
      - TH 010, DOUT low, operating point, tt
-     - 15.87 mV mean, sigma 0.31 mV
-     - comp_offset, 30 samples (c3f097d)
+     - 15.88 mV mean, sigma 0.31 mV
+     - comp_offset, 30 samples
    * - Rising trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 15.73 mV mean (11.14 to 19.08)
-     - comp_offset, 30 samples (c3f097d)
+     - 15.18 mV mean (10.55 to 19.17)
+     - comp_offset, 30 samples
    * - Falling trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 12.87 mV mean (8.30 to 16.21), mean less three sigma 7.79 mV
-     - comp_offset, 30 samples (c3f097d)
+     - 12.35 mV mean (7.77 to 16.34), mean less three sigma 5.95 mV
+     - comp_offset, 30 samples
    * - Comparator offset
      - rising trip less the printed threshold, tt
-     - sigma 1.74 mV, mean -0.14 mV
-     - comp_offset, 30 samples (c3f097d)
+     - sigma 2.11 mV, mean -0.70 mV
+     - comp_offset, 30 samples
    * - Hysteresis
      - TH 010, tt
-     - 2.84 mV mean, sigma 0.07 mV
-     - comp_offset, 30 samples (c3f097d)
+     - 2.83 mV mean, sigma 0.07 mV
+     - comp_offset, 30 samples
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
-     - 0.12 % worst (ss_cold)
+     - 0.10 to 0.21 % (ff_hot)
      - bias_supply
    * - Bias start-up
      - 10 us ramp from zero, within 2 %
-     - 25.6 to 38.9 us
+     - 26.5 to 38.4 us
      - startup
    * - hold and holdo release
      - 10 us ramp from zero
-     - hold 25.5 to 38.9 us, holdo 59.2 to 92.6 us
+     - hold 26.1 to 38.1 us, holdo 59.2 to 89.0 us
      - startup
    * - bb - vbase after power-up
      - 130 to 150 us after the ramp starts
-     - 0.02 to 0.72 mV
+     - -0.08 to 0.29 mV
      - startup
    * - vbase movement on trim steps
      - every TH and GAIN code, no carrier
-     - 0.046 to 0.092 mV, no DOUT edge
+     - 0.049 to 0.090 mV, no DOUT edge
      - trim_step
    * - Test buffer gain error
      - TEST high, 20 pF, 100 mV peak to peak at 10 kHz
-     - 0.005 to 0.046 % (signoff sim, commit 13ca353)
+     - 0.011 to 0.045 %
      - buffer_gain
    * - Test buffer phase margin
      - 20 pF
-     - 54.9 to 64.3 deg (signoff sim, commit 13ca353)
+     - 55.0 to 64.3 deg
      - buffer_loop
 
 Typical operation
@@ -176,11 +182,11 @@ Typical operation
 
 The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b, with the earlier
 comparator). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb``
-rises 49 mV above ``vbase`` during a mark. With the present comparator (``chain`` bench, commit
-c3f097d, schematic) DOUT rises 6.0 to 6.1 us after the carrier starts and falls 13.9 to 14.2 us after
-it stops at tt. Most of the fall is the decay of ``bb`` towards the falling trip, and the comparator adds
-2.1 us. The slowest fall, 19.1 to 19.3 us at ss_cold, leaves an eye of 30.1 us that opens 19.9 us into
-each bit, 17.6 us before the 37.5 us sampling instant.
+rises 49 mV above ``vbase`` during a mark. With the present comparator (CI bb57e95, pw_bias
+extracted) DOUT rises 5.8 to 5.9 us after the carrier starts and falls 13.1 to 13.3 us after it stops at
+tt. Most of the fall is the decay of ``bb`` towards the falling trip. The slowest fall, 18.5 to 18.7 us
+at ss_cold, leaves an eye of 30.7 us that opens 19.3 us into each bit, 18.2 us before the 37.5 us
+sampling instant.
 
 Power-up
 --------
@@ -188,9 +194,9 @@ Power-up
 .. image:: startup_tt.png
 
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
-fast path while ``hold`` is high. ``hold`` falls 25 to 39 us after the start of a 10 us supply ramp, and
-``holdo``, which keeps the amplifier in reset, falls 30 to 55 us later, at 59 to 93 us (``startup``
-bench, CI 772375b). The comparator's output gate is a NOR with ``holdo``, so DOUT is held low once the
+fast path while ``hold`` is high. ``hold`` falls 26 to 38 us after the start of a 10 us supply ramp, and
+``holdo``, which keeps the amplifier in reset, falls 33 to 51 us later, at 59 to 89 us (``startup``
+bench, CI bb57e95). The comparator's output gate is a NOR with ``holdo``, so DOUT is held low once the
 logic works. It does not yet stay low over the whole start-up record (``startup`` bench, ``signoff sim``
 on the extracted pw_bias with its strip clamps):
 
@@ -213,8 +219,8 @@ The threshold is set by TH as a DAC current into a poly resistor above ``vthb``.
 (code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV at 27 C, 16 and 13 mV at the nominal code
 010. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.092 mV (``trim_step`` bench, ff_hot, CI 772375b), mostly in a kick of about 3 us
-at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
+moves by at most 0.090 mV (``trim_step`` bench, ff_hot, CI bb57e95). In CI 772375b most of it was a
+kick of about 3 us at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
 and its 1 pF MIM.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. TEST should change only with no carrier.
@@ -418,10 +424,10 @@ pattern's mean. The bench holds ``bb`` at its own operating point less that mean
 summing node at its own operating point, and releases both at 1 us. The mean is composed from a pre-run
 of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot.
 
-From idle at ss_cold 29 of 30 samples decode with no bit error. From the settled baseline at ff_hot 28
-of 30 do. The failing samples carry the largest amplifier offsets at ``bb`` (+8.5 mV from idle, -2.2
-and -1.6 mV settled), see the receiver failure notes. These figures are from ``signoff sim`` on the
-merged design before the CI run named in the README, whose table has the run's own.
+In CI bb57e95, from idle at ss_cold 29 of 30 samples decode with no bit error and sample 17 misreads 6
+bits. From the settled baseline at ff_hot 28 of 30 decode with no error and samples 26 and 29 read no
+mark. The failing samples carry large amplifier offsets at ``bb`` (+8.5 mV from idle, -2.2 and -1.6 mV
+settled), see the receiver failure notes. Both rows stay open.
 
 Limitations
 -----------
@@ -438,6 +444,6 @@ Limitations
   point.
 - The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
   errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
-  idle toggle at tt, ss_cold and ff_hot (``chain`` bench, commit c3f097d, schematic). ss_hot was not run.
+  idle toggle at all four corners (CI bb57e95).
 - No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.45 mV
   above the baseline at every code on the nominal schematic (``th_sweep``).

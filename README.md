@@ -21,13 +21,12 @@ gates are held by separate bias stacks, so the currents stay flat over supply an
 ## Results
 
 Every figure below is from `signoff run signoff/plesiowake.toml` inside `.ci/run` on a clean clone of
-commit 217a995 on 2026-12-25 ("CI 217a995"), with pw_bias drawn by `layout/pw_bias.tcl` and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads between blocks. That run
-took 38 minutes of wall time on eight cores and ended SIGNOFF FAIL, because the settled-start rows and
-several false operating points failed outside the pending list. Every failing row is now in
-`signoff/pending` with its figure and reason. The run was not repeated after the pending list and the
-settled-start fix, so the present HEAD has not been through CI. Each row holds at the four corners unless
-it names one, and the worst corner is given.
+commit bb57e95 on 2026-12-25 ("CI bb57e95"), with pw_bias drawn by `layout/pw_bias.tcl` and extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads between blocks. The run
+took 19.5 minutes of wall time on eight cores and ended SIGNOFF OPEN: every row that failed is in
+`signoff/pending` with its figure and reason. `signoff run signoff/pw_bias.toml` in the same run ended
+SIGNOFF PASS (DRC, LVS, extraction, its supply row and the layout fault). Each row holds at the four
+corners unless it names one, and the worst corner is given.
 
 Rows of the specification:
 
@@ -39,10 +38,10 @@ Rows of the specification:
 | quiet | DOUT edges with no carrier, every corner | 0 | 0 | all four |
 | supply_current | supply current, TEST low (uA) | at most 4 | 2.42 | tt |
 | noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.4 | ss_hot |
-| bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.216 | ff_hot |
-| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 38.0; no value at ff_hot (pending) | ss_hot |
-| comp_offset | comparator offset sigma, 30 samples (mV) | at most 4 | 1.97 | tt |
-| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.048 | ss_cold |
+| bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.213 | ff_hot |
+| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 26.5 to 38.4 | ss_hot |
+| comp_offset | comparator offset sigma, 30 samples at tt (mV) | at most 4 | 2.11 | tt |
+| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.045 | ss_cold |
 | ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.4 | ss_hot |
 | buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.0 | ff_hot |
 | model_agreement | model against transistors on bb amplitude (%) | at most 10 | not built (pending) | - |
@@ -53,25 +52,27 @@ Our own rows:
 
 | Row | Figure | Limit | Result | Worst corner |
 |---|---|---|---|---|
-| eye, eye_margin | window of sampling instants that reads every bit from idle; 37.5 us instant inside it (us) | at least 30; at least 5 | 30.4; 12.5 | ss_cold |
-| eye_settled, eye_margin_settled, decode_settled | the same from the settled baseline | as above; 0 bits | no value (pending) | - |
-| decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in 28 samples, 2 no value (pending) | ss_cold |
-| decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | no value (pending) | ff_hot |
-| th_fall_margin, th_hysteresis | falling trip above vbase and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.2 and 2.74, except one false run (pending) | ss_cold |
-| comp_hysteresis, comp_fall_margin | 30 samples, mean less three sigma (mV) | at least 0; at least 1 | one false sample (pending) | tt |
-| test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.39 | ss_cold |
-| test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.15 | ss_cold |
+| eye, eye_margin | window of sampling instants that reads every bit from idle; 37.5 us instant inside it (us) | at least 30; at least 5 | 30.7 to 40.4; 12.5 | ss_cold |
+| decode_settled, eye_margin_settled | bit errors and margin from the settled baseline (decision bench) | 0; at least 5 us | 0; 12.5 | all four |
+| eye_settled | eye from the settled baseline (decision bench, us) | at least 30 | 26.4 (pending); 32.2 to 33.7 elsewhere | ss_hot |
+| decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in 29 samples, 6 in one (pending) | ss_cold |
+| decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in 28 samples, 8 in two (pending) | ff_hot |
+| th_fall_margin, th_hysteresis | falling trip above vbase and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.25; 2.74 | ss_cold |
+| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.74; 0.78 | ff_hot; tt |
+| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.64; 5.95 | tt |
+| test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.51 | ss_hot |
+| test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.19 | ss_cold |
 | trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.090; 0 | ff_hot |
-| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.35 | ss_cold |
+| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.054 | ff_hot |
 | tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 289 | ss_cold |
-| ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.20 to 30.25; 2.52 | ss_cold, ff_hot |
-| powerup_offset, powerup_quiet | bb - vbase after power-up (mV); starts with DOUT high | within 3; 0 | 0.38; missed (pending) | ss_cold |
+| ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.21 to 30.26; 2.52 | ss_cold, ff_hot |
+| powerup_offset | bb - vbase after power-up (mV) | within 3 | 0.29 | ss_cold |
+| powerup_quiet | starts with DOUT high, whole record of three starts | 0 | 1 to 2 (pending) | ss_hot, ff_hot |
 
-The noise figure is a `.noise` estimate at the operating point, and the kit's poly resistors make almost
-no thermal noise in ngspice (see the datasheet). `signoff run signoff/pw_bias.toml` (DRC, LVS and the
-layout fault) was not reached in that CI run, because `make check` stops at the first configuration that
-fails; the last run of it on the drawn cell passed (see `doc/pw_bias_layout.rst`). Only SIGNOFF PASS is
-signed off, and the receiver is not signed off.
+The planted start-up fault (`tests/faults/startup_kick.patch`) was caught by `bias_startup` in the same
+run. The noise figure is a `.noise` estimate at the operating point, and the kit's poly resistors make
+almost no thermal noise in ngspice (see the datasheet). Only SIGNOFF PASS is signed off, and the
+receiver is not signed off.
 
 ## Pins
 
@@ -90,8 +91,8 @@ signed off, and the receiver is not signed off.
 The test command is `make check`. It types out the schematics and compares them with the committed
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
-last run took 38 minutes on eight cores, over the 30 minutes we aim at, most of it in the chain runs at
-13.56 MHz on the extracted pw_bias and in the 60 mismatch samples of the decision bench.
+last run took 19.5 minutes on eight cores, most of it in the eight chain runs at 13.56 MHz and in the
+64 runs of the decision bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI. Its results are in `doc/crossings.rst`.
