@@ -31,17 +31,16 @@ bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
 
-* The truncation error sets the step, at most 2 us. Away from the trips the comparator is at rest, so
-* the run takes a few thousand steps. Against fixed 0.5 us steps the trips at
-* ff_hot moved by up to 0.17 mV. The post fails any run in which vbase moves, which is how a bias that
-* left its operating point shows here.
+* Fixed 1 us steps. With steps of up to 2 us set by the truncation error, vbase dipped by 44 mV for
+* 20 us as the comparator switched at sf (code 010), a numerical excursion that 1 us steps do not show.
+* The post fails any run in which vbase moves, which is how a bias that left its operating point shows.
 .control
 save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
 op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 1u 12.1m 0 2u
+tran 1u 12.1m 0 1u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
 .endc
 .end

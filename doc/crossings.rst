@@ -201,3 +201,24 @@ Faults found and what became of them
   DOUT pulses at the start of the off start at both, and at ff_low_hot also 5.09 us into the 10 us
   ramp and from 603.8 us of the 1 ms ramp (``signoff sim benches/crossings.toml startup``, see the
   receiver failure notes). The other crossings of ``startup`` were not run on the extracted view.
+
+Run C
+-----
+
+Run C repeats the cases that runs A and B left open, on the extracted pw_bias with its strip clamps,
+with ``signoff sim benches/crossings.toml BENCH --corner CORNERS --samples 0`` on commit f1ba48f's
+design. The trip sweep was run with the steps of that commit (at most 2 us, set by the truncation error)
+and then once by hand with fixed 1 us steps.
+
+- ``decision`` at sf_typ from the settled baseline: no bit error, eye 34.2 us.
+- ``th_sweep`` at sf_typ: every code gives its trips (4.59 mV least falling trip, hysteresis 2.84 to
+  2.91 mV), except code 010, where ``vbase`` dipped by 44 mV for 20 us as the comparator switched and the
+  post failed the run. The same deck with fixed 1 us steps gives 15.24 and 12.41 mV, hysteresis 2.83 mV,
+  so the dip was numerical. The trip sweeps now use fixed 1 us steps.
+- ``test_step`` at ff_passive_high_cold still ends with a bias current outside its 2 % band at 269 us,
+  19 us before TEST falls, so the post gives no value. Not examined further.
+- ``startup`` at the eight crossings: every bias current settles within 25.5 to 36.2 us, except
+  ff_passive_high_cold, where the last one settles at 95.6 us, over the 50 us of ``bias_startup``.
+  ``bb - vbase`` after power-up is within 0.47 mV, except sf_typ at -163 mV, where the 1 ms ramp also
+  never settled (1100 us, the record length). DOUT pulses in one to three of the starts at every
+  crossing, as in ``powerup_quiet``.
