@@ -195,8 +195,11 @@ but it only moves the hazard:
   moved by 364 mV) and sample 14 stops on ngspice's 'out of range for ^' in a poly resistor expression.
 
 The posts of both sweeps now fail any run in which ``vbase`` moves by more than 1 mV, so a collapsed
-bias gives no value instead of a false trip. The hazard itself stays in pw_bias, whose reference
-resistor has nothing that bounds its nodes, and it must be cured there.
+bias gives no value instead of a false trip. The hazard was then cured in pw_bias, where junction
+clamps now bound every inner node of the reference and stack resistors (pw_bias failure notes). With
+the clamps both sweeps went back to fixed 1 us steps. Every sample and code gave its trips at the four
+corners, and at the sf crossing a run with steps of up to 2 us showed a numerical dip of ``vbase`` that
+fixed 1 us steps do not (run C of the crossings note).
 
 The comparator's own kick is small. When DOUT switches, the hysteresis unit moves between ``vtop`` and
 the tap, ``vtop`` steps by about 3 mV with the threshold resistor's time constant, the common source
