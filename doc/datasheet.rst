@@ -70,7 +70,7 @@ Electrical characteristics
 --------------------------
 
 Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run`` on a
-clean clone of commit bb57e95 (2026-12-25), with pw_bias extracted and the other blocks as schematics.
+clean clone of commit f58b104 (2026-12-25), with pw_bias extracted and the other blocks as schematics.
 Ranges span the four corners unless a corner is named. The delays and swings were read from that run's
 ``chain`` waveforms, the trip statistics from its 30 ``comp_offset`` samples at tt, and the hold
 release times from its ``startup`` records.
@@ -132,11 +132,11 @@ release times from its ``startup`` records.
      - comp_offset, 30 samples
    * - Rising trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 15.18 mV mean (10.55 to 19.17)
+     - 15.18 mV mean (10.56 to 19.17)
      - comp_offset, 30 samples
    * - Falling trip above vbase
      - TH 010, 10 uV/us ramp, tt
-     - 12.35 mV mean (7.77 to 16.34), mean less three sigma 5.95 mV
+     - 12.34 mV mean (7.77 to 16.34), mean less three sigma 5.90 mV
      - comp_offset, 30 samples
    * - Comparator offset
      - rising trip less the printed threshold, tt
@@ -144,7 +144,7 @@ release times from its ``startup`` records.
      - comp_offset, 30 samples
    * - Hysteresis
      - TH 010, tt
-     - 2.83 mV mean, sigma 0.07 mV
+     - 2.84 mV mean, sigma 0.06 mV
      - comp_offset, 30 samples
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
@@ -182,7 +182,7 @@ Typical operation
 
 The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b, with the earlier
 comparator). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb``
-rises 49 mV above ``vbase`` during a mark. With the present comparator (CI bb57e95, pw_bias
+rises 49 mV above ``vbase`` during a mark. With the present comparator (CI f58b104, pw_bias
 extracted) DOUT rises 5.8 to 5.9 us after the carrier starts and falls 13.1 to 13.3 us after it stops at
 tt. Most of the fall is the decay of ``bb`` towards the falling trip. The slowest fall, 18.5 to 18.7 us
 at ss_cold, leaves an eye of 30.7 us that opens 19.3 us into each bit, 18.2 us before the 37.5 us
@@ -196,7 +196,7 @@ Power-up
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
 fast path while ``hold`` is high. ``hold`` falls 26 to 38 us after the start of a 10 us supply ramp, and
 ``holdo``, which keeps the amplifier in reset, falls 33 to 51 us later, at 59 to 89 us (``startup``
-bench, CI bb57e95). The comparator's output gate is a NOR with ``holdo``, so DOUT is held low once the
+bench, CI f58b104). The comparator's output gate is a NOR with ``holdo``, so DOUT is held low once the
 logic works. It does not yet stay low over the whole start-up record (``startup`` bench, ``signoff sim``
 on the extracted pw_bias with its strip clamps):
 
@@ -219,7 +219,7 @@ The threshold is set by TH as a DAC current into a poly resistor above ``vthb``.
 (code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV at 27 C, 16 and 13 mV at the nominal code
 010. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.090 mV (``trim_step`` bench, ff_hot, CI bb57e95). In CI 772375b most of it was a
+moves by at most 0.090 mV (``trim_step`` bench, ff_hot, CI f58b104). In CI 772375b most of it was a
 kick of about 3 us at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
 and its 1 pF MIM.
 
@@ -424,7 +424,7 @@ pattern's mean. The bench holds ``bb`` at its own operating point less that mean
 summing node at its own operating point, and releases both at 1 us. The mean is composed from a pre-run
 of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot.
 
-In CI bb57e95, from idle at ss_cold 29 of 30 samples decode with no bit error and sample 17 misreads 6
+In CI f58b104, from idle at ss_cold 29 of 30 samples decode with no bit error and sample 17 misreads 6
 bits. From the settled baseline at ff_hot 28 of 30 decode with no error and samples 26 and 29 read no
 mark. The failing samples carry large amplifier offsets at ``bb`` (+8.5 mV from idle, -2.2 and -1.6 mV
 settled), see the receiver failure notes. Both rows stay open.
@@ -444,6 +444,6 @@ Limitations
   point.
 - The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
   errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
-  idle toggle at all four corners (CI bb57e95).
+  idle toggle at all four corners (CI f58b104).
 - No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.45 mV
   above the baseline at every code on the nominal schematic (``th_sweep``).

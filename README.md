@@ -2,7 +2,7 @@
 
 PlesioWake is an always-on 13.56 MHz on-off-keyed wake-up receiver for a body-worn patch, drawn as
 transistor-level IP in SKY130. It turns a 20 mV peak carrier at RFIN into a logic-level data stream on
-DOUT and draws about 2.3 uA from a 1.62 to 1.98 V supply between 0 and 70 C. A trimmed threshold, not
+DOUT and draws about 2.4 uA from a 1.62 to 1.98 V supply between 0 and 70 C. A trimmed threshold, not
 the noise, sets its sensitivity. Every bias current comes from a wide-swing cascode mirror whose cascode
 gates are held by separate bias stacks, so the currents stay flat over supply and output voltage.
 
@@ -21,9 +21,9 @@ gates are held by separate bias stacks, so the currents stay flat over supply an
 ## Results
 
 Every figure below is from `signoff run signoff/plesiowake.toml` inside `.ci/run` on a clean clone of
-commit bb57e95 on 2026-12-25 ("CI bb57e95"), with pw_bias drawn by `layout/pw_bias.tcl` and extracted
+commit f58b104 on 2026-12-25 ("CI f58b104"), with pw_bias drawn by `layout/pw_bias.tcl` and extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads between blocks. The run
-took 19.5 minutes of wall time on eight cores and ended SIGNOFF OPEN: every row that failed is in
+took 21.8 minutes of wall time on eight cores and ended SIGNOFF OPEN: every row that failed is in
 `signoff/pending` with its figure and reason. `signoff run signoff/pw_bias.toml` in the same run ended
 SIGNOFF PASS (DRC, LVS, extraction, its supply row and the layout fault). Each row holds at the four
 corners unless it names one, and the worst corner is given.
@@ -58,8 +58,8 @@ Our own rows:
 | decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in 29 samples, 6 in one (pending) | ss_cold |
 | decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in 28 samples, 8 in two (pending) | ff_hot |
 | th_fall_margin, th_hysteresis | falling trip above vbase and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.25; 2.74 | ss_cold |
-| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.74; 0.78 | ff_hot; tt |
-| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.64; 5.95 | tt |
+| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.75; 0.84 | ff_hot; tt |
+| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.67; 5.90 | tt |
 | test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.51 | ss_hot |
 | test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.19 | ss_cold |
 | trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.090; 0 | ff_hot |
@@ -91,7 +91,7 @@ receiver is not signed off.
 The test command is `make check`. It types out the schematics and compares them with the committed
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
-last run took 19.5 minutes on eight cores, most of it in the eight chain runs at 13.56 MHz and in the
+last run took 21.8 minutes on eight cores, most of it in the eight chain runs at 13.56 MHz and in the
 64 runs of the decision bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
