@@ -417,12 +417,14 @@ mismatch it also gives the settled-baseline rows at every corner. To fit these r
 is 1.356 MHz instead of 13.56 MHz, with fixed 100 ns steps. The detector's gate divider and its 40 kHz
 output pole do not depend on the carrier frequency, and the ripple left on ``vdet`` stays far below
 n U_T. At tt from the settled baseline the decision bench gave an eye of 34.0 us and the 13.56 MHz
-chain bench 34.1 us (``signoff sim``, commit ba3d910).
+chain bench 34.1 us (``signoff sim``, commit ba3d910, extracted pw_bias, the other blocks from the
+schematic).
 
 The settled baseline is the state that a repeated pattern reaches, where the high-pass has removed the
 pattern's mean. The bench holds ``bb`` at its own operating point less that mean and the amplifier's
 summing node at its own operating point, and releases both at 1 us. The mean is composed from a pre-run
-of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot.
+of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot (``signoff sim``, extracted
+pw_bias, the other blocks from the schematic).
 
 In CI f58b104, from idle at ss_cold 29 of 30 samples decode with no bit error and sample 17 misreads 6
 bits. From the settled baseline at ff_hot 28 of 30 decode with no error and samples 26 and 29 read no

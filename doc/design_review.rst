@@ -176,7 +176,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        the falling trip.
      - medium
      - None yet; needs more amplifier bandwidth. With fixed 7 ns steps the eye is 30.7 us (30.9 us with
-       3.5 ns steps, 29.7 us with Gear steps set by the truncation error), so the row is met only just.
+       3.5 ns steps, 29.7 us with Gear steps set by the truncation error; hand runs of the chain deck,
+       extracted pw_bias before the strip clamps), so the row is met only just. CI f58b104 gives 30.7 us.
        Under mismatch at ss_cold one sample of 30 with +8.5 mV of amplifier offset misreads 6 bits.
      - row ``eye`` at ss_cold; row ``decision_mismatch_idle``, pending
    * - 22

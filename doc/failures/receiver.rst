@@ -137,3 +137,15 @@ holds now close 10 ns into the run at the operating point's own values, and all 
 Both failures come from the amplifier's offset at ``bb``, which the comparison against ``vthb`` keeps.
 Referring the comparator to a slow copy of ``bb`` instead would remove it, and is the next change in
 view (design review cases 19 and 21).
+
+Time steps that moved the eye
+-----------------------------
+
+To save CI time the chain bench was first run with steps set by the truncation error instead of fixed
+7 ns steps. At ss_cold that made ``bb`` drift 0.4 to 1.9 mV high after the marks against a run with
+3.5 ns steps, and the eye from idle read 29.3 us (trtol of 2) or 29.7 us (Gear) against 30.9 us
+(hand runs of the chain deck, extracted pw_bias, the other blocks from the schematic). Because ``bb``
+creeps towards the falling trip at ss_cold, a fraction of a millivolt moves the fall by a microsecond.
+The chain is back on fixed 7 ns steps, which stay within 0.3 mV of the 3.5 ns run (30.7 us). The trip
+sweeps likewise went back to fixed 1 us steps after a 2 us step gave a numerical dip of ``vbase`` at
+the sf crossing.
