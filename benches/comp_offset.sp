@@ -25,8 +25,10 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
-* From 15 mV below vbase to 45 mV above it and back, 10 uV/us, slow against the comparator's delay.
-vramp ramp 0 pwl(0 -15m 100u -15m 6.1m 45m 12.1m -15m)
+* Up from vbase to 45 mV above it and down to 15 mV below, 10 uV/us, slow against the comparator's
+* delay. The comparator's input is AC coupled and rests at vthb, so the trips are read from bb's level at
+* the operating point, which the ramp starts at.
+vramp ramp 0 pwl(0 0 100u 0 4.6m 45m 10.6m -15m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -40,7 +42,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 1u 12.1m 0 1u
+tran 1u 10.6m 0 1u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
 .endc
 .end

@@ -25,9 +25,10 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
-* From 10 mV below vbase to 70 mV above it and back at 20 uV/us, which covers the top code at ss_hot
-* and keeps the delay's share of each trip under 0.1 mV.
-vramp ramp 0 pwl(0 -10m 50u -10m 4.05m 70m 8.05m -10m)
+* Up from vbase to 70 mV above it and down to 10 mV below at 20 uV/us, which covers the top code at
+* ss_hot and keeps the delay's share of each trip under 0.1 mV. The ramp starts at the operating point,
+* where the AC-coupled comparator input rests at vthb.
+vramp ramp 0 pwl(0 0 50u 0 3.55m 70m 7.55m -10m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -41,7 +42,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 1u 8.05m 0 1u
+tran 1u 7.55m 0 1u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
 .endc
 .end

@@ -18,7 +18,9 @@ SIZES = dict(
     steer=(0.42, 0.35),    # DAC and hysteresis steering, least charge per edge
     limit=(18, 8),         # first gate pull-down limit
     limit_diode=(1, 8),
-    threshold=43.25,       # res_xhigh_po segment length, a quarter of 1.28 MOhm
+    threshold=42.0,        # res_xhigh_po segment length, a quarter of 1.24 MOhm
+    coupling=54,           # MIM side
+    pseudo=(0.42, 4),      # coupling pseudo-resistor halves
 )
 
 
@@ -26,13 +28,24 @@ def devices(size):
     out = []
 
     # INPUT PAIR AND LOADS
-    out += [mos("M1", "pfet_01v8_lvt", "outa", "bb", "ict", "ict", *size["pair"], "120 um2, offset sigma under 2 mV, a larger pair slows bb"),
+    out += [mos("M1", "pfet_01v8_lvt", "outa", "coupled", "ict", "ict", *size["pair"], "120 um2, offset sigma under 2 mV"),
             mos("M2", "pfet_01v8_lvt", "outb", "vtop", "ict", "ict", *size["pair"]),
             mos("M3", "nfet_01v8", "outa", "outa", "VSS", "VSS", *size["diode"], "64 um2 against load mismatch"),
             mos("M4", "nfet_01v8", "outb", "outb", "VSS", "VSS", *size["diode"]),
             mos("M5", "nfet_01v8", "outa", "outb", "VSS", "VSS", *size["cross"],
                 "B = 0.5, linear to about 25 mV of input, so no side collapses"),
             mos("M6", "nfet_01v8", "outb", "outa", "VSS", "VSS", *size["cross"])]
+
+    # INPUT COUPLING
+    # bb reaches the pair through C4, and the pair's gate rests at vthb through a pseudo-resistor, so the
+    # amplifier's offset at bb and the threshold follower's offset against vbase leave the comparison. The
+    # corner is under 3 Hz, far below the amplifier's own high-pass, and the hold shorts it at power-up.
+    out += [cap("C4", "coupled", "bb", size["coupling"], size["coupling"], "6 pF, the pair's gate takes 3 % of the swing"),
+            mos("M42", "pfet_01v8", "restore", "coupled", "coupled", "coupled", *size["pseudo"], "pseudo-resistor, wells on own terminals"),
+            mos("M43", "pfet_01v8", "restore", "vthb", "vthb", "vthb", *size["pseudo"]),
+            mos("M44", "pfet_01v8_lvt", "vthb", "holdb", "coupled", "coupled", 1, 0.35, "hold short, as in the amplifier"),
+            mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 1),
+            mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 1)]
 
     # SECOND STAGE
     out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "half the diode, 67 nA, sets the stage2 slew"),
@@ -81,7 +94,7 @@ def devices(size):
 
     # THRESHOLD RESISTOR
     out += [res("R1", "res_xhigh_po_0p35", "vtop", "tap", "VSS", 0.35, 3 * size["threshold"],
-                "1.28 MOhm in all, 4 mV per 3.1 nA unit"),
+                "1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4"),
             res("R2", "res_xhigh_po_0p35", "tap", "vthb", "VSS", 0.35, size["threshold"])]
     out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))
     out.append(cap("C2", "tap", "vthb", 7, 7, "0.1 pF, damps the tap against the steering edges"))

@@ -23,10 +23,10 @@ C {iopin.sym} -400 -120 0 0 {name=p14 lab=vthb}
 C {opin.sym} -400 -100 0 0 {name=p15 lab=DOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outa}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bb}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=coupled}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ict}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=ict}
-T {120 um2, offset sigma under 2 mV, a larger pair slows bb} -60 50 0 0 0.2 0.2 {}
+T {120 um2, offset sigma under 2 mV} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vtop}
@@ -54,216 +54,247 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=outb}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=outa}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l25 lab=mir}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=outa}
-C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1820 0 0 1 {name=l28 lab=VSS}
-T {half the diode, 67 nA, sets the stage2 slew} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M8 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=stage2}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=outb}
-C {lab_pin.sym} 2120 30 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 280 0 1 {name=l33 lab=mir}
-C {lab_pin.sym} -20 250 0 0 {name=l34 lab=mir}
-C {lab_pin.sym} 20 220 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 20 250 0 1 {name=l36 lab=VDD}
-T {mirror, low leakage} -60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 280 0 1 {name=l37 lab=stage2}
-C {lab_pin.sym} 280 250 0 0 {name=l38 lab=mir}
-C {lab_pin.sym} 320 220 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 320 250 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 280 0 1 {name=l41 lab=nor}
-C {lab_pin.sym} 580 250 0 0 {name=l42 lab=holdo}
-C {lab_pin.sym} 620 220 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 620 250 0 1 {name=l44 lab=VDD}
-T {NOR of stage2 and holdo} 540 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 280 0 1 {name=l45 lab=on}
-C {lab_pin.sym} 880 250 0 0 {name=l46 lab=stage2}
-C {lab_pin.sym} 920 220 0 1 {name=l47 lab=nor}
-C {lab_pin.sym} 920 250 0 1 {name=l48 lab=VDD}
-T {at 18x ico it trips near V(mir)} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=on}
-C {lab_pin.sym} 1180 250 0 0 {name=l50 lab=stage2}
-C {lab_pin.sym} 1220 280 0 1 {name=l51 lab=limit}
-C {lab_pin.sym} 1220 250 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=on}
-C {lab_pin.sym} 1480 250 0 0 {name=l54 lab=holdo}
-C {lab_pin.sym} 1520 280 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 1520 250 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M15 L=8 W=18 nf=1 mult=1 ad=5.22 pd=36.58 as=5.22 ps=36.58 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 1 {name=l57 lab=limit}
-C {lab_pin.sym} 1780 250 0 0 {name=l58 lab=ico}
-C {lab_pin.sym} 1820 280 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1820 250 0 1 {name=l60 lab=VSS}
-T {18x ico, only while stage2 is mid-rail} 1740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=M16 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 220 0 1 {name=l61 lab=ico}
-C {lab_pin.sym} 2080 250 0 0 {name=l62 lab=ico}
-C {lab_pin.sym} 2120 280 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 2120 250 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l65 lab=ico}
-C {lab_pin.sym} 0 530 0 0 {name=l66 lab=VSS}
-T {0.5 pF, keeps the holdo edge off the ico line} -60 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M17 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 530 0 1 {name=l67 lab=onb}
-C {lab_pin.sym} 280 500 0 0 {name=l68 lab=on}
-C {lab_pin.sym} 320 470 0 1 {name=l69 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C4 model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l25 lab=coupled}
+C {lab_pin.sym} 1800 30 0 0 {name=l26 lab=bb}
+T {6 pF, the pair's gate takes 3 % of the swing} 1740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M42 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 1 {name=l27 lab=restore}
+C {lab_pin.sym} 2080 0 0 0 {name=l28 lab=coupled}
+C {lab_pin.sym} 2120 -30 0 1 {name=l29 lab=coupled}
+C {lab_pin.sym} 2120 0 0 1 {name=l30 lab=coupled}
+T {pseudo-resistor, wells on own terminals} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M43 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 280 0 1 {name=l31 lab=restore}
+C {lab_pin.sym} -20 250 0 0 {name=l32 lab=vthb}
+C {lab_pin.sym} 20 220 0 1 {name=l33 lab=vthb}
+C {lab_pin.sym} 20 250 0 1 {name=l34 lab=vthb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M44 L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 280 0 1 {name=l35 lab=vthb}
+C {lab_pin.sym} 280 250 0 0 {name=l36 lab=holdb}
+C {lab_pin.sym} 320 220 0 1 {name=l37 lab=coupled}
+C {lab_pin.sym} 320 250 0 1 {name=l38 lab=coupled}
+T {hold short, as in the amplifier} 240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M45 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 280 0 1 {name=l39 lab=holdb}
+C {lab_pin.sym} 580 250 0 0 {name=l40 lab=holdo}
+C {lab_pin.sym} 620 220 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 620 250 0 1 {name=l42 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=M46 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 220 0 1 {name=l43 lab=holdb}
+C {lab_pin.sym} 880 250 0 0 {name=l44 lab=holdo}
+C {lab_pin.sym} 920 280 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 920 250 0 1 {name=l46 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M7 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l47 lab=mir}
+C {lab_pin.sym} 1180 250 0 0 {name=l48 lab=outa}
+C {lab_pin.sym} 1220 280 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 1220 250 0 1 {name=l50 lab=VSS}
+T {half the diode, 67 nA, sets the stage2 slew} 1140 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M8 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l51 lab=stage2}
+C {lab_pin.sym} 1480 250 0 0 {name=l52 lab=outb}
+C {lab_pin.sym} 1520 280 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 1520 250 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 280 0 1 {name=l55 lab=mir}
+C {lab_pin.sym} 1780 250 0 0 {name=l56 lab=mir}
+C {lab_pin.sym} 1820 220 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1820 250 0 1 {name=l58 lab=VDD}
+T {mirror, low leakage} 1740 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 280 0 1 {name=l59 lab=stage2}
+C {lab_pin.sym} 2080 250 0 0 {name=l60 lab=mir}
+C {lab_pin.sym} 2120 220 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 2120 250 0 1 {name=l62 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l63 lab=nor}
+C {lab_pin.sym} -20 500 0 0 {name=l64 lab=holdo}
+C {lab_pin.sym} 20 470 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 20 500 0 1 {name=l66 lab=VDD}
+T {NOR of stage2 and holdo} -60 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 530 0 1 {name=l67 lab=on}
+C {lab_pin.sym} 280 500 0 0 {name=l68 lab=stage2}
+C {lab_pin.sym} 320 470 0 1 {name=l69 lab=nor}
 C {lab_pin.sym} 320 500 0 1 {name=l70 lab=VDD}
-T {inverters} 240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 1 {name=l71 lab=onb}
-C {lab_pin.sym} 580 500 0 0 {name=l72 lab=on}
-C {lab_pin.sym} 620 530 0 1 {name=l73 lab=VSS}
+T {at 18x ico it trips near V(mir)} 240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l71 lab=on}
+C {lab_pin.sym} 580 500 0 0 {name=l72 lab=stage2}
+C {lab_pin.sym} 620 530 0 1 {name=l73 lab=limit}
 C {lab_pin.sym} 620 500 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 530 0 1 {name=l75 lab=DOUT}
-C {lab_pin.sym} 880 500 0 0 {name=l76 lab=onb}
-C {lab_pin.sym} 920 470 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 920 500 0 1 {name=l78 lab=VDD}
-T {drives 0.1 pF} 840 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l79 lab=DOUT}
-C {lab_pin.sym} 1180 500 0 0 {name=l80 lab=onb}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l75 lab=on}
+C {lab_pin.sym} 880 500 0 0 {name=l76 lab=holdo}
+C {lab_pin.sym} 920 530 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 920 500 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M15 L=8 W=18 nf=1 mult=1 ad=5.22 pd=36.58 as=5.22 ps=36.58 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l79 lab=limit}
+C {lab_pin.sym} 1180 500 0 0 {name=l80 lab=ico}
 C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 530 0 1 {name=l83 lab=vtop}
-C {lab_pin.sym} 1480 500 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 1520 470 0 1 {name=l85 lab=id0}
-C {lab_pin.sym} 1520 500 0 1 {name=l86 lab=id0}
-T {DAC steering switches} 1440 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=vtop}
-C {lab_pin.sym} 1780 500 0 0 {name=l88 lab=th0_n}
-C {lab_pin.sym} 1820 470 0 1 {name=l89 lab=id1}
-C {lab_pin.sym} 1820 500 0 1 {name=l90 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 530 0 1 {name=l91 lab=vthb}
-C {lab_pin.sym} 2080 500 0 0 {name=l92 lab=th0_p}
-C {lab_pin.sym} 2120 470 0 1 {name=l93 lab=id1}
-C {lab_pin.sym} 2120 500 0 1 {name=l94 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 780 0 1 {name=l95 lab=vtop}
-C {lab_pin.sym} -20 750 0 0 {name=l96 lab=th1_n}
-C {lab_pin.sym} 20 720 0 1 {name=l97 lab=id2}
-C {lab_pin.sym} 20 750 0 1 {name=l98 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 750 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 780 0 1 {name=l99 lab=vthb}
-C {lab_pin.sym} 280 750 0 0 {name=l100 lab=th1_p}
-C {lab_pin.sym} 320 720 0 1 {name=l101 lab=id2}
-C {lab_pin.sym} 320 750 0 1 {name=l102 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 780 0 1 {name=l103 lab=vtop}
-C {lab_pin.sym} 580 750 0 0 {name=l104 lab=th2_n}
-C {lab_pin.sym} 620 720 0 1 {name=l105 lab=id4}
-C {lab_pin.sym} 620 750 0 1 {name=l106 lab=id4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 780 0 1 {name=l107 lab=vthb}
-C {lab_pin.sym} 880 750 0 0 {name=l108 lab=th2_p}
-C {lab_pin.sym} 920 720 0 1 {name=l109 lab=id4}
-C {lab_pin.sym} 920 750 0 1 {name=l110 lab=id4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 780 0 1 {name=l111 lab=th0_n}
-C {lab_pin.sym} 1180 750 0 0 {name=l112 lab=TH0}
-C {lab_pin.sym} 1220 720 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1220 750 0 1 {name=l114 lab=VDD}
-T {bit inverters} 1140 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 1 {name=l115 lab=th0_n}
-C {lab_pin.sym} 1480 750 0 0 {name=l116 lab=TH0}
-C {lab_pin.sym} 1520 780 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 1520 750 0 1 {name=l118 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 750 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 780 0 1 {name=l119 lab=th0_p}
-C {lab_pin.sym} 1780 750 0 0 {name=l120 lab=th0_n}
-C {lab_pin.sym} 1820 720 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 1820 750 0 1 {name=l122 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 720 0 1 {name=l123 lab=th0_p}
-C {lab_pin.sym} 2080 750 0 0 {name=l124 lab=th0_n}
-C {lab_pin.sym} 2120 780 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 2120 750 0 1 {name=l126 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l127 lab=th1_n}
-C {lab_pin.sym} -20 1000 0 0 {name=l128 lab=TH1}
-C {lab_pin.sym} 20 970 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 20 1000 0 1 {name=l130 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l131 lab=th1_n}
-C {lab_pin.sym} 280 1000 0 0 {name=l132 lab=TH1}
-C {lab_pin.sym} 320 1030 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 320 1000 0 1 {name=l134 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l135 lab=th1_p}
-C {lab_pin.sym} 580 1000 0 0 {name=l136 lab=th1_n}
-C {lab_pin.sym} 620 970 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} 620 1000 0 1 {name=l138 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=l139 lab=th1_p}
-C {lab_pin.sym} 880 1000 0 0 {name=l140 lab=th1_n}
-C {lab_pin.sym} 920 1030 0 1 {name=l141 lab=VSS}
-C {lab_pin.sym} 920 1000 0 1 {name=l142 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 1 {name=l143 lab=th2_n}
-C {lab_pin.sym} 1180 1000 0 0 {name=l144 lab=TH2}
-C {lab_pin.sym} 1220 970 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 1220 1000 0 1 {name=l146 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l147 lab=th2_n}
-C {lab_pin.sym} 1480 1000 0 0 {name=l148 lab=TH2}
-C {lab_pin.sym} 1520 1030 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 1520 1000 0 1 {name=l150 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1030 0 1 {name=l151 lab=th2_p}
-C {lab_pin.sym} 1780 1000 0 0 {name=l152 lab=th2_n}
-C {lab_pin.sym} 1820 970 0 1 {name=l153 lab=VDD}
-C {lab_pin.sym} 1820 1000 0 1 {name=l154 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l155 lab=th2_p}
-C {lab_pin.sym} 2080 1000 0 0 {name=l156 lab=th2_n}
-C {lab_pin.sym} 2120 1030 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 2120 1000 0 1 {name=l158 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1280 0 1 {name=l159 lab=vtop}
-C {lab_pin.sym} -20 1250 0 0 {name=l160 lab=on}
-C {lab_pin.sym} 20 1220 0 1 {name=l161 lab=ihy}
-C {lab_pin.sym} 20 1250 0 1 {name=l162 lab=ihy}
-T {hysteresis steering} -60 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1280 0 1 {name=l163 lab=tap}
-C {lab_pin.sym} 280 1250 0 0 {name=l164 lab=onb}
-C {lab_pin.sym} 320 1220 0 1 {name=l165 lab=ihy}
-C {lab_pin.sym} 320 1250 0 1 {name=l166 lab=ihy}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1250 0 0 {name=R1 W=0.35 L=129.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 1220 0 0 {name=l167 lab=vtop}
-C {lab_pin.sym} 600 1280 0 0 {name=l168 lab=tap}
-C {lab_pin.sym} 580 1250 0 0 {name=l169 lab=VSS}
-T {1.28 MOhm in all, 4 mV per 3.1 nA unit} 540 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1250 0 0 {name=R2 W=0.35 L=43.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1220 0 0 {name=l170 lab=tap}
-C {lab_pin.sym} 900 1280 0 0 {name=l171 lab=vthb}
-C {lab_pin.sym} 880 1250 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1220 0 0 {name=l173 lab=vtop}
-C {lab_pin.sym} 1200 1280 0 0 {name=l174 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 1140 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 0 {name=l175 lab=tap}
-C {lab_pin.sym} 1500 1280 0 0 {name=l176 lab=vthb}
-T {0.1 pF, damps the tap against the steering edges} 1440 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1800 1250 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 1800 1280 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 1800 1220 0 0 {name=l178 lab=vtop}
-T {minimum n+ junctions} 1740 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2100 1250 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 2100 1280 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 2100 1220 0 0 {name=l180 lab=tap}
+T {18x ico, only while stage2 is mid-rail} 1140 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M16 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l83 lab=ico}
+C {lab_pin.sym} 1480 500 0 0 {name=l84 lab=ico}
+C {lab_pin.sym} 1520 530 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 1520 500 0 1 {name=l86 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 470 0 0 {name=l87 lab=ico}
+C {lab_pin.sym} 1800 530 0 0 {name=l88 lab=VSS}
+T {0.5 pF, keeps the holdo edge off the ico line} 1740 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 500 0 0 {name=M17 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 530 0 1 {name=l89 lab=onb}
+C {lab_pin.sym} 2080 500 0 0 {name=l90 lab=on}
+C {lab_pin.sym} 2120 470 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 2120 500 0 1 {name=l92 lab=VDD}
+T {inverters} 2040 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l93 lab=onb}
+C {lab_pin.sym} -20 750 0 0 {name=l94 lab=on}
+C {lab_pin.sym} 20 780 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 20 750 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 780 0 1 {name=l97 lab=DOUT}
+C {lab_pin.sym} 280 750 0 0 {name=l98 lab=onb}
+C {lab_pin.sym} 320 720 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 320 750 0 1 {name=l100 lab=VDD}
+T {drives 0.1 pF} 240 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 720 0 1 {name=l101 lab=DOUT}
+C {lab_pin.sym} 580 750 0 0 {name=l102 lab=onb}
+C {lab_pin.sym} 620 780 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 620 750 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 780 0 1 {name=l105 lab=vtop}
+C {lab_pin.sym} 880 750 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 920 720 0 1 {name=l107 lab=id0}
+C {lab_pin.sym} 920 750 0 1 {name=l108 lab=id0}
+T {DAC steering switches} 840 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 750 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 1 {name=l109 lab=vtop}
+C {lab_pin.sym} 1180 750 0 0 {name=l110 lab=th0_n}
+C {lab_pin.sym} 1220 720 0 1 {name=l111 lab=id1}
+C {lab_pin.sym} 1220 750 0 1 {name=l112 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 750 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 780 0 1 {name=l113 lab=vthb}
+C {lab_pin.sym} 1480 750 0 0 {name=l114 lab=th0_p}
+C {lab_pin.sym} 1520 720 0 1 {name=l115 lab=id1}
+C {lab_pin.sym} 1520 750 0 1 {name=l116 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 750 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 780 0 1 {name=l117 lab=vtop}
+C {lab_pin.sym} 1780 750 0 0 {name=l118 lab=th1_n}
+C {lab_pin.sym} 1820 720 0 1 {name=l119 lab=id2}
+C {lab_pin.sym} 1820 750 0 1 {name=l120 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 750 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 780 0 1 {name=l121 lab=vthb}
+C {lab_pin.sym} 2080 750 0 0 {name=l122 lab=th1_p}
+C {lab_pin.sym} 2120 720 0 1 {name=l123 lab=id2}
+C {lab_pin.sym} 2120 750 0 1 {name=l124 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l125 lab=vtop}
+C {lab_pin.sym} -20 1000 0 0 {name=l126 lab=th2_n}
+C {lab_pin.sym} 20 970 0 1 {name=l127 lab=id4}
+C {lab_pin.sym} 20 1000 0 1 {name=l128 lab=id4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 1 {name=l129 lab=vthb}
+C {lab_pin.sym} 280 1000 0 0 {name=l130 lab=th2_p}
+C {lab_pin.sym} 320 970 0 1 {name=l131 lab=id4}
+C {lab_pin.sym} 320 1000 0 1 {name=l132 lab=id4}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l133 lab=th0_n}
+C {lab_pin.sym} 580 1000 0 0 {name=l134 lab=TH0}
+C {lab_pin.sym} 620 970 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=VDD}
+T {bit inverters} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l137 lab=th0_n}
+C {lab_pin.sym} 880 1000 0 0 {name=l138 lab=TH0}
+C {lab_pin.sym} 920 1030 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 920 1000 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l141 lab=th0_p}
+C {lab_pin.sym} 1180 1000 0 0 {name=l142 lab=th0_n}
+C {lab_pin.sym} 1220 970 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 1220 1000 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l145 lab=th0_p}
+C {lab_pin.sym} 1480 1000 0 0 {name=l146 lab=th0_n}
+C {lab_pin.sym} 1520 1030 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1520 1000 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l149 lab=th1_n}
+C {lab_pin.sym} 1780 1000 0 0 {name=l150 lab=TH1}
+C {lab_pin.sym} 1820 970 0 1 {name=l151 lab=VDD}
+C {lab_pin.sym} 1820 1000 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l153 lab=th1_n}
+C {lab_pin.sym} 2080 1000 0 0 {name=l154 lab=TH1}
+C {lab_pin.sym} 2120 1030 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 2120 1000 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 1 {name=l157 lab=th1_p}
+C {lab_pin.sym} -20 1250 0 0 {name=l158 lab=th1_n}
+C {lab_pin.sym} 20 1220 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 20 1250 0 1 {name=l160 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1220 0 1 {name=l161 lab=th1_p}
+C {lab_pin.sym} 280 1250 0 0 {name=l162 lab=th1_n}
+C {lab_pin.sym} 320 1280 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 320 1250 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1250 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1280 0 1 {name=l165 lab=th2_n}
+C {lab_pin.sym} 580 1250 0 0 {name=l166 lab=TH2}
+C {lab_pin.sym} 620 1220 0 1 {name=l167 lab=VDD}
+C {lab_pin.sym} 620 1250 0 1 {name=l168 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 1 {name=l169 lab=th2_n}
+C {lab_pin.sym} 880 1250 0 0 {name=l170 lab=TH2}
+C {lab_pin.sym} 920 1280 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 920 1250 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1280 0 1 {name=l173 lab=th2_p}
+C {lab_pin.sym} 1180 1250 0 0 {name=l174 lab=th2_n}
+C {lab_pin.sym} 1220 1220 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 1220 1250 0 1 {name=l176 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 1 {name=l177 lab=th2_p}
+C {lab_pin.sym} 1480 1250 0 0 {name=l178 lab=th2_n}
+C {lab_pin.sym} 1520 1280 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1520 1250 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1250 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1280 0 1 {name=l181 lab=vtop}
+C {lab_pin.sym} 1780 1250 0 0 {name=l182 lab=on}
+C {lab_pin.sym} 1820 1220 0 1 {name=l183 lab=ihy}
+C {lab_pin.sym} 1820 1250 0 1 {name=l184 lab=ihy}
+T {hysteresis steering} 1740 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1250 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 1280 0 1 {name=l185 lab=tap}
+C {lab_pin.sym} 2080 1250 0 0 {name=l186 lab=onb}
+C {lab_pin.sym} 2120 1220 0 1 {name=l187 lab=ihy}
+C {lab_pin.sym} 2120 1250 0 1 {name=l188 lab=ihy}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1500 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1470 0 0 {name=l189 lab=vtop}
+C {lab_pin.sym} 0 1530 0 0 {name=l190 lab=tap}
+C {lab_pin.sym} -20 1500 0 0 {name=l191 lab=VSS}
+T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1500 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1470 0 0 {name=l192 lab=tap}
+C {lab_pin.sym} 300 1530 0 0 {name=l193 lab=vthb}
+C {lab_pin.sym} 280 1500 0 0 {name=l194 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1470 0 0 {name=l195 lab=vtop}
+C {lab_pin.sym} 600 1530 0 0 {name=l196 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 540 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1470 0 0 {name=l197 lab=tap}
+C {lab_pin.sym} 900 1530 0 0 {name=l198 lab=vthb}
+T {0.1 pF, damps the tap against the steering edges} 840 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1200 1500 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 1200 1530 0 0 {name=l199 lab=VSS}
+C {lab_pin.sym} 1200 1470 0 0 {name=l200 lab=vtop}
+T {minimum n+ junctions} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1500 1500 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 1500 1530 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 1500 1470 0 0 {name=l202 lab=tap}

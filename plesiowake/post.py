@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import chain, spectra
-from .waves import MeasurementError, logic_edges, read_wrdata, recovery_time, settling_time
+from .waves import MeasurementError, crossings, logic_edges, read_wrdata, recovery_time, settling_time
 
 # BIAS OUTPUTS
 # Port, nominal current at tt in nA (sign dropped), in pw_bias's port order.
@@ -32,6 +32,7 @@ FINAL_WINDOW = 10e-6       # end of a start-up record that gives the final curre
 TRANSIENT_OP = "Transient op started"
 TEST_BB_BAND = 1e-3
 TEST_LEAD = 1e-6           # the level before a TEST edge is the mean over this time
+TEST_DEPARTURE = 0.1       # TEST has left its level once it is this fraction of the supply away
 VBASE_BAND = 1e-3          # vbase drift that marks a collapsed bias during a run
 
 
@@ -282,11 +283,26 @@ def post_trim_step(folder, supply, temperature):
     emit("dout_edges", len(logic_edges(data["x"], data["dout"], supply)))
 
 
-def level_before(time, value, edge):
-    window = (time >= edge - TEST_LEAD) & (time < edge)
-    if not window.any():
-        raise MeasurementError(f"no samples in the {TEST_LEAD * 1e6:g} us before the edge at {edge * 1e6:.3f} us")
-    return float(np.mean(value[window]))
+def departure(time, test, edge, direction, supply):
+    """Last time before a TEST edge's mid-supply crossing at which TEST left its previous level."""
+    level = TEST_DEPARTURE * supply if direction > 0 else (1 - TEST_DEPARTURE) * supply
+    found = [moment for moment, sense in crossings(time, test, level) if sense == direction and moment <= edge]
+    if not found:
+        raise MeasurementError(f"TEST does not leave its level before the edge at {edge * 1e6:.3f} us")
+    return found[-1]
+
+
+def level_before(time, value, start):
+    """Time-weighted mean of value over TEST_LEAD up to start, where TEST begins to move.
+
+    Samples inside the edge itself are left out, because the currents already swing there.
+    """
+    if start - TEST_LEAD < time[0]:
+        raise MeasurementError(f"the record starts less than {TEST_LEAD * 1e6:g} us before the edge at {start * 1e6:.3f} us")
+    inside = (time > start - TEST_LEAD) & (time < start)
+    moments = np.concatenate(([start - TEST_LEAD], time[inside], [start]))
+    samples = np.interp(moments, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(moments)) / (2 * TEST_LEAD))
 
 
 def post_test_step(folder, supply, temperature):
@@ -300,12 +316,13 @@ def post_test_step(folder, supply, temperature):
     emit("dout_edges", len(logic_edges(time, data["dout"], supply)))
 
     # Each edge is judged until TEST_LEAD before the next, where the next one's level is taken.
-    windows = {"rise": (edges[0][0], edges[1][0] - TEST_LEAD), "fall": (edges[1][0], time[-1])}
-    for name, window in windows.items():
+    starts = [departure(time, data["test"], moment, direction, supply) for moment, direction in edges]
+    windows = {"rise": (edges[0][0], starts[1] - TEST_LEAD), "fall": (edges[1][0], time[-1])}
+    for (name, window), start in zip(windows.items(), starts):
         moves, times = {}, {}
         for port in live:
             current = np.abs(data[port])
-            reference = level_before(time, current, window[0])
+            reference = level_before(time, current, start)
             moves[port] = largest_offset(time, current, reference, window) / reference * 100
             times[port] = recovery_time(time, current, reference, SETTLE_BAND * reference, *window)
         worst = max(moves, key=lambda port: abs(moves[port]))
@@ -313,7 +330,7 @@ def post_test_step(folder, supply, temperature):
         print(f"TEST {name}: largest bias move {worst}, last back within {SETTLE_BAND:.0%} {last}")
         emit(f"{name}_bias_pct", moves[worst])
         emit(f"{name}_bias_us", times[last] * 1e6)
-        baseline = level_before(time, data["bb"], window[0])
+        baseline = level_before(time, data["bb"], start)
         emit(f"{name}_bb_mv", largest_offset(time, data["bb"], baseline, window) * 1e3)
         emit(f"{name}_bb_us", recovery_time(time, data["bb"], baseline, TEST_BB_BAND, *window) * 1e6)
 

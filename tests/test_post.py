@@ -579,3 +579,32 @@ def test_check_vbase_band():
         post.check_vbase(np.array([0.47, 0.4711]))
     with pytest.raises(MeasurementError):
         post.check_vbase(np.array([0.47, 0.4689]))
+
+
+def test_level_before_leaves_out_the_edge():
+    time = np.concatenate((np.linspace(0, 2e-6, 201), np.linspace(2.0001e-6, 2.001e-6, 10)))
+    test = np.clip((time - 2e-6) / 1e-9, 0, 1) * 1.8
+    current = np.where(time < 2.0002e-6, 100e-9, 5e-9)     # swings from 20 % of the edge
+    edge = post.logic_edges(time, test, 1.8)[0][0]
+    start = post.departure(time, test, edge, 1, 1.8)
+    assert start == pytest.approx(2e-6 + 0.1e-9, abs=1e-12)
+    assert post.level_before(time, current, start) == pytest.approx(100e-9, rel=1e-6)
+
+
+def test_level_before_weights_by_time():
+    # Dense samples in the last tenth of the window must not outweigh the rest.
+    time = np.concatenate((np.linspace(0, 0.9e-6, 4), np.linspace(0.901e-6, 1e-6, 100), [1.5e-6]))
+    value = np.where(time <= 0.9e-6, 1.0, 3.0)
+    assert post.level_before(time, value, 1e-6) == pytest.approx(1.2, abs=0.01)
+
+
+def test_level_before_needs_a_whole_window():
+    time = np.linspace(0, 2e-6, 21)
+    with pytest.raises(MeasurementError, match="starts less than"):
+        post.level_before(time, np.ones_like(time), 0.5e-6)
+
+
+def test_departure_needs_the_edge_to_start():
+    time = np.linspace(0, 2e-6, 21)
+    with pytest.raises(MeasurementError, match="does not leave its level"):
+        post.departure(time, np.full_like(time, 1.8), 1e-6, 1, 1.8)
