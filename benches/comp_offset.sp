@@ -1,6 +1,6 @@
 * PlesioWake comparator trips: bb ramped slowly through the OTA's output impedance, vthb from its follower
 
-.param th_code=2
+.param th_code=1
 
 * BLOCKS
 * The detector gives vbase and, from its threshold follower, vthb. The amplifier is left out and bb is

@@ -1,6 +1,6 @@
 * TRIM AND TEST PINS
 * Trim pins from the codes and TEST from the deck's test parameter; TESTOUT carries the 20 pF pad load.
-.param th_code=2 gain_code=2
+.param th_code=1 gain_code=2
 vth0 th0 0 {vdd*(th_code-2*floor(th_code/2))}
 vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}

@@ -1,6 +1,6 @@
 * PlesioWake threshold sweep: bb ramped up and back down around vbase at one TH code
 
-.param th_code=2
+.param th_code=1
 
 * BLOCKS
 * As in comp_offset: the detector gives vbase and vthb, and bb is driven from vbase plus a triangle

@@ -21,8 +21,8 @@ PORTS = [
 # from the reference's own finger (N from MN1's 20/5, P from MP1's 5/5) and set by the finger count.
 # name, polarity, fingers, width, length, cascode fingers, width, length, reason
 OUTPUTS = [
-    ("isig", "n", 1, 20, 5, 2, 5, 0.5, "MN1's finger, 100 nA"),
-    ("irep", "n", 1, 20, 5, 2, 5, 0.5, "MN1's finger, as isig"),
+    ("isig", "n", 2, 20, 5, 4, 5, 0.5, "two of MN1's fingers, 200 nA for the detector's bandwidth"),
+    ("irep", "n", 2, 20, 5, 4, 5, 0.5, "as isig"),
     ("ithr", "n", 1, 25.55, 5, 3, 4.27, 0.5, "irep plus 9 DAC units at tt, one wide finger like MN1"),
     ("iocp", "n", 1, 5, 5, 1, 5, 1, "OTA P cascode stack, 25 nA"),
     ("ico", "p", 1, 5.015, 5.25, 1, 3.8, 1, "comparator output stage, 24 nA, L set at tt"),

@@ -21,12 +21,12 @@ def add(model, name, size, pins, note):
 
 
 # FOLLOWERS AND GATE BIAS GENERATOR
-for suffix, gate, source, note in (('S', 'gs', 'vdet', '100 um2, weak inversion at 100 nA'),
-                                    ('R', 'gr', 'vbase', 'matches MS'),
-                                    ('T', 'gt', 'vthb', 'matches MS')):
+for suffix, gate, source, note in (('S', 'gs', 'vdet', '100 um2, 200 nA for a 3 us pole at tt, near moderate inversion'),
+                                    ('R', 'gr', 'vbase', 'matches MS, at 200 nA'),
+                                    ('T', 'gt', 'vthb', 'matches MS, at 100 nA')):
     add('nfet_01v8', f'M{suffix}', FOLLOWER, {'D': 'VDD', 'G': gate, 'S': source, 'B': 'VSS'}, note)
 add('nfet_01v8', 'MG1', FOLLOWER, {'D': 'igen', 'G': 'igen', 'S': 'vmid', 'B': 'VSS'}, 'replica of MS')
-add('nfet_01v8', 'MG2', (10, 4), {'D': 'vmid', 'G': 'vmid', 'S': 'VSS', 'B': 'VSS'}, 'sets vbase near 0.45 V')
+add('nfet_01v8', 'MG2', (10, 4), {'D': 'vmid', 'G': 'vmid', 'S': 'VSS', 'B': 'VSS'}, 'sets vbase near 0.42 V')
 
 # GATE NETWORKS
 for suffix, gate in (('S', 'gs'), ('R', 'gr'), ('T', 'gt')):

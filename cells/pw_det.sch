@@ -18,19 +18,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gs}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdet}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {100 um2, weak inversion at 100 nA} -60 50 0 0 0.2 0.2 {}
+T {100 um2, 200 nA for a 3 us pole at tt, near moderate inversion} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MR L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gr}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vbase}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {matches MS} 240 50 0 0 0.2 0.2 {}
+T {matches MS, at 200 nA} 240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=gt}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vthb}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {matches MS} 540 50 0 0 0.2 0.2 {}
+T {matches MS, at 100 nA} 540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MG1 L=10 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=igen}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=igen}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vmid}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vmid}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {sets vbase near 0.45 V} 1140 50 0 0 0.2 0.2 {}
+T {sets vbase near 0.42 V} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=PAS L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=ms}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=ms}

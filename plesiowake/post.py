@@ -16,7 +16,7 @@ from .waves import MeasurementError, crossings, logic_edges, read_wrdata, recove
 
 # BIAS OUTPUTS
 # Port, nominal current at tt in nA (sign dropped), in pw_bias's port order.
-BIAS = [("isig", 100), ("irep", 100), ("ithr", 125), ("iocp", 25), ("ico", 25), ("igen", 100), ("iota", 400),
+BIAS = [("isig", 200), ("irep", 200), ("ithr", 125), ("iocp", 25), ("ico", 25), ("igen", 100), ("iota", 400),
         ("iocn", 25), ("ict", 400), ("id0", 3), ("id1", 3), ("id2", 6), ("id4", 12), ("ihy", 3), ("ibt", 1000), ("ibo", 1500)]
 BUFFER = ("ibt", "ibo")
 BAND = (0.5, 2.0)          # a live bias lies within this factor of nominal at every corner

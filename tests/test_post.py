@@ -19,7 +19,7 @@ def write_bias(folder, scale=1.0, buffer_on=False, skip=None):
 def test_bias_nominal_passes(tmp_path, capsys):
     write_bias(tmp_path)
     post.check_bias(post.read_bias_op(tmp_path), test_on=False)
-    assert "bias isig 100 nA" in capsys.readouterr().out
+    assert "bias isig 200 nA" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("scale", [0.01, 3.0])
