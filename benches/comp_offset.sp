@@ -26,8 +26,8 @@ vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
 * Up from vbase to 45 mV above it and down to 15 mV below, 10 uV/us, slow against the comparator's
-* delay. The comparator's input is AC coupled and rests at vthb, so the trips are read from bb's level at
-* the operating point, which the ramp starts at.
+* delay. The comparator's input is AC coupled and rests at vthb, and its high-pass moves it away from
+* bb over the sweep, so the trips are read at the coupled gate against vthb.
 vramp ramp 0 pwl(0 0 100u 0 4.6m 45m 10.6m -15m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
@@ -37,12 +37,12 @@ cbb bb 0 150f
 * 20 us as the comparator switched at sf (code 010), a numerical excursion that 1 us steps do not show.
 * The post fails any run in which vbase moves, which is how a bias that left its operating point shows.
 .control
-save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
+save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp) v(xcomp.coupled)
 op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
 tran 1u 10.6m 0 1u
-wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
+wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end

@@ -26,8 +26,8 @@ vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
 * Up from vbase to 70 mV above it and down to 10 mV below at 20 uV/us, which covers the top code at
-* ss_hot and keeps the delay's share of each trip under 0.1 mV. The ramp starts at the operating point,
-* where the AC-coupled comparator input rests at vthb.
+* ss_hot and keeps the delay's share of each trip under 0.1 mV. The trips are read at the AC-coupled
+* comparator input against vthb, as in comp_offset.
 vramp ramp 0 pwl(0 0 50u 0 3.55m 70m 7.55m -10m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
@@ -37,12 +37,12 @@ cbb bb 0 150f
 * 20 us as the comparator switched at sf (code 010), a numerical excursion that 1 us steps do not show.
 * The post fails any run in which vbase moves, which is how a bias that left its operating point shows.
 .control
-save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp)
+save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp) v(xcomp.coupled)
 op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
 tran 1u 7.55m 0 1u
-wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp)
+wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end

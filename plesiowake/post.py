@@ -388,13 +388,15 @@ def trips(time, dout, input_level, supply):
 def read_sweep(folder, supply):
     """Printed threshold, both trips and the largest departure of bb from its drive, from a trip sweep.
 
-    vbase carries no signal in these benches, so a drift of more than VBASE_BAND means the bias
-    collapsed during the run and the trips are false.
+    The trips are read at the comparator's own input, the coupled gate against vthb, because the input
+    coupling's high-pass moves the gate away from bb over a slow sweep. vbase carries no signal in these
+    benches, so a drift of more than VBASE_BAND means the bias collapsed during the run and the trips
+    are false.
     """
     printed = read_printed(Path(folder) / "comp_op.txt", ["threshold_mv", "follower_mv"])
-    data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp"])
+    data = read_wrdata(Path(folder) / "comp.dat", ["dout", "bb", "vbase", "ramp", "coupled", "vthb"])
     check_vbase(data["vbase"])
-    rise, fall = trips(data["x"], data["dout"], (data["bb"] - data["vbase"]) * 1e3, supply)
+    rise, fall = trips(data["x"], data["dout"], (data["coupled"] - data["vthb"]) * 1e3, supply)
     kick = float(np.max(np.abs(data["bb"] - data["vbase"] - data["ramp"]))) * 1e3
     return printed, rise, fall, kick
 

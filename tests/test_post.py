@@ -115,8 +115,11 @@ def write_sweep(folder, rise, fall, threshold=16.0, kicks=(0.0, 0.0), vbase_step
     dout = np.where((level > rise) | ((time > 4e-3) & (level > fall)), 1.8, 0.0)
     vbase = np.where(time > 6e-3, 0.45 + vbase_step, 0.45)
     departure = kicks[0] * pulse(time, 1e-3, 1.003e-3) / 1.8 + kicks[1] * pulse(time, 7e-3, 7.003e-3) / 1.8
-    bb = vbase + (level + departure) * 1e-3
-    write_columns(folder / "comp.dat", time, [dout, bb, vbase, level * 1e-3])
+    # bb rests 3 mV above vbase, which the coupled gate does not see
+    bb = vbase + (level + 3.0 + departure) * 1e-3
+    vthb = np.full_like(time, 0.46)
+    coupled = vthb + level * 1e-3
+    write_columns(folder / "comp.dat", time, [dout, bb, vbase, (level + 3.0) * 1e-3, coupled, vthb])
 
 
 def figures(out):
