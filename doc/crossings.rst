@@ -222,3 +222,86 @@ and then once by hand with fixed 1 us steps.
   ``bb - vbase`` after power-up is within 0.47 mV, except sf_typ at -163 mV, where the 1 ms ramp also
   never settled (1100 us, the record length). DOUT pulses in one to three of the starts at every
   crossing, as in ``powerup_quiet``.
+
+Run D
+-----
+
+Run D looks into the two cases that run C left open. It ran on commit 0cbd0f4 with the extracted pw_bias,
+one bench and corner at a time, with ``signoff sim benches/crossings.toml BENCH --corner CORNER
+--samples 0 -j 1`` for the crossings and ``signoff sim signoff/plesiowake.toml startup --corner CORNER
+-j 1`` for the sign-off corners. Nodes that the decks do not write were read from copies of the run
+decks with extra ``wrdata`` lines, run by hand with the same models and options. Neither case is a fault
+of the bias core, and pw_bias was not changed.
+
+- ``startup`` at ff_passive_high_cold reads 95.6 us again. Every current except ``ico`` is within 2 % of
+  its final value from 39.2 us, after the fall of ``hold`` at 38.7 us. ``ico`` leaves its band once, for
+  about 2 ns, when ``holdo`` falls at 95.6 us, and reads 2.06 % high. The falling ``holdo`` pulls the
+  comparator's ``on`` and ``limit`` nodes 1.8 mV below VSS through M14, and the 18 by 8 um gate of M15,
+  which sits on ``ico``, carries 0.37 mV of that step onto ``ico`` within about 10 ns. The extracted
+  wiring on the ``ico`` pin of pw_bias (5.3 fF) and the cascode's drain then carry about 0.42 nA of
+  displacement current through the probe, against 19.1 nA of bias at this corner. The same kick is
+  0.85 % at tt, 0.52 % at ss_cold, 0.34 % at ss_hot and 1.24 % at ff_hot. Since ``holdo`` falls after
+  50 us at every corner, a kick above 2 % there always fails ``bias_startup``. The repair belongs to
+  pw_comp's output stage, which is being reworked (see the pw_bias failure notes for a tested option).
+- ``startup`` at sf_typ: ``bb - vbase`` is -163.3 mV at the end of the 10 us ramp's record, and
+  ``holdo`` is not the cause. While ``hold`` is high, the detector's gate nodes ``gs``, ``gr`` and ``gt``
+  are precharged towards ``igen`` (1.009 V) through the PH switches. At sf_typ they rise at a steady
+  29 mV/us, about 0.14 uA into each 4.7 pF, and ``hold`` falls at 31.7 us with them at 0.757 V. After
+  that only the pseudo-resistors charge them, so ``vbase`` stays at 0.234 V where about 0.45 V is
+  designed. The off start and the 1 ms start end with ``vbase`` at 0.211 V and 1 mV. With ``vbase`` that
+  low, the amplifier's lvt hold switches (gates at VSS) barely conduct. During the hold ``xn`` stays
+  0.2 V above ``bb`` and ``xp`` 6 mV above ``vbase``, so the input capacitors keep a wrong charge when
+  ``holdo`` falls at 74.4 us, and ``bb`` settles at 71 mV. The condition to meet is that ``hold`` must
+  not fall before ``gs``, ``gr`` and ``gt`` have reached ``igen``. This is left to the change of the hold
+  generator.
+- ``test_step`` at ff_passive_high_cold is a fault of the post, not of the circuit. The post takes the
+  level before each TEST edge as the plain mean of the samples in the microsecond before the edge's
+  mid-supply crossing. The 1 ns edge starts 0.5 ns before that crossing, and 5 of the 51 samples in
+  the window fall inside it, where the edge moves the bias currents by up to 95 %. This sets the level
+  of ``iocn`` before the rise 2.04 % low, so the settled ``iocn`` reads 2.08 % off at 269 us and the
+  post stops. A scratch copy of the post with a time-weighted mean that ends where the edge starts
+  gives 6.35 us (rise) and 6.13 us (fall) for the bias currents and 1.66 and 0.58 us for ``bb`` from
+  the same record. At tt the plain mean shifts the levels by up to 0.47 %, and the bias figures read
+  5.51 and 5.27 us against 5.25 and 5.26 us with the time-weighted mean. The repair belongs in
+  ``level_before`` of ``plesiowake/post.py``, which this run did not change.
+
+Figures of run D (extracted pw_bias, one corner per run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - ``settle_us`` (us)
+     - ``hold`` and ``holdo`` fall (us)
+     - Largest bias move at the ``holdo`` fall (%)
+     - ``powerup_bb_mv``
+   * - ``startup``, ff_passive_high_cold
+     - 95.6
+     - 38.7, 95.6
+     - 2.06 (``ico``)
+     - 0.060
+   * - ``startup``, sf_typ
+     - 32.2
+     - 31.7, 74.4
+     - 0.95 (``ihy``)
+     - -163.3
+   * - ``startup``, tt
+     - 31.3
+     - 31.0, 69.9
+     - 0.85 (``ico``)
+     - 0.096
+   * - ``startup``, ss_cold
+     - 37.0
+     - 28.7, 63.2
+     - 0.55 (``ihy``)
+     - 0.287
+   * - ``startup``, ss_hot
+     - 38.4
+     - 38.1, 89.0
+     - 0.39 (``ihy``)
+     - 0.043
+   * - ``startup``, ff_hot
+     - 26.5
+     - 26.1, 59.2
+     - 1.27 (``ihy``)
+     - -0.076

@@ -294,3 +294,21 @@ from the extraction, since every homotopy failed without them.
 
 With the retuned fingers and the new extraction, the chain bench at tt decodes with no bit errors and
 a 22.8 us eye (``signoff sim ... chain --corner tt``). It was not run at the other corners.
+
+Holdo edge on ico at ff with high passives
+------------------------------------------
+
+``startup`` at the crossing ff_passive_high_cold (ff, 1.98 V, 0 °C, high resistors and capacitors) read
+95.6 us against the 50 us of ``bias_startup``, with every current but ``ico`` settled at 39.2 us. The
+fall of ``holdo`` at 95.6 us moved ``ico`` 2.06 % for about 2 ns. In pw_comp the edge pulls ``on`` and
+``limit`` 1.8 mV below VSS through M14, and the gate of M15, on ``ico``, passes 0.37 mV of it to ``ico``
+within about 10 ns. The ``ico`` pin of the extracted pw_bias carries 5.3 fF of wiring plus the drain of
+its cascode, and their displacement current (0.42 nA) flows through the output probe. The reference,
+the cascode lines and ``xico`` moved by less than 0.06 mV. The same kick is 1.24 % at ff_hot and 0.85 %
+at tt (``signoff sim ... startup``, one corner at a time, extracted).
+
+Nothing in the bias core was changed, because the step comes from the load. In a scratch copy of the
+ff_passive_high_cold deck (10 us ramp only, extracted pw_bias) with pw_comp's C3 at 1 pF (22.6 um
+side) instead of 0.5 pF, the kick on ``ico`` fell to 1.33 %, the largest one at the ``holdo`` fall was
+1.67 % on ``ihy``, and ``settle_us`` read 39.3 us. That option is left to the rework of pw_comp's output
+stage.
