@@ -33,8 +33,9 @@ bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
 
-* Fixed 1 us steps. With steps of up to 2 us set by the truncation error, vbase dipped by 44 mV for
-* 20 us as the comparator switched at sf (code 010), a numerical excursion that 1 us steps do not show.
+* Fixed 0.5 us steps. As the comparator switched, vbase dipped by 60 mV for one step at tt (code 001)
+* with 1 us steps, and by 44 mV for 20 us at sf (code 010) with steps of up to 2 us. Both are numerical
+* excursions: the first is gone with 0.25 us steps and the second with 1 us steps.
 * The post fails any run in which vbase moves, which is how a bias that left its operating point shows.
 .control
 save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp) v(xcomp.coupled)
@@ -42,7 +43,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 1u 7.55m 0 1u
+tran 0.5u 7.55m 0 0.5u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end

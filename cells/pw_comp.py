@@ -22,8 +22,8 @@ SIZES = dict(
     coupling=54,           # MIM side
     pseudo=(0.42, 4),      # coupling pseudo-resistor halves
     rest=(0.42, 20),       # rest device
-    rest_diode=(16, 0.5),
-    rest_sink=(0.42, 20),
+    rest_diode=(40, 0.5),
+    rest_sink=(0.42, 8),
 )
 
 
@@ -44,7 +44,7 @@ def devices(size):
     # the threshold follower's offset against vbase leave the comparison. A pseudo-resistor alone leaves the
     # corner anywhere from millihertz to microhertz, and any junction on the gate then sets its level, so
     # every device on `coupled` sits in one well tied to vthb. M47 sets the rest at about 10 GOhm (60 ms
-    # with C4) from 2.7 pA, a 1:1500 copy of the M48 diode that carries an ico copy. The hold shorts it at
+    # with C4) from 2.7 pA, a 1:3800 copy of the M48 diode that carries an ico copy. The hold shorts it at
     # power-up.
     out += [cap("C4", "coupled", "bb", size["coupling"], size["coupling"], "6 pF, the pair's gate takes 3 % of the swing"),
             mos("M42", "pfet_01v8", "restore", "coupled", "coupled", "vthb", *size["pseudo"], "pseudo-resistor for large steps"),
@@ -53,8 +53,8 @@ def devices(size):
             mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 1),
             mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 1),
             mos("M47", "pfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "2.7 pA, about 10 GOhm near zero"),
-            mos("M48", "pfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"], "1500 times M47"),
-            mos("M49", "nfet_01v8", "rest", "ico", "VSS", "VSS", *size["rest_sink"], "ico / 6")]
+            mos("M48", "pfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"], "3800 times M47"),
+            mos("M49", "nfet_01v8", "rest", "ico", "VSS", "VSS", *size["rest_sink"], "ico / 2.4, also what lets the operating point converge at ss_cold")]
 
     # SECOND STAGE
     out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "half the diode, 67 nA, sets the stage2 slew"),

@@ -91,18 +91,18 @@ C {lab_pin.sym} 1180 250 0 0 {name=l48 lab=rest}
 C {lab_pin.sym} 1220 220 0 1 {name=l49 lab=vthb}
 C {lab_pin.sym} 1220 250 0 1 {name=l50 lab=vthb}
 T {2.7 pA, about 10 GOhm near zero} 1140 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=M48 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=M48 L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 280 0 1 {name=l51 lab=rest}
 C {lab_pin.sym} 1480 250 0 0 {name=l52 lab=rest}
 C {lab_pin.sym} 1520 220 0 1 {name=l53 lab=vthb}
 C {lab_pin.sym} 1520 250 0 1 {name=l54 lab=vthb}
-T {1500 times M47} 1440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M49 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3800 times M47} 1440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M49 L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l55 lab=rest}
 C {lab_pin.sym} 1780 250 0 0 {name=l56 lab=ico}
 C {lab_pin.sym} 1820 280 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1820 250 0 1 {name=l58 lab=VSS}
-T {ico / 6} 1740 300 0 0 0.2 0.2 {}
+T {ico / 2.4, also what lets the operating point converge at ss_cold} 1740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=M7 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 220 0 1 {name=l59 lab=mir}
 C {lab_pin.sym} 2080 250 0 0 {name=l60 lab=outa}
