@@ -73,9 +73,17 @@ pw_bias, the other blocks from the schematic):
   the design review, the falling trip less 3 sigma of comparator and amplifier offset would sit only
   about 0.5 mV above the baseline at code 001, and that was not run under mismatch.
 
-The row stays pending. The fixes in view are a threshold that follows the detector's gain over
-temperature instead of U_T, or more amplifier and detector bandwidth from the 1.6 uA left in the supply
-budget.
+- With the detector's signal and replica followers at 200 nA instead of 100 nA, the tail of ``vdet``
+  after a mark is shorter (at ss_cold DOUT fell 13.4 us after the carrier stopped against 17.8 us, in a
+  hand run with ideal extra sinks), and the rising trip can come down one code. At code 001 the eye from
+  the settled baseline is 34.6 us at ss_hot and 37.4 us at ff_hot, and from idle 32.4 us at ss_cold and
+  37.3 us at tt (``signoff sim ... decision --at th_code=1`` at commit f26584d, extracted pw_bias, the
+  other blocks from the schematic). Code 010 stays short at ss_hot (24.3 us), because the larger current
+  costs about 9 % of the swing. The nominal code is now 001.
+
+The limit that remains is the trade between the two starts. A lower rising trip shortens the climb of a
+mark from the settled baseline, and a lower falling trip lengthens the fall after a mark from idle, so
+only more bandwidth widens both eyes at once.
 
 DOUT pulses during power-up
 ---------------------------
@@ -135,8 +143,25 @@ because with both holds closed from time zero its operating point fell back to a
 holds now close 10 ns into the run at the operating point's own values, and all 30 samples give values.
 
 Both failures come from the amplifier's offset at ``bb``, which the comparison against ``vthb`` keeps.
-Referring the comparator to a slow copy of ``bb`` instead would remove it, and is the next change in
-view (design review cases 19 and 21).
+
+- With the comparator's input AC coupled (6 pF from ``bb`` to the pair's gate, which rests at ``vthb``)
+  the amplifier's and the threshold follower's offsets leave the comparison. At code 010 all 30 samples
+  from idle at ss_cold decoded (eyes 27.5 to 34.8 us), but 6 of 30 from the settled baseline at ff_hot
+  read no mark (commit f7130be with the threshold resistor scaled for the coupling's 3 % loss). There a
+  mark peaks about 20 mV above the rest while the rising trip is 17.1 mV, and in the failing samples the
+  comparator's own offset (sigma 1.9 mV at ff_hot, 30 ``comp_offset`` samples) takes the rest. A hand
+  run of sample 6 showed the pair balanced at 19.6 mV on its gate against a 17.1 mV threshold.
+- With the faster detector and the nominal code 001 as well (commit f26584d), all 30 samples decode
+  from idle at ss_cold (eyes 28.1 to 34.9 us) and all 30 from the settled baseline at ff_hot (eyes 32.9
+  to 39.8 us), ``signoff sim ... decision --samples 30`` at each corner.
+
+A fresh review of the coupling found that the pair's gate had n-wells on it, whose leakage to the
+substrate the pfet model leaves out (35 fA at 70 C, enough to move the gate 12 to 24 mV through a
+pseudo-resistor), and that a pseudo-resistor alone leaves the rest anywhere from millihertz to
+microhertz. Every device on the gate now sits in a well tied to ``vthb``, and a biased rest device sets
+the corner (60 ms at ff_hot, 290 ms at tt, from a 5 mV step in a hand run). Its bias branch first had a
+20 um sink, with which the operating point failed at ss_cold in every ``th_sweep`` run. A sink of
+8 um length converges (design review cases 26 to 28).
 
 Time steps that moved the eye
 -----------------------------
