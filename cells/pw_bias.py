@@ -63,6 +63,14 @@ def delay(letter, source, node, capacitor, side, resets, stages, notes):
     return out
 
 
+def stack(name, top, gate, count, note):
+    """`count` 1/16 PMOS fingers in series from VDD to top, every gate on gate (NAME_0 at VDD)."""
+    nodes = ["VDD"] + [f"{top}_{index}" for index in range(1, count)] + [top]
+    return [mos(f"{name}_{index}", "pfet_01v8", nodes[index + 1], gate, nodes[index], "VDD", 1, 16,
+                note if index == 0 else "")
+            for index in range(count)]
+
+
 def segments(name, plus, minus, count, length, note):
     """A res_xhigh_po_0p35 split into equal series segments, one per drawn strip."""
     nodes = [plus] + [f"{name.lower()}_{index}" for index in range(1, count)] + [minus]
@@ -156,19 +164,43 @@ def devices():
     out.append(mos("MSUP", nfet, "pg", "pkick", "VSS", "VSS", 0.42, 1, "kicks P gate line down"))
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
+    # SUPPLY CHECK
+    # The amplifier regulates only once its P cascode stack (M16 and M17 of pw_ota, two 1/8 devices in
+    # series on 25 nA) leaves room for the iocp output below it, which is the deepest headroom need in the
+    # receiver. A replica of that stack at three times its density carries a cascoded copy of the N line,
+    # and a copy of the replica pulls ready up against half that current. Both hold delays stay reset
+    # until ready rises, so they cannot run out while the supply is still too low for the amplifier.
+    # The twelve long gates hold about 1.6 pF on replica, which the ramp lifts towards VDD and 12 nA
+    # would take 60 us to pull down. The P kick pulls it low, and the replica then settles from below
+    # on its own current, which is large there.
+    out += stack("MAD", "replica", "replica", 6, "six 1/16 in series, 3x pw_ota M16/M17 density")
+    out += [mos("MAN", nfet, "replica_sink", "ng", "VSS", "VSS", 5, 10, "as MQN, 12 nA"),
+            mos("MANC", nfet, "replica", "vcn", "replica_sink", "VSS", 2.5, CASCODE),
+            mos("MAK", nfet, "replica", "pkick", "VSS", "VSS", 0.42, 1, "kick, replica from below")]
+    out += stack("MAM", "ready", "replica", 6, "copy of the replica")
+    out += [mos("MAL", nfet, "ready", "ng", "VSS", "VSS", 5, 20, "half of MAN"),
+            mos("MAIP", pfet, "readyb", "ready", "VDD", "VDD", 0.42, 1, "ready inverter"),
+            mos("MAIN", nfet, "readyb", "ready", "VSS", "VSS", 0.42, 1)]
+
     # HOLD
     # The drawn charge and ocharge nodes carry about 50 fF of wiring and coupling each, so both MIMs are
     # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
-    out += delay("H", "hc", "charge", "CH", 5.7, (("MHR", "sense"), ("MHQ", "pkick")), ("h1", "h2", "hold"),
-                 ("about 4 nA, hold falls near 30 us at tt", "reset while kicking",
+    out += delay("H", "hc", "charge", "CH", 5.7,
+                 (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb")), ("h1", "h2", "hold"),
+                 ("about 4 nA, hold falls near 30 us at tt", "reset while kicking or short of supply",
                   "hold delay, 69 fF plus wiring, falls before 50 us at ss_hot"))
 
     # AMPLIFIER HOLD
     # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
     # its release reaches bb times 31.6. The second delay starts when hold falls.
-    out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"),), ("o1", "o2", "holdo"),
-                 ("same charging current as MHP", "reset while hold is high",
+    out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"), ("MOG", "readyb")), ("o1", "o2", "holdo"),
+                 ("same charging current as MHP", "reset while hold is high or short of supply",
                   "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
+
+    # With uic every node starts at 0 V and below about 0.9 V the inverters cannot drive, so o1 and holdo
+    # are lifted with VDD by MIMs to start in the held state. Each MIM is about twice the rest of its node.
+    out += [cap("CO1", "o1", "VDD", 4.5, 4.5, "40 fF against o1's 25 fF to VSS"),
+            cap("CHO", "holdo", "VDD", 7, 7, "0.1 pF against holdo's 60 fF of wire and gates")]
 
     # MIRROR ARRAY
     # A DAC unit is two fingers in series, both on the gate line, and its count is the number of units.

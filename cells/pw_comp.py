@@ -43,6 +43,7 @@ def devices(size):
     # OUTPUT STAGE
     # The first gate is a NOR with holdo, so DOUT stays low until the amplifier is released. Only the
     # stage2 side of its pull-down is limited, because ico is not yet flowing early in the supply ramp.
+    # From every node at 0 V, onb must start high before its inverter can drive, or DOUT rises at once.
     out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 1, 0.5, "NOR of stage2 and holdo"),
             mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 1,
                 "at 18x ico it trips near V(mir)"),
@@ -55,7 +56,8 @@ def devices(size):
             mos("M17", "pfet_01v8", "onb", "on", "VDD", "VDD", 0.42, 0.5, "inverters"),
             mos("M18", "nfet_01v8", "onb", "on", "VSS", "VSS", 0.42, 0.5),
             mos("M19", "pfet_01v8", "DOUT", "onb", "VDD", "VDD", 1, 0.5, "drives 0.1 pF"),
-            mos("M20", "nfet_01v8", "DOUT", "onb", "VSS", "VSS", 1, 0.5)]
+            mos("M20", "nfet_01v8", "DOUT", "onb", "VSS", "VSS", 1, 0.5),
+            cap("C4", "onb", "VDD", 4, 4, "lifts onb with VDD, so DOUT starts low")]
 
     # THRESHOLD DAC
     # Each unit flows into vtop or straight into vthb, so vthb always takes the full scale.

@@ -135,135 +135,139 @@ C {lab_pin.sym} 1220 470 0 1 {name=l79 lab=DOUT}
 C {lab_pin.sym} 1180 500 0 0 {name=l80 lab=onb}
 C {lab_pin.sym} 1220 530 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 530 0 1 {name=l83 lab=vtop}
-C {lab_pin.sym} 1480 500 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 1520 470 0 1 {name=l85 lab=id0}
-C {lab_pin.sym} 1520 500 0 1 {name=l86 lab=id0}
-T {DAC steering switches} 1440 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=vtop}
-C {lab_pin.sym} 1780 500 0 0 {name=l88 lab=th0_n}
-C {lab_pin.sym} 1820 470 0 1 {name=l89 lab=id1}
-C {lab_pin.sym} 1820 500 0 1 {name=l90 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 530 0 1 {name=l91 lab=vthb}
-C {lab_pin.sym} 2080 500 0 0 {name=l92 lab=th0_p}
-C {lab_pin.sym} 2120 470 0 1 {name=l93 lab=id1}
-C {lab_pin.sym} 2120 500 0 1 {name=l94 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 780 0 1 {name=l95 lab=vtop}
-C {lab_pin.sym} -20 750 0 0 {name=l96 lab=th1_n}
-C {lab_pin.sym} 20 720 0 1 {name=l97 lab=id2}
-C {lab_pin.sym} 20 750 0 1 {name=l98 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 750 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 780 0 1 {name=l99 lab=vthb}
-C {lab_pin.sym} 280 750 0 0 {name=l100 lab=th1_p}
-C {lab_pin.sym} 320 720 0 1 {name=l101 lab=id2}
-C {lab_pin.sym} 320 750 0 1 {name=l102 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 780 0 1 {name=l103 lab=vtop}
-C {lab_pin.sym} 580 750 0 0 {name=l104 lab=th2_n}
-C {lab_pin.sym} 620 720 0 1 {name=l105 lab=id4}
-C {lab_pin.sym} 620 750 0 1 {name=l106 lab=id4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 780 0 1 {name=l107 lab=vthb}
-C {lab_pin.sym} 880 750 0 0 {name=l108 lab=th2_p}
-C {lab_pin.sym} 920 720 0 1 {name=l109 lab=id4}
-C {lab_pin.sym} 920 750 0 1 {name=l110 lab=id4}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 780 0 1 {name=l111 lab=th0_n}
-C {lab_pin.sym} 1180 750 0 0 {name=l112 lab=TH0}
-C {lab_pin.sym} 1220 720 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1220 750 0 1 {name=l114 lab=VDD}
-T {bit inverters} 1140 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 1 {name=l115 lab=th0_n}
-C {lab_pin.sym} 1480 750 0 0 {name=l116 lab=TH0}
-C {lab_pin.sym} 1520 780 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 1520 750 0 1 {name=l118 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 750 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 780 0 1 {name=l119 lab=th0_p}
-C {lab_pin.sym} 1780 750 0 0 {name=l120 lab=th0_n}
-C {lab_pin.sym} 1820 720 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 1820 750 0 1 {name=l122 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 720 0 1 {name=l123 lab=th0_p}
-C {lab_pin.sym} 2080 750 0 0 {name=l124 lab=th0_n}
-C {lab_pin.sym} 2120 780 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 2120 750 0 1 {name=l126 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l127 lab=th1_n}
-C {lab_pin.sym} -20 1000 0 0 {name=l128 lab=TH1}
-C {lab_pin.sym} 20 970 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 20 1000 0 1 {name=l130 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l131 lab=th1_n}
-C {lab_pin.sym} 280 1000 0 0 {name=l132 lab=TH1}
-C {lab_pin.sym} 320 1030 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 320 1000 0 1 {name=l134 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l135 lab=th1_p}
-C {lab_pin.sym} 580 1000 0 0 {name=l136 lab=th1_n}
-C {lab_pin.sym} 620 970 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} 620 1000 0 1 {name=l138 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=l139 lab=th1_p}
-C {lab_pin.sym} 880 1000 0 0 {name=l140 lab=th1_n}
-C {lab_pin.sym} 920 1030 0 1 {name=l141 lab=VSS}
-C {lab_pin.sym} 920 1000 0 1 {name=l142 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 1 {name=l143 lab=th2_n}
-C {lab_pin.sym} 1180 1000 0 0 {name=l144 lab=TH2}
-C {lab_pin.sym} 1220 970 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 1220 1000 0 1 {name=l146 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l147 lab=th2_n}
-C {lab_pin.sym} 1480 1000 0 0 {name=l148 lab=TH2}
-C {lab_pin.sym} 1520 1030 0 1 {name=l149 lab=VSS}
-C {lab_pin.sym} 1520 1000 0 1 {name=l150 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1030 0 1 {name=l151 lab=th2_p}
-C {lab_pin.sym} 1780 1000 0 0 {name=l152 lab=th2_n}
-C {lab_pin.sym} 1820 970 0 1 {name=l153 lab=VDD}
-C {lab_pin.sym} 1820 1000 0 1 {name=l154 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l155 lab=th2_p}
-C {lab_pin.sym} 2080 1000 0 0 {name=l156 lab=th2_n}
-C {lab_pin.sym} 2120 1030 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 2120 1000 0 1 {name=l158 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1280 0 1 {name=l159 lab=vtop}
-C {lab_pin.sym} -20 1250 0 0 {name=l160 lab=on}
-C {lab_pin.sym} 20 1220 0 1 {name=l161 lab=ihy}
-C {lab_pin.sym} 20 1250 0 1 {name=l162 lab=ihy}
-T {hysteresis steering} -60 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1280 0 1 {name=l163 lab=tap}
-C {lab_pin.sym} 280 1250 0 0 {name=l164 lab=onb}
-C {lab_pin.sym} 320 1220 0 1 {name=l165 lab=ihy}
-C {lab_pin.sym} 320 1250 0 1 {name=l166 lab=ihy}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1250 0 0 {name=R1 W=0.35 L=129.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 1220 0 0 {name=l167 lab=vtop}
-C {lab_pin.sym} 600 1280 0 0 {name=l168 lab=tap}
-C {lab_pin.sym} 580 1250 0 0 {name=l169 lab=VSS}
-T {1.28 MOhm in all, 4 mV per 3.1 nA unit} 540 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1250 0 0 {name=R2 W=0.35 L=43.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1220 0 0 {name=l170 lab=tap}
-C {lab_pin.sym} 900 1280 0 0 {name=l171 lab=vthb}
-C {lab_pin.sym} 880 1250 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1220 0 0 {name=l173 lab=vtop}
-C {lab_pin.sym} 1200 1280 0 0 {name=l174 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 1140 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 0 {name=l175 lab=tap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=C4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 470 0 0 {name=l83 lab=onb}
+C {lab_pin.sym} 1500 530 0 0 {name=l84 lab=VDD}
+T {lifts onb with VDD, so DOUT starts low} 1440 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 530 0 1 {name=l85 lab=vtop}
+C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 1820 470 0 1 {name=l87 lab=id0}
+C {lab_pin.sym} 1820 500 0 1 {name=l88 lab=id0}
+T {DAC steering switches} 1740 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 530 0 1 {name=l89 lab=vtop}
+C {lab_pin.sym} 2080 500 0 0 {name=l90 lab=th0_n}
+C {lab_pin.sym} 2120 470 0 1 {name=l91 lab=id1}
+C {lab_pin.sym} 2120 500 0 1 {name=l92 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 780 0 1 {name=l93 lab=vthb}
+C {lab_pin.sym} -20 750 0 0 {name=l94 lab=th0_p}
+C {lab_pin.sym} 20 720 0 1 {name=l95 lab=id1}
+C {lab_pin.sym} 20 750 0 1 {name=l96 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 750 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 780 0 1 {name=l97 lab=vtop}
+C {lab_pin.sym} 280 750 0 0 {name=l98 lab=th1_n}
+C {lab_pin.sym} 320 720 0 1 {name=l99 lab=id2}
+C {lab_pin.sym} 320 750 0 1 {name=l100 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 780 0 1 {name=l101 lab=vthb}
+C {lab_pin.sym} 580 750 0 0 {name=l102 lab=th1_p}
+C {lab_pin.sym} 620 720 0 1 {name=l103 lab=id2}
+C {lab_pin.sym} 620 750 0 1 {name=l104 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 780 0 1 {name=l105 lab=vtop}
+C {lab_pin.sym} 880 750 0 0 {name=l106 lab=th2_n}
+C {lab_pin.sym} 920 720 0 1 {name=l107 lab=id4}
+C {lab_pin.sym} 920 750 0 1 {name=l108 lab=id4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 750 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 1 {name=l109 lab=vthb}
+C {lab_pin.sym} 1180 750 0 0 {name=l110 lab=th2_p}
+C {lab_pin.sym} 1220 720 0 1 {name=l111 lab=id4}
+C {lab_pin.sym} 1220 750 0 1 {name=l112 lab=id4}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 780 0 1 {name=l113 lab=th0_n}
+C {lab_pin.sym} 1480 750 0 0 {name=l114 lab=TH0}
+C {lab_pin.sym} 1520 720 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 1520 750 0 1 {name=l116 lab=VDD}
+T {bit inverters} 1440 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 720 0 1 {name=l117 lab=th0_n}
+C {lab_pin.sym} 1780 750 0 0 {name=l118 lab=TH0}
+C {lab_pin.sym} 1820 780 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1820 750 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 750 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 780 0 1 {name=l121 lab=th0_p}
+C {lab_pin.sym} 2080 750 0 0 {name=l122 lab=th0_n}
+C {lab_pin.sym} 2120 720 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 2120 750 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l125 lab=th0_p}
+C {lab_pin.sym} -20 1000 0 0 {name=l126 lab=th0_n}
+C {lab_pin.sym} 20 1030 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 1 {name=l129 lab=th1_n}
+C {lab_pin.sym} 280 1000 0 0 {name=l130 lab=TH1}
+C {lab_pin.sym} 320 970 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 320 1000 0 1 {name=l132 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l133 lab=th1_n}
+C {lab_pin.sym} 580 1000 0 0 {name=l134 lab=TH1}
+C {lab_pin.sym} 620 1030 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1030 0 1 {name=l137 lab=th1_p}
+C {lab_pin.sym} 880 1000 0 0 {name=l138 lab=th1_n}
+C {lab_pin.sym} 920 970 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 920 1000 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 1 {name=l141 lab=th1_p}
+C {lab_pin.sym} 1180 1000 0 0 {name=l142 lab=th1_n}
+C {lab_pin.sym} 1220 1030 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1030 0 1 {name=l145 lab=th2_n}
+C {lab_pin.sym} 1480 1000 0 0 {name=l146 lab=TH2}
+C {lab_pin.sym} 1520 970 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 1520 1000 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l149 lab=th2_n}
+C {lab_pin.sym} 1780 1000 0 0 {name=l150 lab=TH2}
+C {lab_pin.sym} 1820 1030 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1820 1000 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1030 0 1 {name=l153 lab=th2_p}
+C {lab_pin.sym} 2080 1000 0 0 {name=l154 lab=th2_n}
+C {lab_pin.sym} 2120 970 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 2120 1000 0 1 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l157 lab=th2_p}
+C {lab_pin.sym} -20 1250 0 0 {name=l158 lab=th2_n}
+C {lab_pin.sym} 20 1280 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 20 1250 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1280 0 1 {name=l161 lab=vtop}
+C {lab_pin.sym} 280 1250 0 0 {name=l162 lab=on}
+C {lab_pin.sym} 320 1220 0 1 {name=l163 lab=ihy}
+C {lab_pin.sym} 320 1250 0 1 {name=l164 lab=ihy}
+T {hysteresis steering} 240 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1280 0 1 {name=l165 lab=tap}
+C {lab_pin.sym} 580 1250 0 0 {name=l166 lab=onb}
+C {lab_pin.sym} 620 1220 0 1 {name=l167 lab=ihy}
+C {lab_pin.sym} 620 1250 0 1 {name=l168 lab=ihy}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1250 0 0 {name=R1 W=0.35 L=129.75 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1220 0 0 {name=l169 lab=vtop}
+C {lab_pin.sym} 900 1280 0 0 {name=l170 lab=tap}
+C {lab_pin.sym} 880 1250 0 0 {name=l171 lab=VSS}
+T {1.28 MOhm in all, 4 mV per 3.1 nA unit} 840 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1250 0 0 {name=R2 W=0.35 L=43.25 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1220 0 0 {name=l172 lab=tap}
+C {lab_pin.sym} 1200 1280 0 0 {name=l173 lab=vthb}
+C {lab_pin.sym} 1180 1250 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1220 0 0 {name=l175 lab=vtop}
 C {lab_pin.sym} 1500 1280 0 0 {name=l176 lab=vthb}
-T {0.1 pF, damps the tap against the steering edges} 1440 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1800 1250 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 1800 1280 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 1800 1220 0 0 {name=l178 lab=vtop}
-T {minimum n+ junctions} 1740 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2100 1250 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+T {1 pF, slows a code step below the amplifier's recovery} 1440 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1250 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1220 0 0 {name=l177 lab=tap}
+C {lab_pin.sym} 1800 1280 0 0 {name=l178 lab=vthb}
+T {0.1 pF, damps the tap against the steering edges} 1740 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2100 1250 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
 C {lab_pin.sym} 2100 1280 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 2100 1220 0 0 {name=l180 lab=tap}
+C {lab_pin.sym} 2100 1220 0 0 {name=l180 lab=vtop}
+T {minimum n+ junctions} 2040 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 1500 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 0 1470 0 0 {name=l182 lab=tap}
