@@ -165,14 +165,11 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # SUPPLY CHECK
-    # The amplifier regulates only once its P cascode stack (M16 and M17 of pw_ota, two 1/8 devices in
-    # series on 25 nA) leaves room for the iocp output below it, which is the deepest headroom need in the
-    # receiver. A replica of that stack at three times its density carries a cascoded copy of the N line,
-    # and a copy of the replica pulls ready up against half that current. Both hold delays stay reset
-    # until ready rises, so they cannot run out while the supply is still too low for the amplifier.
-    # The twelve long gates hold about 1.6 pF on replica, which the ramp lifts towards VDD and 12 nA
-    # would take 60 us to pull down. The P kick pulls it low, and the replica then settles from below
-    # on its own current, which is large there.
+    # The amplifier regulates only once its P cascode stack (pw_ota M16 and M17) leaves room for the iocp
+    # output below it. Both hold delays stay reset until a denser replica of that stack carries at least
+    # half of its cascoded N copy, so they cannot run out on a supply the amplifier cannot yet use.
+    # The twelve long gates put about 1.6 pF on replica, which a fast ramp lifts towards VDD and 12 nA
+    # takes 60 us to pull down, so the P kick pulls it low and it settles from below.
     out += stack("MAD", "replica", "replica", 6, "six 1/16 in series, 3x pw_ota M16/M17 density")
     out += [mos("MAN", nfet, "replica_sink", "ng", "VSS", "VSS", 5, 10, "as MQN, 12 nA"),
             mos("MANC", nfet, "replica", "vcn", "replica_sink", "VSS", 2.5, CASCODE),
@@ -197,8 +194,8 @@ def devices():
                  ("same charging current as MHP", "reset while hold is high or short of supply",
                   "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
 
-    # With uic every node starts at 0 V and below about 0.9 V the inverters cannot drive, so o1 and holdo
-    # are lifted with VDD by MIMs to start in the held state. Each MIM is about twice the rest of its node.
+    # From every node at 0 V, and below about 0.9 V where the inverters cannot drive, o1 and holdo must
+    # already sit high. MIMs from VDD lift them to about 0.7 VDD at the first step.
     out += [cap("CO1", "o1", "VDD", 4.5, 4.5, "40 fF against o1's 25 fF to VSS"),
             cap("CHO", "holdo", "VDD", 7, 7, "0.1 pF against holdo's 60 fF of wire and gates")]
 

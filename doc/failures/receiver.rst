@@ -80,9 +80,9 @@ budget.
 DOUT pulses during power-up
 ---------------------------
 
-This one is not fixed. In the ``startup`` bench with the extracted pw_bias and the strip clamps,
-``powerup_dout_high`` reads 1 at tt and ss_cold and 2 at ss_hot and ff_hot (``signoff sim ... startup``,
-one corner at a time). The pulses are of three kinds.
+Before this fix ``powerup_dout_high`` read 1 at tt and ss_cold and 2 at ss_hot and ff_hot in the
+``startup`` bench with the extracted pw_bias and the strip clamps (``signoff sim ... startup``, one
+corner at a time, the other blocks from the schematic). The pulses were of three kinds.
 
 - Start from the off state. Every node starts at zero with the supply at full value, so ``holdo`` and
   the inverters before DOUT start low, and DOUT rises to 1.78 V within 8 ns at tt before ``holdo``
@@ -97,19 +97,157 @@ one corner at a time). The pulses are of three kinds.
   runs to +309 mV and decays only through the pseudo-resistors (+279 mV at 1.55 V). DOUT stays high to
   the end of the record.
 
-In the same 1 ms ramps we read where the amplifier starts to regulate while it is still held (``bb -
-vbase`` within about 1 mV and ``vbase`` at its final level): 1.15 V at tt and ss_hot, 1.25 V at
-ss_cold, and above 1.0 V at ff_hot. ``holdo`` fell at 1.21, 1.28 and 1.19 V at those three corners,
-so they pass by a margin of a few tens of millivolts only.
+The crossings of 0cbd0f4 (``signoff sim benches/crossings.toml startup --samples 0``, one corner at a
+time) pulsed in the off start at five of the six that we ran (all but sf_typ), in the 10 us ramp at
+ff_low_hot and fs_typ, and in the 1 ms ramp at ff_low_hot, sf_typ and fs_typ, where ``holdo`` fell at
+0.97, 1.15 and 1.11 V.
 
-The fix we intend is a supply condition on the hold chain. ``hold`` and ``holdo`` must stay asserted,
-and DOUT forced low, until the supply exceeds a threshold between about 1.3 V and 1.55 V at every
-corner and crossing (ff at 1.62 V included). A threshold set by a sum of threshold voltages spreads by
-about 2:1 between ss_cold and ff_hot, so it cannot meet that window. A PTAT drop from a copy of the
-reference current in a poly resistor, added to an NMOS gate-source voltage, stays within the window on
-paper, but it needs about 10 MOhm at 100 nA, roughly 80 more strips in the resistor row, and was not
-built. The off-state pulse also needs DOUT's last stage to start low with every node at zero, for
-example a capacitor from VDD on the input of DOUT's driver. Nothing of this has been simulated yet.
+Where the amplifier may be released
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran scratch copies of the 1 ms ramp with ``hold`` and ``holdo`` tied to VDD (extracted pw_bias, the
+other blocks from the schematic) and took the supply above which ``bb - vbase`` stays within 1 mV and
+``iota``, ``iocp`` and ``irep`` stay within 5 % of their final values. This release point is 1.20 V
+at tt, 1.28 V at ss_cold, 1.15 V at ss_hot and 1.06 V at ff_hot, and 1.06 to 1.33 V over the six
+crossings.
+Near it the amplifier's P cascode stack (M16 and M17, two 1/8 devices in series on 25 nA) takes 0.98 to
+1.08 V of source-gate voltage and leaves the ``iocp`` output of pw_bias too little room. The other
+branches of the amplifier need less.
+
+The same decks compared candidate detectors. A single PMOS diode at the density of the amplifier's
+mirror, carrying an N copy and compared with half of it, switched 0.96 V at ff_hot, 0.1 V before the
+release point, because in weak inversion the copy keeps its current until its drain is within a few
+U_T of the rail. A replica of the M16/M17 stack at three times its density switched within 0.04 V of
+the release point at every corner and crossing, and the hold delays add about 0.1 V to that in the
+1 ms ramp.
+
+Design
+~~~~~~
+
+The hold delays now wait for a supply check in pw_bias, and the off state is made safe by MIMs from
+VDD.
+
+- A replica of the M16/M17 stack, six 1/16 PMOS in series as a diode, carries a cascoded copy of the N
+  line (12 nA, as MQN). A copy of the replica pulls ``ready`` up against half that current (MAL), and
+  the inverted ``readyb`` resets both delay capacitors (MHG and MOG, beside the existing resets). The
+  check adds about 18 nA.
+- The twelve long gates of the replica and its copy hold about 1.6 pF, which the ramp lifts towards
+  VDD. The P kick pulls that node low (MAK), and the replica then settles from below on its own
+  current.
+- MIMs from VDD to ``o1`` (4.5 um square) and ``holdo`` (7 um square) in pw_bias and to ``onb`` (4 um
+  square, pw_comp's output stage) start those nodes high when every node starts at zero, and keep
+  ``holdo`` near VDD while the inverters cannot drive.
+
+The replica and its copy are drawn as two new P rows. The cell grows from 87,316 to 95,280 um2, and
+``signoff run signoff/pw_bias.toml`` ends in SIGNOFF PASS (DRC, LVS, extraction, ``core_supply`` and
+the start-up fault).
+
+Attempts
+~~~~~~~~
+
+1. Replica at the amplifier's own density (two 1/16 in series) against 0.8 of the copy (MAL 5/12),
+   with the three MIMs. ``powerup_dout_high`` read 0 at tt and ff_hot, but ``hold`` fell at 78.2 and
+   61.7 us and ``settle_us`` read 78.6 and 62.0 us (``signoff sim``, extracted pw_bias). The copy beat
+   MAL by about 1 nA, so ``ready`` rose over 50 us.
+2. Six 1/16 in series against half the copy (MAL 5/20). ``hold`` fell at 81.3 us at tt and 64.7 us at
+   ff_hot. In a scratch copy of the tt deck the ramp had lifted the replica node to 1.43 V at 10 us,
+   and its 12 nA took until 60 us to pull the gates down.
+3. As 2, with the kick pulling the replica node low (MAK). This is the present design.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/plesiowake.toml startup --corner C`` for the four corners and ``signoff sim
+benches/crossings.toml startup --corner C --samples 0`` for the crossings, one corner at a time, on
+16094d1 (extracted pw_bias, the other blocks from the schematic). DOUT peaks are the highest DOUT in
+each start, against half the final supply. The release is where ``holdo`` falls in the 1 ms ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - powerup_dout_high
+     - DOUT peak, 10 us / off / 1 ms (mV)
+     - Release in 1 ms ramp (V)
+     - hold_fall_us
+     - settle_us
+     - powerup_bb_mv
+   * - tt
+     - 0
+     - 4 / 11 / 2
+     - 1.27
+     - 33.0
+     - 33.1
+     - 0.08
+   * - ss_cold
+     - 0
+     - 4 / 11 / 3
+     - 1.34
+     - 28.9
+     - 37.2
+     - -0.04
+   * - ss_hot
+     - 0
+     - 3 / 13 / 2
+     - 1.23
+     - 41.6
+     - 41.8
+     - 0.03
+   * - ff_hot
+     - 0
+     - 3 / 13 / 1
+     - 1.18
+     - 31.2
+     - 31.5
+     - -0.15
+   * - ff_low_hot
+     - 0
+     - 3 / 12 / 1
+     - 1.16
+     - 30.6
+     - 30.7
+     - -0.47
+   * - ss_high_cold
+     - 0
+     - 4 / 12 / 3
+     - 1.36
+     - 31.8
+     - 35.5
+     - 0.23
+   * - sf_typ
+     - 0
+     - 3 / 12 / 2
+     - 1.29
+     - 33.1
+     - 33.4
+     - 1.75
+   * - fs_typ
+     - 0
+     - 4 / 11 / 2
+     - 1.20
+     - 33.0
+     - 33.2
+     - -0.41
+   * - ff_passive_high_cold
+     - 0
+     - 4 / 11 / 2
+     - 1.31
+     - 39.4
+     - 95.8
+     - 0.02
+   * - ss_passive_low_cold
+     - 0
+     - 4 / 11 / 3
+     - 1.38
+     - 24.1
+     - 30.0
+     - 0.22
+
+After the release in the 1 ms ramp the largest ``bb - vbase`` is 0.9 to 3.7 mV over these corners,
+against 327 mV at ff_hot before. ``hold`` falls up to 3.5 us later than before (ss_hot, 41.6 against
+38.1 us), because ``ready`` rises about 1.5 us after ``sense`` falls there. ``settle_us`` at
+ff_passive_high_cold read 95.6 us before this change too. There the fall of ``holdo`` moves a bias
+output out of its band, and that crossing is outside the row's corners.
 
 Decisions under mismatch
 ------------------------
