@@ -164,10 +164,31 @@ def devices():
     out.append(mos("MSUP", nfet, "pg", "pkick", "VSS", "VSS", 0.42, 1, "kicks P gate line down"))
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
+    # HOLD
+    # The drawn charge and ocharge nodes carry about 60 and 50 fF of wiring and coupling, so both MIMs are
+    # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
+    out += delay("H", "hc", "charge", "CH", 4.7,
+                 (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb")), ("h1", "h2", "hold"),
+                 ("about 4 nA, hold falls near 30 us at tt", "reset while kicking or short of supply",
+                  "hold delay, 47 fF plus wiring, falls before 50 us at ss_hot"))
+
+    # AMPLIFIER HOLD
+    # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
+    # its release reaches bb times 31.6. The second delay starts when hold falls.
+    out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"),), ("o1", "o2", "holdo"),
+                 ("same charging current as MHP", "reset while hold is high",
+                  "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
+
+    # From every node at 0 V, and below about 0.9 V where the inverters cannot drive, o1 and holdo must
+    # already sit high. MIMs from VDD lift them to about 0.7 VDD at the first step.
+    out += [cap("CO1", "o1", "VDD", 4.5, 4.5, "40 fF against o1's 25 fF to VSS"),
+            cap("CHO", "holdo", "VDD", 7, 7, "0.1 pF against holdo's 60 fF of wire and gates")]
+
     # SUPPLY CHECK
     # The amplifier regulates only once its P cascode stack (pw_ota M16 and M17) leaves room for the iocp
     # output below it. Both hold delays stay reset until a denser replica of that stack carries at least
-    # half of its cascoded N copy, so they cannot run out on a supply the amplifier cannot yet use.
+    # half of its cascoded N copy, so they cannot run out on a supply the amplifier cannot yet use. MHG
+    # resets the first delay, and hold then resets the second.
     # The twelve long gates put about 1.6 pF on replica, which a fast ramp lifts towards VDD and 12 nA
     # takes 60 us to pull down, so the P kick pulls it low and it settles from below.
     out += stack("MAD", "replica", "replica", 6, "six 1/16 in series, 3x pw_ota M16/M17 density")
@@ -178,26 +199,6 @@ def devices():
     out += [mos("MAL", nfet, "ready", "ng", "VSS", "VSS", 5, 20, "half of MAN"),
             mos("MAIP", pfet, "readyb", "ready", "VDD", "VDD", 0.42, 1, "ready inverter"),
             mos("MAIN", nfet, "readyb", "ready", "VSS", "VSS", 0.42, 1)]
-
-    # HOLD
-    # The drawn charge and ocharge nodes carry about 50 fF of wiring and coupling each, so both MIMs are
-    # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
-    out += delay("H", "hc", "charge", "CH", 5.7,
-                 (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb")), ("h1", "h2", "hold"),
-                 ("about 4 nA, hold falls near 30 us at tt", "reset while kicking or short of supply",
-                  "hold delay, 69 fF plus wiring, falls before 50 us at ss_hot"))
-
-    # AMPLIFIER HOLD
-    # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
-    # its release reaches bb times 31.6. The second delay starts when hold falls.
-    out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"), ("MOG", "readyb")), ("o1", "o2", "holdo"),
-                 ("same charging current as MHP", "reset while hold is high or short of supply",
-                  "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
-
-    # From every node at 0 V, and below about 0.9 V where the inverters cannot drive, o1 and holdo must
-    # already sit high. MIMs from VDD lift them to about 0.7 VDD at the first step.
-    out += [cap("CO1", "o1", "VDD", 4.5, 4.5, "40 fF against o1's 25 fF to VSS"),
-            cap("CHO", "holdo", "VDD", 7, 7, "0.1 pF against holdo's 60 fF of wire and gates")]
 
     # MIRROR ARRAY
     # A DAC unit is two fingers in series, both on the gate line, and its count is the number of units.

@@ -25,13 +25,14 @@ set rows [list \
     {n MDR0 MN2_0 MN2_1 MN2_2 MDR1} \
     {n MDR2 MN2_3 MN1 MN2_4 MDR3} \
     {n MDR4 MN2_5 MN2_6 MN2_7 MDR5} \
-    {n MDN0 MNSP MOiocp MOisig MOithr MOirep MRN MNSP MDN1} \
-    {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MANC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
-        MCithr MCithr MDNC1} \
-    {n MCRSNN*4 MCRSPN*4 MCLN1 MCLN2 MCLN3 MQN MAN MAL MSUN MSUP MSUC MSIN MPIN MAK MAIN MHR MHQ MHG MOR MOG MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
-    {p MCRSNP*4 MCRSPP*4 MCLR0 MCLR1 MCLR2 MCLR3 MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MLK MSIP MPIP MAIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
     {p MAD*6} \
-    {p MAM*6} \
+    {p MAM*6 MAIP} \
+    {n MAN MAL MANC MAK MAIN MHG} \
+    {n MDN0 MNSP MOiocp MOisig MOithr MOirep MRN MNSP MDN1} \
+    {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
+        MCithr MCithr MDNC1} \
+    {n MCRSNN*4 MCRSPN*4 MCLN1 MCLN2 MCLN3 MQN MSUN MSUP MSUC MSIN MPIN MHR MHQ MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
+    {p MCRSNP*4 MCRSPP*4 MCLR0 MCLR1 MCLR2 MCLR3 MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MLK MSIP MPIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
     {p MDPD0 MSid4_0 MOid4_0 MSid0 MOid0 MDPD1} \
     {p MDPD2 MSid2_0 MOid2_0 MSid4_1 MOid4_1 MDPD3} \
     {p MDPD4 MSid1 MOid1 MSid4_2 MOid4_2 MSihy MDPD5} \
@@ -47,7 +48,7 @@ set rows [list \
 
 # Capacitors right of the switching trunks, bottom to top from the first logic row
 set capacitors {CO CH CSU CSP CO1 CHO}
-set capacitor_row 6
+set capacitor_row 9
 
 # Start-up and hold nets swing rail to rail. Their trunks are right of the logic rows and every other
 # trunk is on the left, so no bias track crosses them. In the logic rows the devices on bias lines come
