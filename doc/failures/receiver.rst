@@ -109,17 +109,15 @@ We ran scratch copies of the 1 ms ramp with ``hold`` and ``holdo`` tied to VDD (
 other blocks from the schematic) and took the supply above which ``bb - vbase`` stays within 1 mV and
 ``iota``, ``iocp`` and ``irep`` stay within 5 % of their final values. This release point is 1.20 V
 at tt, 1.28 V at ss_cold, 1.15 V at ss_hot and 1.06 V at ff_hot, and 1.06 to 1.33 V over the six
-crossings.
-Near it the amplifier's P cascode stack (M16 and M17, two 1/8 devices in series on 25 nA) takes 0.98 to
-1.08 V of source-gate voltage and leaves the ``iocp`` output of pw_bias too little room. The other
-branches of the amplifier need less.
+crossings. Near it the amplifier's P cascode stack (M16 and M17, two 1/8 devices in series on 25 nA)
+takes 0.98 to 1.08 V of source-gate voltage and leaves the ``iocp`` output of pw_bias too little room.
+The other branches of the amplifier need less.
 
 The same decks compared candidate detectors. A single PMOS diode at the density of the amplifier's
-mirror, carrying an N copy and compared with half of it, switched 0.96 V at ff_hot, 0.1 V before the
-release point, because in weak inversion the copy keeps its current until its drain is within a few
-U_T of the rail. A replica of the M16/M17 stack at three times its density switched within 0.04 V of
-the release point at every corner and crossing, and the hold delays add about 0.1 V to that in the
-1 ms ramp.
+mirror, carrying an N copy and compared with half of it, switched at 0.96 V at ff_hot, 0.1 V before
+the release point, because in weak inversion the copy keeps its current until its drain is within a
+few U_T of the rail. A replica of the M16/M17 stack at three times its density switched within 0.04 V
+of the release point at every corner and crossing.
 
 Design
 ~~~~~~
@@ -128,38 +126,59 @@ The hold delays now wait for a supply check in pw_bias, and the off state is mad
 VDD.
 
 - A replica of the M16/M17 stack, six 1/16 PMOS in series as a diode, carries a cascoded copy of the N
-  line (12 nA, as MQN). A copy of the replica pulls ``ready`` up against half that current (MAL), and
-  the inverted ``readyb`` resets both delay capacitors (MHG and MOG, beside the existing resets). The
-  check adds about 18 nA.
-- The twelve long gates of the replica and its copy hold about 1.6 pF, which the ramp lifts towards
+  line (12 nA, as MQN). A copy of the replica pulls ``ready`` up against half that current (MAL). The
+  inverted ``readyb`` resets the first delay capacitor (MHG, beside MHR and MHQ), and ``hold``, which
+  stays high while that capacitor is held, resets the second.
+- The twelve long gates of the replica and its copy hold about 1.6 pF, which a fast ramp lifts towards
   VDD. The P kick pulls that node low (MAK), and the replica then settles from below on its own
   current.
 - MIMs from VDD to ``o1`` (4.5 um square) and ``holdo`` (7 um square) in pw_bias and to ``onb`` (4 um
-  square, pw_comp's output stage) start those nodes high when every node starts at zero, and keep
-  ``holdo`` near VDD while the inverters cannot drive.
+  square, pw_comp's output stage) start those nodes at about 0.7, 0.7 and 0.9 of VDD when every node
+  starts at zero (scratch copy of the off start at tt, 16094d1), and keep ``holdo`` up while the
+  inverters cannot drive.
 
-The replica and its copy are drawn as two new P rows. The cell grows from 87,316 to 95,280 um2, and
-``signoff run signoff/pw_bias.toml`` ends in SIGNOFF PASS (DRC, LVS, extraction, ``core_supply`` and
-the start-up fault).
+The replica and its copy take two new P rows and the N devices of the check one new N row, between the
+reference centroid and the N mirror row. The logic rows are left as they were, so that the patch of the
+start-up fault still applies. The longer ``charge`` trunk carries 63 fF of wiring against 45 fF
+before, so CH went from 5.7 to 4.7 um. The cell grows from 87,316 to 96,224 um2, and ``signoff run
+signoff/pw_bias.toml`` ends in SIGNOFF PASS (DRC, LVS, extraction, ``core_supply`` and the layout
+fault).
+
+The check adds 23 nA at tt. ``signoff sim signoff/plesiowake.toml chain --corner tt`` on 9b9d377 gave
+``idd_ua`` 2.4434 against 2.4203 at 0cbd0f4, and both decoded with no bit error and no idle toggle, a
+36.1 us eye and a 12.5 us margin (38.2 us and 12.5 us at 10 mV and code 000).
 
 Attempts
 ~~~~~~~~
 
+Figures are from ``signoff sim ... startup``, one corner at a time, extracted pw_bias, the other blocks
+from the schematic.
+
 1. Replica at the amplifier's own density (two 1/16 in series) against 0.8 of the copy (MAL 5/12),
-   with the three MIMs. ``powerup_dout_high`` read 0 at tt and ff_hot, but ``hold`` fell at 78.2 and
-   61.7 us and ``settle_us`` read 78.6 and 62.0 us (``signoff sim``, extracted pw_bias). The copy beat
+   with the three MIMs and the check's devices in the logic rows. ``powerup_dout_high`` read 0 at tt and
+   ff_hot, but ``hold`` fell at 78.2 and 61.7 us and ``settle_us`` read 78.6 and 62.0 us. The copy beat
    MAL by about 1 nA, so ``ready`` rose over 50 us.
-2. Six 1/16 in series against half the copy (MAL 5/20). ``hold`` fell at 81.3 us at tt and 64.7 us at
-   ff_hot. In a scratch copy of the tt deck the ramp had lifted the replica node to 1.43 V at 10 us,
-   and its 12 nA took until 60 us to pull the gates down.
-3. As 2, with the kick pulling the replica node low (MAK). This is the present design.
+2. Six 1/16 in series against half the copy (MAL 5/20), in two new P rows. ``hold`` fell at 81.3 us at
+   tt and 64.7 us at ff_hot. In a scratch copy of the tt deck the ramp had lifted the replica node to
+   1.43 V at 10 us, and its 12 nA took until 60 us to pull the gates down.
+3. As 2, with the kick pulling the replica node low (MAK) and a reset on each delay capacitor.
+   ``powerup_dout_high`` read 0 at the four corners and the eight crossings, and ``settle_us`` 31.5 to
+   41.8 us at the four corners (16094d1). This changed the logic rows, and the patch of the start-up
+   fault in ``signoff/plesiowake.toml`` no longer applied.
+4. The check's devices moved to rows of their own and the second delay's reset dropped. ``hold`` fell
+   at 46.4 us at ss_hot and 37.3 us at tt, because of the longer ``charge`` trunk. CH at 4.7 um brought
+   them back to 41.6 and 33.8 us. This is the present design (9b9d377).
+5. Eight 1/16 in series in the replica and its copy, to release later in the slow ramp at the cold
+   corners. ``holdo`` fell at 1.32 V in the 1 ms ramp at ss_cold and ss_passive_low_cold against 1.29
+   and 1.30 V, but ``settle_us`` at ss_hot read 54.7 us, because ``ready`` rises late at 1.62 V there.
+   We kept six.
 
 Results
 ~~~~~~~
 
 ``signoff sim signoff/plesiowake.toml startup --corner C`` for the four corners and ``signoff sim
 benches/crossings.toml startup --corner C --samples 0`` for the crossings, one corner at a time, on
-16094d1 (extracted pw_bias, the other blocks from the schematic). DOUT peaks are the highest DOUT in
+9b9d377 (extracted pw_bias, the other blocks from the schematic). DOUT peaks are the highest DOUT in
 each start, against half the final supply. The release is where ``holdo`` falls in the 1 ms ramp.
 
 .. list-table::
@@ -175,79 +194,99 @@ each start, against half the final supply. The release is where ``holdo`` falls 
    * - tt
      - 0
      - 4 / 11 / 2
-     - 1.27
-     - 33.0
-     - 33.1
-     - 0.08
+     - 1.25
+     - 33.8
+     - 34.2
+     - 0.11
    * - ss_cold
      - 0
      - 4 / 11 / 3
-     - 1.34
+     - 1.29
      - 28.9
-     - 37.2
-     - -0.04
+     - 37.7
+     - 0.22
    * - ss_hot
      - 0
      - 3 / 13 / 2
-     - 1.23
+     - 1.21
      - 41.6
-     - 41.8
-     - 0.03
+     - 41.9
+     - 0.05
    * - ff_hot
      - 0
      - 3 / 13 / 1
      - 1.18
-     - 31.2
-     - 31.5
-     - -0.15
+     - 32.2
+     - 32.6
+     - -0.07
    * - ff_low_hot
      - 0
      - 3 / 12 / 1
      - 1.16
      - 30.6
-     - 30.7
-     - -0.47
+     - 30.8
+     - -0.38
    * - ss_high_cold
      - 0
      - 4 / 12 / 3
-     - 1.36
-     - 31.8
-     - 35.5
-     - 0.23
+     - 1.31
+     - 32.7
+     - 35.7
+     - 0.29
    * - sf_typ
      - 0
      - 3 / 12 / 2
-     - 1.29
-     - 33.1
-     - 33.4
+     - 1.30
+     - 34.4
+     - 34.9
      - 1.75
    * - fs_typ
      - 0
      - 4 / 11 / 2
      - 1.20
-     - 33.0
-     - 33.2
-     - -0.41
+     - 33.5
+     - 33.8
+     - -0.27
    * - ff_passive_high_cold
      - 0
      - 4 / 11 / 2
-     - 1.31
-     - 39.4
-     - 95.8
-     - 0.02
+     - 1.30
+     - 40.8
+     - 41.4
+     - 0.06
    * - ss_passive_low_cold
      - 0
      - 4 / 11 / 3
-     - 1.38
-     - 24.1
-     - 30.0
-     - 0.22
+     - 1.30
+     - 24.0
+     - 30.8
+     - 0.24
+   * - ss_passive_low_hot
+     - 0
+     - 3 / 13 / 2
+     - 1.22
+     - 32.8
+     - 32.9
+     - 0.09
+   * - ff_passive_high_hot
+     - 0
+     - 3 / 13 / 1
+     - 1.19
+     - 41.0
+     - 41.4
+     - -0.17
 
-After the release in the 1 ms ramp the largest ``bb - vbase`` is 0.9 to 3.7 mV over these corners,
-against 327 mV at ff_hot before. ``hold`` falls up to 3.5 us later than before (ss_hot, 41.6 against
-38.1 us), because ``ready`` rises about 1.5 us after ``sense`` falls there. ``settle_us`` at
-ff_passive_high_cold read 95.6 us before this change too. There the fall of ``holdo`` moves a bias
-output out of its band, and that crossing is outside the row's corners.
+After the release in the 1 ms ramp the largest ``bb - vbase`` is 1.0 to 4.0 mV over these corners,
+against 327 mV at ff_hot before. In scratch copies of the 1 ms start on 9b9d377, ``ready`` rises at
+1.17 V at tt, 1.22 V at ss_cold, 1.25 V at ss_passive_low_cold and 1.12 V at ff_hot, and ``holdo``
+falls 0.05 to 0.08 V later. Against the release point this leaves 0.05 V at tt, 0.12 V at ff_hot and
+0.01 V at ss_cold, and at ss_passive_low_cold ``holdo`` falls 0.03 V before it. The release point
+counts the bias currents, which still overshoot there, and ``bb - vbase`` stays within 1.4 mV after
+the release at both cold ss corners, so we left it at that. A later release there would need a longer
+delay in the slow ramp only, not a denser replica (attempt 5).
+
+``settle_us`` at ff_passive_high_cold read 95.6 us before this change, because the fall of ``holdo``
+moved a bias output out of its band, and now reads 41.4 us. We have not traced why.
 
 Decisions under mismatch
 ------------------------
