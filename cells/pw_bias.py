@@ -165,8 +165,9 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # HOLD
-    # The drawn charge and ocharge nodes carry about 60 and 50 fF of wiring and coupling, so both MIMs are
+    # The drawn charge and ocharge nodes carry about 50 fF of wiring and coupling each, so both MIMs are
     # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
+    # The supply check's rows lengthen the charge trunk to about 60 fF, so CH was trimmed again.
     out += delay("H", "hc", "charge", "CH", 4.7,
                  (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb")), ("h1", "h2", "hold"),
                  ("about 4 nA, hold falls near 30 us at tt", "reset while kicking or short of supply",
