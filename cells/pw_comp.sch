@@ -184,135 +184,139 @@ C {lab_pin.sym} 1520 720 0 1 {name=l113 lab=DOUT}
 C {lab_pin.sym} 1480 750 0 0 {name=l114 lab=onb}
 C {lab_pin.sym} 1520 780 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1520 750 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 750 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 780 0 1 {name=l117 lab=vtop}
-C {lab_pin.sym} 1780 750 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 1820 720 0 1 {name=l119 lab=id0}
-C {lab_pin.sym} 1820 750 0 1 {name=l120 lab=id0}
-T {DAC steering switches} 1740 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 750 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 780 0 1 {name=l121 lab=vtop}
-C {lab_pin.sym} 2080 750 0 0 {name=l122 lab=th0_n}
-C {lab_pin.sym} 2120 720 0 1 {name=l123 lab=id1}
-C {lab_pin.sym} 2120 750 0 1 {name=l124 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l125 lab=vthb}
-C {lab_pin.sym} -20 1000 0 0 {name=l126 lab=th0_p}
-C {lab_pin.sym} 20 970 0 1 {name=l127 lab=id1}
-C {lab_pin.sym} 20 1000 0 1 {name=l128 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l129 lab=vtop}
-C {lab_pin.sym} 280 1000 0 0 {name=l130 lab=th1_n}
-C {lab_pin.sym} 320 970 0 1 {name=l131 lab=id2}
-C {lab_pin.sym} 320 1000 0 1 {name=l132 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l133 lab=vthb}
-C {lab_pin.sym} 580 1000 0 0 {name=l134 lab=th1_p}
-C {lab_pin.sym} 620 970 0 1 {name=l135 lab=id2}
-C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1030 0 1 {name=l137 lab=vtop}
-C {lab_pin.sym} 880 1000 0 0 {name=l138 lab=th2_n}
-C {lab_pin.sym} 920 970 0 1 {name=l139 lab=id4}
-C {lab_pin.sym} 920 1000 0 1 {name=l140 lab=id4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 1 {name=l141 lab=vthb}
-C {lab_pin.sym} 1180 1000 0 0 {name=l142 lab=th2_p}
-C {lab_pin.sym} 1220 970 0 1 {name=l143 lab=id4}
-C {lab_pin.sym} 1220 1000 0 1 {name=l144 lab=id4}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1030 0 1 {name=l145 lab=th0_n}
-C {lab_pin.sym} 1480 1000 0 0 {name=l146 lab=TH0}
-C {lab_pin.sym} 1520 970 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 1520 1000 0 1 {name=l148 lab=VDD}
-T {bit inverters} 1440 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l149 lab=th0_n}
-C {lab_pin.sym} 1780 1000 0 0 {name=l150 lab=TH0}
-C {lab_pin.sym} 1820 1030 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 1820 1000 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1030 0 1 {name=l153 lab=th0_p}
-C {lab_pin.sym} 2080 1000 0 0 {name=l154 lab=th0_n}
-C {lab_pin.sym} 2120 970 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 2120 1000 0 1 {name=l156 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 1 {name=l157 lab=th0_p}
-C {lab_pin.sym} -20 1250 0 0 {name=l158 lab=th0_n}
-C {lab_pin.sym} 20 1280 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 20 1250 0 1 {name=l160 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1250 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1280 0 1 {name=l161 lab=th1_n}
-C {lab_pin.sym} 280 1250 0 0 {name=l162 lab=TH1}
-C {lab_pin.sym} 320 1220 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 320 1250 0 1 {name=l164 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 1 {name=l165 lab=th1_n}
-C {lab_pin.sym} 580 1250 0 0 {name=l166 lab=TH1}
-C {lab_pin.sym} 620 1280 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 620 1250 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1250 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1280 0 1 {name=l169 lab=th1_p}
-C {lab_pin.sym} 880 1250 0 0 {name=l170 lab=th1_n}
-C {lab_pin.sym} 920 1220 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 920 1250 0 1 {name=l172 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 1 {name=l173 lab=th1_p}
-C {lab_pin.sym} 1180 1250 0 0 {name=l174 lab=th1_n}
-C {lab_pin.sym} 1220 1280 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 1220 1250 0 1 {name=l176 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1280 0 1 {name=l177 lab=th2_n}
-C {lab_pin.sym} 1480 1250 0 0 {name=l178 lab=TH2}
-C {lab_pin.sym} 1520 1220 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 1520 1250 0 1 {name=l180 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1220 0 1 {name=l181 lab=th2_n}
-C {lab_pin.sym} 1780 1250 0 0 {name=l182 lab=TH2}
-C {lab_pin.sym} 1820 1280 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 1820 1250 0 1 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1250 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1280 0 1 {name=l185 lab=th2_p}
-C {lab_pin.sym} 2080 1250 0 0 {name=l186 lab=th2_n}
-C {lab_pin.sym} 2120 1220 0 1 {name=l187 lab=VDD}
-C {lab_pin.sym} 2120 1250 0 1 {name=l188 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l189 lab=th2_p}
-C {lab_pin.sym} -20 1500 0 0 {name=l190 lab=th2_n}
-C {lab_pin.sym} 20 1530 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 20 1500 0 1 {name=l192 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1530 0 1 {name=l193 lab=vtop}
-C {lab_pin.sym} 280 1500 0 0 {name=l194 lab=on}
-C {lab_pin.sym} 320 1470 0 1 {name=l195 lab=ihy}
-C {lab_pin.sym} 320 1500 0 1 {name=l196 lab=ihy}
-T {hysteresis steering} 240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 1 {name=l197 lab=tap}
-C {lab_pin.sym} 580 1500 0 0 {name=l198 lab=onb}
-C {lab_pin.sym} 620 1470 0 1 {name=l199 lab=ihy}
-C {lab_pin.sym} 620 1500 0 1 {name=l200 lab=ihy}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1500 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1470 0 0 {name=l201 lab=vtop}
-C {lab_pin.sym} 900 1530 0 0 {name=l202 lab=tap}
-C {lab_pin.sym} 880 1500 0 0 {name=l203 lab=VSS}
-T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 840 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1500 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1470 0 0 {name=l204 lab=tap}
-C {lab_pin.sym} 1200 1530 0 0 {name=l205 lab=vthb}
-C {lab_pin.sym} 1180 1500 0 0 {name=l206 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1470 0 0 {name=l207 lab=vtop}
-C {lab_pin.sym} 1500 1530 0 0 {name=l208 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 1440 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1500 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1470 0 0 {name=l209 lab=tap}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 750 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 720 0 0 {name=l117 lab=onb}
+C {lab_pin.sym} 1800 780 0 0 {name=l118 lab=VDD}
+T {lifts onb with VDD, so DOUT starts low} 1740 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 750 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 780 0 1 {name=l119 lab=vtop}
+C {lab_pin.sym} 2080 750 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 2120 720 0 1 {name=l121 lab=id0}
+C {lab_pin.sym} 2120 750 0 1 {name=l122 lab=id0}
+T {DAC steering switches} 2040 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=vtop}
+C {lab_pin.sym} -20 1000 0 0 {name=l124 lab=th0_n}
+C {lab_pin.sym} 20 970 0 1 {name=l125 lab=id1}
+C {lab_pin.sym} 20 1000 0 1 {name=l126 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1030 0 1 {name=l127 lab=vthb}
+C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=th0_p}
+C {lab_pin.sym} 320 970 0 1 {name=l129 lab=id1}
+C {lab_pin.sym} 320 1000 0 1 {name=l130 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l131 lab=vtop}
+C {lab_pin.sym} 580 1000 0 0 {name=l132 lab=th1_n}
+C {lab_pin.sym} 620 970 0 1 {name=l133 lab=id2}
+C {lab_pin.sym} 620 1000 0 1 {name=l134 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1030 0 1 {name=l135 lab=vthb}
+C {lab_pin.sym} 880 1000 0 0 {name=l136 lab=th1_p}
+C {lab_pin.sym} 920 970 0 1 {name=l137 lab=id2}
+C {lab_pin.sym} 920 1000 0 1 {name=l138 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l139 lab=vtop}
+C {lab_pin.sym} 1180 1000 0 0 {name=l140 lab=th2_n}
+C {lab_pin.sym} 1220 970 0 1 {name=l141 lab=id4}
+C {lab_pin.sym} 1220 1000 0 1 {name=l142 lab=id4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1000 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1030 0 1 {name=l143 lab=vthb}
+C {lab_pin.sym} 1480 1000 0 0 {name=l144 lab=th2_p}
+C {lab_pin.sym} 1520 970 0 1 {name=l145 lab=id4}
+C {lab_pin.sym} 1520 1000 0 1 {name=l146 lab=id4}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l147 lab=th0_n}
+C {lab_pin.sym} 1780 1000 0 0 {name=l148 lab=TH0}
+C {lab_pin.sym} 1820 970 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} 1820 1000 0 1 {name=l150 lab=VDD}
+T {bit inverters} 1740 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l151 lab=th0_n}
+C {lab_pin.sym} 2080 1000 0 0 {name=l152 lab=TH0}
+C {lab_pin.sym} 2120 1030 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 2120 1000 0 1 {name=l154 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 1 {name=l155 lab=th0_p}
+C {lab_pin.sym} -20 1250 0 0 {name=l156 lab=th0_n}
+C {lab_pin.sym} 20 1220 0 1 {name=l157 lab=VDD}
+C {lab_pin.sym} 20 1250 0 1 {name=l158 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1220 0 1 {name=l159 lab=th0_p}
+C {lab_pin.sym} 280 1250 0 0 {name=l160 lab=th0_n}
+C {lab_pin.sym} 320 1280 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 320 1250 0 1 {name=l162 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1250 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1280 0 1 {name=l163 lab=th1_n}
+C {lab_pin.sym} 580 1250 0 0 {name=l164 lab=TH1}
+C {lab_pin.sym} 620 1220 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 620 1250 0 1 {name=l166 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 1 {name=l167 lab=th1_n}
+C {lab_pin.sym} 880 1250 0 0 {name=l168 lab=TH1}
+C {lab_pin.sym} 920 1280 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 920 1250 0 1 {name=l170 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1280 0 1 {name=l171 lab=th1_p}
+C {lab_pin.sym} 1180 1250 0 0 {name=l172 lab=th1_n}
+C {lab_pin.sym} 1220 1220 0 1 {name=l173 lab=VDD}
+C {lab_pin.sym} 1220 1250 0 1 {name=l174 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 1 {name=l175 lab=th1_p}
+C {lab_pin.sym} 1480 1250 0 0 {name=l176 lab=th1_n}
+C {lab_pin.sym} 1520 1280 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 1520 1250 0 1 {name=l178 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1280 0 1 {name=l179 lab=th2_n}
+C {lab_pin.sym} 1780 1250 0 0 {name=l180 lab=TH2}
+C {lab_pin.sym} 1820 1220 0 1 {name=l181 lab=VDD}
+C {lab_pin.sym} 1820 1250 0 1 {name=l182 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1220 0 1 {name=l183 lab=th2_n}
+C {lab_pin.sym} 2080 1250 0 0 {name=l184 lab=TH2}
+C {lab_pin.sym} 2120 1280 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 2120 1250 0 1 {name=l186 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l187 lab=th2_p}
+C {lab_pin.sym} -20 1500 0 0 {name=l188 lab=th2_n}
+C {lab_pin.sym} 20 1470 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=l190 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 1 {name=l191 lab=th2_p}
+C {lab_pin.sym} 280 1500 0 0 {name=l192 lab=th2_n}
+C {lab_pin.sym} 320 1530 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 320 1500 0 1 {name=l194 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l195 lab=vtop}
+C {lab_pin.sym} 580 1500 0 0 {name=l196 lab=on}
+C {lab_pin.sym} 620 1470 0 1 {name=l197 lab=ihy}
+C {lab_pin.sym} 620 1500 0 1 {name=l198 lab=ihy}
+T {hysteresis steering} 540 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 1 {name=l199 lab=tap}
+C {lab_pin.sym} 880 1500 0 0 {name=l200 lab=onb}
+C {lab_pin.sym} 920 1470 0 1 {name=l201 lab=ihy}
+C {lab_pin.sym} 920 1500 0 1 {name=l202 lab=ihy}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1500 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=l203 lab=vtop}
+C {lab_pin.sym} 1200 1530 0 0 {name=l204 lab=tap}
+C {lab_pin.sym} 1180 1500 0 0 {name=l205 lab=VSS}
+T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 1500 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1470 0 0 {name=l206 lab=tap}
+C {lab_pin.sym} 1500 1530 0 0 {name=l207 lab=vthb}
+C {lab_pin.sym} 1480 1500 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1500 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 0 {name=l209 lab=vtop}
 C {lab_pin.sym} 1800 1530 0 0 {name=l210 lab=vthb}
-T {0.1 pF, damps the tap against the steering edges} 1740 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2100 1500 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 2100 1530 0 0 {name=l211 lab=VSS}
-C {lab_pin.sym} 2100 1470 0 0 {name=l212 lab=vtop}
-T {minimum n+ junctions} 2040 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 1750 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+T {1 pF, slows a code step below the amplifier's recovery} 1740 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1500 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1470 0 0 {name=l211 lab=tap}
+C {lab_pin.sym} 2100 1530 0 0 {name=l212 lab=vthb}
+T {0.1 pF, damps the tap against the steering edges} 2040 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 1750 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
 C {lab_pin.sym} 0 1780 0 0 {name=l213 lab=VSS}
-C {lab_pin.sym} 0 1720 0 0 {name=l214 lab=tap}
+C {lab_pin.sym} 0 1720 0 0 {name=l214 lab=vtop}
+T {minimum n+ junctions} -60 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 300 1750 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 300 1780 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 300 1720 0 0 {name=l216 lab=tap}

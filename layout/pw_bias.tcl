@@ -25,6 +25,9 @@ set rows [list \
     {n MDR0 MN2_0 MN2_1 MN2_2 MDR1} \
     {n MDR2 MN2_3 MN1 MN2_4 MDR3} \
     {n MDR4 MN2_5 MN2_6 MN2_7 MDR5} \
+    {p MAD*6} \
+    {p MAM*6 MAIP} \
+    {n MAN MAL MANC MAK MAIN MHG} \
     {n MDN0 MNSP MOiocp MOisig MOirep MOithr MOirep MOisig MRN MNSP MDN1} \
     {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
         MCithr MCithr MCisig MCirep MCisig MCirep MDNC1} \
@@ -44,15 +47,15 @@ set rows [list \
 ]
 
 # Capacitors right of the switching trunks, bottom to top from the first logic row
-set capacitors {CO CH CSU CSP}
-set capacitor_row 6
+set capacitors {CO CH CSU CSP CO1 CHO}
+set capacitor_row 9
 
 # Start-up and hold nets swing rail to rail. Their trunks are right of the logic rows and every other
 # trunk is on the left, so no bias track crosses them. In the logic rows the devices on bias lines come
 # first, so that bias tracks end before the switching terminals begin. A channel holding a switching
 # track has its rail tracks run on to supply trunks beside the switching ones. Without this the fall of
 # holdo kicked ithr by 23 % through 2 fF of parallel track.
-set switching {sense psense kickb pkick hc oc charge ocharge h1 h2 hold o1 o2 holdo}
+set switching {sense psense kickb pkick hc oc charge ocharge h1 h2 hold o1 o2 holdo ready readyb}
 
 # Nets with a trunk and a label besides the ports: the benches probe them
 set probed {ng pg vcn vcp xiota xict}
