@@ -25,10 +25,10 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
-* Up from vbase to 45 mV above it and down to 15 mV below, 10 uV/us, slow against the comparator's
+* Up from vbase to 45 mV above it and down to 15 mV below, 20 uV/us, slow against the comparator's
 * delay. The comparator's input is AC coupled and rests at vthb, and its high-pass moves it away from
 * bb over the sweep, so the trips are read at the coupled gate against vthb.
-vramp ramp 0 pwl(0 0 100u 0 4.6m 45m 10.6m -15m)
+vramp ramp 0 pwl(0 0 100u 0 2.35m 45m 5.35m -15m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -43,7 +43,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 0.5u 10.6m 0 0.5u
+tran 0.5u 5.35m 0 0.5u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end

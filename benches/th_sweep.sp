@@ -25,10 +25,10 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
-* Up from vbase to 70 mV above it and down to 10 mV below at 20 uV/us, which covers the top code at
-* ss_hot and keeps the delay's share of each trip under 0.1 mV. The trips are read at the AC-coupled
+* Up from vbase to 70 mV above it and down to 10 mV below at 40 uV/us, which covers the top code at
+* ss_hot and keeps the delay's share of each trip near 0.1 mV. The trips are read at the AC-coupled
 * comparator input against vthb, as in comp_offset.
-vramp ramp 0 pwl(0 0 50u 0 3.55m 70m 7.55m -10m)
+vramp ramp 0 pwl(0 0 50u 0 1.8m 70m 3.8m -10m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -43,7 +43,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 0.5u 7.55m 0 0.5u
+tran 0.5u 3.8m 0 0.5u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end

@@ -50,8 +50,9 @@ def devices(size):
             mos("M42", "pfet_01v8", "restore", "coupled", "coupled", "vthb", *size["pseudo"], "pseudo-resistor for large steps"),
             mos("M43", "pfet_01v8", "restore", "vthb", "vthb", "vthb", *size["pseudo"]),
             mos("M44", "pfet_01v8_lvt", "vthb", "holdb", "coupled", "vthb", 1, 0.35, "hold short, as in the amplifier"),
-            mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 1),
-            mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 1),
+            mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 8, "long, with C6 for a slow edge"),
+            mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 8),
+            cap("C6", "holdb", "VSS", 6.92, 6.92, "0.1 pF, so the switch's charge does not kick the DAC units"),
             mos("M47", "pfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "2.7 pA, about 10 GOhm near zero"),
             mos("M48", "pfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"], "3800 times M47"),
             mos("M49", "nfet_01v8", "rest", "ico", "VSS", "VSS", *size["rest_sink"], "ico / 2.4, also what lets the operating point converge at ss_cold")]

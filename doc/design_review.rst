@@ -11,7 +11,9 @@ Cases 13 to 18 come from a review of the circuits of commit 772375b, which read 
 ran cases of its own. The comparator's hysteresis scheme then changed, and a reviewer who had only the
 specification and the changed comparator section worked cases 19 to 24 at the worst corners. Figures in
 those rows are from their own runs on the schematic. Case 25 was found in the trip sweeps on the
-extracted pw_bias after a CI run.
+extracted pw_bias after a CI run. The comparator's input was then AC coupled to ``bb``, and a second
+fresh reviewer, again with only the specification and the changed plan, worked cases 26 to 28 on the
+circuits of commit f7130be (pw_bias extracted). Cases 29 and 30 came from our own runs after the fixes.
 Rows that are still missed are listed in ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -153,33 +155,32 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - DOUT was high from about 7 to 20 us after the start of every supply ramp.
      - medium
      - A NOR with ``holdo`` ahead of the output inverters holds DOUT low until the amplifier is released.
-       DOUT still pulses at the off start and at low supply (case 23).
-     - row ``powerup_quiet`` over the whole record of all three starts; pending
+       MIMs from VDD start ``o1``, ``holdo`` and the output's ``onb`` high when every node starts at zero
+       (case 23 for the slow ramp).
+     - row ``powerup_quiet`` over the whole record of all three starts
    * - 19
      - At ss_hot from the settled baseline, code 010, marks peak at 22.5 to 23.2 mV against a 15.8 mV rising
        trip, and the eye is 27.5 us with no mismatch. With 3 sigma of comparator and amplifier offset
        (2.97 mV in all) the trip is 24.9 mV and no mark is read.
      - high
-     - None yet. The amplifier's offset at ``bb`` (sigma 2.4 mV over 30 samples at ss_cold) is the larger
-       part; a comparator referred to a slow copy of ``bb`` would remove it. The PTAT threshold against
-       the detector's falling gain is the rest. With the start from the pattern's mean the eye is 26.3 us
-       at ss_hot; two of 30 samples from the settled baseline at ff_hot read no mark.
-     - rows ``eye_settled`` (ss_hot) and ``decision_mismatch_settled`` (ff_hot); pending
+     - The comparator's input is AC coupled to ``bb`` and rests at ``vthb``, which removes the
+       amplifier's offset (sigma 2.4 mV at ss_cold). The detector's followers run at 200 nA and the
+       nominal code is 001 (case 29).
+     - rows ``eye_settled`` (every corner) and ``decision_mismatch_settled`` (ff_hot)
    * - 20
      - At code 000 under mismatch the falling trip's mean less 3 sigma is -0.2 mV for the comparator alone at
        tt, and -3.5 mV with the amplifier's offset added.
      - high
-     - None yet; rows are met at the nominal code 010, where it is 7.8 mV for the comparator alone.
-     - row ``comp_fall_margin`` at the nominal code; pending for code 000
+     - With the coupled input the amplifier's offset is gone, and the trips are read at the comparator's
+       own input. Rows are met at the nominal code 001. Code 000 under mismatch is not run.
+     - row ``comp_fall_margin`` at the nominal code
    * - 21
      - The eye from idle at ss_cold is 30.1 us, 0.1 us above its row, because ``bb`` takes 17 us to fall to
        the falling trip.
      - medium
-     - None yet; needs more amplifier bandwidth. With fixed 7 ns steps the eye is 30.7 us (30.9 us with
-       3.5 ns steps, 29.7 us with Gear steps set by the truncation error; hand runs of the chain deck,
-       extracted pw_bias before the strip clamps), so the row is met only just. CI f58b104 gives 30.7 us.
-       Under mismatch at ss_cold one sample of 30 with +8.5 mV of amplifier offset misreads 6 bits.
-     - row ``eye`` at ss_cold; row ``decision_mismatch_idle``, pending
+     - The detector's signal and replica followers at 200 nA shorten the tail of ``vdet``, and the
+       coupled comparator input removes the amplifier's offset from the falling trip.
+     - row ``eye`` at ss_cold; row ``decision_mismatch_idle``
    * - 22
      - In 12 of 30 mismatch samples at tt and at ss_hot the operating point fell back to a transient one,
        some with ``vtop`` at -284 V. At ff with high passives and 0 C ``vtop`` settled at -32 kV.
@@ -191,9 +192,10 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - On the 1 ms supply ramp ``holdo`` falls at 1.23 V (ss_cold) or 1.0 V (ff_hot), and ``bb`` then sits
        3.9 to 4.5 mV (ss_cold) or 0.26 V (ff_hot) above ``vbase``. At ff_hot DOUT is high to the end.
      - medium
-     - None yet; the hold must also wait for a supply level between about 1.3 and 1.55 V at every corner,
-       which a sum of threshold voltages cannot give (receiver failure notes).
-     - row ``powerup_quiet``; pending
+     - Both hold delays stay reset until a replica of the amplifier's P cascode stack carries its current,
+       so the release follows the supply at which the amplifier can regulate (1.18 to 1.29 V over the four
+       corners on a 1 ms ramp, receiver failure notes).
+     - row ``powerup_quiet``; ``startup`` at the crossings
    * - 24
      - The comparator draws 657 nA at tt and 888 nA at ff_hot against a 200 nA budget.
      - low
@@ -210,3 +212,49 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        run in which ``vbase`` moves by more than 1 mV.
      - rows ``comp_hysteresis``, ``comp_fall_margin``, ``th_fall_margin`` and ``th_hysteresis``; every
        sample and code gave a value in ``signoff sim`` after the clamps
+   * - 26
+     - The wells of the pseudo-resistor and the hold switch on the comparator's coupled gate leak to the
+       substrate, which the pfet model leaves out (35 to 41 fA at 70 C for about 8 um2 of well). A 35 fA
+       source on the gate moved it 12.2 mV below ``vthb`` through the pseudo-resistor, and the decision
+       bench read no mark at ss_hot and ff_hot (8 bit errors each).
+     - high
+     - Every device on the coupled gate sits in one well tied to ``vthb``, so its junctions there are at
+       zero bias, and a rest device biased from a copy of ``ico`` holds the gate at about 10 GOhm. With
+       the same 35 fA source the gate rests 0.42 mV below ``vthb`` and the pattern decodes from the
+       settled baseline at ff_hot (hand run of the reviewer's deck, code 010, commit 2a42975).
+     - rows ``decision_mismatch_idle`` and ``decision_mismatch_settled``; the leakage itself is not in
+       the models, so no row carries it
+   * - 27
+     - After ``bb`` was held 0.4 V below ``vbase`` for 2 ms, the drain junction of the hold switch clamped
+       the coupled gate, which then sat 77 to 89 mV above ``vthb`` at ``bb``'s rest. DOUT stayed high for
+       about 4 s, because the pseudo-resistor's corner is 0.03 Hz at 70 C and 0.3 mHz at tt.
+     - high
+     - The wells on ``vthb`` remove the clamp and the rest device sets a corner of a few hertz. The same
+       2 ms hold then leaves the gate 10 mV above ``vthb``, as ``bb`` itself is, and the pattern after it
+       decodes with no error (hand run, ff_hot, commit 9a638f1).
+     - no row; see case 28
+   * - 28
+     - After a 0.3 V peak carrier for 300 us at ff_hot, ``bb`` stays at the amplifier's low rail, 0.4 V
+       below ``vbase``, for more than 5 ms, and every mark of the pattern after it is missed. After 1 V for
+       300 us ``vdet`` itself is still low at 1.4 ms. Our run at commit 9a638f1 also left the coupled gate
+       215 mV below ``vthb`` once the amplifier returns, which its rest device restores only over hundreds
+       of milliseconds.
+     - high
+     - None yet. The amplifier's latched state at the rail must be found and an overload bench added.
+     - ``signoff/pending``, item ``overload_recovery``
+   * - 29
+     - With the pattern's mean removed, a mark from the settled baseline peaks only about 20 mV above the
+       rest at ff_hot, against a 17.2 mV rising trip at code 010. With the comparator's own offset (sigma
+       1.9 mV) 6 of 30 samples read no mark.
+     - high
+     - Detector signal and replica followers at 200 nA for a faster tail, and the nominal code lowered to
+       001 (12 mV rising trip at 27 C).
+     - rows ``decision_mismatch_settled``, ``eye_settled`` and ``eye`` at every corner
+   * - 30
+     - The rest device's bias branch first had a 20 um long sink, and the operating point failed at ss_cold
+       in every ``th_sweep`` run (vtop diverged). With 1 us steps the sweep at tt, code 001, also showed
+       ``vbase`` 60 mV off for one step as the comparator switched.
+     - medium
+     - An 8 um sink, with which the operating point converges, and the sweeps on fixed 0.5 us steps (0.25
+       us steps showed no excursion).
+     - ``th_sweep`` at every corner and code; its post fails a run in which ``vbase`` moves
