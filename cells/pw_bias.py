@@ -48,8 +48,11 @@ def fingers(name, count, model, drain, gate, source, body, width, length, note="
             for index in range(count)]
 
 
-def delay(letter, source, node, capacitor, side, resets, stages, notes):
-    """A cascoded copy of the P line charging a MIM, held at zero by each reset device, then inverters."""
+def delay(letter, source, node, capacitor, side, resets, stages, notes, last_fall=1):
+    """A cascoded copy of the P line charging a MIM, held at zero by each reset device, then inverters.
+
+    last_fall is the length of the last inverter's NMOS, which sets how fast the output falls.
+    """
     nfet, pfet = "nfet_01v8", "pfet_01v8"
     charge_note, reset_note, cap_note = notes
     out = [mos(f"M{letter}P", pfet, source, "pg", "VDD", "VDD", 0.5, 20, charge_note),
@@ -59,7 +62,9 @@ def delay(letter, source, node, capacitor, side, resets, stages, notes):
     out.append(cap(capacitor, node, "VSS", side, side, cap_note))
     for index, (before, after) in enumerate(zip((node,) + stages[:-1], stages)):
         out.append(mos(f"M{letter}IP{index}", pfet, after, before, "VDD", "VDD", 0.42, 1))
-        out.append(mos(f"M{letter}IN{index}", nfet, after, before, "VSS", "VSS", 0.42, 1))
+        length = last_fall if index == len(stages) - 1 else 1
+        out.append(mos(f"M{letter}IN{index}", nfet, after, before, "VSS", "VSS", 0.42, length,
+                       "slow fall, so the release does not kick the DAC units" if length != 1 else ""))
     return out
 
 
@@ -178,7 +183,7 @@ def devices():
     # its release reaches bb times 31.6. The second delay starts when hold falls.
     out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"),), ("o1", "o2", "holdo"),
                  ("same charging current as MHP", "reset while hold is high",
-                  "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"))
+                  "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"), last_fall=8)
 
     # From every node at 0 V, and below about 0.9 V where the inverters cannot drive, o1 and holdo must
     # already sit high. MIMs from VDD lift them to about 0.7 VDD at the first step.

@@ -43,9 +43,9 @@ def devices(size):
     # bb reaches the pair through C4, and the pair's gate rests at vthb, so the amplifier's offset at bb and
     # the threshold follower's offset against vbase leave the comparison. A pseudo-resistor alone leaves the
     # corner anywhere from millihertz to microhertz, and any junction on the gate then sets its level, so
-    # every device on `coupled` sits in one well tied to vthb. M47 sets the rest at about 10 GOhm (60 ms
-    # with C4) from 2.7 pA, a 1:3800 copy of the M48 diode that carries an ico copy. The hold shorts it at
-    # power-up.
+    # every device on `coupled` sits in one well tied to vthb. M47 sets the rest at 10 to 100 GOhm (60 ms
+    # at ff_hot to 610 ms at ss_cold with C4) as a 1:3800 copy of the M48 diode, which carries an ico copy.
+    # The hold shorts it at power-up.
     out += [cap("C4", "coupled", "bb", size["coupling"], size["coupling"], "6 pF, the pair's gate takes 3 % of the swing"),
             mos("M42", "pfet_01v8", "restore", "coupled", "coupled", "vthb", *size["pseudo"], "pseudo-resistor for large steps"),
             mos("M43", "pfet_01v8", "restore", "vthb", "vthb", "vthb", *size["pseudo"]),
@@ -53,7 +53,7 @@ def devices(size):
             mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 8, "long, with C6 for a slow edge"),
             mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 8),
             cap("C6", "holdb", "VSS", 6.92, 6.92, "0.1 pF, so the switch's charge does not kick the DAC units"),
-            mos("M47", "pfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "2.7 pA, about 10 GOhm near zero"),
+            mos("M47", "pfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "pA, rest device"),
             mos("M48", "pfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"], "3800 times M47"),
             mos("M49", "nfet_01v8", "rest", "ico", "VSS", "VSS", *size["rest_sink"], "ico / 2.4, also what lets the operating point converge at ss_cold")]
 

@@ -95,7 +95,7 @@ C {lab_pin.sym} 1520 280 0 1 {name=l49 lab=coupled}
 C {lab_pin.sym} 1480 250 0 0 {name=l50 lab=rest}
 C {lab_pin.sym} 1520 220 0 1 {name=l51 lab=vthb}
 C {lab_pin.sym} 1520 250 0 1 {name=l52 lab=vthb}
-T {2.7 pA, about 10 GOhm near zero} 1440 300 0 0 0.2 0.2 {}
+T {pA, rest device} 1440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M48 L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 280 0 1 {name=l53 lab=rest}
 C {lab_pin.sym} 1780 250 0 0 {name=l54 lab=rest}
