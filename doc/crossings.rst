@@ -305,3 +305,54 @@ Figures of run D (extracted pw_bias, one corner per run):
      - 26.1, 59.2
      - 1.27 (``ihy``)
      - -0.076
+
+Run E
+-----
+
+Run E checks the open cases of runs C and D after the supply check on the hold, the slower edges of
+``holdb`` in pw_comp and of ``holdo`` in pw_bias, the faster detector and the coupled comparator input.
+It ran ``signoff sim benches/crossings.toml startup --corner CORNER --samples 0 -j 1`` on commit fffb0fb
+(extracted pw_bias), one corner per run, and ``test_step`` at ff_passive_high_cold on commit f7130be with
+the repaired post, which now takes the level before a TEST edge as a time-weighted mean that ends where
+the edge leaves its level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``settle_us`` (us)
+     - ``hold`` and ``holdo`` fall (us)
+     - ``powerup_bb_mv``
+     - Starts with DOUT high
+   * - ff_passive_high_cold
+     - 41.3
+     - 40.8, 97.9
+     - -0.19
+     - 0
+   * - sf_typ
+     - 34.8
+     - 34.3, 77.3
+     - 0.53
+     - 0
+   * - fs_typ
+     - 34.1
+     - 33.9, 69.4
+     - -0.64
+     - 0
+   * - ff_low_hot
+     - 31.1
+     - 30.9, 58.6
+     - -1.06
+     - 0
+
+- The ``ico`` and DAC-unit kicks at the ``holdo`` fall are gone at ff_passive_high_cold. Before the slow
+  ``holdo`` fall the last current to settle there was ``id1`` at 97.9 us, and at ff_hot the DAC units
+  dipped by up to 3.1 % for about 30 ns.
+- At sf_typ ``bb - vbase`` after power-up is 0.53 mV against -163 mV in run D. ``hold`` now falls at
+  34.3 us against 31.7 us, when the detector's gates, charging at about 29 mV/us, should be close to
+  ``igen``. The gate voltages were not read in this run.
+- ``test_step`` at ff_passive_high_cold gives values and meets its rows: bias currents back within 2 %
+  6.35 us after TEST rises and 6.13 us after it falls, ``bb`` within 1 mV after 1.63 and 0.57 us, and no
+  DOUT edge.
+
+The other crossing benches of runs A to C were not rerun on these commits.

@@ -4,15 +4,14 @@ PlesioWake datasheet
 PlesioWake is an always-on 13.56 MHz on-off-keyed wake-up receiver in SKY130. A square-law envelope
 detector turns the carrier at RFIN into a small rise of ``vdet`` above a replica baseline ``vbase``. A
 capacitive-feedback amplifier gains the difference by 30 dB onto ``bb`` and removes its DC with a
-high-pass corner of a few hertz. A comparator with hysteresis compares ``bb`` with a second copy of the
-baseline plus a trimmed threshold and drives DOUT. A beta-multiplier reference feeds every block through
+high-pass corner of a few hertz. A comparator with hysteresis, whose input is AC coupled to ``bb`` and
+rests at a second copy of the baseline, trips a trimmed threshold above that rest and drives DOUT. A beta-multiplier reference feeds every block through
 wide-swing cascode mirrors whose cascode gates come from separate bias stacks. A unity-gain buffer copies
 ``bb`` to TESTOUT when TEST is high, so gain and threshold can be trimmed without RF.
 
-Every figure in this datasheet comes from schematic simulation in ngspice with junction areas and
-estimated wire loads, made before pw_bias was drawn. The benches now simulate pw_bias as its extracted
-layout (capacitance only), and its figures are in the pw_bias layout note. Each figure names the bench
-and the run that made it.
+Every figure in this datasheet comes from simulation in ngspice with junction areas and estimated wire
+loads between blocks, pw_bias as its extracted layout (capacitance only) and the other blocks as
+schematics, unless a figure says otherwise. Each figure names the bench and the run that made it.
 
 Pins
 ----
@@ -34,7 +33,7 @@ Pins
      - high while a carrier is present; up to 0.1 pF of logic
    * - TH[2:0]
      - digital in
-     - threshold code, nominal 010
+     - threshold code, nominal 001
    * - GAIN[1:0]
      - digital in
      - gain code, nominal 10
@@ -69,11 +68,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every value below comes from the run of ``signoff run signoff/plesiowake.toml`` inside ``.ci/run`` on a
-clean clone of commit f58b104 (2026-12-25), with pw_bias extracted and the other blocks as schematics.
-Ranges span the four corners unless a corner is named. The delays and swings were read from that run's
-``chain`` waveforms, the trip statistics from its 30 ``comp_offset`` samples at tt, and the hold
-release times from its ``startup`` records.
+The values below come from ``signoff run signoff/plesiowake.toml`` on commit 2a42975 ("run 2a42975"),
+except the start-up rows, which come from ``signoff sim ... startup`` at each corner on commit fffb0fb,
+and the comparator rows, from ``signoff sim`` of ``comp_offset`` (30 samples at tt) and ``th_sweep`` on
+commit f0ffc9b. pw_bias is extracted and the other blocks are schematics. Ranges span the four corners
+unless a corner is named. The delays and swings were read from the ``chain`` waveforms of run 2a42975.
 
 .. list-table::
    :header-rows: 1
@@ -84,35 +83,35 @@ release times from its ``startup`` records.
      - Bench
    * - Supply current
      - TEST low, no carrier
-     - 2.42 uA at tt; 1.88 (ss_cold), 2.36 (ss_hot), 3.31 (ff_hot)
+     - 2.65 uA at tt; 2.06 (ss_cold), 2.58 (ss_hot), 3.62 (ff_hot)
      - chain
    * - Sensitivity
-     - 0xCA71 at 20 kb/s, TH 010, GAIN 10
+     - 0xCA71 at 20 kb/s, TH 001, GAIN 10
      - 20 mV peak decoded with no bit error at all four corners; 10 mV peak with TH 000 also
      - chain
    * - Baseband swing at 20 mV peak
      - bb - vbase at the end of a three-bit mark
-     - 48.9 mV (tt), 54.6 (ss_cold), 45.0 (ss_hot), 41.6 (ff_hot)
+     - 44.7 mV (tt), 50.3 (ss_cold), 41.4 (ss_hot), 37.5 (ff_hot)
      - chain waveforms
    * - DOUT delay
      - 20 mV peak, from the carrier edge, from idle
-     - rise 5.7 to 7.8 us, fall 8.9 us (ff_hot) to 18.7 us (ss_cold)
+     - rise 4.2 to 5.6 us, fall 8.3 us (ff_hot) to 17.2 us (ss_cold)
      - chain waveforms
    * - Eye from idle
      - window of sampling instants that reads all 16 bits
-     - 30.7 us (ss_cold) to 40.4 us (ff_hot)
+     - 32.3 us (ss_cold) to 41.1 us (ff_hot)
      - chain
    * - Eye from the settled baseline
      - 1.356 MHz carrier
-     - 26.4 us (ss_hot) to 33.7 us (tt)
+     - 34.5 us (ss_hot) to 38.3 us (tt)
      - decision
    * - Baseband noise
      - 1 to 20 kHz, referred to the detector, ss_hot
-     - 42.4 uV rms
+     - 38.5 uV rms
      - noise (.noise estimate)
    * - Amplifier gain
      - 5 kHz, GAIN 10
-     - 30.20 to 30.25 dB
+     - 30.20 to 30.24 dB
      - ota_loop
    * - Amplifier high-pass corner
      - GAIN 10
@@ -120,59 +119,55 @@ release times from its ``startup`` records.
      - ota_loop
    * - Amplifier phase margin
      - loop gain with real loads
-     - 105.4 to 106.2 deg
+     - 101.4 to 103.4 deg
      - ota_loop
    * - bb - vbase
      - no carrier, operating point
-     - -0.002 to 0.054 mV
+     - 0.007 to 0.057 mV
      - chain
-   * - Threshold (vtop - vthb)
-     - TH 010, DOUT low, operating point, tt
-     - 15.88 mV mean, sigma 0.31 mV
-     - comp_offset, 30 samples
-   * - Rising trip above vbase
-     - TH 010, 10 uV/us ramp, tt
-     - 15.18 mV mean (10.56 to 19.17)
-     - comp_offset, 30 samples
-   * - Falling trip above vbase
-     - TH 010, 10 uV/us ramp, tt
-     - 12.34 mV mean (7.77 to 16.34), mean less three sigma 5.90 mV
-     - comp_offset, 30 samples
-   * - Comparator offset
-     - rising trip less the printed threshold, tt
-     - sigma 2.11 mV, mean -0.70 mV
-     - comp_offset, 30 samples
+   * - Rising trip at the comparator input
+     - TH 001, above the input's rest, 20 uV/us ramp, tt
+     - 11.59 mV without mismatch; offset sigma 2.03 mV over 30 samples
+     - th_sweep; comp_offset, 30 samples
+   * - Falling trip at the comparator input
+     - TH 001, tt
+     - 8.63 mV without mismatch; mean less three sigma 3.16 mV over 30 samples
+     - th_sweep; comp_offset, 30 samples
    * - Hysteresis
-     - TH 010, tt
-     - 2.84 mV mean, sigma 0.06 mV
-     - comp_offset, 30 samples
+     - TH 001, tt
+     - 2.96 mV; 2.67 to 3.08 mV as mean less and plus three sigma
+     - th_sweep; comp_offset, 30 samples
+   * - Input coupling
+     - share of the swing at ``bb`` that reaches the comparator's gate
+     - about 0.97; rest corner 0.26 Hz (ss_cold) to 2.6 Hz (ff_hot)
+     - comp_offset (hand runs)
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
      - 0.10 to 0.21 % (ff_hot)
      - bias_supply
    * - Bias start-up
      - 10 us ramp from zero, within 2 %
-     - 26.5 to 38.4 us
+     - 32.8 to 42.1 us
      - startup
    * - hold and holdo release
      - 10 us ramp from zero
-     - hold 26.1 to 38.1 us, holdo 59.2 to 89.0 us
+     - hold 28.8 to 41.7 us, holdo 64.0 to 93.1 us
      - startup
    * - bb - vbase after power-up
      - 130 to 150 us after the ramp starts
-     - -0.08 to 0.29 mV
+     - -0.72 to -0.07 mV
      - startup
    * - vbase movement on trim steps
      - every TH and GAIN code, no carrier
-     - 0.049 to 0.090 mV, no DOUT edge
+     - 0.046 to 0.089 mV, no DOUT edge
      - trim_step
    * - Test buffer gain error
      - TEST high, 20 pF, 100 mV peak to peak at 10 kHz
-     - 0.011 to 0.045 %
+     - 0.007 to 0.062 %
      - buffer_gain
    * - Test buffer phase margin
      - 20 pF
-     - 55.0 to 64.3 deg
+     - 55.7 to 64.3 deg
      - buffer_loop
 
 Typical operation
@@ -181,12 +176,12 @@ Typical operation
 .. image:: chain_tt.png
 
 The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b, with the earlier
-comparator). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak. ``bb``
-rises 49 mV above ``vbase`` during a mark. With the present comparator (CI f58b104, pw_bias
-extracted) DOUT rises 5.8 to 5.9 us after the carrier starts and falls 13.1 to 13.3 us after it stops at
-tt. Most of the fall is the decay of ``bb`` towards the falling trip. The slowest fall, 18.5 to 18.7 us
-at ss_cold, leaves an eye of 30.7 us that opens 19.3 us into each bit, 18.2 us before the 37.5 us
-sampling instant.
+comparator and detector). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV
+peak. In run 2a42975 ``bb`` rises 44.7 mV above ``vbase`` during a three-bit mark at tt, and DOUT rises
+4.2 to 4.3 us after the carrier starts and falls 12.0 to 12.3 us after it stops. Most of the fall is the
+decay of ``bb`` towards the falling trip. The slowest fall, 16.9 to 17.2 us at ss_cold, leaves an eye of
+32.3 us. The detector's signal and replica followers run at 200 nA each, which sets how fast ``vdet``
+returns after a mark, and its threshold follower at 100 nA.
 
 Power-up
 --------
@@ -194,32 +189,25 @@ Power-up
 .. image:: startup_tt.png
 
 pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
-fast path while ``hold`` is high. ``hold`` falls 26 to 38 us after the start of a 10 us supply ramp, and
-``holdo``, which keeps the amplifier in reset, falls 33 to 51 us later, at 59 to 89 us (``startup``
-bench, CI f58b104). The comparator's output gate is a NOR with ``holdo``, so DOUT is held low once the
-logic works. It does not yet stay low over the whole start-up record (``startup`` bench, ``signoff sim``
-on the extracted pw_bias with its strip clamps):
-
-- From the off state, with every node at zero and the supply at full value, DOUT rises to 1.78 V within
-  8 ns at every corner, before ``holdo`` reaches its level.
-- On the 10 us ramp the hold inverters cannot drive below about 0.9 V of supply, and DOUT passes half
-  the supply 5.4 us into the ramp at ss_hot.
-- On the 1 ms ramp at ff_hot ``holdo`` falls at 0.99 V of supply, before the amplifier regulates.
-  ``bb`` then runs to about 0.3 V above ``vbase`` and decays through the high-pass, and DOUT is high to
-  the end of the record.
-
-A host must ignore DOUT until the supply has been within its range for 100 us. A ramp of 2 V/ms gave
-a DOUT pulse lasting past the end of the 1.1 ms record at ff_hot. The fix in view is a supply condition on the
-hold. The plot is the ``startup`` bench at tt (``make plots``, schematic, commit 772375b).
+fast path while ``hold`` is high. ``hold`` falls 28.8 to 41.7 us after the start of a 10 us supply ramp,
+and ``holdo``, which keeps the amplifier in reset and DOUT low, falls at 64.0 to 93.1 us (``startup``
+bench, commit fffb0fb). Both hold delays stay reset until a replica of the amplifier's P cascode stack
+carries its current, so on a slow supply ramp they run only once the amplifier can regulate: on a 1 ms
+ramp ``holdo`` falls at 1.18 to 1.29 V of supply over the four corners (commit 9b9d377, the receiver
+failure notes). MIMs from VDD start ``o1``, ``holdo`` and the output's ``onb`` high when every node
+starts at zero, so DOUT stays low in all three starts of the bench at every corner: the 10 us ramp, the
+reference held off at full supply, and the 1 ms ramp. ``holdo`` falls slowly, so the release does not
+kick the comparator's DAC units. The plot is the ``startup`` bench at tt (``make plots``, schematic,
+commit 772375b, before these changes).
 
 Trim and test
 -------------
 
-The threshold is set by TH as a DAC current into a poly resistor above ``vthb``. The rising trip is
-(code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV at 27 C, 16 and 13 mV at the nominal code
-010. Every code is measured (see Comparator).
+The threshold is set by TH as a DAC current into a poly resistor above ``vthb``. At the comparator's
+input the rising trip is (code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV above its rest at
+27 C, 12 and 9 mV at the nominal code 001. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.090 mV (``trim_step`` bench, ff_hot, CI f58b104). In CI 772375b most of it was a
+moves by at most 0.089 mV (``trim_step`` bench, ff_hot, run 2a42975). In CI 772375b most of it was a
 kick of about 3 us at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
 and its 1 pF MIM.
 
@@ -228,7 +216,7 @@ A TEST edge then gives no DOUT edge at any corner, and none at TH code 000 at tt
 valid. The buffer's two mirror outputs in pw_bias switch on and off with TEST, which kicks the shared
 P cascode line, so every P bias current spikes for a few nanoseconds and stays a few percent off for
 a few microseconds. The table gives the ranges over the four corners from the ``test_step`` bench
-(``signoff sim`` at each corner, schematic, commit 5a27d4d).
+(run 2a42975).
 
 .. list-table::
    :header-rows: 1
@@ -237,26 +225,39 @@ a few microseconds. The table gives the ranges over the four corners from the ``
      - TEST rising
      - TEST falling
    * - Largest move of ``bb``
-     - 9.5 to 12.5 mV, a spike under 0.3 us
-     - -4.6 to -8.0 mV
+     - 6.4 to 9.3 mV, a spike under 0.3 us
+     - -3.8 to -6.1 mV
    * - ``bb`` back within 1 mV
-     - 3.3 to 8.6 us
-     - 0.36 to 1.2 us
+     - 1.1 to 2.3 us
+     - 0.45 to 1.06 us
    * - Largest bias current move
-     - +401 to +1010 % (DAC units, a few ns)
-     - -59 to -65 %
+     - +779 to +2084 % (DAC units, a few ns)
+     - +117 to +221 %
    * - Every bias current back within 2 %
-     - 2.4 to 3.5 us
-     - 2.8 to 4.1 us
+     - 5.0 to 6.1 us
+     - 4.5 to 6.2 us
 
-The largest carrier that still decodes and the recovery from overload are not measured yet.
+The largest carrier that still decodes is not measured. Recovery from overload is not met: after a
+0.3 V peak carrier for 300 us ``bb`` stays at the amplifier's low rail for more than 5 ms (design review
+case 28).
 
 Comparator
 ----------
 
-pw_comp compares ``bb`` with ``vtop``, which sits above ``vthb`` by a DAC current through a poly
+``bb`` reaches pw_comp's input pair through a 6 pF MIM (C4). The pair's gate, ``coupled``, rests at
+``vthb`` through a rest device, so the amplifier's offset at ``bb`` (sigma 2.2 mV over 30 samples at
+ss_cold) and the threshold follower's offset against ``vbase`` leave the comparison. Every device on
+``coupled`` sits in one n-well tied to ``vthb``, so no junction on the gate is reverse biased. The rest
+device M47 is a long PMOS biased from a 1:3800 copy of the M48 diode, which carries a copy of ``ico``. A
+5 mV step on ``bb`` decays on the gate with 60 ms at ff_hot, 290 ms at tt and 610 ms at ss_cold (hand
+runs of the ``comp_offset`` deck, commit f0ffc9b), far below the amplifier's own high-pass, and a
+diode-connected pseudo-resistor pair (M42, M43) restores large steps. The hold shorts the gate to
+``vthb`` through M44 at power-up, driven by a slow inverter (M45, M46 and the 0.1 pF C6). The pair's gate
+takes about 3 % of the swing, so the threshold resistor is 3 % smaller than the trips alone would need.
+
+pw_comp compares ``coupled`` with ``vtop``, which sits above ``vthb`` by a DAC current through a poly
 resistor. ``vthb`` is the detector's third follower, a copy of ``vbase`` that takes every DAC current, so
-a code change moves no gate line. The threshold resistor is res_xhigh_po of 1.28 MOhm in two series
+a code change moves no gate line. The threshold resistor is res_xhigh_po of 1.24 MOhm in two series
 pieces, R1 (three quarters) from ``vtop`` to a tap and R2 (one quarter) from the tap to ``vthb``. A
 1 pF MIM across the whole resistor slows code steps.
 
@@ -266,19 +267,20 @@ and ``id4`` (1, 2 and 4 units) flow into ``vtop`` when their TH bit is high and 
 low. The hysteresis unit ``ihy`` is steered by the comparator's own output. It flows into ``vtop``
 while DOUT is low and into the tap while DOUT is high, so with code n the trips are:
 
-- rising trip, ``bb`` - ``vthb`` = (n + 2) U, 16 mV at the nominal code 010;
-- falling trip, ``bb`` - ``vthb`` = (n + 1.25) U, 13 mV at code 010;
+- rising trip, ``coupled`` - ``vthb`` = (n + 2) U, 12 mV at the nominal code 001;
+- falling trip, ``coupled`` - ``vthb`` = (n + 1.25) U, 9 mV at code 001;
 - hysteresis, 0.75 U, about 3 mV at every code.
 
 Because the hysteresis is a unit current into a resistor, it matches like a DAC step and tracks the
-threshold over process and temperature. The falling trip stays 1.25 U above ``vthb`` even at code 000.
+threshold over process and temperature. The falling trip stays 1.25 U above the rest even at code 000.
 The steering switches see only the small voltage of the resistor, and the tap carries a 0.1 pF MIM to
 ``vthb``, which damps the edges of the steering switches (without it the transient stalled at ss_cold).
 
 The comparator itself is a pfet_01v8_lvt pair with its well tied to its common source, fed by the
 400 nA ``ict`` tail, into diode loads with cross-coupled loads of ratio B = 0.5. A differential-to-
 single-ended second stage (NMOS copies of the loads into a PMOS mirror) drives ``stage2``, which a NOR
-gate with ``holdo`` and two inverters turn into DOUT. The NOR holds DOUT low while ``holdo`` is high,
+gate with ``holdo`` and two inverters turn into DOUT. A 4 by 4 um MIM (C5) from VDD starts ``onb`` high
+when every node starts at zero. The NOR holds DOUT low while ``holdo`` is high,
 from the first microseconds of the supply ramp until the amplifier is released. Its pull-down from
 ``stage2`` is limited to 18 x ``ico`` through a mirror, while the pull-down from ``holdo`` is direct
 because ``ico`` is not yet flowing early in the ramp. A 0.5 pF MIM on the ``ico`` line absorbs the charge
@@ -314,91 +316,119 @@ that the ``holdo`` edge couples into it.
    * - steering switches
      - 0.42/0.35
      - least charge per edge on ``vtop``
+   * - C4 input coupling
+     - 54/54 MIM
+     - 6 pF, so the pair's gate takes about 3 % of the swing
+   * - M47 rest device
+     - 0.42/20
+     - picoamperes from the M48 copy, 10 to 100 GOhm near zero
+   * - M48 rest diode, M49 sink
+     - 40/0.5, 0.42/8
+     - 3800 times M47; the 8 um sink is what lets the operating point converge at ss_cold
+   * - M42, M43 pseudo-resistor
+     - 0.42/4
+     - fast restore after large steps, wells on ``vthb``
 
-The trips in the table below are ``bb`` - ``vbase`` in mV, so they include the small offset of the
-threshold follower. They come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven
-through 1 MOhm and ramped at 20 uV/us up to 70 mV and back), one run per code at each of tt, ss_cold
-and ff_hot, schematic, with no mismatch. ss_hot was not run. The falling trip stays at least 4.45 mV
-above the baseline at every code and corner, and the hysteresis lies between 2.84 and 3.14 mV. At code
-010 the rising trip sits 0.07 mV (tt), 0.37 mV (ss_cold) and 0.07 mV (ff_hot) below the printed threshold
-plus the follower's offset, which is the comparator's systematic offset.
+The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input. They
+come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through 1 MOhm and ramped
+at 40 uV/us up to 70 mV and back), one run per code at each corner, commit f0ffc9b, with no mismatch.
+The falling trip stays at least 4.09 mV above the rest at every code and corner, and the hysteresis lies
+between 2.77 and 3.32 mV. The swing at ``bb`` reaches the input with a factor of about 0.97, so the
+trips referred to ``bb`` are about 3 % higher.
 
 .. list-table::
    :header-rows: 1
 
    * - TH
-     - Rising trip, tt
-     - Falling trip, tt
-     - Rising trip, ss_cold
-     - Falling trip, ss_cold
-     - Rising trip, ff_hot
-     - Falling trip, ff_hot
+     - Rising, tt
+     - Falling, tt
+     - Rising, ss_cold
+     - Falling, ss_cold
+     - Rising, ss_hot
+     - Falling, ss_hot
+     - Rising, ff_hot
+     - Falling, ff_hot
    * - 000
-     - 7.6
-     - 4.7
-     - 7.3
-     - 4.5
-     - 7.6
-     - 4.5
+     - 7.7
+     - 4.8
+     - 6.9
+     - 4.1
+     - 8.4
+     - 5.2
+     - 8.6
+     - 5.3
    * - 001
      - 11.6
-     - 8.7
-     - 11.1
-     - 8.3
-     - 11.9
-     - 8.7
+     - 8.6
+     - 10.5
+     - 7.7
+     - 12.8
+     - 9.5
+     - 12.9
+     - 9.6
    * - 010
-     - 15.6
-     - 12.7
-     - 14.9
-     - 12.1
-     - 16.1
-     - 13.0
+     - 15.4
+     - 12.5
+     - 14.0
+     - 11.3
+     - 17.0
+     - 13.8
+     - 17.2
+     - 13.9
    * - 011
-     - 19.6
-     - 16.7
-     - 18.7
-     - 15.8
-     - 20.4
-     - 17.3
+     - 19.3
+     - 16.4
+     - 17.6
+     - 14.8
+     - 21.3
+     - 18.0
+     - 21.5
+     - 18.2
    * - 100
-     - 23.6
-     - 20.6
-     - 22.5
-     - 19.6
-     - 24.7
-     - 21.6
-   * - 101
-     - 27.6
-     - 24.6
-     - 26.3
-     - 23.4
-     - 29.0
+     - 23.1
+     - 20.2
+     - 21.2
+     - 18.4
+     - 25.6
+     - 22.3
      - 25.8
+     - 22.5
+   * - 101
+     - 27.1
+     - 24.1
+     - 24.8
+     - 22.0
+     - 29.9
+     - 26.6
+     - 30.1
+     - 26.8
    * - 110
-     - 31.6
-     - 28.6
-     - 30.1
-     - 27.2
-     - 33.2
-     - 30.1
-   * - 111
-     - 35.5
-     - 32.6
-     - 33.9
-     - 31.0
-     - 37.5
+     - 30.9
+     - 27.9
+     - 28.3
+     - 25.6
+     - 34.2
+     - 30.9
      - 34.4
+     - 31.1
+   * - 111
+     - 34.8
+     - 31.8
+     - 31.9
+     - 29.2
+     - 38.5
+     - 35.2
+     - 38.7
+     - 35.4
 
-Under mismatch (``comp_offset`` bench, code 010, 30 fixed-seed samples, commit c3f097d, schematic) the
-offset sigma is 1.74 mV at tt, 1.76 mV at ss_cold and 1.72 mV at ff_hot, with means of -0.14, -0.06 and
--0.78 mV. These figures include the threshold follower (``vthb`` - ``vbase``, sigma 0.65 mV, mean -0.83 mV
-at ff_hot). Without it the comparator's own offset has a sigma of 1.36 to 1.39 mV and a mean between
--0.24 and 0.05 mV. The falling trip, mean less three sigma, stays 7.79 mV (tt), 7.13 mV (ss_cold) and
-8.22 mV (ff_hot) above ``vbase``.
+Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit f0ffc9b) the offset at
+the comparator's input has a sigma of 2.03 mV (-3.9 to +5.0 mV), and the falling trip, mean less three
+sigma, stays 3.16 mV above the rest. At ff_hot, on the coupled input of commit f7130be at code 010, the
+sigma was 1.90 mV.
 
-In the receiver (``chain`` bench at ss_cold, 20 mV peak, schematic) DOUT follows a crossing of the
-rising trip by 1.7 us and a crossing of the falling trip by 2.3 us.
+In the decision bench at ss_cold (20 mV peak, commit f7130be at code 010, no mismatch)
+DOUT follows a crossing of the rising trip by about 1.8 us and a crossing of the falling trip by about
+1.9 us.
 
 We chose B = 0.5 rather than a ratio close to one. With B = 0.85 the first stage is linear only within
 about 5 mV of its trip, the far side collapses to about 0.1 V, and the recovery took 4.5 us at ss_cold in
@@ -426,10 +456,12 @@ summing node at its own operating point, and releases both at 1 us. The mean is 
 of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot (``signoff sim``, extracted
 pw_bias, the other blocks from the schematic).
 
-In CI f58b104, from idle at ss_cold 29 of 30 samples decode with no bit error and sample 17 misreads 6
-bits. From the settled baseline at ff_hot 28 of 30 decode with no error and samples 26 and 29 read no
-mark. The failing samples carry large amplifier offsets at ``bb`` (+8.5 mV from idle, -2.2 and -1.6 mV
-settled), see the receiver failure notes. Both rows stay open.
+In run 2a42975 all 30 samples decode with no bit error from idle at ss_cold and all 30 from the settled
+baseline at ff_hot. The eye under mismatch is narrower than without it: 24.9 to 35.8 us from idle at
+ss_cold and 30.6 to 40.0 us from the settled baseline at ff_hot, so the 37.5 us sampling instant keeps
+its place in every sample, but the eye rows hold only without mismatch. Before the coupled input and the
+faster detector, one sample from idle and two from the settled baseline failed (receiver failure
+notes).
 
 Limitations
 -----------
@@ -446,6 +478,12 @@ Limitations
   point.
 - The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
   errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
-  idle toggle at all four corners (CI f58b104).
-- No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.45 mV
-  above the baseline at every code on the nominal schematic (``th_sweep``).
+  idle toggle at all four corners (run 2a42975).
+- Overload is not handled. After a 0.3 V peak carrier for 300 us at ff_hot ``bb`` stays at the
+  amplifier's low rail for more than 5 ms, and the coupled comparator input is then left up to 215 mV
+  below its rest, which the rest device restores only over hundreds of milliseconds (design review
+  case 28).
+- The n-well leakage of the devices on the coupled gate is not in the pfet model. Those wells sit on
+  ``vthb``; a 35 fA source put on the gate itself moved it by 0.42 mV at ff_hot (design review case 26).
+- No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.09 mV
+  above the rest at every code without mismatch (``th_sweep``).

@@ -336,7 +336,8 @@ A fresh review of the coupling found that the pair's gate had n-wells on it, who
 substrate the pfet model leaves out (35 fA at 70 C, enough to move the gate 12 to 24 mV through a
 pseudo-resistor), and that a pseudo-resistor alone leaves the rest anywhere from millihertz to
 microhertz. Every device on the gate now sits in a well tied to ``vthb``, and a biased rest device sets
-the corner (60 ms at ff_hot, 290 ms at tt, from a 5 mV step in a hand run). Its bias branch first had a
+the corner (a 5 mV step on ``bb`` decays on the gate with 60 ms at ff_hot, 290 ms at tt and 610 ms at
+ss_cold, hand runs of the ``comp_offset`` deck at commit f0ffc9b). Its bias branch first had a
 20 um sink, with which the operating point failed at ss_cold in every ``th_sweep`` run. A sink of
 8 um length converges (design review cases 26 to 28).
 

@@ -20,13 +20,22 @@ gates are held by separate bias stacks, so the currents stay flat over supply an
 
 ## Results
 
-Every figure below is from `signoff run signoff/plesiowake.toml` inside `.ci/run` on a clean clone of
-commit f58b104 on 2026-12-25 ("CI f58b104"), with pw_bias drawn by `layout/pw_bias.tcl` and extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads between blocks. The run
-took 21.8 minutes of wall time on eight cores and ended SIGNOFF OPEN: every row that failed is in
-`signoff/pending` with its figure and reason. `signoff run signoff/pw_bias.toml` in the same run ended
-SIGNOFF PASS (DRC, LVS, extraction, its supply row and the layout fault). Each row holds at the four
-corners unless it names one, and the worst corner is given.
+The figures below come from the runs named here, with pw_bias drawn by `layout/pw_bias.tcl` and
+extracted (capacitance only) and the other blocks as schematics with estimated wire loads between
+blocks. Each row holds at the four corners unless it names one, and the worst corner is given.
+
+- The chain, decision, noise, bias supply, amplifier, buffer, trim and TEST rows come from `signoff run
+  signoff/plesiowake.toml` on commit 2a42975 ("run 2a42975", 27 minutes on eight cores with other runs
+  beside it). It failed on `bias_startup` only, which the later commits repaired.
+- The start-up rows come from `signoff sim signoff/plesiowake.toml startup --corner C` at each corner on
+  commit fffb0fb, and the comparator rows from `signoff sim` of `comp_offset` (30 samples at tt) and
+  `th_sweep` (every code, four corners) on commit f0ffc9b. Those benches or the hold edges changed after
+  2a42975.
+- `signoff run signoff/pw_bias.toml` ends SIGNOFF PASS (DRC, LVS, extraction, its supply row and the
+  layout fault).
+
+CI reruns every row on the landing commit. Only SIGNOFF PASS is signed off, and the receiver is not
+signed off while `signoff/pending` holds the model.
 
 Rows of the specification:
 
@@ -36,14 +45,14 @@ Rows of the specification:
 | quiet_typical | DOUT edges in 200 us with no carrier, tt | 0 | 0 | tt |
 | decode | bit errors, every corner | 0 | 0 | all four |
 | quiet | DOUT edges with no carrier, every corner | 0 | 0 | all four |
-| supply_current | supply current, TEST low (uA) | at most 4 | 2.42 | tt |
-| noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 42.4 | ss_hot |
+| supply_current | supply current, TEST low (uA) | at most 4 | 2.65 | tt |
+| noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 38.5 | ss_hot |
 | bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.213 | ff_hot |
-| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 26.5 to 38.4 | ss_hot |
-| comp_offset | comparator offset sigma, 30 samples at tt (mV) | at most 4 | 2.11 | tt |
-| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.045 | ss_cold |
-| ota_stability | amplifier loop phase margin (deg) | at least 45 | 105.4 | ss_hot |
-| buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.0 | ff_hot |
+| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 32.8 to 42.1 | ss_hot |
+| comp_offset | comparator offset sigma at its input, 30 samples at tt (mV) | at most 4 | 2.03 | tt |
+| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.062 | ss_hot |
+| ota_stability | amplifier loop phase margin (deg) | at least 45 | 101.4 | ff_hot |
+| buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.7 | ff_hot |
 | model_agreement | model against transistors on bb amplitude (%) | at most 10 | not built (pending) | - |
 | decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 0 | all four |
 | quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four |
@@ -52,27 +61,29 @@ Our own rows:
 
 | Row | Figure | Limit | Result | Worst corner |
 |---|---|---|---|---|
-| eye, eye_margin | window of sampling instants that reads every bit from idle; 37.5 us instant inside it (us) | at least 30; at least 5 | 30.7 to 40.4; 12.5 | ss_cold |
+| eye, eye_margin | window of sampling instants that reads every bit from idle; 37.5 us instant inside it (us) | at least 30; at least 5 | 32.3 to 41.1; 12.5 | ss_cold |
 | decode_settled, eye_margin_settled | bit errors and margin from the settled baseline (decision bench) | 0; at least 5 us | 0; 12.5 | all four |
-| eye_settled | eye from the settled baseline (decision bench, us) | at least 30 | 26.4 (pending); 32.2 to 33.7 elsewhere | ss_hot |
-| decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in 29 samples, 6 in one (pending) | ss_cold |
-| decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in 28 samples, 8 in two (pending) | ff_hot |
-| th_fall_margin, th_hysteresis | falling trip above vbase and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.25; 2.74 | ss_cold |
-| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.75; 0.84 | ff_hot; tt |
-| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.67; 5.90 | tt |
-| test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.51 | ss_hot |
-| test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.19 | ss_cold |
-| trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.090; 0 | ff_hot |
-| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.054 | ff_hot |
-| tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 289 | ss_cold |
-| ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.21 to 30.26; 2.52 | ss_cold, ff_hot |
-| powerup_offset | bb - vbase after power-up (mV) | within 3 | 0.29 | ss_cold |
-| powerup_quiet | starts with DOUT high, whole record of three starts | 0 | 1 to 2 (pending) | ss_hot, ff_hot |
+| eye_settled | eye from the settled baseline (decision bench, us) | at least 30 | 34.5 to 38.3 | ss_hot |
+| decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in every sample | ss_cold |
+| decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in every sample | ff_hot |
+| th_fall_margin, th_hysteresis | falling trip above the rest and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.09; 2.77 | ss_cold |
+| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.73; 0.79 | tt, ff_hot; tt |
+| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.67; 3.16 | tt |
+| test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.22 | ss_cold |
+| test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.28 | ss_cold |
+| trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.089; 0 | ff_hot |
+| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.057 | ff_hot |
+| tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 294 | ss_cold |
+| ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.20 to 30.24; 2.51 | ss_cold, ff_hot |
+| powerup_offset | bb - vbase after power-up (mV) | within 3 | -0.72 | ff_hot |
+| powerup_quiet | starts with DOUT high, whole record of three starts | 0 | 0 | all four |
 
-The planted start-up fault (`tests/faults/startup_kick.patch`) was caught by `bias_startup` in the same
-run. The noise figure is a `.noise` estimate at the operating point, and the kit's poly resistors make
-almost no thermal noise in ngspice (see the datasheet). Only SIGNOFF PASS is signed off, and the
-receiver is not signed off.
+Under mismatch the decisions hold, but the eye from idle at ss_cold narrows to 24.9 us in the worst of
+the 30 samples (30.6 us from the settled baseline at ff_hot), and the eye rows are held without
+mismatch only. The planted start-up fault (`tests/faults/startup_kick.patch`) is caught by
+`bias_startup`. The noise figure is a `.noise` estimate at the operating point, and the kit's poly
+resistors make almost no thermal noise in ngspice (see the datasheet). Overload recovery is open (see
+`signoff/pending`).
 
 ## Pins
 
@@ -81,7 +92,7 @@ receiver is not signed off.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFIN | analog in | carrier from the antenna tank, coupled on chip by a MIM capacitor |
 | DOUT | digital out | high while a carrier is present, drives up to 0.1 pF |
-| TH[2:0] | digital in | threshold code, nominal 010 |
+| TH[2:0] | digital in | threshold code, nominal 001 |
 | GAIN[1:0] | digital in | gain code, nominal 10 |
 | TEST | digital in | high powers the test buffer and drives `bb` onto TESTOUT |
 | TESTOUT | analog out | buffered `bb` into up to 20 pF, high impedance with TEST low |
@@ -91,8 +102,8 @@ receiver is not signed off.
 The test command is `make check`. It types out the schematics and compares them with the committed
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
-last run took 21.8 minutes on eight cores, most of it in the eight chain runs at 13.56 MHz and in the
-64 runs of the decision bench.
+whole sign-off takes 23 to 27 minutes on eight cores, most of it in the eight chain runs at 13.56 MHz
+and in the 64 runs of the decision bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI. Its results are in `doc/crossings.rst`.
