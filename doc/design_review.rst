@@ -231,7 +231,7 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - high
      - The wells on ``vthb`` remove the clamp and the rest device sets a corner of a few hertz. The same
        2 ms hold then leaves the gate 10 mV above ``vthb``, as ``bb`` itself is, and the pattern after it
-       decodes with no error (hand run, ff_hot, commit 9a638f1).
+       decodes with no error (hand runs, ff_hot, commits 9a638f1 and 2a42975).
      - no row; see case 28
    * - 28
      - After a 0.3 V peak carrier for 300 us at ff_hot, ``bb`` stays at the amplifier's low rail, 0.4 V
