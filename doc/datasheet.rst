@@ -453,8 +453,7 @@ schematic).
 The settled baseline is the state that a repeated pattern reaches, where the high-pass has removed the
 pattern's mean. The bench holds ``bb`` at its own operating point less that mean and the amplifier's
 summing node at its own operating point, and releases both at 1 us. The mean is composed from a pre-run
-of the pattern's first run of marks: 23.6 mV at tt and 22.0 mV at ss_hot (``signoff sim``, extracted
-pw_bias, the other blocks from the schematic).
+of the pattern's first run of marks: 21.4 mV at tt and 20.0 mV at ss_hot (run 2a42975).
 
 In run 2a42975 all 30 samples decode with no bit error from idle at ss_cold and all 30 from the settled
 baseline at ff_hot. The eye under mismatch is narrower than without it: 24.9 to 35.8 us from idle at

@@ -37,8 +37,12 @@ Rows, bottom to top:
    * - reference centroid (three rows)
      - MN1 in the centre of a 3 x 3 array of the eight MN2 units, dummies at every row end
      - 20 um / 5 um
+   * - supply check (three rows)
+     - the six-device replica MAD of the amplifier's P cascode stack, its copy MAM with the ``ready``
+       inverter, and the N row with their sinks, the replica kick MAK and the hold reset MHG
+     - 1 um / 16 um (MAD, MAM), minimum size logic
    * - N mirror
-     - isig, ithr and irep sinks side by side, iocp, MNSP and MRN, end dummies
+     - two fingers each of isig and irep around ithr, iocp, MNSP and MRN, end dummies
      - 20 um / 5 um (isig, irep), 25.55 um / 5 um (ithr), 5 um / 5 um
    * - N cascode
      - MNC1 and MNC2 in ABBA, the N stack diode MNSD, start-up cascodes, the output cascodes
@@ -134,33 +138,31 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 87,316 um2 (194 by 450 um)
+     - 96,224 um2
      - signoff's lvs
    * - bias_core, worst output over 1.62 to 1.98 V
-     - 0.128 % at tt, 0.164 % at ss_cold, 0.097 % at ss_hot, 0.213 % at ff_hot, limit 2 %
-     - signoff's spec
+     - 0.128 % at tt, 0.163 % at ss_cold, 0.097 % at ss_hot, 0.213 % at ff_hot, limit 2 %
+     - signoff's spec, commit fffb0fb
    * - bias_supply (whole receiver), worst output
-     - 0.214 % at ff_hot; 0.132 % at tt, 0.167 % at ss_cold, 0.100 % at ss_hot before the strip clamps
-     - ``signoff sim ... bias_supply``
+     - 0.098 to 0.213 % (ff_hot)
+     - run 2a42975
    * - startup, settle_us
-     - 31.3 us at tt, 37.0 us at ss_cold, 38.4 us at ss_hot, 26.5 us at ff_hot (limit 50 us)
-     - ``signoff sim ... startup``
+     - 34.2 us at tt, 38.6 us at ss_cold, 42.1 us at ss_hot, 32.8 us at ff_hot (limit 50 us)
+     - ``signoff sim ... startup``, commit fffb0fb
    * - chain, 20 mV peak at the nominal codes
-     - 0 bit errors, eye 35.9 us, no idle toggle, 2.42 uA at tt
-     - ``signoff sim ... chain --corner tt``
+     - 0 bit errors, eye 37.2 us, no idle toggle, 2.65 uA at tt
+     - run 2a42975
    * - startup, hold and holdo fall
-     - 31.0 and 69.9 us at tt, 26.1 to 38.1 and 59.2 to 89.0 us over the four corners
-     - ``signoff sim ... startup``
+     - 33.8 and 73.0 us at tt, 28.8 to 41.7 and 64.0 to 93.1 us over the four corners
+     - ``signoff sim ... startup``, commit fffb0fb
 
 The bias_core bench loads each output with the devices it meets in the receiver: followers on the
 detector sinks with their gates on the generator's diodes, the DAC units into ``vthb``, lvt input pairs
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
-powerup_offset (at most 0.29 mV) is met at the four corners in the same startup runs, and
-powerup_quiet is not (DOUT pulses during power-up, see the pw_bias failure notes). The bias move
-at the fall of ``holdo`` was not measured again after the fingers were retuned.
-The chain bench was run at tt only, and the other receiver benches were not run on this layout. No
-mismatch run was made. The operating-point currents of the fingered schematic and its extraction are listed in the
-pw_bias failure notes.
+powerup_offset (-0.72 to -0.07 mV) and powerup_quiet are met at the four corners in the same startup
+runs. Before ``holdo`` was given a slow fall, the DAC units dipped by up to 3.1 % for about 30 ns as it
+fell at ff_hot. No mismatch run was made of pw_bias alone. The operating-point currents of the fingered
+schematic and its extraction are listed in the pw_bias failure notes.
 
 Known limits of this first cut:
 
@@ -168,7 +170,7 @@ Known limits of this first cut:
   DAC's 20 um devices set the width of four rows.
 - Wiring and coupling on ``charge`` and ``ocharge`` (about 44 and 52 fF, with the Miller coupling
   to the first inverter outputs) slow both delays. CH and CO were trimmed from 8.6 and 12.2 um to 5.7
-  and 9.6 um for the extracted view. The schematic has no wiring, so its edges will come earlier. It
+  and 9.6 um for the extracted view, and CH again to 4.7 um when the supply check lengthened its trunk. The schematic has no wiring, so its edges will come earlier. It
   was not rerun with the trimmed sizes.
 - RREF, RSN and RSP are in one row but not interleaved with each other.
 - Antenna rules are not run, and resistance is not extracted.

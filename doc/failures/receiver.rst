@@ -72,14 +72,16 @@ pw_bias, the other blocks from the schematic):
 - At code 001 the same run at ss_hot gives 32.1 us. The nominal code stays 010. Scaled from case 20 of
   the design review, the falling trip less 3 sigma of comparator and amplifier offset would sit only
   about 0.5 mV above the baseline at code 001, and that was not run under mismatch.
-
 - With the detector's signal and replica followers at 200 nA instead of 100 nA, the tail of ``vdet``
   after a mark is shorter (at ss_cold DOUT fell 13.4 us after the carrier stopped against 17.8 us, in a
   hand run with ideal extra sinks), and the rising trip can come down one code. At code 001 the eye from
   the settled baseline is 34.6 us at ss_hot and 37.4 us at ff_hot, and from idle 32.4 us at ss_cold and
   37.3 us at tt (``signoff sim ... decision --at th_code=1`` at commit f26584d, extracted pw_bias, the
-  other blocks from the schematic). Code 010 stays short at ss_hot (24.3 us), because the larger current
-  costs about 9 % of the swing. The nominal code is now 001.
+  other blocks from the schematic). Code 010 was not rerun at ss_hot with these followers. With
+  followers of twice the width it gave 24.3 us, because the larger current costs 9 to 16 % of the
+  swing. The nominal code is now 001. With the coupled comparator input as well, run 2a42975 (``signoff
+  run``) gives an eye of 34.5 us at ss_hot and 38.3 us at tt from the settled baseline, and the row is
+  met.
 
 The limit that remains is the trade between the two starts. A lower rising trip shortens the climb of a
 mark from the settled baseline, and a lower falling trip lengthens the fall after a mark from idle, so
@@ -334,12 +336,14 @@ Both failures come from the amplifier's offset at ``bb``, which the comparison a
 
 A fresh review of the coupling found that the pair's gate had n-wells on it, whose leakage to the
 substrate the pfet model leaves out (35 fA at 70 C, enough to move the gate 12 to 24 mV through a
-pseudo-resistor), and that a pseudo-resistor alone leaves the rest anywhere from millihertz to
-microhertz. Every device on the gate now sits in a well tied to ``vthb``, and a biased rest device sets
+pseudo-resistor), and that a pseudo-resistor alone leaves the corner of the rest anywhere from 33 mHz at
+70 C down to microhertz at ss_cold. Every device on the gate now sits in a well tied to ``vthb``, and a biased rest device sets
 the corner (a 5 mV step on ``bb`` decays on the gate with 60 ms at ff_hot, 290 ms at tt and 610 ms at
 ss_cold, hand runs of the ``comp_offset`` deck at commit f0ffc9b). Its bias branch first had a
 20 um sink, with which the operating point failed at ss_cold in every ``th_sweep`` run. A sink of
-8 um length converges (design review cases 26 to 28).
+8 um length converges (design review cases 26, 27 and 30). With these changes run 2a42975 (``signoff
+run``) decodes all 30 samples from idle at ss_cold (eyes 24.9 to 35.8 us) and all 30 from the settled
+baseline at ff_hot (eyes 30.6 to 40.0 us).
 
 Time steps that moved the eye
 -----------------------------
