@@ -345,6 +345,21 @@ ss_cold, hand runs of the ``comp_offset`` deck at commit f0ffc9b). Its bias bran
 run``) decodes all 30 samples from idle at ss_cold (eyes 24.9 to 35.8 us) and all 30 from the settled
 baseline at ff_hot (eyes 30.6 to 40.0 us).
 
+Hold edges kicked the DAC units
+-------------------------------
+
+With the comparator's input coupled, the first full ``signoff run`` (commit 2a42975) missed
+``bias_startup`` at every corner (64 to 93 us). The last currents to settle were DAC units (``id2``,
+``ihy``), and each left its 2 % band only at the fall of ``holdo``. The new hold switch on the coupled
+gate was driven by a fast inverter, and ``holdo`` itself fell in a few nanoseconds, so the edges coupled
+into ``vtop`` and the units' drains carried displacement current through the probes (at ff_hot the units
+dipped by up to 3.1 % for about 30 ns). The switch's inverter now has 8 um devices and a 0.1 pF MIM, and
+the last NMOS of the ``holdo`` chain in pw_bias is 8 um long. ``bias_startup`` reads 32.8 to 42.1 us
+(``signoff sim ... startup`` at each corner, commit fffb0fb).
+
+The rest device's sink was first drawn 34 um long, which no bin of the kit's nfet_01v8 model covers,
+so ngspice stopped with no model. It was cut to 20 um and then to 8 um (see Decisions under mismatch).
+
 Time steps that moved the eye
 -----------------------------
 
@@ -356,3 +371,6 @@ creeps towards the falling trip at ss_cold, a fraction of a millivolt moves the 
 The chain is back on fixed 7 ns steps, which stay within 0.3 mV of the 3.5 ns run (30.7 us). The trip
 sweeps likewise went back to fixed 1 us steps after a 2 us step gave a numerical dip of ``vbase`` at
 the sf crossing.
+With the coupled comparator input, 1 us steps gave a one-step dip of 60 mV in ``vbase`` at tt, code
+001, as the comparator switched, which 0.25 us steps do not show (hand run of the ``th_sweep`` deck).
+The sweeps now run on fixed 0.5 us steps, with ramps of 20 and 40 uV/us to keep their CI time.
