@@ -70,6 +70,20 @@ def corner_below(frequency, gain, reference):
     return float(np.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0)))
 
 
+def corner_above(frequency, gain, reference):
+    """Lowest frequency above reference where |gain| is 3 dB under its value at reference."""
+    frequency, magnitude = np.asarray(frequency, float), np.abs(np.asarray(gain))
+    if not frequency[0] < reference < frequency[-1]:
+        raise MeasurementError("the reference frequency lies outside the sweep")
+    level = np.interp(np.log(reference), np.log(frequency), magnitude) / np.sqrt(2)
+    above = np.nonzero((frequency > reference) & (magnitude < level))[0]
+    if len(above) == 0:
+        raise MeasurementError("the gain never falls 3 dB above the reference in the sweep")
+    index = above[0]
+    f0, f1, m0, m1 = np.log(frequency[index - 1]), np.log(frequency[index]), magnitude[index - 1], magnitude[index]
+    return float(np.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0)))
+
+
 def sine_amplitude(time, value, frequency):
     """Amplitude of the component at frequency, fitted by least squares over whole periods."""
     time, value = np.asarray(time, float), np.asarray(value, float)

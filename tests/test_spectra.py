@@ -90,3 +90,15 @@ def test_highpass_corner():
     assert spectra.corner_below(frequency, gain, 5e3) == pytest.approx(20, rel=0.01)
     with pytest.raises(MeasurementError):
         spectra.corner_below(frequency, np.full_like(frequency, 31.6), 5e3)
+
+
+def test_corner_above_finds_a_low_pass_pole():
+    frequency = np.geomspace(1, 10e6, 600)
+    gain = 31.6 / (1 + 1j * frequency / 40e3)
+    # 3 dB under the gain at 5 kHz, which is itself 0.07 dB under the pole's DC gain
+    assert spectra.corner_above(frequency, gain, 5e3) == pytest.approx(40e3 * np.sqrt(1 + 2 * (5 / 40) ** 2), rel=0.002)
+    assert spectra.corner_above(frequency, 31.6 / (1 + 1j * frequency / 80e3), 5e3) == pytest.approx(80e3, rel=0.01)
+    with pytest.raises(MeasurementError):
+        spectra.corner_above(frequency, np.full_like(frequency, 31.6), 5e3)
+    with pytest.raises(MeasurementError):
+        spectra.corner_above(frequency, gain, 20e6)

@@ -1,0 +1,37 @@
+* PlesioWake model block: comparator trips and delays at the nominal threshold code
+
+* BLOCKS
+* As in the trip sweeps: bb is driven from vbase plus a ramp through 1 MOhm, about the amplifier's
+* output impedance, and the trips are read on bb - vbase, where the model's comparator looks.
+xbias vdd 0 hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
+xdet vdd 0 rfin hold igen vdet vbase vthb pw_det
+xcomp vdd 0 holdo th0 th1 th2 ict ico id0 id1 id2 id4 ihy bb vthb dout pw_comp
+vdd vdd 0 {vdd}
+rsource rfin 0 1k
+cin_det vdet 0 6.6p
+cin_base vbase 0 6.6p
+cload_dout dout 0 0.1p
+vota_tail iota vdd 0
+vota_n iocn vdd 0
+vota_p iocp 0 0
+vbuffer_tail ibt vdd 0
+vbuffer_out ibo vdd 0
+vth0 th0 0 {vdd}
+vth1 th1 0 0
+vth2 th2 0 0
+
+* DRIVE
+* A 50 uV/us ramp to 30 mV and down to -5 mV for the trips, then a 45 mV step, about a mark's
+* plateau, for the delays. Fixed 0.5 us steps, as in the trip sweeps.
+vramp ramp 0 pwl(0 0 20u 0 620u 30m 1320u -5m 1400u 0 1420u 0 1421u 45m 1570u 45m 1571u 0 1720u 0)
+bdrive drive 0 v = v(vbase) + v(ramp)
+rdrive drive bb 1meg
+cbb bb 0 150f
+
+.control
+save v(dout) v(bb) v(vbase)
+op
+tran 0.5u 1720u 0 0.5u
+wrdata comparator.dat v(dout) v(bb) v(vbase)
+.endc
+.end
