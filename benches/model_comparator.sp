@@ -16,9 +16,10 @@ vota_n iocn vdd 0
 vota_p iocp 0 0
 vbuffer_tail ibt vdd 0
 vbuffer_out ibo vdd 0
-vth0 th0 0 {vdd}
-vth1 th1 0 0
-vth2 th2 0 0
+.param th_code=1
+vth0 th0 0 {vdd*(th_code-2*floor(th_code/2))}
+vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
+vth2 th2 0 {vdd*floor(th_code/4)}
 
 * DRIVE
 * A 50 uV/us ramp to 30 mV and down to -5 mV for the trips, then a 45 mV step, about a mark's

@@ -39,9 +39,17 @@ FAILED = re.compile(r"^\s*error|transient op started|timestep too small|aborted"
 
 # DECKS
 
-def compose(name, folder, header, netlist):
-    """Writes model_NAME.sp into folder: its title, the corner and cells, the top level, then the body."""
+def compose(name, folder, header, netlist, params=None):
+    """Writes model_NAME.sp into folder: its title, the corner and cells, the top level, then the body.
+
+    params replaces the values of the body's own `.param NAME=VALUE` lines.
+    """
     body = (ROOT / "benches" / f"model_{name}.sp").read_text().splitlines()
+    for key, value in (params or {}).items():
+        lines = [index for index, line in enumerate(body) if line.startswith(f".param {key}=")]
+        if len(lines) != 1:
+            raise MeasurementError(f"model_{name}.sp has no single .param {key} line")
+        body[lines[0]] = f".param {key}={value}"
     lines = [body[0], f".include {header}", f".include {netlist}"]
     if any(line.startswith("xdut ") for line in body):
         lines += [f".include {TOP}", ".param test=0", f".include {ROOT / 'benches' / 'pins.inc'}"]
