@@ -64,14 +64,42 @@ check: schematics all test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-demo: all
-	signoff sim signoff/plesiowake.toml chain --corner tt
-	$(PYTHON) -m plesiowake.plots demo doc/chain_tt.png
+# PLOTS
+# Every datasheet plot has its own target, which runs the one bench it needs. signoff sim empties its
+# output folder first, so a bench run at each sign-off corner is given its own --out folder per corner.
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot
+PLOTS := doc/chain_tt.png doc/startup_tt.png doc/amplifier_gain.png doc/noise_ss_hot.png doc/trips.png \
+  doc/pw_bias_layout.png
+corner_runs = for corner in $(PLOT_CORNERS); do \
+  signoff sim signoff/plesiowake.toml $(1) --corner $$corner --out build/signoff/plesiowake.sim.$(1).$$corner || exit 1; \
+  done
 
-# Datasheet plots, each from one bench at tt; the PNGs in doc/ are made by these two targets.
-plots: demo
+demo: doc/chain_tt.png
+
+plots: $(PLOTS)
+
+# One signoff sim at a time, even under -j.
+.NOTPARALLEL: plots
+
+doc/chain_tt.png: all
+	signoff sim signoff/plesiowake.toml chain --corner tt
+	$(PYTHON) -m plesiowake.plots demo $@
+
+doc/startup_tt.png: all
 	signoff sim signoff/plesiowake.toml startup --corner tt
-	$(PYTHON) -m plesiowake.plots startup doc/startup_tt.png
+	$(PYTHON) -m plesiowake.plots startup $@
+
+doc/amplifier_gain.png: all
+	$(call corner_runs,ota_loop)
+	$(PYTHON) -m plesiowake.plots amplifier_gain $@
+
+doc/noise_ss_hot.png: all
+	signoff sim signoff/plesiowake.toml noise --corner ss_hot
+	$(PYTHON) -m plesiowake.plots noise $@
+
+doc/trips.png: all
+	$(call corner_runs,th_sweep)
+	$(PYTHON) -m plesiowake.plots trips $@
 
 # CROSSINGS
 # Each block's shortest bench, and the short decision bench, once at every corner of

@@ -175,13 +175,38 @@ Typical operation
 
 .. image:: chain_tt.png
 
-The plot is the ``chain`` bench at tt (``make demo``, schematic, commit 772375b, with the earlier
-comparator and detector). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV
-peak. In run 2a42975 ``bb`` rises 44.7 mV above ``vbase`` during a three-bit mark at tt, and DOUT rises
-4.2 to 4.3 us after the carrier starts and falls 12.0 to 12.3 us after it stops. Most of the fall is the
-decay of ``bb`` towards the falling trip. The slowest fall, 16.9 to 17.2 us at ss_cold, leaves an eye of
-32.3 us. The detector's signal and replica followers run at 200 nA each, which sets how fast ``vdet``
-returns after a mark, and its threshold follower at 100 nA.
+The plot is the ``chain`` bench at tt (``make demo``, commit 105485b, pw_bias extracted and the other
+blocks as schematics). After 200 us with no carrier the pattern 0xCA71 arrives at 20 kb/s and 20 mV peak.
+In this run ``bb`` rises 44.7 mV above ``vbase`` during the three-bit mark, and DOUT rises 4.2 to 4.3 us
+after the carrier starts and falls 12.0 to 12.3 us after it stops (from the middle of each 1 us edge), as
+in run 2a42975. Most of the fall is the decay of ``bb`` towards the falling trip. The slowest fall, 16.9
+to 17.2 us at ss_cold, leaves an eye of 32.3 us. The detector's signal and replica followers run at
+200 nA each, which sets how fast ``vdet`` returns after a mark, and its threshold follower at 100 nA.
+
+Amplifier
+---------
+
+.. image:: amplifier_gain.png
+
+The plot is the ``ota_loop`` bench at the four corners (``make doc/amplifier_gain.png``, commit 105485b,
+pw_bias extracted and the other blocks as schematics). The upper pair shows the closed-loop gain from
+``vdet`` to ``bb``, both against ``vbase``, at GAIN 10. It is 30.20 dB (ss_cold, ss_hot) to 30.24 dB
+(ff_hot) at 5 kHz, where the phase is -6 to -9 deg. The high-pass corner (dots) lies at 1.01 Hz (ss_cold)
+to 2.51 Hz (ff_hot), and the gain is 3 dB down again at about 35 to 50 kHz. The lower pair is the loop
+gain from the Tian probe at ``bb``, which crosses unity at 35.7 to 51.4 kHz with a phase margin of
+101.4 deg (ff_hot) to 103.6 deg.
+
+Noise
+-----
+
+.. image:: noise_ss_hot.png
+
+The plot is the ``noise`` bench at ss_hot (``make doc/noise_ss_hot.png``, commit 105485b, pw_bias
+extracted and the other blocks as schematics), a ``.noise`` run at the operating point with no carrier.
+The upper curve is the noise density of ``bb`` - ``vbase``, 1.16 mV rms over the shaded band from 1 to
+20 kHz. Divided by the gain from ``vdet`` to ``bb`` it gives the lower curve, referred to the detector
+output, which falls from 0.40 uV/rtHz at 1 kHz to 0.26 uV/rtHz at 20 kHz and comes to 38.5 uV rms over
+the band. The poly resistors' thermal noise is missing from both curves (see Limitations).
 
 Power-up
 --------
@@ -197,8 +222,12 @@ ramp ``holdo`` falls at 1.18 to 1.29 V of supply over the four corners (commit 9
 failure notes). MIMs from VDD start ``o1``, ``holdo`` and the output's ``onb`` high when every node
 starts at zero, so DOUT stays low in all three starts of the bench at every corner: the 10 us ramp, the
 reference held off at full supply, and the 1 ms ramp. ``holdo`` falls slowly, so the release does not
-kick the comparator's DAC units. The plot is the ``startup`` bench at tt (``make plots``, schematic,
-commit 772375b, before these changes).
+kick the comparator's DAC units.
+
+The plot is the ``startup`` bench at tt, its 10 us ramp (``make doc/startup_tt.png``, commit 105485b,
+pw_bias extracted and the other blocks as schematics). Every bias current is within 2 % from 34.2 us,
+``holdo`` falls at 73.0 us and DOUT stays low. ``hold`` falls nine times and rises eight times between
+33.0 and 33.8 us before it stays low. Those edges kick the bias lines and move ``bb`` by up to 2.2 mV.
 
 Trim and test
 -------------
@@ -420,6 +449,14 @@ trips referred to ``bb`` are about 3 % higher.
      - 35.2
      - 38.7
      - 35.4
+
+.. image:: trips.png
+
+The plot is the ``th_sweep`` bench again at every code and the four corners, on commit 105485b
+(``make doc/trips.png``, pw_bias extracted, pw_det and pw_comp as schematics). Every trip lies within
+0.06 mV of the table above. One code moves both trips by 3.58 mV at ss_cold, 3.87 mV at tt and 4.29 mV at
+ss_hot and ff_hot, and the falling trip at code 000 is 4.09 mV (ss_cold) to 5.30 mV (ff_hot) above the
+rest.
 
 Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit f0ffc9b) the offset at
 the comparator's input has a sigma of 2.03 mV (-3.9 to +5.0 mV), and the falling trip, mean less three

@@ -1,5 +1,6 @@
 """Datasheet plots from bench run folders."""
 
+import io
 import sys
 from pathlib import Path
 
@@ -7,12 +8,28 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MultipleLocator  # noqa: E402
 
-from .post import BIAS, BUFFER, bias_columns, final_values  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+from . import spectra  # noqa: E402
+from .post import BIAS, BUFFER, GAIN_HZ, NOISE_BAND, bias_columns, code_trips, final_values, read_noise  # noqa: E402
 from .waves import read_wrdata  # noqa: E402
+
+# Supply of each sign-off corner, which the trip sweeps need to find DOUT's edges.
+CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
+COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
+WIDTH = 7.8
 
 CHAIN_RUN = Path("build/signoff/plesiowake.sim.chain/spec/chain/tt")
 STARTUP_RUN = Path("build/signoff/plesiowake.sim.startup/spec/startup/tt")
+NOISE_RUN = Path("build/signoff/plesiowake.sim.noise/spec/noise/ss_hot")
+
+
+def corner_runs(bench):
+    """Run folders of one bench at every sign-off corner, each from its own `signoff sim --out`."""
+    return {corner: Path(f"build/signoff/plesiowake.sim.{bench}.{corner}/spec/{bench}/{corner}") for corner in CORNERS}
 
 
 def finish(figure, axes, title, out):
@@ -20,14 +37,18 @@ def finish(figure, axes, title, out):
         axis.grid(True, alpha=0.3)
     axes[0].set_title(title)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+
+    # A 256-colour palette keeps a plot with four corners' curves well under 100 kB.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=90)
     plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(out, optimize=True)
 
 
-def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic, tt"):
+def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic with pw_bias extracted, tt"):
     data = read_wrdata(Path(folder) / "chain.dat", ["dout", "idd", "bb", "vbase", "vdet", "env"])
     time = data["x"] * 1e6
-    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6.5))
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(WIDTH, 6.5))
     axes[0].plot(time, amplitude_mv * data["env"], color="tab:gray")
     axes[0].set_ylabel("RFIN env.\n(mV pk)")
     axes[1].plot(time, 1e3 * (data["vdet"] - data["vbase"]), color="tab:blue", linewidth=0.6)
@@ -40,12 +61,12 @@ def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic,
     finish(figure, axes, title, out)
 
 
-def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic, tt"):
+def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic with pw_bias extracted, tt"):
     folder = Path(folder)
     time, currents = bias_columns(folder / "startup_ramp.dat")
     final = final_values(time, currents)
     nodes = read_wrdata(folder / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(WIDTH, 6))
     for port, _ in BIAS:
         if port not in BUFFER:
             axes[0].plot(time * 1e6, 100 * (currents[port] / final[port] - 1), linewidth=0.8, label=port)
@@ -65,7 +86,87 @@ def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic
     finish(figure, axes, title, out)
 
 
-FIGURES = {"demo": (chain_figure, CHAIN_RUN), "startup": (startup_figure, STARTUP_RUN)}
+def response(path):
+    data = read_wrdata(path, ["real", "imag"])
+    return data["x"], data["real"] + 1j * data["imag"]
+
+
+def gain_figure(runs, out, title="Amplifier, vdet to bb, GAIN 10, schematic with pw_bias extracted"):
+    figure, axes = plt.subplots(4, 1, figsize=(WIDTH, 8.5), gridspec_kw={"height_ratios": [3, 2, 3, 2]})
+    axes[1].sharex(axes[0])
+    axes[3].sharex(axes[2])
+    for corner, folder in runs.items():
+        color = COLORS[corner]
+        frequency, gain = response(Path(folder) / "gain.dat")
+        mid = 20 * np.log10(np.interp(np.log(GAIN_HZ), np.log(frequency), np.abs(gain)))
+        corner_hz = spectra.corner_below(frequency, gain, GAIN_HZ)
+        axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), color=color,
+                         label=f"{corner}: {mid:.2f} dB at 5 kHz, high-pass {corner_hz:.2f} Hz")
+        axes[0].plot(corner_hz, mid - 3, "o", color=color, markersize=4)
+        axes[1].semilogx(frequency, spectra.phase_deg(frequency, gain, GAIN_HZ), color=color)
+
+        frequency, loop = response(Path(folder) / "loop.dat")
+        margin, unity = spectra.phase_margin(frequency, loop)
+        axes[2].semilogx(frequency, 20 * np.log10(np.abs(loop)), color=color,
+                         label=f"{corner}: {margin:.1f} deg at {unity / 1e3:.1f} kHz")
+        axes[3].semilogx(frequency, spectra.phase_deg(frequency, loop, frequency[0]), color=color)
+    for axis in axes[:2]:
+        axis.axvline(GAIN_HZ, color="gray", linestyle=":", linewidth=0.8)
+    axes[2].axhline(0, color="gray", linestyle=":", linewidth=0.8)
+    for axis in (axes[1], axes[3]):
+        axis.yaxis.set_major_locator(MultipleLocator(90))
+    axes[0].tick_params(labelbottom=False)
+    axes[2].tick_params(labelbottom=False)
+    axes[0].set_ylabel("closed-loop gain (dB)")
+    axes[0].legend(fontsize=7, loc="lower center")
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[2].set_title("Loop gain, Tian probe at bb", fontsize=10)
+    axes[2].set_ylabel("loop gain (dB)")
+    axes[2].legend(fontsize=7, loc="lower left", title="phase margin", title_fontsize=7)
+    axes[3].set_ylabel("phase (deg)")
+    axes[3].set_xlabel("frequency (Hz)")
+    finish(figure, axes, title, out)
+
+
+def noise_figure(folder, out, title="Baseband noise, .noise, schematic with pw_bias extracted, ss_hot"):
+    frequency, density, referred = read_noise(folder)
+    low, high = NOISE_BAND
+    figure, axes = plt.subplots(1, 1, figsize=(WIDTH, 4.5))
+    for values, color, name in ((density, "tab:green", "bb - vbase"), (referred, "tab:blue", "referred to vdet")):
+        rms = spectra.band_rms(frequency, values, low, high) * 1e6
+        axes.loglog(frequency, values * 1e6, color=color, label=f"{name}, {rms:.1f} uV rms from 1 to 20 kHz")
+    axes.axvspan(low, high, color="tab:gray", alpha=0.15)
+    axes.set_ylabel("noise density (uV/sqrt(Hz))")
+    axes.set_xlabel("frequency (Hz)")
+    axes.legend(fontsize=8)
+    finish(figure, [axes], title, out)
+
+
+def code_folders(folder):
+    """{TH code: run folder} of a trip sweep, whose runs sit beside the corner's folder as CORNER_th_code_N."""
+    folder = Path(folder)
+    prefix = f"{folder.name}_th_code_"
+    return {int(path.name[len(prefix):]): path for path in folder.parent.glob(prefix + "*") if path.is_dir()}
+
+
+def trips_figure(runs, out, title="Comparator trips above its input's rest, schematic with pw_bias extracted"):
+    figure, axes = plt.subplots(1, 1, figsize=(WIDTH, 5))
+    for corner, folder in runs.items():
+        rise, fall = code_trips(code_folders(folder), CORNERS[corner])
+        codes = np.arange(len(rise))
+        axes.plot(codes, rise, "o-", color=COLORS[corner], label=f"{corner} rising")
+        axes.plot(codes, fall, "s--", color=COLORS[corner], markerfacecolor="none", label=f"{corner} falling")
+    axes.set_xticks(codes, [f"{code:03b}" for code in codes])
+    axes.set_ylabel("coupled - vthb (mV)")
+    axes.set_xlabel("TH code")
+    axes.legend(fontsize=7, ncol=2)
+    finish(figure, [axes], title, out)
+
+
+FIGURES = {"demo": (chain_figure, CHAIN_RUN), "startup": (startup_figure, STARTUP_RUN),
+           "amplifier_gain": (gain_figure, corner_runs("ota_loop")), "noise": (noise_figure, NOISE_RUN),
+           "trips": (trips_figure, corner_runs("th_sweep"))}
 
 
 def main(argv):

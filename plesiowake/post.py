@@ -131,14 +131,19 @@ def post_decision(folder, supply, temperature):
     emit_decoding(data["x"], data["dout"], supply, DECISION_START)
 
 
-def post_noise(folder, supply, temperature):
-    check_bias(read_bias_op(folder), test_on=False)
+def read_noise(folder):
+    """Frequency, the noise density of bb - vbase and the same density referred to the detector output."""
     noise = read_wrdata(Path(folder) / "noise.dat", ["onoise"])
     transfer = read_wrdata(Path(folder) / "transfer.dat", ["real", "imag"])
     if len(noise["x"]) != len(transfer["x"]) or not np.allclose(noise["x"], transfer["x"], rtol=1e-9):
         raise MeasurementError("the noise and transfer sweeps have different frequencies")
-    density = spectra.referred(noise["onoise"], transfer["real"] + 1j * transfer["imag"])
-    emit("det_rms_uv", spectra.band_rms(noise["x"], density, *NOISE_BAND) * 1e6)
+    return noise["x"], noise["onoise"], spectra.referred(noise["onoise"], transfer["real"] + 1j * transfer["imag"])
+
+
+def post_noise(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    frequency, _, density = read_noise(folder)
+    emit("det_rms_uv", spectra.band_rms(frequency, density, *NOISE_BAND) * 1e6)
 
 
 def plateau_ends(time, supply, least=50e-6, flat=1e-4):
@@ -399,6 +404,19 @@ def read_sweep(folder, supply):
     rise, fall = trips(data["x"], data["dout"], (data["coupled"] - data["vthb"]) * 1e3, supply)
     kick = float(np.max(np.abs(data["bb"] - data["vbase"] - data["ramp"]))) * 1e3
     return printed, rise, fall, kick
+
+
+def code_trips(folders, supply):
+    """Rising and falling trips (mV) at TH codes 0, 1, 2 and so on, from {code: th_sweep run folder}."""
+    codes = sorted(folders)
+    if codes != list(range(len(codes))) or not codes:
+        raise MeasurementError(f"the sweep runs cover codes {codes}, not every code from 0")
+    rise, fall = [], []
+    for code in codes:
+        _, rising, falling, _ = read_sweep(folders[code], supply)
+        rise.append(rising)
+        fall.append(falling)
+    return np.array(rise), np.array(fall)
 
 
 def post_comp_offset(folder, supply, temperature):

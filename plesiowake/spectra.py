@@ -70,6 +70,21 @@ def corner_below(frequency, gain, reference):
     return float(np.exp(f0 + (level - m0) * (f1 - f0) / (m1 - m0)))
 
 
+def phase_deg(frequency, response, reference):
+    """Unwrapped phase of a complex response in degrees, within +-180 at the reference frequency."""
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    if len(frequency) < 2 or len(frequency) != len(response) or np.any(frequency <= 0):
+        raise MeasurementError("a response needs at least two positive frequencies, one for each point")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasurementError("the response is zero or not finite at some frequency")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasurementError("the reference frequency lies outside the sweep")
+    phase = np.unwrap(np.angle(response))
+    index = int(np.argmin(np.abs(np.log(frequency / reference))))
+    turns = np.round((phase[index] - np.angle(response[index])) / (2 * np.pi))
+    return np.degrees(phase - 2 * np.pi * turns)
+
+
 def sine_amplitude(time, value, frequency):
     """Amplitude of the component at frequency, fitted by least squares over whole periods."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -189,6 +189,58 @@ def test_th_sweep_without_a_trip_fails(tmp_path):
         post.post_th_sweep(tmp_path, 1.8, 27)
 
 
+def sweep_folders(root, trips):
+    folders = {}
+    for code, (rise, fall) in enumerate(trips):
+        folders[code] = root / f"tt_th_code_{code}"
+        folders[code].mkdir()
+        write_sweep(folders[code], rise, fall)
+    return folders
+
+
+def test_code_trips_in_code_order(tmp_path):
+    rise, fall = post.code_trips(sweep_folders(tmp_path, [(8.0, 5.0), (12.0, 9.0), (30.0, 20.0)]), 1.8)
+    assert rise == pytest.approx([8.0, 12.0, 30.0], abs=0.1)
+    assert fall == pytest.approx([5.0, 9.0, 20.0], abs=0.1)
+
+
+def test_code_trips_missing_or_garbled(tmp_path):
+    folders = sweep_folders(tmp_path, [(8.0, 5.0), (12.0, 9.0), (16.0, 13.0)])
+    with pytest.raises(MeasurementError, match="every code"):
+        post.code_trips({code: folders[code] for code in (0, 2)}, 1.8)
+    with pytest.raises(MeasurementError, match="every code"):
+        post.code_trips({}, 1.8)
+    (folders[1] / "comp.dat").write_text("0 0 0\n")
+    with pytest.raises(MeasurementError):
+        post.code_trips(folders, 1.8)
+
+
+def write_noise(folder, density, gain, frequency=None):
+    frequency = np.geomspace(100, 100e3, 121) if frequency is None else frequency
+    write_columns(folder / "noise.dat", frequency, [np.full_like(frequency, density)])
+    transfer = np.full_like(frequency, gain, dtype=complex)
+    write_columns(folder / "transfer.dat", np.geomspace(100, 100e3, 121), [transfer.real, transfer.imag])
+
+
+@pytest.mark.parametrize("gain", [31.6, -31.6j])
+def test_noise_referred_to_detector(tmp_path, capsys, gain):
+    write_bias(tmp_path)
+    write_noise(tmp_path, 1e-6, gain)
+    frequency, density, referred = post.read_noise(tmp_path)
+    assert density == pytest.approx(np.full(121, 1e-6))
+    assert referred == pytest.approx(np.full(121, 1e-6 / 31.6))
+    post.post_noise(tmp_path, 1.8, 27)
+    assert figures(capsys.readouterr().out)["det_rms_uv"] == pytest.approx(1 / 31.6 * np.sqrt(19e3), rel=1e-3)
+
+
+def test_noise_sweeps_disagree_or_missing(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        post.read_noise(tmp_path)
+    write_noise(tmp_path, 1e-6, 31.6, frequency=np.geomspace(100, 200e3, 121))
+    with pytest.raises(MeasurementError, match="different frequencies"):
+        post.read_noise(tmp_path)
+
+
 def test_printed_values(tmp_path):
     (tmp_path / "op.txt").write_text("threshold_mv = 1.200000e+01\nfollower_mv = -3.0e-01\n")
     assert post.read_printed(tmp_path / "op.txt", ["threshold_mv"])["follower_mv"] == -0.3

@@ -90,3 +90,47 @@ def test_highpass_corner():
     assert spectra.corner_below(frequency, gain, 5e3) == pytest.approx(20, rel=0.01)
     with pytest.raises(MeasurementError):
         spectra.corner_below(frequency, np.full_like(frequency, 31.6), 5e3)
+
+
+def high_pass(gain, corner):
+    frequency = np.geomspace(0.01, 1e6, 400)
+    s = 1j * frequency / corner
+    return frequency, gain * s / (1 + s)
+
+
+def test_phase_of_high_pass():
+    frequency, response = high_pass(30.0, 2.0)
+    phase = spectra.phase_deg(frequency, response, 5e3)
+    assert np.interp(np.log(2.0), np.log(frequency), phase) == pytest.approx(45, abs=0.5)
+    assert phase[0] == pytest.approx(90, abs=0.5)
+    assert np.interp(np.log(5e3), np.log(frequency), phase) == pytest.approx(0, abs=0.1)
+
+
+def test_phase_of_inverting_high_pass_stays_unwrapped():
+    frequency, response = high_pass(-30.0, 2.0)
+    phase = spectra.phase_deg(frequency, response, 5e3)
+    middle = np.interp(np.log(5e3), np.log(frequency), phase)
+    assert abs(middle) == pytest.approx(180, abs=0.1)
+    assert phase[0] - middle == pytest.approx(90, abs=0.5)
+    assert np.all(np.abs(np.diff(phase)) < 10)
+
+
+def test_phase_of_two_poles_passes_minus_180():
+    frequency = np.geomspace(1, 1e8, 800)
+    s = 1j * frequency
+    loop = 100 / (1 + s / 10) / (1 + s / 1e4) / (1 + s / 1e6)
+    phase = spectra.phase_deg(frequency, loop, 1)
+    assert phase[-1] == pytest.approx(-270, abs=1)
+    assert np.interp(np.log(1e4), np.log(frequency), phase) == pytest.approx(-90 - 45, abs=1)
+
+
+def test_phase_bad_input():
+    frequency, response = high_pass(30.0, 2.0)
+    with pytest.raises(MeasurementError):
+        spectra.phase_deg(frequency, response, 1e7)
+    with pytest.raises(MeasurementError):
+        spectra.phase_deg(frequency[:-1], response, 5e3)
+    with pytest.raises(MeasurementError):
+        spectra.phase_deg(frequency, np.where(frequency > 1e3, 0, response), 5e3)
+    with pytest.raises(MeasurementError):
+        spectra.phase_deg(frequency, np.full_like(response, np.nan), 5e3)
