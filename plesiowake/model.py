@@ -2,10 +2,13 @@
 
 The carrier enters as its envelope, the peak amplitude at RFIN in volts. The detector is the weak-
 inversion follower law, U_T ln I0(kappa A / U_T), whose small-signal form is the square law
-slope A^2 with slope = kappa^2 / (4 U_T), followed by its output pole. The detector-referred noise is
-added at the detector's output. The amplifier is its mid-band gain with one high-pass and one low-pass
-pole, clipped to its output range when one is given. The comparator trips up at rise_trip_v and down
-at fall_trip_v above the baseline, each edge after its own delay.
+slope A^2 with slope = kappa^2 / (4 U_T), followed by its output pole. The amplifier is its mid-band gain
+with one high-pass and one low-pass pole, clipped to its output range when one is given. The comparator
+trips up at rise_trip_v and down at fall_trip_v above the baseline, each edge after its own delay.
+
+The noise is the density at the comparator's first stage, referred to the detector's output, through
+the amplifier's response and the first stage's own pole (comp_pole_hz): what the comparator decides
+on, referred to bb.
 """
 
 import json
@@ -24,6 +27,7 @@ SCALARS = ("temp_c", "det_slope_v_per_v2", "det_pole_hz", "gain_v_per_v", "highp
            "rise_trip_v", "fall_trip_v", "delay_rise_s", "delay_fall_s")
 SPECTRUM = ("noise_hz", "noise_v_per_rthz")
 RANGE = ("bb_low_v", "bb_high_v")      # optional output range of bb about the baseline
+OPTIONAL = (*RANGE, "comp_pole_hz")
 
 
 # PARAMETERS
@@ -55,6 +59,10 @@ def check_parameters(parameters):
         raise MeasurementError("the noise spectrum holds a value that is not finite")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
         raise MeasurementError("the noise spectrum needs rising positive frequencies and no negative density")
+    if "comp_pole_hz" in parameters:
+        pole = parameters["comp_pole_hz"]
+        if isinstance(pole, bool) or not isinstance(pole, (int, float)) or not math.isfinite(pole) or pole <= 0:
+            raise MeasurementError(f"model parameter comp_pole_hz must be a positive number, not {pole!r}")
     low, high = parameters.get("bb_low_v", -math.inf), parameters.get("bb_high_v", math.inf)
     if not low < 0 < high:
         raise MeasurementError("the output range must hold the baseline")
@@ -76,7 +84,8 @@ def load_parameters(path):
 
 def save_parameters(parameters, path):
     check_parameters(parameters)
-    plain = {name: (list(map(float, value)) if name in SPECTRUM else float(value)) for name, value in parameters.items()}
+    plain = {name: (list(map(float, value)) if name in SPECTRUM else float(value)) for name, value in parameters.items()
+             if name in (*SCALARS, *SPECTRUM, *OPTIONAL)}
     Path(path).write_text(json.dumps(plain, indent=1) + "\n")
 
 
@@ -142,6 +151,19 @@ def amplifier_response(frequency, parameters):
     return parameters["gain_v_per_v"] * (s / high) / (1 + s / high) / (1 + s / low)
 
 
+def comparator_response(frequency, parameters):
+    """Response of the comparator's first stage, one at low frequency; one where no pole is given."""
+    frequency = np.asarray(frequency, float)
+    if "comp_pole_hz" not in parameters:
+        return np.ones(frequency.shape)
+    return 1 / (1 + 1j * frequency / parameters["comp_pole_hz"])
+
+
+def noise_response(frequency, parameters):
+    """Magnitude from the detector-referred noise to the comparator's input, referred to bb."""
+    return np.abs(amplifier_response(frequency, parameters)) * np.abs(comparator_response(frequency, parameters))
+
+
 # NOISE
 
 def density_at(frequency, parameters):
@@ -174,21 +196,21 @@ def detector_noise(count, step_s, parameters, seed):
 
 
 def baseband_noise(count, step_s, parameters, seed):
-    """Noise at bb alone: the detector-referred record through the amplifier's analogue response."""
+    """The noise that the comparator decides on, referred to bb, as a seeded record."""
     return shaped_noise(count, step_s, lambda frequency: density_at(frequency, parameters)
-                        * np.abs(amplifier_response(frequency, parameters)), seed)
+                        * noise_response(frequency, parameters), seed)
 
 
 def baseband_moments(parameters, points=4000):
-    """rms (V) and Rice's rms frequency (Hz) of the noise at bb over the .noise sweep's band."""
+    """rms (V) and Rice's rms frequency (Hz) of the comparator's noise referred to bb, over the .noise sweep."""
     frequency = np.geomspace(parameters["noise_hz"][0], parameters["noise_hz"][-1], points)
-    power = (density_at(frequency, parameters) * np.abs(amplifier_response(frequency, parameters))) ** 2
+    power = (density_at(frequency, parameters) * noise_response(frequency, parameters)) ** 2
     variance = np.trapezoid(power, frequency)
     return math.sqrt(variance), math.sqrt(np.trapezoid(frequency ** 2 * power, frequency) / variance)
 
 
 def rice_rate_per_hour(level_v, parameters):
-    """Upward crossings of level_v by the noise at bb, per hour, by Rice's formula."""
+    """Upward crossings of level_v by the comparator's noise referred to bb, per hour, by Rice's formula."""
     sigma, rms_frequency = baseband_moments(parameters)
     return 3600 * rms_frequency * math.exp(-level_v ** 2 / (2 * sigma ** 2))
 
@@ -254,8 +276,8 @@ class Receiver:
     def run(self, time, envelope, supply, seed=None):
         """{name: array} of detector output, bb and DOUT about their baselines for an envelope (V peak).
 
-        The time grid must be uniform. With a seed, the noise record is added at bb: the detector-
-        referred density through the amplifier's response, stationary from the first sample.
+        The time grid must be uniform. With a seed, the noise record is added at bb, before the
+        comparator and the output range, stationary from the first sample.
         """
         time = np.asarray(time, float)
         step = np.diff(time)

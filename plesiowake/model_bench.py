@@ -24,6 +24,7 @@ TOP = ROOT / "build" / "plesiowake_probed.spice"
 AMPLITUDES = {"rise10": 10e-3, "rise20": 20e-3, "rise30": 30e-3}
 DETECTOR_REFERENCE_HZ = 10e3
 GAIN_HZ = 5e3
+COMPARATOR_REFERENCE_HZ = 1e3
 NOISE_BAND = (1e3, 20e3)
 RAMP_END = 1400e-6           # trip ramp of the comparator deck; the delay step follows
 CARRIER_START = 5e-6         # steady carrier of the receiver deck
@@ -92,17 +93,23 @@ def detector_figures(folder, temp_c):
 
 
 def amplifier_figures(folder):
+    """Gain, corners, the comparator's first-stage pole and both detector-referred noise densities."""
     ac = read_wrdata(Path(folder) / "amplifier_ac.dat", ["real", "imag"])
     response = ac["real"] + 1j * ac["imag"]
     gain = float(np.interp(np.log(GAIN_HZ), np.log(ac["x"]), np.abs(response)))
     highpass = spectra.corner_below(ac["x"], response, GAIN_HZ)
     lowpass = spectra.corner_above(ac["x"], response, GAIN_HZ)
     noise = read_wrdata(Path(folder) / "noise.dat", ["onoise"])
-    transfer = read_wrdata(Path(folder) / "transfer.dat", ["real", "imag"])
-    if len(noise["x"]) != len(transfer["x"]) or not np.allclose(noise["x"], transfer["x"], rtol=1e-9):
-        raise MeasurementError("the noise and transfer sweeps have different frequencies")
-    density = spectra.referred(noise["onoise"], transfer["real"] + 1j * transfer["imag"])
-    return gain, highpass, lowpass, noise["x"], density
+    decision_noise = read_wrdata(Path(folder) / "decision_noise.dat", ["onoise"])
+    transfer = read_wrdata(Path(folder) / "transfer.dat", ["real", "imag", "decision_real", "decision_imag"])
+    for other in (decision_noise, transfer):
+        if len(noise["x"]) != len(other["x"]) or not np.allclose(noise["x"], other["x"], rtol=1e-9):
+            raise MeasurementError("the noise and transfer sweeps have different frequencies")
+    to_bb = transfer["real"] + 1j * transfer["imag"]
+    to_decision = transfer["decision_real"] + 1j * transfer["decision_imag"]
+    comparator = spectra.corner_above(noise["x"], spectra.referred(np.abs(to_decision), to_bb), COMPARATOR_REFERENCE_HZ)
+    return {"gain": gain, "highpass": highpass, "lowpass": lowpass, "comparator": comparator, "frequency": noise["x"],
+            "bb": spectra.referred(noise["onoise"], to_bb), "decision": spectra.referred(decision_noise["onoise"], to_decision)}
 
 
 def comparator_figures(folder, supply):
@@ -169,27 +176,29 @@ def main(argv=None):
 
         # PARAMETERS
         slope, pole, fit_pct = detector_figures(folder, args.temp)
-        gain, highpass, lowpass, noise_hz, density = amplifier_figures(folder)
+        amplifier = amplifier_figures(folder)
         rise, fall, delay_rise, delay_fall = comparator_figures(folder, args.vdd)
-        parameters = {"temp_c": args.temp, "det_slope_v_per_v2": slope, "det_pole_hz": pole, "gain_v_per_v": gain,
-                      "highpass_hz": highpass, "lowpass_hz": lowpass, "rise_trip_v": rise, "fall_trip_v": fall,
-                      "delay_rise_s": delay_rise, "delay_fall_s": delay_fall,
-                      "noise_hz": noise_hz, "noise_v_per_rthz": density}
+        parameters = {"temp_c": args.temp, "det_slope_v_per_v2": slope, "det_pole_hz": pole,
+                      "gain_v_per_v": amplifier["gain"], "highpass_hz": amplifier["highpass"],
+                      "lowpass_hz": amplifier["lowpass"], "rise_trip_v": rise, "fall_trip_v": fall,
+                      "delay_rise_s": delay_rise, "delay_fall_s": delay_fall, "comp_pole_hz": amplifier["comparator"],
+                      "noise_hz": amplifier["frequency"], "noise_v_per_rthz": amplifier["decision"]}
         save_parameters(parameters, folder / "model_parameters.json")
         model = Receiver(parameters)
         emit("det_rise_20mv_mv", detector_law(AMPLITUDE, slope, args.temp) * 1e3)
         emit("det_fit_pct", fit_pct)
         emit("det_pole_khz", pole / 1e3)
-        emit("gain_db", 20 * np.log10(gain))
-        emit("highpass_hz", highpass)
-        emit("lowpass_khz", lowpass / 1e3)
+        emit("gain_db", 20 * np.log10(amplifier["gain"]))
+        emit("highpass_hz", amplifier["highpass"])
+        emit("lowpass_khz", amplifier["lowpass"] / 1e3)
+        emit("comp_pole_khz", amplifier["comparator"] / 1e3)
         emit("rise_trip_mv", rise * 1e3)
         emit("hysteresis_mv", (rise - fall) * 1e3)
         emit("delay_rise_us", delay_rise * 1e6)
         emit("delay_fall_us", delay_fall * 1e6)
-        emit("noise_uv", spectra.band_rms(noise_hz, density, *NOISE_BAND) * 1e6)
+        emit("noise_uv", spectra.band_rms(amplifier["frequency"], amplifier["bb"], *NOISE_BAND) * 1e6)
         sigma, rms_frequency = baseband_moments(parameters)
-        emit("bb_noise_mv", sigma * 1e3)
+        emit("decision_noise_mv", sigma * 1e3)
         emit("rice_khz", rms_frequency / 1e3)
         emit("false_wakes_per_hour", rice_rate_per_hour(rise, parameters))
 

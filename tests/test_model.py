@@ -166,3 +166,13 @@ def test_pattern_envelope_follows_the_bench_pwl():
     time = np.array([199e-6, 200.5e-6, 250e-6, 300.5e-6, 302e-6])
     envelope = model.pattern_envelope(time, [1, 1, 0], 200e-6, 50e-6, 1.0)
     assert list(envelope) == pytest.approx([0, 0.5, 1, 0.5, 0])
+
+
+def test_comparator_pole_narrows_the_noise():
+    wide = model.baseband_moments(parameters())
+    narrow = model.baseband_moments(parameters(comp_pole_hz=5e3))
+    assert narrow[0] < 0.8 * wide[0] and narrow[1] < wide[1]
+    assert abs(model.comparator_response(5e3, parameters(comp_pole_hz=5e3))) == pytest.approx(1 / math.sqrt(2))
+    for pole in (-5e3, 0.0, "5e3"):
+        with pytest.raises(MeasurementError):
+            model.check_parameters(parameters(comp_pole_hz=pole))
