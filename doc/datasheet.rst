@@ -475,6 +475,122 @@ The comparator draws more than the 200 nA first planned for it: the ``ict`` tail
 stage and ``ico`` come to 657 nA at tt and 888 nA at ff_hot (a review's operating point on the schematic).
 The receiver's total stays under the specification's 4 uA, and the tail is set in pw_bias.
 
+Behavioural model
+-----------------
+
+``plesiowake/model.py`` is a model of the receiver in Python that runs on the carrier's envelope. Its
+equations are:
+
+- detector: ``vdet`` - ``vbase`` = U_T ln I0(kappa A / U_T) for a carrier of peak amplitude A at RFIN,
+  the weak-inversion follower law, which is the square law slope x A^2 with slope = kappa^2 / (4 U_T) for
+  small A, followed by the detector's output pole;
+- amplifier: ``bb`` - ``vbase`` is the mid-band gain times ``vdet`` - ``vbase``, with one high-pass and
+  one low-pass pole;
+- comparator: DOUT rises where ``bb`` - ``vbase`` exceeds the rising trip and falls where it drops below
+  the falling trip, each edge after its own delay;
+- noise: the density at the comparator's first stage (``outa`` - ``outb``) from ``.noise``, referred to
+  the detector's output, shaped by the amplifier's response and the first stage's pole into a seeded
+  Gaussian record that adds at ``bb``. It is a ``.noise`` estimate.
+
+The ``model`` bench fits every parameter at each corner from block runs in the same CI run, with pw_bias
+extracted and the other blocks as schematics: the detector inside the receiver at 10, 20 and 30 mV on
+13.56 MHz, the amplifier's response and both noise densities by ``.ac`` and ``.noise`` of the receiver,
+and the comparator's trips (TH 001) and delays from a ramp and a 45 mV step on ``bb`` through 1 MOhm. It
+then runs a 20 mV steady carrier through the whole receiver at 13.56 MHz and compares ``bb`` 50 to 60 us
+after the carrier starts with the model's. The table comes from ``signoff sim signoff/plesiowake.toml
+model`` at the four corners on commit d369e0b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Detector rise at 20 mV (mV)
+     - 1.341
+     - 1.501
+     - 1.240
+     - 1.129
+   * - Detector law fit at 10, 20, 30 mV, worst (%)
+     - 0.83
+     - 0.92
+     - 0.74
+     - 0.83
+   * - Detector pole (kHz)
+     - 157
+     - 123
+     - 128
+     - 207
+   * - Amplifier gain at 5 kHz (dB)
+     - 30.24
+     - 30.20
+     - 30.20
+     - 30.24
+   * - High-pass corner (Hz)
+     - 1.18
+     - 1.01
+     - 1.89
+     - 2.51
+   * - Low-pass corner (kHz)
+     - 41.5
+     - 33.4
+     - 35.9
+     - 49.4
+   * - Comparator first-stage pole (kHz)
+     - 371
+     - 352
+     - 336
+     - 383
+   * - Rising trip, referred to ``bb`` (mV)
+     - 11.92
+     - 10.68
+     - 13.08
+     - 13.48
+   * - Hysteresis (mV)
+     - 2.92
+     - 2.81
+     - 3.23
+     - 3.03
+   * - Delay after the rising and falling trip (us)
+     - 0.85, 1.69
+     - 0.92, 1.97
+     - 0.91, 1.77
+     - 0.81, 1.43
+   * - Noise at the comparator, referred to ``bb``, 1 Hz to 1 MHz (mV rms)
+     - 1.97
+     - 1.83
+     - 1.99
+     - 2.14
+   * - ``bb`` at 20 mV, transistors and model (mV)
+     - 44.22, 43.55
+     - 49.89, 48.54
+     - 41.10, 40.13
+     - 37.06, 36.70
+   * - Model error on ``bb`` (%)
+     - 1.53
+     - 2.71
+     - 2.37
+     - 0.97
+
+The specification's ``model_agreement`` row (at most 10 %) is met at every corner. The model lies 1 to
+3 % below the transistors because the detector's rise keeps creeping for tens of microseconds after the
+fast part that the model's pole describes (see the model's failure notes). The model decodes 0xCA71 at
+20 mV with no bit error at every corner, with and without its noise record (seed 1), as the chain bench
+does on the transistors. Its eye from idle is 37.5 us (ss_cold) to 43.3 us (ff_hot), wider than the
+transistors' 32.3 to 41.1 us (run 2a42975). The difference has not been traced; the slow part of the
+detector's response, which the model leaves out, is one candidate.
+
+The model knows nothing of the amplifier's output range unless it is given one, and it has no state
+for the pseudo-resistors, so it does not show the overload that holds ``bb`` at the low rail. Its
+noise record comes from the no-carrier operating point.
+
+By Rice's formula with the model's noise and rising trip, the nominal code gives 3.9 false wakes an
+hour at tt, 15 at ss_cold, 0.14 at ss_hot and 0.89 at ff_hot. That is above one an hour at tt and
+ss_cold, a margin of only 5.8 to 6.1 sigma between the trip and the noise at the comparator. No row of
+the specification holds this yet.
+
 Decisions under mismatch
 ------------------------
 

@@ -2,7 +2,8 @@
 
 The carrier enters as its envelope, the peak amplitude at RFIN in volts. The detector is the weak-
 inversion follower law, U_T ln I0(kappa A / U_T), whose small-signal form is the square law
-slope A^2 with slope = kappa^2 / (4 U_T), followed by its output pole. The amplifier is its mid-band gain
+slope A^2 with slope = kappa^2 / (4 U_T), followed by its output pole. A share of the rise
+(det_slow_share) follows a slower pole instead, which the detector shows after its fast part. The amplifier is its mid-band gain
 with one high-pass and one low-pass pole, clipped to its output range when one is given. The comparator
 trips up at rise_trip_v and down at fall_trip_v above the baseline, each edge after its own delay.
 
@@ -16,14 +17,14 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy import signal, special
+from scipy import optimize, signal, special
 
 from .waves import MeasurementError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 KELVIN = 273.15
 
-SCALARS = ("temp_c", "det_slope_v_per_v2", "det_pole_hz", "gain_v_per_v", "highpass_hz", "lowpass_hz",
+SCALARS = ("temp_c", "det_slope_v_per_v2", "det_pole_hz", "det_slow_pole_hz", "det_slow_share", "gain_v_per_v", "highpass_hz", "lowpass_hz",
            "rise_trip_v", "fall_trip_v", "delay_rise_s", "delay_fall_s")
 SPECTRUM = ("noise_hz", "noise_v_per_rthz")
 RANGE = ("bb_low_v", "bb_high_v")      # optional output range of bb about the baseline
@@ -41,12 +42,15 @@ def check_parameters(parameters):
         value = parameters[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasurementError(f"model parameter {name} is not a finite number: {value!r}")
-    for name in ("det_slope_v_per_v2", "det_pole_hz", "gain_v_per_v", "highpass_hz", "lowpass_hz", "rise_trip_v"):
+    for name in ("det_slope_v_per_v2", "det_pole_hz", "det_slow_pole_hz", "gain_v_per_v", "highpass_hz", "lowpass_hz",
+                 "rise_trip_v"):
         if parameters[name] <= 0:
             raise MeasurementError(f"model parameter {name} must be positive, not {parameters[name]}")
     for name in ("delay_rise_s", "delay_fall_s"):
         if parameters[name] < 0:
             raise MeasurementError(f"model parameter {name} must not be negative")
+    if not 0 <= parameters["det_slow_share"] < 1:
+        raise MeasurementError("the detector's slow share must lie from 0 up to 1")
     if not parameters["highpass_hz"] < parameters["lowpass_hz"]:
         raise MeasurementError("the amplifier's high-pass corner must lie below its low-pass corner")
     if not 0 < parameters["fall_trip_v"] < parameters["rise_trip_v"]:
@@ -164,6 +168,42 @@ def noise_response(frequency, parameters):
     return np.abs(amplifier_response(frequency, parameters)) * np.abs(comparator_response(frequency, parameters))
 
 
+def detector_response(static, fast_hz, slow_hz, slow_share, step_s):
+    """The law's output through the detector's poles: the fast one, and the slow one for its share."""
+    fast = lowpass(static, fast_hz, step_s)
+    return fast if slow_share == 0 else (1 - slow_share) * fast + slow_share * lowpass(static, slow_hz, step_s)
+
+
+def fit_poles(time, envelope, rise, slope, temp_c, step_s=10e-9):
+    """Fast pole (Hz), slow pole (Hz) and slow share of the detector that best match a measured rise (V).
+
+    The record is resampled onto a uniform grid. A coarse grid of poles between 1 kHz and 10 MHz and of
+    shares from 0 to 0.6 gives the start, which a simplex search on the squared error then refines.
+    """
+    time, envelope, rise = (np.asarray(values, float) for values in (time, envelope, rise))
+    if len(time) < 10 or not (time.shape == envelope.shape == rise.shape) or np.any(np.diff(time) < 0):
+        raise MeasurementError("the detector's step record needs rising times and equal columns")
+    grid = np.arange(time[0], time[-1], step_s)
+    static = detector_law(np.interp(grid, time, envelope), slope, temp_c)
+    measured = np.interp(grid, time, rise)
+    scale = float(np.sum(measured ** 2)) or 1.0
+
+    def error(point):
+        fast, slow, share = np.exp(point[0]), np.exp(point[1]), point[2]
+        if not (1e3 <= slow <= fast <= 10e6 and 0 <= share <= 0.9):
+            return 1e9
+        return float(np.sum((detector_response(static, fast, slow, share, step_s) - measured) ** 2)) / scale
+
+    starts = [(np.log(fast), np.log(slow), share) for fast in np.geomspace(3e3, 3e6, 13)
+              for slow in np.geomspace(1e3, 1e6, 13) if slow <= fast for share in np.linspace(0, 0.6, 7)]
+    best = min(starts, key=error)
+    result = optimize.minimize(error, best, method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-10, "maxiter": 2000})
+    fast, slow, share = float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(result.x[2])
+    if not (1e3 < slow <= fast < 10e6):
+        raise MeasurementError("the detector's poles lie outside 1 kHz to 10 MHz")
+    return fast, slow, max(share, 0.0)
+
+
 # NOISE
 
 def density_at(frequency, parameters):
@@ -260,7 +300,7 @@ class Receiver:
 
     def detector(self, envelope, step_s):
         static = detector_law(envelope, self.p["det_slope_v_per_v2"], self.p["temp_c"])
-        return lowpass(static, self.p["det_pole_hz"], step_s)
+        return detector_response(static, self.p["det_pole_hz"], self.p["det_slow_pole_hz"], self.p["det_slow_share"], step_s)
 
     def amplifier(self, detected, step_s, noise=None):
         bb = lowpass(highpass(detected, self.p["highpass_hz"], step_s), self.p["lowpass_hz"], step_s)

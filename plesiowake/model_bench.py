@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import chain, spectra
-from .model import Receiver, baseband_moments, detector_law, fit_slope, pattern_envelope, rice_rate_per_hour, save_parameters
+from .model import Receiver, baseband_moments, detector_law, fit_poles, fit_slope, pattern_envelope, rice_rate_per_hour, save_parameters
 from .post import check_bias, read_bias_op, read_printed, trips
 from .waves import MeasurementError, crossings, logic_edges, read_wrdata
 
@@ -79,6 +79,7 @@ def simulate(deck, folder):
 # BLOCK FIGURES
 
 def detector_figures(folder, temp_c):
+    """Slope of the law, the poles fitted to the step record, the small-signal pole and the law's worst error."""
     check_bias(read_bias_op(folder), test_on=False)
     printed = read_printed(Path(folder) / "detector.txt", ["rest", *AMPLITUDES])
     amplitudes = np.array(list(AMPLITUDES.values()))
@@ -87,9 +88,11 @@ def detector_figures(folder, temp_c):
     fit_pct = float(np.max(np.abs(detector_law(amplitudes, slope, temp_c) / rises - 1)) * 100)
     for amplitude, rise in zip(amplitudes, rises):
         print(f"detector rise at {amplitude * 1e3:.0f} mV: {rise * 1e3:.4f} mV")
+    step = read_wrdata(Path(folder) / "detector_step.dat", ["rise", "amplitude"])
+    poles = fit_poles(step["x"], step["amplitude"], step["rise"] - printed["rest"], slope, temp_c)
     ac = read_wrdata(Path(folder) / "detector_ac.dat", ["real", "imag"])
-    pole = spectra.corner_above(ac["x"], ac["real"] + 1j * ac["imag"], DETECTOR_REFERENCE_HZ)
-    return slope, pole, fit_pct
+    small_signal = spectra.corner_above(ac["x"], ac["real"] + 1j * ac["imag"], DETECTOR_REFERENCE_HZ)
+    return slope, poles, small_signal, fit_pct
 
 
 def amplifier_figures(folder):
@@ -175,10 +178,11 @@ def main(argv=None):
             simulate(compose(name, folder, Path(args.header).resolve(), Path(args.netlist).resolve()), folder)
 
         # PARAMETERS
-        slope, pole, fit_pct = detector_figures(folder, args.temp)
+        slope, (pole, slow_pole, slow_share), small_signal, fit_pct = detector_figures(folder, args.temp)
         amplifier = amplifier_figures(folder)
         rise, fall, delay_rise, delay_fall = comparator_figures(folder, args.vdd)
         parameters = {"temp_c": args.temp, "det_slope_v_per_v2": slope, "det_pole_hz": pole,
+                      "det_slow_pole_hz": slow_pole, "det_slow_share": slow_share,
                       "gain_v_per_v": amplifier["gain"], "highpass_hz": amplifier["highpass"],
                       "lowpass_hz": amplifier["lowpass"], "rise_trip_v": rise, "fall_trip_v": fall,
                       "delay_rise_s": delay_rise, "delay_fall_s": delay_fall, "comp_pole_hz": amplifier["comparator"],
@@ -188,6 +192,9 @@ def main(argv=None):
         emit("det_rise_20mv_mv", detector_law(AMPLITUDE, slope, args.temp) * 1e3)
         emit("det_fit_pct", fit_pct)
         emit("det_pole_khz", pole / 1e3)
+        emit("det_slow_pole_khz", slow_pole / 1e3)
+        emit("det_slow_share_pct", slow_share * 100)
+        emit("det_ac_pole_khz", small_signal / 1e3)
         emit("gain_db", 20 * np.log10(amplifier["gain"]))
         emit("highpass_hz", amplifier["highpass"])
         emit("lowpass_khz", amplifier["lowpass"] / 1e3)

@@ -9,7 +9,8 @@ from plesiowake.waves import MeasurementError
 
 
 def parameters(**changes):
-    values = {"temp_c": 27.0, "det_slope_v_per_v2": 3.5, "det_pole_hz": 70e3, "gain_v_per_v": 32.5,
+    values = {"temp_c": 27.0, "det_slope_v_per_v2": 3.5, "det_pole_hz": 150e3, "det_slow_pole_hz": 25e3,
+              "det_slow_share": 0.1, "gain_v_per_v": 32.5,
               "highpass_hz": 1.2, "lowpass_hz": 40e3, "rise_trip_v": 12e-3, "fall_trip_v": 9e-3,
               "delay_rise_s": 1e-6, "delay_fall_s": 2e-6,
               "noise_hz": [1.0, 1e3, 1e6], "noise_v_per_rthz": [1e-6, 2e-7, 2e-7]}
@@ -36,6 +37,27 @@ def test_fit_slope_recovers_the_law_and_rejects_a_falling_follower():
     assert model.fit_slope(amplitudes, rises, 70) == pytest.approx(2.8, rel=1e-4)
     with pytest.raises(MeasurementError):
         model.fit_slope(amplitudes, -rises, 70)
+
+
+def test_fit_poles_recover_both_poles_and_the_share():
+    time = np.arange(0, 60e-6, 10e-9)
+    envelope = np.interp(time, [0, 4e-6, 5e-6, 30e-6, 31e-6], [0, 0, 10e-3, 10e-3, 20e-3])
+    for fast, slow, share in ((150e3, 20e3, 0.1), (300e3, 40e3, 0.3)):
+        static = model.detector_law(envelope, 3.0, 27)
+        rise = model.detector_response(static, fast, slow, share, 10e-9)
+        found = model.fit_poles(time, envelope, rise, 3.0, 27)
+        assert found == pytest.approx((fast, slow, share), rel=0.05)
+    single = model.lowpass(model.detector_law(envelope, 3.0, 27), 80e3, 10e-9)
+    fast, _, share = model.fit_poles(time, envelope, single, 3.0, 27)
+    assert share < 0.02 or fast == pytest.approx(80e3, rel=0.05)
+    with pytest.raises(MeasurementError):
+        model.fit_poles(time[:5], envelope[:5], envelope[:5], 3.0, 27)
+
+
+def test_slow_share_out_of_range_fails():
+    for share in (-0.1, 1.0):
+        with pytest.raises(MeasurementError):
+            model.check_parameters(parameters(det_slow_share=share))
 
 
 # FILTERS

@@ -57,7 +57,7 @@ def test_comparator_record_missing_or_without_a_step_fails(tmp_path):
 
 # DETECTOR
 
-def write_detector(folder, slope, temp_c, rest=-1e-6, pole=150e3):
+def write_detector(folder, slope, temp_c, rest=-1e-6, pole=150e3, step_poles=(150e3, 20e3, 0.1)):
     values = {"rest": rest}
     for name, amplitude in model_bench.AMPLITUDES.items():
         values[name] = rest + float(model.detector_law(amplitude, slope, temp_c))
@@ -65,6 +65,10 @@ def write_detector(folder, slope, temp_c, rest=-1e-6, pole=150e3):
     frequency = np.geomspace(1e3, 100e6, 121)
     response = 0.9 / (1 + 1j * frequency / pole)
     write_columns(folder / "detector_ac.dat", frequency, response.real, response.imag)
+    time = np.arange(0, 74e-6, 7e-9)
+    amplitude = np.interp(time, [0, 3e-6, 4e-6, 34e-6, 35e-6, 54e-6, 55e-6, 74e-6], [0, 0, 10e-3, 10e-3, 20e-3, 20e-3, 30e-3, 30e-3])
+    rise = rest + model.detector_response(model.detector_law(amplitude, slope, temp_c), *step_poles, 7e-9)
+    write_columns(folder / "detector_step.dat", time, rise, amplitude)
 
 
 def write_bias(folder):
@@ -75,10 +79,15 @@ def write_bias(folder):
 def test_detector_slope_and_pole(tmp_path):
     write_bias(tmp_path)
     write_detector(tmp_path, 3.3, 27)
-    slope, pole, fit_pct = model_bench.detector_figures(tmp_path, 27)
+    slope, poles, small_signal, fit_pct = model_bench.detector_figures(tmp_path, 27)
     assert slope == pytest.approx(3.3, rel=1e-3)
-    assert pole == pytest.approx(150e3, rel=0.01)
+    assert poles == pytest.approx((150e3, 20e3, 0.1), rel=0.05)
+    assert small_signal == pytest.approx(150e3, rel=0.01)
     assert fit_pct < 0.1
+    write_detector(tmp_path, 3.3, 27, pole=300e3, step_poles=(300e3, 40e3, 0.25))
+    slope, poles, small_signal, _ = model_bench.detector_figures(tmp_path, 27)
+    assert poles == pytest.approx((300e3, 40e3, 0.25), rel=0.05)
+    assert small_signal == pytest.approx(300e3, rel=0.01)
 
 
 def test_detector_that_falls_with_the_carrier_fails(tmp_path):

@@ -18,6 +18,20 @@ gates are held by separate bias stacks, so the currents stay flat over supply an
           currents on one wire each
 ```
 
+## Quick start
+
+With the machine's tools in place (see Build and test), from a clone:
+
+| Command | What it does | Time on eight cores |
+|---|---|---|
+| `make demo` | the whole receiver at tt with the 0xCA71 pattern, and `doc/chain_tt.png` | about 10 minutes |
+| `make test` | the Python tests of the measurements and the model | under a minute |
+| `make check` | the test command of CI: builds, tests, `signoff run` on every configuration, prints `signoff/pending` | 25 to 30 minutes |
+| `signoff sim signoff/plesiowake.toml model --corner tt` | the behavioural model fitted at tt, beside a short run of the whole receiver | about 3 minutes |
+| `make records` | the model's long records and their plots (see `doc/records.rst`) | see there |
+
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+
 ## Results
 
 The figures below come from the runs named here, with pw_bias drawn by `layout/pw_bias.tcl` and
