@@ -483,7 +483,8 @@ equations are:
 
 - detector: ``vdet`` - ``vbase`` = U_T ln I0(kappa A / U_T) for a carrier of peak amplitude A at RFIN,
   the weak-inversion follower law, which is the square law slope x A^2 with slope = kappa^2 / (4 U_T) for
-  small A, followed by the detector's output pole;
+  small A, followed by the detector's output: a fast pole, and a slow pole that carries a share of the
+  rise, both fitted to the detector's step record;
 - amplifier: ``bb`` - ``vbase`` is the mid-band gain times ``vdet`` - ``vbase``, with one high-pass and
   one low-pass pole;
 - comparator: DOUT rises where ``bb`` - ``vbase`` exceeds the rising trip and falls where it drops below
@@ -493,12 +494,12 @@ equations are:
   Gaussian record that adds at ``bb``. It is a ``.noise`` estimate.
 
 The ``model`` bench fits every parameter at each corner from block runs in the same CI run, with pw_bias
-extracted and the other blocks as schematics: the detector inside the receiver at 10, 20 and 30 mV on
-13.56 MHz, the amplifier's response and both noise densities by ``.ac`` and ``.noise`` of the receiver,
+extracted and the other blocks as schematics: the detector inside the receiver in steps of 10, 20 and
+30 mV on 13.56 MHz, the amplifier's response and both noise densities by ``.ac`` and ``.noise`` of the receiver,
 and the comparator's trips (TH 001) and delays from a ramp and a 45 mV step on ``bb`` through 1 MOhm. It
 then runs a 20 mV steady carrier through the whole receiver at 13.56 MHz and compares ``bb`` 50 to 60 us
 after the carrier starts with the model's. The table comes from ``signoff sim signoff/plesiowake.toml
-model`` at the four corners on commit d369e0b.
+model`` at the four corners on commit 6170bae.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +519,17 @@ model`` at the four corners on commit d369e0b.
      - 0.92
      - 0.74
      - 0.83
-   * - Detector pole (kHz)
+   * - Detector fast pole, slow pole (kHz)
+     - 235, 39.1
+     - 197, 35.7
+     - 201, 34.5
+     - 285, 45.7
+   * - Share of the slow pole (%)
+     - 38
+     - 42
+     - 42
+     - 33
+   * - Detector small-signal pole, ``.ac`` (kHz)
      - 157
      - 123
      - 128
@@ -566,21 +577,30 @@ model`` at the four corners on commit d369e0b.
    * - ``bb`` at 20 mV, transistors and model (mV)
      - 44.22, 43.55
      - 49.89, 48.54
-     - 41.10, 40.13
+     - 41.10, 40.12
      - 37.06, 36.70
    * - Model error on ``bb`` (%)
      - 1.53
      - 2.71
      - 2.37
      - 0.97
+   * - Model eye from idle, no noise (us)
+     - 39.2
+     - 35.5
+     - 38.5
+     - 42.3
 
 The specification's ``model_agreement`` row (at most 10 %) is met at every corner. The model lies 1 to
-3 % below the transistors because the detector's rise keeps creeping for tens of microseconds after the
-fast part that the model's pole describes (see the model's failure notes). The model decodes 0xCA71 at
+3 % below the transistors, because the detector's rise is still creeping when each level of the step
+record is read (see the model's failure notes). The detector's response is not one pole: its small-
+signal pole from ``.ac`` is 123 to 207 kHz, but a third to two fifths of the rise follows a pole near
+40 kHz, and with one pole the model's DOUT fell 3.3 us before the transistors' at tt. The model decodes 0xCA71 at
 20 mV with no bit error at every corner, with and without its noise record (seed 1), as the chain bench
-does on the transistors. Its eye from idle is 37.5 us (ss_cold) to 43.3 us (ff_hot), wider than the
-transistors' 32.3 to 41.1 us (run 2a42975). The difference has not been traced; the slow part of the
-detector's response, which the model leaves out, is one candidate.
+does on the transistors. Its eye from idle is 35.5 us (ss_cold) to 42.3 us (ff_hot), still wider than the
+transistors' 32.3 to 41.1 us (run 2a42975). At tt the model's DOUT rises 0.8 us before the chain bench's
+and falls 1.8 us before it (``chain`` at tt on 105485b against the model of 6170bae): ``bb`` decays
+with a time constant of about 6 us on the transistors and about 4 us in the model once the carrier
+stops, which the rising steps of the detector's record do not show.
 
 The model knows nothing of the amplifier's output range unless it is given one, and it has no state
 for the pseudo-resistors, so it does not show the overload that holds ``bb`` at the low rail. Its

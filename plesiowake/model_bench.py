@@ -219,11 +219,12 @@ def main(argv=None):
         emit("bb_error_pct", abs(predicted / transistors - 1) * 100)
 
         # DECODING
-        for name, seed in (("bit_errors", None), ("bit_errors_noise", NOISE_SEED)):
-            pattern_time, waves = pattern_run(model, args.vdd, seed=seed)
-            emit(name, chain.bit_errors(pattern_time, waves["dout"], args.vdd))
-        window = chain.eye(pattern_time, pattern_run(model, args.vdd)[1]["dout"], args.vdd)
+        pattern_time, waves = pattern_run(model, args.vdd)
+        emit("bit_errors", chain.bit_errors(pattern_time, waves["dout"], args.vdd))
+        window = chain.eye(pattern_time, waves["dout"], args.vdd)
         emit("eye_us", 0.0 if window is None else (window[1] - window[0]) * 1e6)
+        pattern_time, waves = pattern_run(model, args.vdd, seed=NOISE_SEED)
+        emit("bit_errors_noise", chain.bit_errors(pattern_time, waves["dout"], args.vdd))
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
