@@ -25,10 +25,11 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
-* Up from vbase to 45 mV above it and down to 15 mV below, 20 uV/us, slow against the comparator's
-* delay. The comparator's input is AC coupled and rests at vthb, and its high-pass moves it away from
-* bb over the sweep, so the trips are read at the coupled gate against vthb.
-vramp ramp 0 pwl(0 0 100u 0 2.35m 45m 5.35m -15m)
+* Up from vbase to 30 mV above it and down to 5 mV below, 20 uV/us, slow against the comparator's
+* delay. The ends clear the trips at the nominal code by more than 5 mV even with a 4 sigma offset. The
+* comparator's input is AC coupled and rests at vthb, and its high-pass moves it away from bb over the
+* sweep, so the trips are read at the coupled gate against vthb.
+vramp ramp 0 pwl(0 0 100u 0 1.6m 30m 3.35m -5m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -43,7 +44,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 0.5u 5.35m 0 0.5u
+tran 0.5u 3.35m 0 0.5u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end

@@ -25,10 +25,12 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * RAMP
-* Up from vbase to 70 mV above it and down to 10 mV below at 40 uV/us, which covers the top code at
-* ss_hot and keeps the delay's share of each trip near 0.1 mV. The trips are read at the AC-coupled
-* comparator input against vthb, as in comp_offset.
-vramp ramp 0 pwl(0 0 50u 0 1.8m 70m 3.8m -10m)
+* Up from vbase to 20 mV plus 5 mV a code above it and down to 10 mV below at 40 uV/us, which clears
+* each code's rising trip by at least 11 mV at every corner and keeps the delay's share of each trip
+* near 0.1 mV. The trips are read at the AC-coupled comparator input against vthb, as in comp_offset.
+.param top={20m + 5m*th_code}
+.csparam sweep_end={50u + (2*top + 10m)/40}
+vramp ramp 0 pwl(0 0 50u 0 {50u + top/40} {top} {50u + (2*top + 10m)/40} -10m)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -43,7 +45,7 @@ op
 let threshold_mv = 1000 * (v(xcomp.vtop) - v(vthb))
 let follower_mv = 1000 * (v(vthb) - v(vbase))
 print threshold_mv follower_mv > comp_op.txt
-tran 0.5u 3.8m 0 0.5u
+tran 0.5u $&sweep_end 0 0.5u
 wrdata comp.dat v(dout) v(bb) v(vbase) v(ramp) v(xcomp.coupled) v(vthb)
 .endc
 .end
