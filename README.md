@@ -145,8 +145,8 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics, the scripts that type them out, and the top level `plesiowake.spice` |
-| `benches/` | one ngspice deck per bench |
-| `plesiowake/` | measurements (waves, chain, spectra, post), the probed top level and plots |
+| `benches/` | one ngspice deck per bench, and the block decks of the model bench (`model_*.sp`) |
+| `plesiowake/` | measurements (waves, chain, spectra, post), the behavioural model (`model.py`) and its bench (`model_bench.py`), the probed top level and plots |
 | `signoff/` | `plesiowake.toml`, the locked limits copy and `pending` |
-| `tests/` | pytest for the measurements |
+| `tests/` | pytest for the measurements and the model, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failure notes and plots |
