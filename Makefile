@@ -69,7 +69,7 @@ check: schematics all test signoff
 # output folder first, so a bench run at each sign-off corner is given its own --out folder per corner.
 PLOT_CORNERS := tt ss_cold ss_hot ff_hot
 PLOTS := doc/chain_tt.png doc/startup_tt.png doc/amplifier_gain.png doc/noise_ss_hot.png doc/trips.png \
-  doc/pw_bias_layout.png
+  doc/model_tt.png doc/pw_bias_layout.png
 corner_runs = for corner in $(PLOT_CORNERS); do \
   signoff sim signoff/plesiowake.toml $(1) --corner $$corner --out build/signoff/plesiowake.sim.$(1).$$corner || exit 1; \
   done
@@ -96,6 +96,10 @@ doc/amplifier_gain.png: all
 doc/noise_ss_hot.png: all
 	signoff sim signoff/plesiowake.toml noise --corner ss_hot
 	$(PYTHON) -m plesiowake.plots noise $@
+
+doc/model_tt.png: all
+	signoff sim signoff/plesiowake.toml model --corner tt
+	$(PYTHON) -m plesiowake.plots model $@
 
 doc/trips.png: all
 	$(call corner_runs,th_sweep)

@@ -590,6 +590,12 @@ model`` at the four corners on commit 6170bae.
      - 38.5
      - 42.3
 
+.. image:: model_tt.png
+
+The plot is the model bench at tt on commit 6170bae (``make doc/model_tt.png``): ``bb`` of the whole
+receiver (schematic, pw_bias extracted) and of the model fitted in the same run, for a 20 mV carrier
+that starts at 5 us. The shaded band is where the two are compared.
+
 The specification's ``model_agreement`` row (at most 10 %) is met at every corner. The model lies 1 to
 3 % below the transistors, because the detector's rise is still creeping when each level of the step
 record is read (see the model's failure notes). The detector's response is not one pole: its small-

@@ -164,7 +164,29 @@ def trips_figure(runs, out, title="Comparator trips above its input's rest, sche
     finish(figure, [axes], title, out)
 
 
-FIGURES = {"demo": (chain_figure, CHAIN_RUN), "startup": (startup_figure, STARTUP_RUN),
+def model_figure(folder, out, title="Model against the whole receiver, 20 mV at 13.56 MHz, tt"):
+    """bb under a steady carrier from the model bench's transistor run and from the fitted model."""
+    from .model import Receiver, load_parameters
+    from .model_bench import steady_carrier
+
+    folder = Path(folder)
+    data = read_wrdata(folder / "receiver.dat", ["bb", "vbase"])
+    measured = data["bb"] - data["vbase"]
+    rest = np.mean(measured[data["x"] < 5e-6])
+    time, predicted = steady_carrier(Receiver(load_parameters(folder / "model_parameters.json")))
+    figure, axes = plt.subplots(1, 1, figsize=(WIDTH, 3.2))
+    axes.plot(data["x"] * 1e6, 1e3 * (measured - rest), color="tab:green", label="transistors (pw_bias extracted)")
+    axes.plot(time * 1e6, 1e3 * predicted, color="black", linestyle="--", label="model")
+    axes.axvspan(55, 65, color="tab:gray", alpha=0.15, label="compared")
+    axes.set_ylabel("bb - vbase (mV)")
+    axes.set_xlabel("time (us)")
+    axes.legend(fontsize=7, loc="lower right")
+    finish(figure, [axes], title, out)
+
+
+MODEL_RUN = Path("build/signoff/plesiowake.sim.model/spec/model/tt")
+
+FIGURES = {"demo": (chain_figure, CHAIN_RUN), "model": (model_figure, MODEL_RUN), "startup": (startup_figure, STARTUP_RUN),
            "amplifier_gain": (gain_figure, corner_runs("ota_loop")), "noise": (noise_figure, NOISE_RUN),
            "trips": (trips_figure, corner_runs("th_sweep"))}
 
