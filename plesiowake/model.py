@@ -1,15 +1,14 @@
 """Behavioural model of the receiver, with its parameters taken from block runs at one corner.
 
-The carrier enters as its envelope, the peak amplitude at RFIN in volts. The detector is the weak-
-inversion follower law, U_T ln I0(kappa A / U_T), whose small-signal form is the square law
-slope A^2 with slope = kappa^2 / (4 U_T), followed by its output pole. A share of the rise
-(det_slow_share) follows a slower pole instead, which the detector shows after its fast part. The amplifier is its mid-band gain
-with one high-pass and one low-pass pole, clipped to its output range when one is given. The comparator
-trips up at rise_trip_v and down at fall_trip_v above the baseline, each edge after its own delay.
+The carrier enters as its envelope, the peak amplitude A at RFIN in volts.
 
-The noise is the density at the comparator's first stage, referred to the detector's output, through
-the amplifier's response and the first stage's own pole (comp_pole_hz): what the comparator decides
-on, referred to bb.
+    detector     vdet - vbase = U_T ln I0(kappa A / U_T), slope A^2 for small A, kappa^2 = 4 U_T slope,
+                 through a fast pole, with det_slow_share of it through a slow pole instead
+    amplifier    bb - vbase = gain (vdet - vbase), one high-pass and one low-pass pole, clipped to
+                 bb_low_v and bb_high_v when they are given
+    comparator   DOUT rises above rise_trip_v and falls below fall_trip_v, each edge after its delay
+    noise        the density at the comparator's first stage, referred to the detector, through the
+                 amplifier's response and the first stage's pole (comp_pole_hz), added at bb
 """
 
 import json
@@ -24,8 +23,8 @@ from .waves import MeasurementError
 BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 KELVIN = 273.15
 
-SCALARS = ("temp_c", "det_slope_v_per_v2", "det_pole_hz", "det_slow_pole_hz", "det_slow_share", "gain_v_per_v", "highpass_hz", "lowpass_hz",
-           "rise_trip_v", "fall_trip_v", "delay_rise_s", "delay_fall_s")
+SCALARS = ("temp_c", "det_slope_v_per_v2", "det_pole_hz", "det_slow_pole_hz", "det_slow_share", "gain_v_per_v",
+           "highpass_hz", "lowpass_hz", "rise_trip_v", "fall_trip_v", "delay_rise_s", "delay_fall_s")
 SPECTRUM = ("noise_hz", "noise_v_per_rthz")
 RANGE = ("bb_low_v", "bb_high_v")      # optional output range of bb about the baseline
 OPTIONAL = (*RANGE, "comp_pole_hz")
