@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics test signoff check demo plots clean layout layout-drc extract crossings
+.PHONY: all netlists schematics test signoff check demo plots clean layout layout-drc extract crossings records
 
 all: netlists build/plesiowake_probed.spice layout
 
@@ -87,6 +87,39 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.txt 2>&1; \
 	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.txt || echo "no figures, see build/crossings/$$bench.$$corner.txt"; \
 	done; done
+
+# RECORDS
+# Long records of the behavioural model with the transistor block runs behind them, outside CI.
+# Results go to build/records and are kept in doc/records.rst; the plots in doc/ named there are
+# drawn here. signoff keeps only the last corner's folder of a bench, so each result is copied out,
+# and a corner whose run gave none is left for the next make to retry.
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+RECORD_RUNS := build/records
+RECORD_PLOTS := doc/sensitivity.png doc/false_wakes.png doc/detector_transfer.png doc/baseline_settling.png
+RECORD_INPUTS := $(RECORD_CORNERS:%=$(RECORD_RUNS)/model/%/model_parameters.json) \
+  $(RECORD_CORNERS:%=$(RECORD_RUNS)/trips/%.json) $(RECORD_CORNERS:%=$(RECORD_RUNS)/transfer/%.json) \
+  $(RECORD_RUNS)/overload/tt.json
+
+records: $(RECORD_INPUTS)
+	@for record in sensitivity false_wakes settling recovery transfer_model; do \
+	  echo "== $$record"; \
+	  $(PYTHON) -m plesiowake.records $$record $(RECORD_RUNS) > $(RECORD_RUNS)/$$record.txt 2>&1 \
+	    || echo "$$record failed, see $(RECORD_RUNS)/$$record.txt"; \
+	done
+	$(PYTHON) -m plesiowake.record_plots $(RECORD_RUNS) doc --commit $$(git rev-parse --short HEAD)
+
+$(RECORD_RUNS)/model/%/model_parameters.json: | all
+	@mkdir -p $(@D)
+	-signoff sim signoff/plesiowake.toml model --corner $* > $(RECORD_RUNS)/model.$*.txt 2>&1
+	-cp build/signoff/plesiowake.sim.model/spec/model/$*/model_parameters.json $@
+
+define record_bench
+$(RECORD_RUNS)/$(1)/%.json: | all
+	@mkdir -p $$(@D)
+	-signoff sim benches/records.toml $(1) --corner $$* > $(RECORD_RUNS)/$(1).$$*.txt 2>&1
+	-cp build/signoff/records.sim.$(1)/spec/$(1)/$$*/$(1).json $$@
+endef
+$(foreach bench,trips transfer overload,$(eval $(call record_bench,$(bench))))
 
 clean:
 	rm -rf build spec

@@ -105,10 +105,10 @@ def amplifier_figures(folder):
     return gain, highpass, lowpass, noise["x"], density
 
 
-def comparator_figures(folder, supply):
+def comparator_figures(folder, supply, ramp_end=RAMP_END):
     data = read_wrdata(Path(folder) / "comparator.dat", ["dout", "bb", "vbase"])
     time, dout, level = data["x"], data["dout"], data["bb"] - data["vbase"]
-    ramp = time < RAMP_END
+    ramp = time < ramp_end
     rise, fall = trips(time[ramp], dout[ramp], level[ramp], supply)
     step = ~ramp
     edges = logic_edges(time[step], dout[step], supply)
