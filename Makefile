@@ -117,6 +117,7 @@ define record_bench
 $(RECORD_RUNS)/$(1)/%.json: | all
 	@mkdir -p $$(@D)
 	-signoff sim benches/records.toml $(1) --corner $$* > $(RECORD_RUNS)/$(1).$$*.txt 2>&1
+	-cp build/signoff/records.sim.$(1)/spec/$(1)/$$*/command.log $(RECORD_RUNS)/$(1)/$$*.log
 	-cp build/signoff/records.sim.$(1)/spec/$(1)/$$*/$(1).json $$@
 endef
 $(foreach bench,trips transfer overload,$(eval $(call record_bench,$(bench))))
