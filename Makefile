@@ -94,10 +94,11 @@ crossings: all
 # drawn here. signoff keeps only the last corner's folder of a bench, so each result is copied out,
 # and a corner whose run gave none is left for the next make to retry.
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+TRANSFER_CORNERS := tt        # about 5.5 CPU-minutes a corner
 RECORD_RUNS := build/records
 RECORD_PLOTS := doc/sensitivity.png doc/false_wakes.png doc/detector_transfer.png doc/baseline_settling.png
 RECORD_INPUTS := $(RECORD_CORNERS:%=$(RECORD_RUNS)/model/%/model_parameters.json) \
-  $(RECORD_CORNERS:%=$(RECORD_RUNS)/trips/%.json) $(RECORD_CORNERS:%=$(RECORD_RUNS)/transfer/%.json) \
+  $(RECORD_CORNERS:%=$(RECORD_RUNS)/trips/%.json) $(TRANSFER_CORNERS:%=$(RECORD_RUNS)/transfer/%.json) \
   $(RECORD_RUNS)/overload/tt.json
 
 records: $(RECORD_INPUTS)

@@ -40,7 +40,7 @@ AMPLITUDES_MV = tuple(np.arange(5, 30.01, 2.5))
 SEEDS = tuple(range(1, 21))
 NOISE_STEP = 0.5e-6           # Nyquist at the last point of the .noise sweep, 1 MHz
 NOISE_CHUNK = 2 ** 21         # about 1 s of record per seed
-NOISE_CHUNKS = 600
+NOISE_CHUNKS = 300
 LEAST_RISES = 50
 
 SETTLE_STEP = 0.5e-6
