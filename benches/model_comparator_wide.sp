@@ -29,8 +29,8 @@ vth2 th2 0 {vdd*floor(th_code/4)}
 * DRIVE
 * Up to the peak and down to -5 mV at 50 uV/us, then the step for the delays. The trips are read
 * before 3500 us. A ramp to 80 mV at every code read falling trips 1.4 mV high at code 001 (ss_hot) and
-* above the rising trip at code 110 (ff_hot), because the comparator's input coupling had drifted
-* during the long excursion while the trips are read on bb.
+* above the rising trip at code 110 (ff_hot). The trips are read on bb, and the comparator's AC-coupled
+* input most likely drifted from it during the long excursion.
 vramp ramp 0 pwl(0 0 20u 0 {top_s} {peak_v} {bottom_s} -5m {bottom_s + 80u} 0 3500u 0 3520u 0 3521u {step_v}
 + 3670u {step_v} 3671u 0 3820u 0)
 bdrive drive 0 v = v(vbase) + v(ramp)

@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 from . import chain  # noqa: E402
 from .records import CODES, CORNERS  # noqa: E402
@@ -29,11 +30,12 @@ def finish(figure, note, out):
     figure.tight_layout(rect=(0, 0.025, 1, 1))
     figure.savefig(out, dpi=90)
     plt.close(figure)
+    Image.open(out).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
 def sensitivity_figure(runs, out, note):
     table = load(runs, "sensitivity")
-    figure, axes = plt.subplots(2, 2, sharex=True, sharey=True, figsize=(7.8, 5.6))
+    figure, axes = plt.subplots(2, 2, sharex=True, sharey=True, figsize=(7.8, 5.0))
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(CODES)))
     for axis, corner in zip(axes.flat, CORNERS):
         if "error" in table.get(corner, {"error": ""}):
@@ -42,8 +44,8 @@ def sensitivity_figure(runs, out, note):
         for code, colour in zip(CODES, colours):
             entry = table[corner][str(code)]
             amplitudes = np.linspace(5, 30, len(entry["ratio"]))
-            axis.plot(amplitudes, entry["ratio"], marker=".", color=colour, linewidth=1, label=f"TH {code:03b}")
-        axis.set_title(f"model, {corner}", fontsize=9)
+            axis.plot(amplitudes, entry["ratio"], marker=".", markersize=3, color=colour, linewidth=0.8, label=f"TH {code:03b}")
+        axis.set_title(f"model with noise, 20 seeds, {corner}", fontsize=9)
         axis.grid(True, alpha=0.3)
     for axis in axes[1]:
         axis.set_xlabel("carrier at RFIN (mV peak)")
@@ -72,7 +74,8 @@ def false_wakes_figure(runs, out, note):
     axis.set_ylim(1e-6, 1e7)
     axis.set_xlabel("TH code")
     axis.set_ylabel("DOUT rises per hour, no carrier")
-    axis.set_title("False wakes on the model's noise record", fontsize=9)
+    seconds = next(table[corner]["0"]["seconds"] for corner in CORNERS if "error" not in table.get(corner, {"error": ""}))
+    axis.set_title(f"False wakes on the model's noise record, {seconds:.0f} s at each corner", fontsize=9)
     axis.grid(True, which="major", alpha=0.3)
     axis.legend(fontsize=6, ncol=2)
     finish(figure, note, out)
@@ -93,7 +96,7 @@ def transfer_figure(runs, out, note):
                     label="tt, square law")
     axis.set_xlabel("carrier at RFIN (mV peak)")
     axis.set_ylabel("vdet - vbase (mV)")
-    axis.set_title("Detector transfer at 13.56 MHz", fontsize=9)
+    axis.set_title("Detector transfer at 13.56 MHz: schematic with pw_bias extracted, and the model's law", fontsize=9)
     axis.grid(True, which="both", alpha=0.25)
     axis.legend(fontsize=6, ncol=2)
     finish(figure, note, out)
