@@ -108,6 +108,10 @@ and in the 64 runs of the decision bench.
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI. Its results are in `doc/crossings.rst`.
 
+`make records` runs the behavioural model for long records outside CI (sensitivity and false wakes at
+every threshold code, the settled baseline of a repeated pattern, recovery from a 1 V carrier) with the
+transistor block runs behind them. Its results are in `doc/records.rst`.
+
 The project needs these tools of the machine image:
 
 - `signoff`, the sign-off command. It runs the benches at each corner, holds every figure to its row and
@@ -124,6 +128,7 @@ Other targets:
 | `make test` | the Python tests |
 | `make demo` | the whole receiver at tt and `doc/chain_tt.png` |
 | `make plots` | the datasheet plots in `doc/` |
+| `make records` | the model's long records and their plots in `doc/` |
 | `signoff sim signoff/plesiowake.toml BENCH --corner tt` | one bench at one corner, while working |
 
 ## Files
