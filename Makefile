@@ -123,8 +123,8 @@ crossings: all
 # RECORDS
 # Long records of the behavioural model with the transistor block runs behind them, outside CI.
 # Results go to build/records and are kept in doc/records.rst; the plots in doc/ named there are
-# drawn here. signoff keeps only the last corner's folder of a bench, so each result is copied out,
-# and a corner whose run gave none is left for the next make to retry.
+# drawn here. Each corner's bench run has its own --out folder, so `make -j4 records` is safe. Every
+# record runs even when one fails, and the target fails at the end if any did.
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 TRANSFER_CORNERS := tt        # about 5.5 CPU-minutes a corner
 RECORD_RUNS := build/records
@@ -134,24 +134,25 @@ RECORD_INPUTS := $(RECORD_CORNERS:%=$(RECORD_RUNS)/model/%/model_parameters.json
   $(RECORD_RUNS)/overload/tt.json
 
 records: $(RECORD_INPUTS)
-	@for record in sensitivity false_wakes settling recovery transfer_model; do \
+	@status=0; for record in sensitivity false_wakes settling recovery transfer_model; do \
 	  echo "== $$record"; \
 	  $(PYTHON) -m plesiowake.records $$record $(RECORD_RUNS) > $(RECORD_RUNS)/$$record.txt 2>&1 \
-	    || echo "$$record failed, see $(RECORD_RUNS)/$$record.txt"; \
-	done
-	$(PYTHON) -m plesiowake.record_plots $(RECORD_RUNS) doc --commit $$(git rev-parse --short HEAD)
+	    || { echo "$$record failed, see $(RECORD_RUNS)/$$record.txt"; status=1; }; \
+	done; \
+	$(PYTHON) -m plesiowake.record_plots $(RECORD_RUNS) doc --commit $$(git rev-parse --short HEAD) || status=1; \
+	exit $$status
 
 $(RECORD_RUNS)/model/%/model_parameters.json: | all
 	@mkdir -p $(@D)
-	-signoff sim signoff/plesiowake.toml model --corner $* > $(RECORD_RUNS)/model.$*.txt 2>&1
-	-cp build/signoff/plesiowake.sim.model/spec/model/$*/model_parameters.json $@
+	signoff sim signoff/plesiowake.toml model --corner $* --out build/signoff/records.model.$* > $(RECORD_RUNS)/model.$*.txt 2>&1
+	cp build/signoff/records.model.$*/spec/model/$*/model_parameters.json $@
 
 define record_bench
 $(RECORD_RUNS)/$(1)/%.json: | all
 	@mkdir -p $$(@D)
-	-signoff sim benches/records.toml $(1) --corner $$* > $(RECORD_RUNS)/$(1).$$*.txt 2>&1
-	-cp build/signoff/records.sim.$(1)/spec/$(1)/$$*/command.log $(RECORD_RUNS)/$(1)/$$*.log
-	-cp build/signoff/records.sim.$(1)/spec/$(1)/$$*/$(1).json $$@
+	signoff sim benches/records.toml $(1) --corner $$* --out build/signoff/records.$(1).$$* > $(RECORD_RUNS)/$(1).$$*.txt 2>&1
+	cp build/signoff/records.$(1).$$*/spec/$(1)/$$*/command.log $(RECORD_RUNS)/$(1)/$$*.log
+	cp build/signoff/records.$(1).$$*/spec/$(1)/$$*/$(1).json $$@
 endef
 $(foreach bench,trips transfer overload,$(eval $(call record_bench,$(bench))))
 
