@@ -617,6 +617,51 @@ hour at tt, 15 at ss_cold, 0.14 at ss_hot and 0.89 at ff_hot. That is above one 
 ss_cold, a margin of only 5.8 to 6.1 sigma between the trip and the noise at the comparator. No row of
 the specification holds this yet.
 
+Long records
+------------
+
+Records too long for CI run on the model with ``make records``, which fits the model at each corner,
+measures the trips and delays of every TH code on the transistors and then runs the records. The
+results, the commands and the failures are in the long-record note (``doc/records.rst``). The figures
+below come from ``make -j4 records`` on commit 419afac: the model unless a transistor run is named
+(schematic, pw_bias extracted).
+
+.. image:: sensitivity.png
+
+With the noise record on, in 20 fixed seeds of the chain's pattern, the nominal TH 001 decodes with no
+error from 12.5 mV (tt, ss_cold) and 15 mV (ss_hot, ff_hot) up to 30 mV. TH 000 gains nothing: its
+rising trip lies so close to the noise that DOUT pulses on noise alone, and at ss_cold it needs 27.5 mV.
+With noise the model does not meet the 10 mV stretch case at TH 000 at any corner.
+
+.. image:: false_wakes.png
+
+Without carrier, 315 s of the model's noise record at each corner give DOUT rises at TH 000 at 0.75 to
+0.80 of the rate that Rice's formula gives (94,000 to 177,000 an hour at tt and ss_cold). At TH 001
+Rice's formula gives 3.9 (tt), 15 (ss_cold), 0.14 (ss_hot) and 0.89 (ff_hot) false wakes an hour; the
+record saw 1 and 2 rises at tt and ss_cold, too few to check the rate. TH 010 brings every corner below
+1e-4 an hour.
+
+.. image:: baseline_settling.png
+
+Repeated back to back from power-up, the pattern moves ``bb``'s baseline down by its mean, 18.3 mV
+(ff_hot) to 24.2 mV (ss_cold), within 1 mV by 0.5 s. The decision bench's settled start computes the
+same shift within 0.06 mV at every corner. Without noise every bit of 3000 patterns decodes. With noise
+the settled marks at ff_hot clear the rising trip by only about 5 mV, and 5 bits are misread with 224
+extra DOUT edges; ss_hot shows 2 extra edges. No row holds decoding with noise from the settled
+baseline yet (``signoff/pending``).
+
+.. image:: detector_transfer.png
+
+The detector's transfer on the transistors at tt (25 us holds at each level) follows the square law
+within 5 % up to 50 mV and is 15 % under it at 100 mV, and far under it above. The
+model's law bends at the same place and is 7 to 21 % under the transistors from 100 to 500 mV and 6 %
+over at 1 V. The points below 5 mV had not settled within their holds.
+
+After a 1 V carrier of 1 ms at tt on the 1.356 MHz carrier, the transistors hold ``bb`` at the
+amplifier's low rail (-446 mV) when the 20 mV pattern starts 1 ms later, and all 8 marks are lost. The
+model, given the same output range, leaves ``bb`` at -126 mV, recovers within 2 mV after 561 ms, and
+also loses all 8 marks. Neither the circuit nor the model handles overload yet (``signoff/pending``).
+
 Decisions under mismatch
 ------------------------
 
