@@ -123,8 +123,9 @@ crossings: all
 # RECORDS
 # Long records of the behavioural model with the transistor block runs behind them, outside CI.
 # Results go to build/records and are kept in doc/records.rst; the plots in doc/ named there are
-# drawn here. Each corner's bench run has its own --out folder, so `make -j4 records` is safe. Every
-# record runs even when one fails, and the target fails at the end if any did.
+# drawn here. Each corner's bench run has its own --out folder, so `make -j4 records` is safe. A failed
+# bench run stops make (use -k to go on); the five model records all run even when one of them fails,
+# and the target then fails at the end.
 RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 TRANSFER_CORNERS := tt        # about 5.5 CPU-minutes a corner
 RECORD_RUNS := build/records

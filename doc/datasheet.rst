@@ -614,8 +614,10 @@ noise record comes from the no-carrier operating point.
 
 By Rice's formula with the model's noise and rising trip, the nominal code gives 3.9 false wakes an
 hour at tt, 15 at ss_cold, 0.14 at ss_hot and 0.89 at ff_hot. That is above one an hour at tt and
-ss_cold, a margin of only 5.8 to 6.1 sigma between the trip and the noise at the comparator. No row of
-the specification holds this yet.
+ss_cold, where the trip clears the noise at the comparator by only 6.1 and 5.8 sigma. The rates lean on
+the top of the ``.noise`` sweep: 36 to 45 % of the frequency-weighted power lies between 500 kHz and
+1 MHz, and a sweep cut at 500 kHz would give Rice frequencies of 73 to 89 kHz instead of 97 to 110 kHz
+(long-record note). No row of the specification holds false wakes yet.
 
 Long records
 ------------
@@ -629,9 +631,11 @@ below come from ``make -j4 records`` on commit 419afac: the model unless a trans
 .. image:: sensitivity.png
 
 With the noise record on, in 20 fixed seeds of the chain's pattern, the nominal TH 001 decodes with no
-error from 12.5 mV (tt, ss_cold) and 15 mV (ss_hot, ff_hot) up to 30 mV. TH 000 gains nothing: its
-rising trip lies so close to the noise that DOUT pulses on noise alone, and at ss_cold it needs 27.5 mV.
-With noise the model does not meet the 10 mV stretch case at TH 000 at any corner.
+error from 12.5 mV (tt, ss_cold) and 15 mV (ss_hot, ff_hot) up to 30 mV. TH 000 gains 2.5 mV at ss_hot
+and ff_hot and loses at tt (15 mV) and ss_cold (27.5 mV, set by one seed at 25 mV), because its rising
+trip lies so close to the noise that DOUT also pulses on noise. With noise the model misses the 10 mV
+stretch case at TH 000 at tt, ss_hot and ff_hot (17, 44 and 252 bit errors in 20 patterns) and meets it
+at ss_cold.
 
 .. image:: false_wakes.png
 
