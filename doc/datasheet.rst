@@ -68,11 +68,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The values below come from ``signoff run signoff/plesiowake.toml`` on commit 2a42975 ("run 2a42975"),
-except the start-up rows, which come from ``signoff sim ... startup`` at each corner on commit fffb0fb,
-and the comparator rows, from ``signoff sim`` of ``comp_offset`` (30 samples at tt) and ``th_sweep`` on
-commit f0ffc9b. pw_bias is extracted and the other blocks are schematics. Ranges span the four corners
-unless a corner is named. The delays and swings were read from the ``chain`` waveforms of run 2a42975.
+The values below come from the CI run of commit 76c4eaa (``bash .ci/run`` on a clean clone, which runs
+``signoff run signoff/plesiowake.toml``). pw_bias is extracted and the other blocks are schematics.
+Ranges span the four corners unless a corner is named. The delays and swings were read from the
+``chain`` waveforms of the earlier run 2a42975, and the input coupling from scratch runs of the
+``comp_offset`` deck on commit f0ffc9b; the benches behind them have not changed their circuits since.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ unless a corner is named. The delays and swings were read from the ``chain`` wav
      - chain
    * - Eye from the settled baseline
      - 1.356 MHz carrier
-     - 34.5 us (ss_hot) to 38.3 us (tt)
+     - 34.4 us (ss_hot) to 38.3 us (tt)
      - decision
    * - Baseband noise
      - 1 to 20 kHz, referred to the detector, ss_hot
@@ -119,11 +119,11 @@ unless a corner is named. The delays and swings were read from the ``chain`` wav
      - ota_loop
    * - Amplifier phase margin
      - loop gain with real loads
-     - 101.4 to 103.4 deg
+     - 101.4 to 103.6 deg
      - ota_loop
    * - bb - vbase
      - no carrier, operating point
-     - 0.007 to 0.057 mV
+     - 0.012 to 0.059 mV
      - chain
    * - Rising trip at the comparator input
      - TH 001, above the input's rest, 20 uV/us ramp, tt
@@ -140,7 +140,7 @@ unless a corner is named. The delays and swings were read from the ``chain`` wav
    * - Input coupling
      - share of the swing at ``bb`` that reaches the comparator's gate
      - about 0.97; rest corner 0.26 Hz (ss_cold) to 2.6 Hz (ff_hot)
-     - comp_offset (hand runs)
+     - comp_offset (scratch runs)
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
      - 0.10 to 0.21 % (ff_hot)
@@ -163,7 +163,7 @@ unless a corner is named. The delays and swings were read from the ``chain`` wav
      - trim_step
    * - Test buffer gain error
      - TEST high, 20 pF, 100 mV peak to peak at 10 kHz
-     - 0.007 to 0.062 %
+     - 0.008 to 0.061 %
      - buffer_gain
    * - Test buffer phase margin
      - 20 pF
@@ -278,7 +278,7 @@ Comparator
 ss_cold) and the threshold follower's offset against ``vbase`` leave the comparison. Every device on
 ``coupled`` sits in one n-well tied to ``vthb``, so no junction on the gate is reverse biased. The rest
 device M47 is a long PMOS biased from a 1:3800 copy of the M48 diode, which carries a copy of ``ico``. A
-5 mV step on ``bb`` decays on the gate with 60 ms at ff_hot, 290 ms at tt and 610 ms at ss_cold (hand
+5 mV step on ``bb`` decays on the gate with 60 ms at ff_hot, 290 ms at tt and 610 ms at ss_cold (scratch
 runs of the ``comp_offset`` deck, commit f0ffc9b), far below the amplifier's own high-pass, and a
 diode-connected pseudo-resistor pair (M42, M43) restores large steps. The hold shorts the gate to
 ``vthb`` through M44 at power-up, driven by a slow inverter (M45, M46 and the 0.1 pF C6). The pair's gate
@@ -361,6 +361,8 @@ that the ``holdo`` edge couples into it.
 The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input. They
 come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through 1 MOhm and ramped
 at 40 uV/us up to 70 mV and back), one run per code at each corner, commit f0ffc9b, with no mismatch.
+The sweep now turns 20 mV plus 5 mV a code above the rest (commit 089ac23), and the CI run of 76c4eaa
+reads the same trips within 0.01 mV at tt.
 The falling trip stays at least 4.09 mV above the rest at every code and corner, and the hysteresis lies
 between 2.77 and 3.32 mV. The swing at ``bb`` reaches the input with a factor of about 0.97, so the
 trips referred to ``bb`` are about 3 % higher.
@@ -698,7 +700,7 @@ Limitations
   and of the threshold with the resistor's temperature is therefore not simulated.
 - The kit's poly resistors make almost no thermal noise in ngspice ``.noise``. A scratch deck at tt gave
   1.9 nV/rtHz for a 634 kOhm res_xhigh_po against 103 nV/rtHz for 4kTR. The reference resistor's noise
-  is therefore missing from the noise figure. By hand it moves every sink together by about 0.02 %
+  is therefore missing from the noise figure. A first-order estimate moves every sink together by about 0.02 %
   rms in the 1 to 20 kHz band, about 9 uV at each follower, and it cancels between ``vdet`` and
   ``vbase`` to within their matching.
 - Transient runs carry no device noise. The noise figure is a ``.noise`` estimate at the operating

@@ -34,22 +34,17 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Results
 
-The figures below come from the runs named here, with pw_bias drawn by `layout/pw_bias.tcl` and
-extracted (capacitance only) and the other blocks as schematics with estimated wire loads between
-blocks. Each row holds at the four corners unless it names one, and the worst corner is given.
+Every figure below comes from the CI run of commit 76c4eaa: `bash .ci/run` on a clean clone with an
+empty HOME, 24.5 minutes on eight cores and 185 CPU-minutes of user time. pw_bias is drawn by
+`layout/pw_bias.tcl` and extracted (capacitance only), and the other blocks are schematics with
+estimated wire loads between blocks. The model rows come from the behavioural model fitted in the
+same run. Each row holds at the four corners unless it names one, and the worst corner is given.
 
-- The chain, decision, noise, bias supply, amplifier, buffer, trim and TEST rows come from `signoff run
-  signoff/plesiowake.toml` on commit 2a42975 ("run 2a42975", 27 minutes on eight cores with other runs
-  beside it). It failed on `bias_startup` only, which the later commits repaired.
-- The start-up rows come from `signoff sim signoff/plesiowake.toml startup --corner C` at each corner on
-  commit fffb0fb, and the comparator rows from `signoff sim` of `comp_offset` (30 samples at tt) and
-  `th_sweep` (every code, four corners) on commit f0ffc9b. Those benches or the hold edges changed after
-  2a42975.
-- `signoff run signoff/pw_bias.toml` ends SIGNOFF PASS (DRC, LVS, extraction, its supply row and the
-  layout fault).
-
-CI reruns every row on the landing commit. Only SIGNOFF PASS is signed off, and the receiver is not
-signed off while `signoff/pending` holds the model.
+Both configurations end SIGNOFF PASS: `signoff/plesiowake.toml` (45 rows and two planted faults) and
+`signoff/pw_bias.toml` (DRC, LVS, extraction, its supply row and the layout fault). Only SIGNOFF PASS is
+signed off. `signoff/pending` still lists three findings that no row of the specification covers yet:
+recovery from a strong carrier, a chattering `hold` edge at power-up, and decisions and false wakes
+against noise.
 
 Rows of the specification:
 
@@ -64,10 +59,10 @@ Rows of the specification:
 | bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.213 | ff_hot |
 | bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 32.8 to 42.1 | ss_hot |
 | comp_offset | comparator offset sigma at its input, 30 samples at tt (mV) | at most 4 | 2.03 | tt |
-| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.062 | ss_hot |
+| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.061 | ss_hot |
 | ota_stability | amplifier loop phase margin (deg) | at least 45 | 101.4 | ff_hot |
 | buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.7 | ff_hot |
-| model_agreement | model against transistors on bb amplitude (%) | at most 10 | not built (pending) | - |
+| model_agreement | model against transistors on bb amplitude, 20 mV at 13.56 MHz (%) | at most 10 | 0.97 to 2.71 | ss_cold |
 | decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 0 | all four |
 | quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four |
 
@@ -77,27 +72,33 @@ Our own rows:
 |---|---|---|---|---|
 | eye, eye_margin | window of sampling instants that reads every bit from idle; 37.5 us instant inside it (us) | at least 30; at least 5 | 32.3 to 41.1; 12.5 | ss_cold |
 | decode_settled, eye_margin_settled | bit errors and margin from the settled baseline (decision bench) | 0; at least 5 us | 0; 12.5 | all four |
-| eye_settled | eye from the settled baseline (decision bench, us) | at least 30 | 34.5 to 38.3 | ss_hot |
+| eye_settled | eye from the settled baseline (decision bench, us) | at least 30 | 34.4 to 38.3 | ss_hot |
 | decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in every sample | ss_cold |
 | decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in every sample | ff_hot |
 | th_fall_margin, th_hysteresis | falling trip above the rest and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.09; 2.77 | ss_cold |
-| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.73; 0.79 | tt, ff_hot; tt |
+| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.72; 0.78 | tt |
 | comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.67; 3.16 | tt |
 | test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.22 | ss_cold |
 | test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.28 | ss_cold |
 | trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.089; 0 | ff_hot |
-| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.057 | ff_hot |
+| bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.059 | ff_hot |
 | tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 294 | ss_cold |
 | ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.20 to 30.24; 2.51 | ss_cold, ff_hot |
 | powerup_offset | bb - vbase after power-up (mV) | within 3 | -0.72 | ff_hot |
 | powerup_quiet | starts with DOUT high, whole record of three starts | 0 | 0 | all four |
+| model_decode, model_decode_noise | the model's bit errors in the chain's pattern at 20 mV, without and with its noise record | 0 | 0 | all four |
+| model_detector_fit | the model's detector law against the detector at 10, 20, 30 mV (%) | at most 5 | 0.92 | ss_cold |
+| model_gain_low, model_gain_high | the model's amplifier gain (dB) | 29.5 to 30.5 | 30.20 to 30.24 | ss_cold, ff_hot |
 
-Under mismatch the decisions hold, but the eye from idle at ss_cold narrows to 24.9 us in the worst of
-the 30 samples (30.6 us from the settled baseline at ff_hot), and the eye rows are held without
-mismatch only. The planted start-up fault (`tests/faults/startup_kick.patch`) is caught by
-`bias_startup`. The noise figure is a `.noise` estimate at the operating point, and the kit's poly
-resistors make almost no thermal noise in ngspice (see the datasheet). Overload recovery is open (see
-`signoff/pending`).
+Beside the decode rows the model reads the same pattern with no error at every corner; its eye from
+idle is 35.5 to 42.3 us against the transistors' 32.3 to 41.1 us (see the datasheet). Under mismatch
+the decisions hold, and the eye narrows to 27.9 us from idle at ss_cold and 33.0 us from the settled
+baseline at ff_hot in the worst of the 30 samples, so the eye rows are held without mismatch only. The
+planted start-up fault (`tests/faults/startup_kick.patch`) is caught by `bias_startup`, and the
+feedback fault (`tests/faults/feedback_plate.patch`, a feedback unit on the wrong plate, 26.7 dB) by
+`ota_gain_low`, the row on the model's gain figure from the short loop bench. The noise figure is a
+`.noise` estimate at the operating point, and the kit's poly resistors make almost no thermal noise in
+ngspice (see the datasheet).
 
 ## Pins
 
@@ -116,8 +117,8 @@ resistors make almost no thermal noise in ngspice (see the datasheet). Overload 
 The test command is `make check`. It types out the schematics and compares them with the committed
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
-whole sign-off takes 23 to 27 minutes on eight cores, most of it in the eight chain runs at 13.56 MHz
-and in the 64 runs of the decision bench.
+whole of `.ci/run` took 24.5 minutes on eight cores and 185 CPU-minutes at 76c4eaa, most of it in the
+eight chain runs at 13.56 MHz and in the 64 runs of the decision bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI. Its results are in `doc/crossings.rst`.
@@ -132,7 +133,7 @@ The project needs these tools of the machine image:
   compares the locked limits. Its last line is the verdict.
 - ngspice 45 and xschem, with the SKY130 PDK (sky130A) under `$PDK_ROOT`.
 - Magic, Netgen and KLayout for the drawn pw_bias (`make all` draws it).
-- Python 3.11 with NumPy, Matplotlib and pytest.
+- Python 3.11 with NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs them).
 
 Other targets:
 
