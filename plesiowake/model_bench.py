@@ -162,20 +162,32 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m plesiowake.model_bench")
+def command_parser(prog):
+    """Arguments of a command bench, from signoff's environment unless given."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    return parser
+
+
+def command_arguments(parser, argv):
     args = parser.parse_args(argv)
     if not (args.folder and args.header and args.netlist) or not np.isfinite(args.vdd) or not np.isfinite(args.temp):
         parser.error("needs the run folder, header, netlist, supply and temperature ($SIGNOFF_DIR and the rest)")
-    folder = Path(args.folder)
+    args.folder = Path(args.folder)
+    args.header, args.netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
+    return args
+
+
+def main(argv=None):
+    args = command_arguments(command_parser("python3 -m plesiowake.model_bench"), argv)
+    folder = args.folder
     try:
         for name in ("detector", "comparator", "amplifier", "receiver"):
-            simulate(compose(name, folder, Path(args.header).resolve(), Path(args.netlist).resolve()), folder)
+            simulate(compose(name, folder, args.header, args.netlist), folder)
 
         # PARAMETERS
         slope, (pole, slow_pole, slow_share), small_signal, fit_pct = detector_figures(folder, args.temp)

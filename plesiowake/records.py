@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,8 @@ import numpy as np
 from . import chain
 from .model import (Receiver, baseband_noise, delayed, detector_law, hysteresis, load_parameters, pattern_envelope,
                     rice_rate_per_hour)
-from .model_bench import ROOT, comparator_figures, compose, emit, pattern_run, simulate, window_mean
+from .model_bench import (ROOT, command_arguments, command_parser, comparator_figures, compose, emit, pattern_run, simulate,
+                          window_mean)
 from .post import check_bias, read_bias_op
 from .waves import MeasurementError, read_wrdata
 
@@ -478,19 +478,9 @@ def record_transfer(runs):
 # COMMANDS
 
 def bench_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m plesiowake.records")
+    parser = command_parser("python3 -m plesiowake.records")
     parser.add_argument("record")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    args = parser.parse_args(argv)
-    if not (args.folder and args.header and args.netlist) or not np.isfinite(args.vdd) or not np.isfinite(args.temp):
-        parser.error("needs the run folder, header, netlist, supply and temperature ($SIGNOFF_DIR and the rest)")
-    args.folder = Path(args.folder)
-    args.header, args.netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
-    return args
+    return command_arguments(parser, argv)
 
 
 def model_arguments(argv):

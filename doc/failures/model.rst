@@ -34,3 +34,15 @@ in the frequency domain, stationary from its first sample, with no noise above t
 The noise is also taken at the comparator's first stage (``outa`` - ``outb``) and referred to the
 detector, so that the record and Rice's formula see the comparator's own noise and its first-stage
 pole, which the density at ``bb`` alone leaves out.
+
+One detector pole left DOUT early
+---------------------------------
+
+With the single pole from the detector's ``.ac`` run (157 kHz at tt), the model's DOUT fell 3.3 us before
+the chain bench's after each mark at tt and its eye from idle was 40.8 us against 37.2 us on the
+transistors. Fitting one pole to the detector's step record instead gave 97.6 kHz and an eye of
+39.9 us. A third to two fifths of the detector's rise follows a pole near 40 kHz, which neither single
+pole describes. The detector now has a fast and a slow pole and the slow pole's share, all three fitted
+to the step record. The model's DOUT then falls 1.8 us early at tt and its eye is 39.2 us, because
+``bb`` still decays faster in the model (about 4 us) than on the transistors (about 6 us) once the
+carrier stops.
