@@ -1,4 +1,4 @@
-* PlesioWake model block: comparator trips and delays at the nominal threshold code
+* PlesioWake model block: comparator trips and delays at one threshold code
 
 * BLOCKS
 * As in the trip sweeps: bb is driven from vbase plus a ramp through 1 MOhm, about the amplifier's
@@ -22,9 +22,19 @@ vth1 th1 0 {vdd*(floor(th_code/2)-2*floor(th_code/4))}
 vth2 th2 0 {vdd*floor(th_code/4)}
 
 * DRIVE
-* A 50 uV/us ramp to 30 mV and down to -5 mV for the trips, then a 45 mV step, about a mark's
-* plateau, for the delays. Fixed 0.5 us steps, as in the trip sweeps.
-vramp ramp 0 pwl(0 0 20u 0 620u 30m 1320u -5m 1400u 0 1420u 0 1421u 45m 1570u 45m 1571u 0 1720u 0)
+* A 50 uV/us ramp to 26 mV plus 4 mV a code and down to -5 mV for the trips, then a step 41 mV plus
+* 4 mV a code high, about a mark's plateau, for the delays. They stand 13 to 19 mV and 28 to 34 mV above
+* the code's rising trip at every code and corner; a ramp to 80 mV read falling trips up to 3.6 mV high, most likely
+* because the AC-coupled input drifts from bb over a long excursion. Fixed 0.5 us steps, as in the
+* trip sweeps.
+.param peak_v={26m + 4m*th_code}
+.param step_v={41m + 4m*th_code}
+.param top_s={20u + peak_v/50}
+.param bottom_s={top_s + (peak_v + 5m)/50}
+.csparam ramp_end={bottom_s + 80u}
+.csparam sweep_end={bottom_s + 400u}
+vramp ramp 0 pwl(0 0 20u 0 {top_s} {peak_v} {bottom_s} -5m {bottom_s + 80u} 0 {bottom_s + 100u} 0
++ {bottom_s + 101u} {step_v} {bottom_s + 250u} {step_v} {bottom_s + 251u} 0 {bottom_s + 400u} 0)
 bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
@@ -32,7 +42,8 @@ cbb bb 0 150f
 .control
 save v(dout) v(bb) v(vbase)
 op
-tran 0.5u 1720u 0 0.5u
+print ramp_end > comparator_op.txt
+tran 0.5u $&sweep_end 0 0.5u
 wrdata comparator.dat v(dout) v(bb) v(vbase)
 .endc
 .end

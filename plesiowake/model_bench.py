@@ -26,7 +26,6 @@ DETECTOR_REFERENCE_HZ = 10e3
 GAIN_HZ = 5e3
 COMPARATOR_REFERENCE_HZ = 1e3
 NOISE_BAND = (1e3, 20e3)
-RAMP_END = 1400e-6           # trip ramp of the comparator deck; the delay step follows
 CARRIER_START = 5e-6         # steady carrier of the receiver deck
 PLATEAU = (55e-6, 65e-6)     # where bb's amplitude is compared
 REST = (2e-6, 5e-6)
@@ -115,7 +114,9 @@ def amplifier_figures(folder):
             "bb": spectra.referred(noise["onoise"], to_bb), "decision": spectra.referred(decision_noise["onoise"], to_decision)}
 
 
-def comparator_figures(folder, supply, ramp_end=RAMP_END):
+def comparator_figures(folder, supply):
+    """Rising and falling trip on bb - vbase from the ramp, and each edge's delay from the step after it."""
+    ramp_end = read_printed(Path(folder) / "comparator_op.txt", ["ramp_end"])["ramp_end"]
     data = read_wrdata(Path(folder) / "comparator.dat", ["dout", "bb", "vbase"])
     time, dout, level = data["x"], data["dout"], data["bb"] - data["vbase"]
     ramp = time < ramp_end

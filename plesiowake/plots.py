@@ -14,6 +14,8 @@ import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from . import spectra  # noqa: E402
+from .model import Receiver, load_parameters  # noqa: E402
+from .model_bench import PLATEAU, REST, steady_carrier, window_mean  # noqa: E402
 from .post import BIAS, BUFFER, GAIN_HZ, NOISE_BAND, bias_columns, code_trips, final_values, read_noise  # noqa: E402
 from .waves import read_wrdata  # noqa: E402
 
@@ -37,12 +39,15 @@ def finish(figure, axes, title, out):
         axis.grid(True, alpha=0.3)
     axes[0].set_title(title)
     figure.tight_layout()
+    save_png(figure, out)
 
-    # A 256-colour palette keeps a plot with four corners' curves well under 100 kB.
+
+def save_png(figure, out, colors=256):
+    """Writes the figure at 90 dpi with a palette, which keeps four corners' curves well under 100 kB."""
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=90)
     plt.close(figure)
-    Image.open(buffer).convert("RGB").quantize(colors=256).save(out, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=colors).save(out, optimize=True)
 
 
 def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic with pw_bias extracted, tt"):
@@ -166,18 +171,15 @@ def trips_figure(runs, out, title="Comparator trips above its input's rest, sche
 
 def model_figure(folder, out, title="Model against the whole receiver, 20 mV at 13.56 MHz, tt"):
     """bb under a steady carrier from the model bench's transistor run and from the fitted model."""
-    from .model import Receiver, load_parameters
-    from .model_bench import steady_carrier
-
     folder = Path(folder)
     data = read_wrdata(folder / "receiver.dat", ["bb", "vbase"])
     measured = data["bb"] - data["vbase"]
-    rest = np.mean(measured[data["x"] < 5e-6])
+    rest = window_mean(data["x"], measured, REST)
     time, predicted = steady_carrier(Receiver(load_parameters(folder / "model_parameters.json")))
     figure, axes = plt.subplots(1, 1, figsize=(WIDTH, 3.2))
     axes.plot(data["x"] * 1e6, 1e3 * (measured - rest), color="tab:green", label="transistors (pw_bias extracted)")
     axes.plot(time * 1e6, 1e3 * predicted, color="black", linestyle="--", label="model")
-    axes.axvspan(55, 65, color="tab:gray", alpha=0.15, label="compared")
+    axes.axvspan(PLATEAU[0] * 1e6, PLATEAU[1] * 1e6, color="tab:gray", alpha=0.15, label="compared")
     axes.set_ylabel("bb - vbase (mV)")
     axes.set_xlabel("time (us)")
     axes.legend(fontsize=7, loc="lower right")

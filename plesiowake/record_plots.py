@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,13 +10,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from PIL import Image  # noqa: E402
 
 from . import chain  # noqa: E402
+from .model import detector_law  # noqa: E402
+from .plots import COLORS as COLOURS, save_png  # noqa: E402
 from .records import CODES, CORNERS  # noqa: E402
 from .waves import MeasurementError  # noqa: E402
-
-COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 
 
 def load(runs, name):
@@ -28,9 +28,7 @@ def load(runs, name):
 def finish(figure, note, out):
     figure.text(0.99, 0.005, note, ha="right", va="bottom", fontsize=6, color="dimgray")
     figure.tight_layout(rect=(0, 0.025, 1, 1))
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
-    Image.open(out).convert("RGB").quantize(colors=64).save(out, optimize=True)
+    save_png(figure, out, colors=64)
 
 
 def sensitivity_figure(runs, out, note):
@@ -89,8 +87,8 @@ def transfer_figure(runs, out, note):
         colour = COLOURS[corner]
         amplitudes = np.array(entry["amplitude_v"])
         axis.loglog(amplitudes * 1e3, np.array(entry["rise_v"]) * 1e3, "o", color=colour, label=f"{corner}, transistors")
-        law = np.interp(np.log(grid), np.log(amplitudes), np.log(entry["model_v"]))
-        axis.loglog(grid * 1e3, np.exp(law) * 1e3, color=colour, linewidth=1, label=f"{corner}, model law")
+        law = detector_law(grid, entry["slope"], entry["temp_c"])
+        axis.loglog(grid * 1e3, law * 1e3, color=colour, linewidth=1, label=f"{corner}, model law")
     if "tt" in table:
         axis.loglog(grid * 1e3, table["tt"]["slope"] * grid ** 2 * 1e3, color="black", linestyle=":", linewidth=1,
                     label="tt, square law")
@@ -131,12 +129,15 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("--commit", required=True)
     args = parser.parse_args(argv)
+    status = 0
     for name, draw in FIGURES.items():
         try:
             draw(args.runs, args.out / f"{name}.png", f"make records, commit {args.commit}")
         except MeasurementError as error:
             print(f"{name}.png not drawn: {error}")
+            status = 1
+    return status
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -20,7 +20,6 @@ from .waves import MeasurementError, read_wrdata
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CODES = tuple(range(8))
 NOMINAL_CODE = 1
-WIDE_RAMP_END = 3500e-6      # trip ramp of the wide comparator deck
 
 TRANSFER_LEVELS_MV = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)
 TRANSFER_START = 3e-6
@@ -217,45 +216,18 @@ def square_law_limit(amplitudes, rises, slope, tolerance=SQUARE_LAW_TOLERANCE, a
 
 # TRANSISTOR RUNS
 
-def comparator_at(code, folder, header, netlist, supply):
-    """Trips and delays at one code, from the model's comparator deck, or the wide deck past its reach."""
-    plain = folder / f"th{code}"
-    plain.mkdir(exist_ok=True)
-    simulate(compose("comparator", plain, header, netlist, params={"th_code": code}), plain)
-    try:
-        return comparator_figures(plain, supply), "model_comparator", None
-    except MeasurementError as error:
-        reason = str(error)
-    wide = folder / f"th{code}_wide"
-    wide.mkdir(exist_ok=True)
-    simulate(compose("comparator_wide", wide, header, netlist, params={"th_code": code}), wide)
-    return comparator_figures(wide, supply, ramp_end=WIDE_RAMP_END), "model_comparator_wide", reason
-
-
 def bench_trips(args):
     table = {}
     for code in CODES:
-        (rise, fall, delay_rise, delay_fall), deck, reason = comparator_at(code, args.folder, args.header, args.netlist,
-                                                                            args.vdd)
-        if reason:
-            print(f"code {code}: model_comparator.sp gives no trips ({reason}), model_comparator_wide.sp used")
-        table[code] = {"rise_trip_v": rise, "fall_trip_v": fall, "delay_rise_s": delay_rise,
-                       "delay_fall_s": delay_fall, "deck": deck}
+        folder = args.folder / f"th{code}"
+        folder.mkdir(exist_ok=True)
+        simulate(compose("comparator", folder, args.header, args.netlist, params={"th_code": code}), folder)
+        rise, fall, delay_rise, delay_fall = comparator_figures(folder, args.vdd)
+        table[code] = {"rise_trip_v": rise, "fall_trip_v": fall, "delay_rise_s": delay_rise, "delay_fall_s": delay_fall}
         emit(f"rise_th{code}_mv", rise * 1e3)
         emit(f"fall_th{code}_mv", fall * 1e3)
         emit(f"delay_rise_th{code}_us", delay_rise * 1e6)
         emit(f"delay_fall_th{code}_us", delay_fall * 1e6)
-
-    # WIDE DECK AT THE NOMINAL CODE
-    if table[NOMINAL_CODE]["deck"] == "model_comparator":
-        wide = args.folder / f"th{NOMINAL_CODE}_wide"
-        wide.mkdir(exist_ok=True)
-        simulate(compose("comparator_wide", wide, args.header, args.netlist, params={"th_code": NOMINAL_CODE}), wide)
-        rise, fall, delay_rise, delay_fall = comparator_figures(wide, args.vdd, ramp_end=WIDE_RAMP_END)
-        emit(f"rise_th{NOMINAL_CODE}_wide_mv", rise * 1e3)
-        emit(f"fall_th{NOMINAL_CODE}_wide_mv", fall * 1e3)
-        emit(f"delay_rise_th{NOMINAL_CODE}_wide_us", delay_rise * 1e6)
-        emit(f"delay_fall_th{NOMINAL_CODE}_wide_us", delay_fall * 1e6)
     (args.folder / "trips.json").write_text(json.dumps(table, indent=1) + "\n")
 
 

@@ -29,6 +29,7 @@ def comparator_record(folder, rise=12e-3, fall=9e-3, delay_rise=1e-6, delay_fall
     dout = model.logic_wave(time, edges, SUPPLY)
     vbase = np.full(len(time), 0.45)
     write_columns(folder / "comparator.dat", time, dout, vbase + level, vbase)
+    (folder / "comparator_op.txt").write_text("ramp_end = 1.400000e-03\n")
 
 
 def test_comparator_trips_and_delays(tmp_path):
@@ -48,6 +49,13 @@ def test_comparator_delays_in_the_other_order(tmp_path):
 
 
 def test_comparator_record_missing_or_without_a_step_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_bench.comparator_figures(tmp_path, SUPPLY)
+    comparator_record(tmp_path)
+    (tmp_path / "comparator_op.txt").unlink()
+    with pytest.raises(MeasurementError):
+        model_bench.comparator_figures(tmp_path, SUPPLY)
+    (tmp_path / "comparator_op.txt").write_text("ramp_end = 0.5e-03\n")
     with pytest.raises(MeasurementError):
         model_bench.comparator_figures(tmp_path, SUPPLY)
     comparator_record(tmp_path, rise=50e-3, fall=40e-3)
