@@ -594,7 +594,8 @@ model`` at the four corners on commit 6170bae.
 
 .. image:: model_tt.png
 
-The plot is the model bench at tt on commit 6170bae (``make doc/model_tt.png``): ``bb`` of the whole
+The plot is the model bench at tt on commit 2a0fd43 (``make doc/model_tt.png``, the same figures as on
+6170bae): ``bb`` of the whole
 receiver (schematic, pw_bias extracted) and of the model fitted in the same run, for a 20 mV carrier
 that starts at 5 us. The shaded band is where the two are compared.
 

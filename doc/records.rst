@@ -160,12 +160,22 @@ Trips at every threshold code
 -----------------------------
 
 The ``trips`` bench runs the model's comparator deck with ``.param th_code`` set to each code and reads
-the trips on ``bb - vbase`` and the delays after a step, as the model bench does at TH 001. Codes whose
-rising trip lies above that deck's 30 mV ramp get no trips from it (DOUT never rises). For those we run
-a wide deck with the same 50 uV/us ramp, which turns 15 % plus 3 mV above the code's nominal rising
-trip, and a step 33 mV above that trip. Each corner also runs the wide deck at TH 001 as a check.
+the trips on ``bb - vbase`` and the delays after a step, as the model bench does at TH 001. On commit
+419afac that deck still ramped to a fixed 30 mV, and codes whose rising trip lay above it (marked *)
+were read with a second, wide deck with the same 50 uV/us ramp, which turned 15 % plus 3 mV above the
+code's nominal rising trip, and a step 33 mV above that trip. Each corner also ran the wide deck at
+TH 001 as a check. The table and every model record below come from those runs.
 
-.. list-table:: Rising / falling trip above the rest of bb (mV), transistors; * from the wide deck
+Since commit 2a0fd43 the model's deck itself turns 26 mV plus 4 mV a code above the rest, 13 to 19 mV
+above each code's rising trip, with its step 4 mV a code higher as well, and the wide deck is gone. At
+TH 001 the stimulus is unchanged. A rerun of the trips bench on 2a0fd43 at the four corners
+(``signoff sim benches/records.toml trips --corner C``, transistors) read the same rising trips within
+0.01 mV at every code and corner, and falling trips from 0.10 mV lower (ff_hot, TH 000) to 0.56 mV
+higher (ff_hot, TH 111), so the hysteresis is that much smaller at the upper codes. The difference grows
+with the ramp's excursion above the trip, which the fixed 30 mV ramp cut short at TH 100 and near it. The
+model records were not rerun with these trips.
+
+.. list-table:: Rising / falling trip above the rest of bb (mV), transistors, commit 419afac; * from the wide deck
    :header-rows: 1
 
    * - TH
@@ -554,8 +564,10 @@ coupling with its restoring pair.
 Failures and open items
 -----------------------
 
-- The model's comparator deck reaches codes up to 101 at tt, 110 at ss_cold and 100 at ss_hot and
-  ff_hot. The wide deck stands in above that, with the falling-trip offset noted under the trips.
+- On 419afac the model's comparator deck reached codes up to 101 at tt, 110 at ss_cold and 100 at
+  ss_hot and ff_hot, and the wide deck stood in above that. The deck now covers every code (2a0fd43);
+  its falling trips differ from this note's table by up to 0.56 mV, and the model records have not
+  been rerun with them.
 - Sensitivity at TH 000 is set by noise, not by the trip. With noise the model misses the decode_10mv
   stretch row at tt, ss_hot and ff_hot (17 to 252 errors in 20 patterns), and at ss_cold it makes
   2 errors at 25 mV after decoding 10 to 22.5 mV cleanly.
