@@ -35,7 +35,9 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 ## Results
 
 Every figure below comes from the CI run of commit 76c4eaa: `bash .ci/run` on a clean clone with an
-empty HOME, 24.5 minutes on eight cores and 185 CPU-minutes of user time. pw_bias is drawn by
+empty HOME, 24.5 minutes on eight cores and 185 CPU-minutes of user time. A second run on commit fb5f4d7,
+after the model's comparator deck took its ramp from the code, gave every row the same figure (23.3
+minutes, 176 CPU-minutes). pw_bias is drawn by
 `layout/pw_bias.tcl` and extracted (capacitance only), and the other blocks are schematics with
 estimated wire loads between blocks. The model rows come from the behavioural model fitted in the
 same run. Each row holds at the four corners unless it names one, and the worst corner is given.
@@ -117,7 +119,7 @@ ngspice (see the datasheet).
 The test command is `make check`. It types out the schematics and compares them with the committed
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
-whole of `.ci/run` took 24.5 minutes on eight cores and 185 CPU-minutes at 76c4eaa, most of it in the
+whole of `.ci/run` took 23.3 to 24.5 minutes on eight cores and 176 to 185 CPU-minutes (76c4eaa, fb5f4d7), most of it in the
 eight chain runs at 13.56 MHz and in the 64 runs of the decision bench.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
