@@ -109,7 +109,8 @@ doc/trips.png: all
 # Each block's shortest bench, and the short decision bench, once at every corner of
 # benches/crossings.toml with no mismatch. Outside CI; doc/crossings.rst keeps the results.
 CROSSING_CORNERS := tt ss_cold ss_hot ff_hot ff_low_hot ss_high_cold sf_typ fs_typ \
-  ss_passive_low_cold ss_passive_low_hot ff_passive_high_cold ff_passive_high_hot
+  ss_passive_low_cold ss_passive_low_hot ff_passive_high_cold ff_passive_high_hot \
+  sf_low_cold sf_low_hot sf_high_cold sf_high_hot fs_low_cold fs_low_hot fs_high_cold fs_high_hot
 CROSSING_BENCHES := bias_supply noise ota_loop th_sweep buffer_loop test_step startup decision
 
 crossings: all

@@ -3,9 +3,10 @@
 * LOADS
 * Each output drives the devices it meets in the receiver, at their own voltages. The three detector
 * sinks take followers whose gates sit on the gate generator's diodes, the DAC units flow into vthb as
-* they always do, and the tails feed input pairs whose gates sit at vbase and vthb.
+* they always do, and the tails feed input pairs whose gates sit at vbase and vthb. The detector's release
+* check is not here, so busy is low.
 .subckt bias_core VDD VSS
-xbias VDD VSS hold holdo probe_isig probe_irep probe_ithr probe_iocp probe_ico probe_igen probe_iota
+xbias VDD VSS hold holdo VSS probe_isig probe_irep probe_ithr probe_iocp probe_ico probe_igen probe_iota
 + probe_iocn probe_ict probe_id0 probe_id1 probe_id2 probe_id4 probe_ihy probe_ibt probe_ibo pw_bias
 vprobe_isig probe_isig vdet 0
 vprobe_irep probe_irep vbase 0

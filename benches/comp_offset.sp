@@ -5,8 +5,8 @@
 * BLOCKS
 * The detector gives vbase and, from its threshold follower, vthb. The amplifier is left out and bb is
 * driven from vbase plus a slow triangle through 1 MOhm, about the amplifier's output impedance.
-xbias vdd 0 hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
-xdet vdd 0 rfin hold igen vdet vbase vthb pw_det
+xbias vdd 0 hold holdo busy vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
+xdet vdd 0 rfin hold igen vdet vbase vthb busy pw_det
 xcomp vdd 0 holdo th0 th1 th2 ict ico id0 id1 id2 id4 ihy bb vthb dout pw_comp
 vdd vdd 0 {vdd}
 rsource rfin 0 1k

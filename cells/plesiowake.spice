@@ -4,10 +4,10 @@
 
 * BIAS
 * The detector sinks are mirror outputs wired straight to the follower sources.
-xbias VDD VSS hold holdo vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
+xbias VDD VSS hold holdo busy vdet vbase vthb iocp ico igen iota iocn ict id0 id1 id2 id4 ihy ibt ibo pw_bias
 
 * SIGNAL CHAIN
-xdet VDD VSS RFIN hold igen vdet vbase vthb pw_det
+xdet VDD VSS RFIN hold igen vdet vbase vthb busy pw_det
 * The amplifier's feedback input fb is joined to bb here, so that the loop bench can open it.
 xota VDD VSS holdo GAIN0 GAIN1 iota iocn iocp vdet vbase bb bb pw_ota
 xcomp VDD VSS holdo TH0 TH1 TH2 ict ico id0 id1 id2 id4 ihy bb vthb DOUT pw_comp
@@ -22,6 +22,7 @@ cw_vthb vthb VSS 20f
 cw_bb bb VSS 30f
 cw_hold hold VSS 40f
 cw_holdo holdo VSS 30f
+cw_busy busy VSS 30f
 cw_igen igen VSS 10f
 cw_iota iota VSS 15f
 cw_iocn iocn VSS 15f

@@ -8,7 +8,7 @@ from schematic import cap, mos, res, write
 CASCODE = 1          # cascode length
 
 PORTS = [
-    ("VDD", "iopin"), ("VSS", "iopin"), ("hold", "opin"), ("holdo", "opin"),
+    ("VDD", "iopin"), ("VSS", "iopin"), ("hold", "opin"), ("holdo", "opin"), ("busy", "ipin"),
     ("isig", "iopin"), ("irep", "iopin"), ("ithr", "iopin"), ("iocp", "iopin"), ("ico", "iopin"),
     ("igen", "iopin"), ("iota", "iopin"), ("iocn", "iopin"), ("ict", "iopin"),
     ("id0", "iopin"), ("id1", "iopin"), ("id2", "iopin"), ("id4", "iopin"), ("ihy", "iopin"),
@@ -60,6 +60,8 @@ def delay(letter, source, node, capacitor, side, resets, stages, notes, last_fal
     out += [mos(name, nfet, node, gate, "VSS", "VSS", 2, 0.5, reset_note if index == 0 else "")
             for index, (name, gate) in enumerate(resets)]
     out.append(cap(capacitor, node, "VSS", side, side, cap_note))
+    out.append(mos(f"M{letter}L", pfet, node, stages[0], "VDD", "VDD", 0.42, 2,
+                   "latches the trip, weaker than any reset"))
     for index, (before, after) in enumerate(zip((node,) + stages[:-1], stages)):
         out.append(mos(f"M{letter}IP{index}", pfet, after, before, "VDD", "VDD", 0.42, 1))
         length = last_fall if index == len(stages) - 1 else 1
@@ -170,11 +172,12 @@ def devices():
     out.append(mos("MSUC", nfet, "vcp", "pkick", "VSS", "VSS", 0.42, 1, "kicks P cascode line down"))
 
     # HOLD
+    # busy comes from the detector, and keeps the delay reset until its gates are near igen.
     # The drawn charge and ocharge nodes carry about 50 fF of wiring and coupling each, so both MIMs are
     # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
     # The supply check's rows lengthen the charge trunk to about 60 fF, so CH was trimmed again.
     out += delay("H", "hc", "charge", "CH", 4.7,
-                 (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb")), ("h1", "h2", "hold"),
+                 (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb"), ("MHB", "busy")), ("h1", "h2", "hold"),
                  ("about 4 nA, hold falls near 30 us at tt", "reset while kicking or short of supply",
                   "hold delay, 47 fF plus wiring, falls before 50 us at ss_hot"))
 

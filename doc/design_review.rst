@@ -14,6 +14,8 @@ those rows are from their own runs on the schematic. Case 25 was found in the tr
 extracted pw_bias after a CI run. The comparator's input was then AC coupled to ``bb``, and a second
 fresh reviewer, again with only the specification and the changed plan, worked cases 26 to 28 on the
 circuits of commit f7130be (pw_bias extracted). Cases 29 and 30 came from our own runs after the fixes.
+Cases 31 and 32 come from a review of commit 105485b that read the cells and the layout and ran cases
+outside the sign-off corners, and case 33 from our own start-up runs.
 Rows that are still missed are listed in ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -258,3 +260,29 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - An 8 um sink, with which the operating point converges, and the sweeps on fixed 0.5 us steps (0.25
        us steps showed no excursion).
      - ``th_sweep`` at every corner and code; its post fails a run in which ``vbase`` moves
+   * - 31
+     - At sf, 1.62 V, 0 C the detector's gate switches (pfet_01v8, gate at VSS) passed ``igen`` with 47 mV
+       of overdrive and charged the three gates at about 18 mV/us. ``hold`` fell on its own delay at
+       29.5 us with ``vbase`` at 0.129 V against 0.443 V at its operating point, ``bb`` sat 93.9 mV off
+       under the amplifier's cascode compliance, and nothing decoded until the pseudo-resistors restored
+       the gates over seconds. At the sign-off corners the gates ended the start 15 to 50 mV short, which
+       no row saw because a common-mode error cancels in ``bb`` - ``vbase``.
+     - high
+     - The gate switches and the buffer's output switch are pfet_01v8_lvt. A replica gate, charged from
+       the same path through a switch of four times the resistance onto a quarter of the capacitance,
+       is compared with ``igen`` by an unequal pair, and its ``busy`` output keeps the hold delay in
+       reset until the replica is within about 47 mV. The ``startup`` bench now takes the operating
+       point first and decodes the pattern 200 us after its 10 us ramp.
+     - rows ``release_gates``, ``start_gates``, ``start_vbase`` and ``powerup_decode`` at every corner;
+       the crossings in ``doc/crossings.rst``
+   * - 33
+     - In the ``startup`` bench at tt (commit 105485b, pw_bias extracted) ``hold`` fell and rose eight
+       times between 33.0 and 33.8 us. The first inverter of the hold delay sat at its trip while the
+       ``charge`` node rose at a few mV/us, and the fall of ``hold`` coupled back onto ``charge``, so the
+       three inverters rang. Every ring switched the detector's buffer on and off, and its output fell to
+       VSS with the gate switches still closed, which pulled the gates 39 mV low and moved ``bb`` by up
+       to 2.2 mV.
+     - medium
+     - A PMOS from VDD, gated by the first inverter's output, latches ``charge`` high once it trips
+       (MHL and MOL, 0.42/2 um, weaker than every reset device).
+     - rows ``hold_single`` and ``holdo_single`` at every corner

@@ -31,8 +31,8 @@ set rows [list \
     {n MDN0 MNSP MOiocp MOisig MOirep MOithr MOirep MOisig MRN MNSP MDN1} \
     {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
         MCithr MCithr MCisig MCirep MCisig MCirep MDNC1} \
-    {n MCRSNN*4 MCRSPN*4 MCLN1 MCLN2 MCLN3 MQN MSUN MSUP MSUC MSIN MPIN MHR MHQ MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
-    {p MCRSNP*4 MCRSPP*4 MCLR0 MCLR1 MCLR2 MCLR3 MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MLK MSIP MPIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
+    {n MCRSNN*4 MCRSPN*4 MCLN1 MCLN2 MCLN3 MQN MSUN MSUP MSUC MSIN MPIN MHR MHQ MHB MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
+    {p MCRSNP*4 MCRSPP*4 MCLR0 MCLR1 MCLR2 MCLR3 MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MHL MOL MLK MSIP MPIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
     {p MDPD0 MSid4_0 MOid4_0 MSid0 MOid0 MDPD1} \
     {p MDPD2 MSid2_0 MOid2_0 MSid4_1 MOid4_1 MDPD3} \
     {p MDPD4 MSid1 MOid1 MSid4_2 MOid4_2 MSihy MDPD5} \
@@ -55,7 +55,7 @@ set capacitor_row 9
 # first, so that bias tracks end before the switching terminals begin. A channel holding a switching
 # track has its rail tracks run on to supply trunks beside the switching ones. Without this the fall of
 # holdo kicked ithr by 23 % through 2 fF of parallel track.
-set switching {sense psense kickb pkick hc oc charge ocharge h1 h2 hold o1 o2 holdo ready readyb}
+set switching {sense psense kickb pkick hc oc charge ocharge h1 h2 hold o1 o2 holdo ready readyb busy}
 
 # Nets with a trunk and a label besides the ports: the benches probe them
 set probed {ng pg vcn vcp xiota xict}

@@ -16,7 +16,8 @@ from PIL import Image  # noqa: E402
 from . import spectra  # noqa: E402
 from .model import Receiver, load_parameters  # noqa: E402
 from .model_bench import PLATEAU, REST, steady_carrier, window_mean  # noqa: E402
-from .post import BIAS, BUFFER, GAIN_HZ, NOISE_BAND, bias_columns, code_trips, final_values, read_noise  # noqa: E402
+from .post import (BIAS, BUFFER, GAIN_HZ, GATES, NOISE_BAND, START_END, before, bias_columns, code_trips,  # noqa: E402
+                   final_values, read_noise, read_printed)
 from .waves import read_wrdata  # noqa: E402
 
 # Supply of each sign-off corner, which the trip sweeps need to find DOUT's edges.
@@ -66,12 +67,14 @@ def chain_figure(folder, out, amplitude_mv=20, title="Whole receiver, schematic 
     finish(figure, axes, title, out)
 
 
-def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic with pw_bias extracted, tt"):
+def startup_figure(folder, out, title="Power-up from zero, then the pattern, schematic with pw_bias extracted, tt"):
     folder = Path(folder)
     time, currents = bias_columns(folder / "startup_ramp.dat")
-    final = final_values(time, currents)
+    final = final_values(*before(time, currents, START_END))
     nodes = read_wrdata(folder / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(WIDTH, 6))
+    gates = read_wrdata(folder / "startup_gates.dat", [*GATES, "busy"])
+    op = read_printed(folder / "startup_op.txt", [*GATES, "base"])
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(WIDTH, 8))
     for port, _ in BIAS:
         if port not in BUFFER:
             axes[0].plot(time * 1e6, 100 * (currents[port] / final[port] - 1), linewidth=0.8, label=port)
@@ -79,15 +82,20 @@ def startup_figure(folder, out, title="Power-up from zero, 10 us ramp, schematic
     axes[0].set_ylim(-10, 10)
     axes[0].set_ylabel("bias error (%)")
     axes[0].legend(ncol=5, fontsize=6, loc="lower right")
-    axes[1].plot(nodes["x"] * 1e6, 1e3 * (nodes["bb"] - nodes["vbase"]), color="tab:green")
+    for name, label in zip(GATES, ("gs", "gr", "gt")):
+        axes[1].plot(gates["x"] * 1e6, 1e3 * (gates[name] - op[name]), linewidth=0.8, label=label)
+    axes[1].axhspan(-5, 5, color="tab:green", alpha=0.15)
     axes[1].set_ylim(-20, 20)
-    axes[1].set_ylabel("bb - vbase\n(mV)")
-    axes[2].plot(nodes["x"] * 1e6, nodes["dout"], color="tab:red", label="DOUT")
-    axes[2].plot(nodes["x"] * 1e6, nodes["hold"], color="tab:gray", linestyle="--", label="hold")
-    axes[2].plot(nodes["x"] * 1e6, nodes["holdo"], color="black", linestyle=":", label="holdo")
-    axes[2].legend(fontsize=7, loc="upper right")
-    axes[2].set_ylabel("(V)")
-    axes[2].set_xlabel("time from the start of the ramp (us)")
+    axes[1].set_ylabel("gate - op\n(mV)")
+    axes[1].legend(ncol=3, fontsize=7, loc="lower right")
+    axes[2].plot(nodes["x"] * 1e6, 1e3 * (nodes["bb"] - nodes["vbase"]), color="tab:green")
+    axes[2].set_ylabel("bb - vbase\n(mV)")
+    axes[3].plot(nodes["x"] * 1e6, nodes["dout"], color="tab:red", label="DOUT")
+    axes[3].plot(nodes["x"] * 1e6, nodes["hold"], color="tab:gray", linestyle="--", label="hold")
+    axes[3].plot(nodes["x"] * 1e6, nodes["holdo"], color="black", linestyle=":", label="holdo")
+    axes[3].legend(fontsize=7, loc="upper right")
+    axes[3].set_ylabel("(V)")
+    axes[3].set_xlabel("time from the start of the ramp (us)")
     finish(figure, axes, title, out)
 
 

@@ -28,6 +28,9 @@ GAIN_HZ = 5e3
 KELVIN = 273.15
 DECISION_START = 20e-6      # first bit of the decision bench
 POWERUP_WINDOW = (130e-6, 150e-6)   # after holdo has fallen at every corner
+POWERUP_PATTERN = 210e-6    # first bit after the 10 us ramp
+START_END = 205e-6          # the start is judged just before the pattern
+GATES = ("gate_s", "gate_r", "gate_t")
 FINAL_WINDOW = 10e-6       # end of a start-up record that gives the final currents
 TRANSIENT_OP = "Transient op started"
 TEST_BB_BAND = 1e-3
@@ -214,13 +217,37 @@ def settle_or_end(time, value, final):
     return settling_time(time, value, final, SETTLE_BAND)
 
 
+def before(time, values, end):
+    """The part of a record, time and each waveform of the dict values, up to the instant end."""
+    time = np.asarray(time, float)
+    inside = time <= end
+    if inside.sum() < 2 or time[-1] < end:
+        raise MeasurementError(f"the record does not reach {end * 1e6:.3g} us")
+    return time[inside], {name: np.asarray(value, float)[inside] for name, value in values.items()}
+
+
+def largest_distance(time, values, reference, instant):
+    """(name, value - reference) of largest magnitude at the instant, over the waveforms in values."""
+    time = np.asarray(time, float)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"{instant * 1e6:.3g} us is outside the record")
+    missing = [name for name in values if name not in reference]
+    if missing or not values:
+        raise MeasurementError(f"no reference value for {', '.join(missing) or 'any waveform'}")
+    distances = {name: float(np.interp(instant, time, value)) - reference[name] for name, value in values.items()}
+    name = max(distances, key=lambda key: abs(distances[key]))
+    return name, distances[name]
+
+
 def post_startup(folder, supply, temperature):
     # FINAL VALUES
     # Every start begins with uic from zero, so a reference that cannot start stays dead in the record.
-    # The final values come from the end of the 10 us ramp's record and must be live, or every start is
-    # reported as unsettled over its whole record.
+    # The final values come from the end of the 10 us ramp's start, before its pattern, and must be live,
+    # or every start is reported as unsettled over its whole record.
+    check_bias(read_bias_op(folder), test_on=False)
     live = [port for port, _ in BIAS if port not in BUFFER]
     time, currents = bias_columns(Path(folder) / "startup_ramp.dat")
+    time, currents = before(time, currents, START_END)
     final = final_values(time, currents)
     for port in BUFFER:
         if final[port] * 1e9 > OFF_NA:
@@ -234,6 +261,8 @@ def post_startup(folder, supply, temperature):
     # SETTLING
     for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
         time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")
+        if name == "ramp":
+            time, currents = before(time, currents, START_END)
         if dead:
             times = {port: float(time[-1]) for port in live}
         else:
@@ -249,16 +278,35 @@ def post_startup(folder, supply, temperature):
         return
 
     # HOLD AND OFFSET
+    # Every edge of the two holds is counted, because a hold that falls and rises again kicks bb.
     nodes = read_wrdata(Path(folder) / "startup_nodes.dat", ["bb", "vbase", "dout", "hold", "holdo"])
+    start_time, start = before(nodes["x"], nodes, START_END)
+    falls = {}
     for line in ("hold", "holdo"):
-        edges = logic_edges(nodes["x"], nodes[line], supply)
+        edges = logic_edges(start_time, start[line], supply)
         if not edges or edges[-1][1] != -1:
             raise MeasurementError(f"{line} does not fall after the ramp")
+        falls[line] = edges[-1][0]
         emit(f"{line}_fall_us", edges[-1][0] * 1e6)
+        emit(f"{line}_falls", sum(1 for _, direction in edges if direction < 0))
     emit("powerup_bb_mv", largest_offset(nodes["x"], nodes["bb"], nodes["vbase"], POWERUP_WINDOW) * 1e3)
 
+    # DETECTOR GATES
+    op = read_printed(Path(folder) / "startup_op.txt", [*GATES, "base"])
+    gates = read_wrdata(Path(folder) / "startup_gates.dat", [*GATES, "busy"])
+    gate_values = {name: gates[name] for name in GATES}
+    for figure, instant in (("gate_release_mv", falls["hold"]), ("gate_end_mv", START_END)):
+        name, distance = largest_distance(gates["x"], gate_values, op, instant)
+        print(f"{figure}: {name} {distance * 1e3:+.2f} mV from its operating point at {instant * 1e6:.1f} us")
+        emit(figure, distance * 1e3)
+    _, distance = largest_distance(nodes["x"], {"base": nodes["vbase"]}, op, START_END)
+    emit("vbase_end_mv", distance * 1e3)
+
+    # DECODE AFTER THE START
+    emit_decoding(nodes["x"], nodes["dout"], supply, POWERUP_PATTERN)
+
     # DOUT OVER EACH WHOLE START
-    records = {"ramp": (nodes["x"], nodes["dout"])}
+    records = {"ramp": (start_time, start["dout"])}
     for name in ("off", "slow"):
         other = read_wrdata(Path(folder) / f"startup_{name}_nodes.dat", ["dout", "holdo", "bb", "vbase"])
         records[name] = (other["x"], other["dout"])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .waves import MeasurementError
 
-SUPPLY_AND_HOLD = 4   # VDD VSS hold holdo lead the bias cell's ports
+SUPPLY_AND_HOLD = 5   # VDD VSS hold holdo busy lead the bias cell's ports
 
 
 def bias_outputs(bias_netlist):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from plesiowake import post
+from plesiowake import chain, post
 from plesiowake.waves import MeasurementError
 
 
@@ -280,8 +280,8 @@ def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None, s
     after its start; `stuck` names a start whose currents stay at a tenth of that, and `slower` maps a
     port to its own rise time."""
     names = [port for port, _ in post.BIAS]
-    for name, length, start in (("ramp", 150e-6, 0.0), ("off", 100e-6, 5e-6), ("slow", 1.1e-3, 0.0)):
-        time = np.linspace(0, length, 3001)
+    for name, length, start in (("ramp", 1.065e-3, 0.0), ("off", 100e-6, 5e-6), ("slow", 1.1e-3, 0.0)):
+        time = np.linspace(0, length, 10651 if name == "ramp" else 3001)
         columns = []
         for port, nominal in post.BIAS:
             rise = np.clip((time - start) / (slower or {}).get(port, settle), 0, 1)
@@ -291,6 +291,7 @@ def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None, s
                 level = nominal * scale * 1e-9 * (0.1 if name == stuck else 1.0)
                 columns.append(-level * rise if port in ("isig", "irep") else level * rise)
         write_columns(folder / f"startup_{name}.dat", time, columns)
+    write_bias(folder)
     return names
 
 
@@ -344,7 +345,7 @@ def test_startup_dead_or_runaway_bias_reads_whole_record(tmp_path, capsys, scale
     write_starts(tmp_path, scale=scale)
     post.post_startup(tmp_path, 1.8, 27)
     printed = startup_figures(capsys)
-    assert float(printed["settle_us"]) == pytest.approx(150)
+    assert float(printed["settle_us"]) == pytest.approx(205)
     assert float(printed["settle_off_us"]) == pytest.approx(95)
     assert float(printed["settle_slow_us"]) == pytest.approx(1100)
     assert "powerup_bb_mv" not in printed and "powerup_dout_high" not in printed
@@ -386,17 +387,45 @@ def pulse(time, start, stop):
     return np.where((time >= start) & (time < stop), 1.8, 0.0)
 
 
-def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_high=False, pulses=None):
-    """The ramp start's nodes and the other two starts' DOUT; pulses maps a start to a DOUT pulse (start, stop)."""
+GATE_OP = {"gate_s": 1.068, "gate_r": 1.068, "gate_t": 1.068, "base": 0.4702}
+
+
+def pattern_dout(time, missed=()):
+    """DOUT of a receiver that reads the pattern from 210 us, 2 us late, leaving out the marks in missed."""
+    dout = np.zeros_like(time)
+    for index, bit in enumerate(chain.pattern_bits()):
+        if bit and index not in missed:
+            dout += pulse(time, post.POWERUP_PATTERN + index * chain.BIT_TIME + 2e-6,
+                          post.POWERUP_PATTERN + (index + 1) * chain.BIT_TIME + 2e-6)
+    return dout
+
+
+def write_nodes(folder, hold_fall=30e-6, holdo_fall=70e-6, offset=0.5e-3, dout_high=False, pulses=None,
+                hold_chatter=0, gates=None, missed=()):
+    """Every file of the startup deck but the bias records: the ramp start's nodes with the pattern read from
+    210 us, its gates, the operating point, and the other two starts' DOUT. pulses maps a start to a DOUT
+    pulse (start, stop); hold_chatter adds that many 0.2 us returns of hold before it falls; gates maps a
+    gate to its offsets (before hold falls, after it) from GATE_OP."""
     pulses = dict(pulses or {})
     if dout_high:
         pulses["ramp"] = (0.0, 1.0)
-    time = np.linspace(0, 150e-6, 1501)
+    time = np.linspace(0, 1.065e-3, 10651)
     ramp = np.clip(time / 10e-6, 0, 1) * 1.8
     vbase = np.full_like(time, 0.47)
+    hold = np.where(time < hold_fall, ramp, 0.0)
+    for index in range(hold_chatter):
+        hold = np.maximum(hold, pulse(time, hold_fall + (2 * index + 1) * 0.2e-6, hold_fall + (2 * index + 2) * 0.2e-6))
+    dout = np.maximum(pulse(time, *pulses.get("ramp", (0, 0))), pattern_dout(time, missed))
     write_columns(folder / "startup_nodes.dat", time,
-                  [vbase + offset, vbase, pulse(time, *pulses.get("ramp", (0, 0))),
-                   np.where(time < hold_fall, ramp, 0.0), np.where(time < holdo_fall, ramp, 0.0)])
+                  [vbase + offset, vbase, dout, hold, np.where(time < holdo_fall, ramp, 0.0)])
+    last_fall = hold_fall + 2 * hold_chatter * 0.2e-6
+    columns = []
+    for name in post.GATES:
+        early, late = (gates or {}).get(name, (0.0, 0.0))
+        columns.append(GATE_OP[name] + np.where(time < last_fall + 0.5e-6, early, late))
+    write_columns(folder / "startup_gates.dat", time, columns + [np.zeros_like(time)])
+    (folder / "startup_op.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in GATE_OP.items()))
+    write_bias(folder)
     for name, length in (("off", 100e-6), ("slow", 1.1e-3)):
         other = np.linspace(0, length, 1101)
         write_columns(folder / f"startup_{name}_nodes.dat", other,
@@ -663,3 +692,81 @@ def test_departure_needs_the_edge_to_start():
     time = np.linspace(0, 2e-6, 21)
     with pytest.raises(MeasurementError, match="does not leave its level"):
         post.departure(time, np.full_like(time, 1.8), 1e-6, 1, 1.8)
+
+
+# START AND RELEASE OF THE DETECTOR
+
+def test_startup_gates_and_vbase_known_answer(tmp_path, capsys):
+    write_starts(tmp_path)
+    write_nodes(tmp_path, hold_fall=30e-6, gates={"gate_s": (0.004, 0.002), "gate_r": (-0.006, 0.0),
+                                                  "gate_t": (0.0, -0.001)})
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    assert float(printed["gate_release_mv"]) == pytest.approx(-6.0)
+    assert float(printed["gate_end_mv"]) == pytest.approx(2.0)
+    assert float(printed["vbase_end_mv"]) == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.003, -0.005), (-0.005, 0.003), (0.005, -0.003)])
+def test_startup_gate_distance_takes_the_larger_in_either_order(tmp_path, capsys, first, second):
+    write_starts(tmp_path)
+    write_nodes(tmp_path, gates={"gate_s": (first, first), "gate_t": (second, second)})
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    expected = (first if abs(first) > abs(second) else second) * 1e3
+    assert float(printed["gate_release_mv"]) == pytest.approx(expected)
+    assert float(printed["gate_end_mv"]) == pytest.approx(expected)
+
+
+def test_startup_hold_returns_are_counted(tmp_path, capsys):
+    write_starts(tmp_path)
+    write_nodes(tmp_path, hold_fall=30e-6, hold_chatter=3)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    assert printed["hold_falls"] == "4" and printed["holdo_falls"] == "1"
+    assert float(printed["hold_fall_us"]) == pytest.approx(31.2, abs=0.2)
+
+
+def test_startup_decodes_the_pattern_after_the_start(tmp_path, capsys):
+    write_starts(tmp_path)
+    write_nodes(tmp_path)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    assert printed["bit_errors"] == "0" and printed["powerup_dout_high"] == "0"
+    write_nodes(tmp_path, missed=(4,))
+    post.post_startup(tmp_path, 1.8, 27)
+    assert startup_figures(capsys)["bit_errors"] == "1"
+
+
+@pytest.mark.parametrize("name", ["startup_op.txt", "startup_gates.dat", "bias_op.txt"])
+def test_startup_without_gate_files_fails(tmp_path, name):
+    write_starts(tmp_path)
+    write_nodes(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasurementError):
+        post.post_startup(tmp_path, 1.8, 27)
+
+
+def test_startup_garbled_operating_point_fails(tmp_path):
+    write_starts(tmp_path)
+    write_nodes(tmp_path)
+    (tmp_path / "startup_op.txt").write_text("gate_s = 1.068\ngate_r = nan-ish\n")
+    with pytest.raises(MeasurementError):
+        post.post_startup(tmp_path, 1.8, 27)
+
+
+def test_largest_distance_needs_a_reference_and_an_instant_inside():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(MeasurementError):
+        post.largest_distance(time, {"gate_s": time}, {"gate_r": 1.0}, 0.5e-3)
+    with pytest.raises(MeasurementError):
+        post.largest_distance(time, {"gate_s": time}, {"gate_s": 1.0}, 2e-3)
+    assert post.largest_distance(time, {"gate_s": time}, {"gate_s": 1e-4}, 0.5e-3) == ("gate_s", pytest.approx(4e-4))
+
+
+def test_before_cuts_the_record_and_fails_when_short():
+    time = np.linspace(0, 1e-3, 11)
+    cut, values = post.before(time, {"a": time * 2}, 0.5e-3)
+    assert cut[-1] == pytest.approx(0.5e-3) and values["a"][-1] == pytest.approx(1e-3)
+    with pytest.raises(MeasurementError):
+        post.before(time, {"a": time}, 2e-3)

@@ -312,3 +312,15 @@ ff_passive_high_cold deck (10 us ramp only, extracted pw_bias) with pw_comp's C3
 side) instead of 0.5 pF, the kick on ``ico`` fell to 1.33 %, the largest one at the ``holdo`` fall was
 1.67 % on ``ihy``, and ``settle_us`` read 39.3 us. That option is left to the rework of pw_comp's output
 stage.
+
+Hold delay rang at its trip
+---------------------------
+
+In the ``startup`` bench at tt (commit 105485b, extracted) ``hold`` fell and rose eight times between
+33.0 and 33.8 us. ``charge`` rises at a few mV/us through the first inverter's trip, where the three
+inverters have gain at every stage, and the fall of ``hold`` couples back onto ``charge`` through the
+drawn wiring, so the chain rang until ``charge`` had passed the trip. Each ring switched the detector's
+buffer, which pulled the gates 39 mV low. A PMOS from VDD gated by the first inverter's output (MHL, and
+MOL in the second delay) now latches the node high once it trips. It is 0.42/2 um, so every reset device
+(2/0.5 um NMOS) still pulls the node low against it. ``hold`` and ``holdo`` fall once at every corner
+(rows ``hold_single`` and ``holdo_single``).

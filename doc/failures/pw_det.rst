@@ -94,3 +94,19 @@ The crossings then found the buffer's loop bench (TEST high) at ss_hot still
 falling back. With the buffer's idle output floating, its level was left to
 leakage. MSO now parks it at VSS while hold is low, and the same benches
 converge again (``make crossings`` and the signoff corners).
+
+Gate switches without overdrive at the lowest supply
+----------------------------------------------------
+
+The gate switches (PHS, PHR, PHT) and the buffer's output switch (PSO) were pfet_01v8 with their gates
+at VSS during hold, so they passed ``igen`` (about 1.05 V) with only ``igen`` - abs(Vth) of overdrive,
+47 mV at sf, 1.62 V, 0 C. There the gates charged at about 18 mV/us and were far from ``igen`` when
+``hold`` fell on its own delay (``startup`` at that crossing on commit 105485b gave ``vbase`` at 0.129 V
+and ``powerup_offset`` at -93.9 mV). The four switches are now pfet_01v8_lvt, and the hold delay waits
+for a replica gate (``busy``). At the same crossing the gates are 1.1 mV from their operating point when
+``hold`` falls and the pattern 200 us after the ramp decodes (``signoff sim benches/crossings.toml startup
+--corner sf_low_cold``, extracted pw_bias, the other blocks as schematics).
+
+In a scratch copy of that deck with the four switches and the replica's switch back on pfet_01v8, ``busy``
+held the delay until 33 us, ``hold`` fell at 43 us instead of 34 us, and the gates were then within
+0.3 mV of ``igen`` (schematic pw_bias, 150 us record).
