@@ -227,70 +227,76 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CX model=cap_mim_m3_1 W=24
 C {lab_pin.sym} 1800 970 0 0 {name=l141 lab=gx}
 C {lab_pin.sym} 1800 1030 0 0 {name=l142 lab=VSS}
 T {a quarter of CS, same RC} 1740 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MW1 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l143 lab=wa}
-C {lab_pin.sym} 2080 1000 0 0 {name=l144 lab=igen}
-C {lab_pin.sym} 2120 1030 0 1 {name=l145 lab=wt}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MXR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l143 lab=gx}
+C {lab_pin.sym} 2080 1000 0 0 {name=l144 lab=holdb}
+C {lab_pin.sym} 2120 1030 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 2120 1000 0 1 {name=l146 lab=VSS}
-T {one unit} 2040 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MW2_0 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 1 {name=l147 lab=wb}
-C {lab_pin.sym} -20 1250 0 0 {name=l148 lab=gx}
+T {empties the replica once released} 2040 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MW1 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 1 {name=l147 lab=wa}
+C {lab_pin.sym} -20 1250 0 0 {name=l148 lab=igen}
 C {lab_pin.sym} 20 1280 0 1 {name=l149 lab=wt}
 C {lab_pin.sym} 20 1250 0 1 {name=l150 lab=VSS}
-T {four units, 47 mV of built-in offset} -60 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MW2_1 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one unit} -60 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MW2_0 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1220 0 1 {name=l151 lab=wb}
 C {lab_pin.sym} 280 1250 0 0 {name=l152 lab=gx}
 C {lab_pin.sym} 320 1280 0 1 {name=l153 lab=wt}
 C {lab_pin.sym} 320 1250 0 1 {name=l154 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MW2_2 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four units, 47 mV of built-in offset} 240 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MW2_1 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1220 0 1 {name=l155 lab=wb}
 C {lab_pin.sym} 580 1250 0 0 {name=l156 lab=gx}
 C {lab_pin.sym} 620 1280 0 1 {name=l157 lab=wt}
 C {lab_pin.sym} 620 1250 0 1 {name=l158 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=MW2_3 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=MW2_2 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1220 0 1 {name=l159 lab=wb}
 C {lab_pin.sym} 880 1250 0 0 {name=l160 lab=gx}
 C {lab_pin.sym} 920 1280 0 1 {name=l161 lab=wt}
 C {lab_pin.sym} 920 1250 0 1 {name=l162 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=PW1 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1280 0 1 {name=l163 lab=wb}
-C {lab_pin.sym} 1180 1250 0 0 {name=l164 lab=wb}
-C {lab_pin.sym} 1220 1220 0 1 {name=l165 lab=VDD}
-C {lab_pin.sym} 1220 1250 0 1 {name=l166 lab=VDD}
-T {mirror load} 1140 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=PW2 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1280 0 1 {name=l167 lab=wa}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=MW2_3 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 1 {name=l163 lab=wb}
+C {lab_pin.sym} 1180 1250 0 0 {name=l164 lab=gx}
+C {lab_pin.sym} 1220 1280 0 1 {name=l165 lab=wt}
+C {lab_pin.sym} 1220 1250 0 1 {name=l166 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=PW1 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1280 0 1 {name=l167 lab=wb}
 C {lab_pin.sym} 1480 1250 0 0 {name=l168 lab=wb}
 C {lab_pin.sym} 1520 1220 0 1 {name=l169 lab=VDD}
 C {lab_pin.sym} 1520 1250 0 1 {name=l170 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=MWT L=4 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1220 0 1 {name=l171 lab=wt}
-C {lab_pin.sym} 1780 1250 0 0 {name=l172 lab=vmid}
-C {lab_pin.sym} 1820 1280 0 1 {name=l173 lab=ws}
-C {lab_pin.sym} 1820 1250 0 1 {name=l174 lab=VSS}
-T {copy of MG2, 100 nA} 1740 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MWS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1220 0 1 {name=l175 lab=ws}
-C {lab_pin.sym} 2080 1250 0 0 {name=l176 lab=holdd}
-C {lab_pin.sym} 2120 1280 0 1 {name=l177 lab=VSS}
+T {mirror load} 1440 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=PW2 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1280 0 1 {name=l171 lab=wa}
+C {lab_pin.sym} 1780 1250 0 0 {name=l172 lab=wb}
+C {lab_pin.sym} 1820 1220 0 1 {name=l173 lab=VDD}
+C {lab_pin.sym} 1820 1250 0 1 {name=l174 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MWT L=4 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1220 0 1 {name=l175 lab=wt}
+C {lab_pin.sym} 2080 1250 0 0 {name=l176 lab=vmid}
+C {lab_pin.sym} 2120 1280 0 1 {name=l177 lab=ws}
 C {lab_pin.sym} 2120 1250 0 1 {name=l178 lab=VSS}
-T {off once released} 2040 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=PWR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l179 lab=wa}
+T {copy of MG2, 100 nA} 2040 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MWS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l179 lab=ws}
 C {lab_pin.sym} -20 1500 0 0 {name=l180 lab=holdd}
-C {lab_pin.sym} 20 1470 0 1 {name=l181 lab=VDD}
-C {lab_pin.sym} 20 1500 0 1 {name=l182 lab=VDD}
-T {clears busy once released} -60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=PWI L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1530 0 1 {name=l183 lab=busy}
-C {lab_pin.sym} 280 1500 0 0 {name=l184 lab=wa}
+C {lab_pin.sym} 20 1530 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 20 1500 0 1 {name=l182 lab=VSS}
+T {off once released} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=PWR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 1 {name=l183 lab=wa}
+C {lab_pin.sym} 280 1500 0 0 {name=l184 lab=holdd}
 C {lab_pin.sym} 320 1470 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} 320 1500 0 1 {name=l186 lab=VDD}
-T {inverter} 240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MWI L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 1 {name=l187 lab=busy}
+T {clears busy once released} 240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=PWI L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l187 lab=busy}
 C {lab_pin.sym} 580 1500 0 0 {name=l188 lab=wa}
-C {lab_pin.sym} 620 1530 0 1 {name=l189 lab=VSS}
-C {lab_pin.sym} 620 1500 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 620 1470 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 620 1500 0 1 {name=l190 lab=VDD}
+T {inverter} 540 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MWI L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 1 {name=l191 lab=busy}
+C {lab_pin.sym} 880 1500 0 0 {name=l192 lab=wa}
+C {lab_pin.sym} 920 1530 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 920 1500 0 1 {name=l194 lab=VSS}
