@@ -15,6 +15,11 @@ iprobe 0 xdut.vdet dc 0 ac 1
 .control
 op
 .include bias_op.inc
+* REST BIAS
+* The rest diode's current and the rest device's resistance at zero V_DS, for the post script.
+let rest_na = 1e9 * @m.xdut.xcomp.xm48.msky130_fd_pr__nfet_01v8[id]
+let rest_gohm = 1e-9 / @m.xdut.xcomp.xm47.msky130_fd_pr__nfet_01v8[gds]
+print rest_na rest_gohm > rest_op.txt
 let bb_offset_mv = 1000 * (v(xdut.bb) - v(xdut.vbase))
 print bb_offset_mv
 noise v(xdut.bb, xdut.vbase) iprobe dec 40 100 100k

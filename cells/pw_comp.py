@@ -21,9 +21,11 @@ SIZES = dict(
     threshold=42.0,        # res_xhigh_po segment length, a quarter of 1.24 MOhm
     coupling=54,           # MIM side
     pseudo=(0.42, 4),      # coupling pseudo-resistor halves
-    rest=(0.42, 20),       # rest device
-    rest_diode=(40, 0.5),
-    rest_sink=(0.42, 8),
+    rest=(1, 20),          # rest device
+    rest_diode=(100, 0.5),
+    rest_mirror=(1, 8),    # PMOS mirror unit
+    rest_sink=(1, 8),      # the ico diode's own unit (M16)
+    sink_units=8,
 )
 
 
@@ -43,9 +45,11 @@ def devices(size):
     # bb reaches the pair through C4, and the pair's gate rests at vthb, so the amplifier's offset at bb and
     # the threshold follower's offset against vbase leave the comparison. A pseudo-resistor alone leaves the
     # corner anywhere from millihertz to microhertz, and any junction on the gate then sets its level, so
-    # every device on `coupled` sits in one well tied to vthb. M47 sets the rest at 10 to 100 GOhm (60 ms
-    # at ff_hot to 610 ms at ss_cold with C4) as a 1:3800 copy of the M48 diode, which carries an ico copy.
-    # The hold shorts it at power-up.
+    # every device on `coupled` sits in a well tied to vthb (n-wells, and for M47 and M48 a p-well in deep
+    # n-well). M47 holds the gate at about 20 GOhm (15 to 30 GOhm over the corners, 0.1 to 0.2 s with C4)
+    # as a subthreshold copy of the M48 diode, which takes ico / 32 from VDD through the sink stack and a
+    # 4:1 PMOS mirror. A PMOS rest pair cannot be biased, because vthb is far below a PMOS threshold.
+    # The hold shorts the gate at power-up.
     out += [cap("C4", "coupled", "bb", size["coupling"], size["coupling"], "6 pF, the pair's gate takes 3 % of the swing"),
             mos("M42", "pfet_01v8", "restore", "coupled", "coupled", "vthb", *size["pseudo"], "pseudo-resistor for large steps"),
             mos("M43", "pfet_01v8", "restore", "vthb", "vthb", "vthb", *size["pseudo"]),
@@ -53,9 +57,20 @@ def devices(size):
             mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 8, "long, with C6 for a slow edge"),
             mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 8),
             cap("C6", "holdb", "VSS", 6.92, 6.92, "0.1 pF, so the switch's charge does not kick the DAC units"),
-            mos("M47", "pfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "pA, rest device"),
-            mos("M48", "pfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"], "3800 times M47"),
-            mos("M49", "nfet_01v8", "rest", "ico", "VSS", "VSS", *size["rest_sink"], "ico / 2.4, also what lets the operating point converge at ss_cold")]
+            mos("M47", "nfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "about 1 pA, so U_T / I near 20 GOhm"),
+            mos("M48", "nfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"],
+                "about 700 times M47, measured, not W/L"),
+            mos("M49", "pfet_01v8", "rest", "rest_mirror", "VDD", "VDD", *size["rest_mirror"], "one unit of four"),
+            mos("M50", "pfet_01v8", "rest_mirror", "rest_mirror", "VDD", "VDD", *size["rest_mirror"],
+                "four units, 4:1", units=4)]
+
+    # REST SINK
+    # Eight units of the ico diode in series carry ico / 8, which is matched at every corner and draws
+    # less supply than one narrow device.
+    stack = ["rest_mirror"] + [f"sink{index}" for index in range(1, size["sink_units"])] + ["VSS"]
+    for index in range(size["sink_units"]):
+        out.append(mos(f"M{51 + index}", "nfet_01v8", stack[index], "ico", stack[index + 1], "VSS", *size["rest_sink"],
+                       "ico / 8 in series units" if index == 0 else ""))
 
     # SECOND STAGE
     out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "half the diode, 67 nA, sets the stage2 slew"),

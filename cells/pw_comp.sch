@@ -90,238 +90,285 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=C6 model=cap_mim_m3_1 W=6.9
 C {lab_pin.sym} 1200 220 0 0 {name=l47 lab=holdb}
 C {lab_pin.sym} 1200 280 0 0 {name=l48 lab=VSS}
 T {0.1 pF, so the switch's charge does not kick the DAC units} 1140 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=M47 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 280 0 1 {name=l49 lab=coupled}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=M47 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l49 lab=coupled}
 C {lab_pin.sym} 1480 250 0 0 {name=l50 lab=rest}
-C {lab_pin.sym} 1520 220 0 1 {name=l51 lab=vthb}
+C {lab_pin.sym} 1520 280 0 1 {name=l51 lab=vthb}
 C {lab_pin.sym} 1520 250 0 1 {name=l52 lab=vthb}
-T {pA, rest device} 1440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M48 L=0.5 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 280 0 1 {name=l53 lab=rest}
+T {about 1 pA, so U_T / I near 20 GOhm} 1440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M48 L=0.5 W=100 nf=1 mult=1 ad=29 pd=200.58 as=29 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l53 lab=rest}
 C {lab_pin.sym} 1780 250 0 0 {name=l54 lab=rest}
-C {lab_pin.sym} 1820 220 0 1 {name=l55 lab=vthb}
+C {lab_pin.sym} 1820 280 0 1 {name=l55 lab=vthb}
 C {lab_pin.sym} 1820 250 0 1 {name=l56 lab=vthb}
-T {3800 times M47} 1740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=M49 L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 220 0 1 {name=l57 lab=rest}
-C {lab_pin.sym} 2080 250 0 0 {name=l58 lab=ico}
-C {lab_pin.sym} 2120 280 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 2120 250 0 1 {name=l60 lab=VSS}
-T {ico / 2.4, also what lets the operating point converge at ss_cold} 2040 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M7 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l61 lab=mir}
-C {lab_pin.sym} -20 500 0 0 {name=l62 lab=outa}
-C {lab_pin.sym} 20 530 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 20 500 0 1 {name=l64 lab=VSS}
-T {half the diode, 67 nA, sets the stage2 slew} -60 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M8 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=l65 lab=stage2}
-C {lab_pin.sym} 280 500 0 0 {name=l66 lab=outb}
-C {lab_pin.sym} 320 530 0 1 {name=l67 lab=VSS}
+T {about 700 times M47, measured, not W/L} 1740 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=M49 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 280 0 1 {name=l57 lab=rest}
+C {lab_pin.sym} 2080 250 0 0 {name=l58 lab=rest_mirror}
+C {lab_pin.sym} 2120 220 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 2120 250 0 1 {name=l60 lab=VDD}
+T {one unit of four} 2040 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M50 L=8 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l61 lab=rest_mirror}
+C {lab_pin.sym} -20 500 0 0 {name=l62 lab=rest_mirror}
+C {lab_pin.sym} 20 470 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 20 500 0 1 {name=l64 lab=VDD}
+T {four units, 4:1} -60 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M51 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l65 lab=rest_mirror}
+C {lab_pin.sym} 280 500 0 0 {name=l66 lab=ico}
+C {lab_pin.sym} 320 530 0 1 {name=l67 lab=sink1}
 C {lab_pin.sym} 320 500 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 530 0 1 {name=l69 lab=mir}
-C {lab_pin.sym} 580 500 0 0 {name=l70 lab=mir}
-C {lab_pin.sym} 620 470 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 620 500 0 1 {name=l72 lab=VDD}
-T {mirror, low leakage} 540 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 530 0 1 {name=l73 lab=stage2}
-C {lab_pin.sym} 880 500 0 0 {name=l74 lab=mir}
-C {lab_pin.sym} 920 470 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 920 500 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l77 lab=nor}
-C {lab_pin.sym} 1180 500 0 0 {name=l78 lab=holdo}
-C {lab_pin.sym} 1220 470 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1220 500 0 1 {name=l80 lab=VDD}
-T {NOR of stage2 and holdo} 1140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 530 0 1 {name=l81 lab=on}
-C {lab_pin.sym} 1480 500 0 0 {name=l82 lab=stage2}
-C {lab_pin.sym} 1520 470 0 1 {name=l83 lab=nor}
-C {lab_pin.sym} 1520 500 0 1 {name=l84 lab=VDD}
-T {at 18x ico it trips near V(mir)} 1440 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=on}
-C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=stage2}
-C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=limit}
+T {ico / 8 in series units} 240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M52 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l69 lab=sink1}
+C {lab_pin.sym} 580 500 0 0 {name=l70 lab=ico}
+C {lab_pin.sym} 620 530 0 1 {name=l71 lab=sink2}
+C {lab_pin.sym} 620 500 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M53 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l73 lab=sink2}
+C {lab_pin.sym} 880 500 0 0 {name=l74 lab=ico}
+C {lab_pin.sym} 920 530 0 1 {name=l75 lab=sink3}
+C {lab_pin.sym} 920 500 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M54 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l77 lab=sink3}
+C {lab_pin.sym} 1180 500 0 0 {name=l78 lab=ico}
+C {lab_pin.sym} 1220 530 0 1 {name=l79 lab=sink4}
+C {lab_pin.sym} 1220 500 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M55 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l81 lab=sink4}
+C {lab_pin.sym} 1480 500 0 0 {name=l82 lab=ico}
+C {lab_pin.sym} 1520 530 0 1 {name=l83 lab=sink5}
+C {lab_pin.sym} 1520 500 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M56 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l85 lab=sink5}
+C {lab_pin.sym} 1780 500 0 0 {name=l86 lab=ico}
+C {lab_pin.sym} 1820 530 0 1 {name=l87 lab=sink6}
 C {lab_pin.sym} 1820 500 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 470 0 1 {name=l89 lab=on}
-C {lab_pin.sym} 2080 500 0 0 {name=l90 lab=holdo}
-C {lab_pin.sym} 2120 530 0 1 {name=l91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M57 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l89 lab=sink6}
+C {lab_pin.sym} 2080 500 0 0 {name=l90 lab=ico}
+C {lab_pin.sym} 2120 530 0 1 {name=l91 lab=sink7}
 C {lab_pin.sym} 2120 500 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M15 L=8 W=18 nf=1 mult=1 ad=5.22 pd=36.58 as=5.22 ps=36.58 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l93 lab=limit}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M58 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l93 lab=sink7}
 C {lab_pin.sym} -20 750 0 0 {name=l94 lab=ico}
 C {lab_pin.sym} 20 780 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 20 750 0 1 {name=l96 lab=VSS}
-T {18x ico, only while stage2 is mid-rail} -60 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=M16 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=l97 lab=ico}
-C {lab_pin.sym} 280 750 0 0 {name=l98 lab=ico}
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=M7 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 720 0 1 {name=l97 lab=mir}
+C {lab_pin.sym} 280 750 0 0 {name=l98 lab=outa}
 C {lab_pin.sym} 320 780 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 320 750 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 750 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 720 0 0 {name=l101 lab=ico}
-C {lab_pin.sym} 600 780 0 0 {name=l102 lab=VSS}
-T {0.5 pF, keeps the holdo edge off the ico line} 540 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=M17 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 780 0 1 {name=l103 lab=onb}
-C {lab_pin.sym} 880 750 0 0 {name=l104 lab=on}
-C {lab_pin.sym} 920 720 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 920 750 0 1 {name=l106 lab=VDD}
-T {inverters} 840 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 1 {name=l107 lab=onb}
-C {lab_pin.sym} 1180 750 0 0 {name=l108 lab=on}
-C {lab_pin.sym} 1220 780 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 1220 750 0 1 {name=l110 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 780 0 1 {name=l111 lab=DOUT}
-C {lab_pin.sym} 1480 750 0 0 {name=l112 lab=onb}
-C {lab_pin.sym} 1520 720 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 1520 750 0 1 {name=l114 lab=VDD}
-T {drives 0.1 pF} 1440 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 720 0 1 {name=l115 lab=DOUT}
-C {lab_pin.sym} 1780 750 0 0 {name=l116 lab=onb}
-C {lab_pin.sym} 1820 780 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 1820 750 0 1 {name=l118 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 750 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 720 0 0 {name=l119 lab=onb}
-C {lab_pin.sym} 2100 780 0 0 {name=l120 lab=VDD}
-T {lifts onb with VDD, so DOUT starts low} 2040 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=vtop}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 20 970 0 1 {name=l123 lab=id0}
-C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=id0}
-T {DAC steering switches} -60 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1030 0 1 {name=l125 lab=vtop}
-C {lab_pin.sym} 280 1000 0 0 {name=l126 lab=th0_n}
-C {lab_pin.sym} 320 970 0 1 {name=l127 lab=id1}
-C {lab_pin.sym} 320 1000 0 1 {name=l128 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1030 0 1 {name=l129 lab=vthb}
-C {lab_pin.sym} 580 1000 0 0 {name=l130 lab=th0_p}
-C {lab_pin.sym} 620 970 0 1 {name=l131 lab=id1}
-C {lab_pin.sym} 620 1000 0 1 {name=l132 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1030 0 1 {name=l133 lab=vtop}
-C {lab_pin.sym} 880 1000 0 0 {name=l134 lab=th1_n}
-C {lab_pin.sym} 920 970 0 1 {name=l135 lab=id2}
-C {lab_pin.sym} 920 1000 0 1 {name=l136 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 1 {name=l137 lab=vthb}
-C {lab_pin.sym} 1180 1000 0 0 {name=l138 lab=th1_p}
-C {lab_pin.sym} 1220 970 0 1 {name=l139 lab=id2}
-C {lab_pin.sym} 1220 1000 0 1 {name=l140 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1000 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 1030 0 1 {name=l141 lab=vtop}
-C {lab_pin.sym} 1480 1000 0 0 {name=l142 lab=th2_n}
-C {lab_pin.sym} 1520 970 0 1 {name=l143 lab=id4}
-C {lab_pin.sym} 1520 1000 0 1 {name=l144 lab=id4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1030 0 1 {name=l145 lab=vthb}
-C {lab_pin.sym} 1780 1000 0 0 {name=l146 lab=th2_p}
-C {lab_pin.sym} 1820 970 0 1 {name=l147 lab=id4}
-C {lab_pin.sym} 1820 1000 0 1 {name=l148 lab=id4}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1030 0 1 {name=l149 lab=th0_n}
-C {lab_pin.sym} 2080 1000 0 0 {name=l150 lab=TH0}
-C {lab_pin.sym} 2120 970 0 1 {name=l151 lab=VDD}
-C {lab_pin.sym} 2120 1000 0 1 {name=l152 lab=VDD}
-T {bit inverters} 2040 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 1 {name=l153 lab=th0_n}
-C {lab_pin.sym} -20 1250 0 0 {name=l154 lab=TH0}
-C {lab_pin.sym} 20 1280 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 20 1250 0 1 {name=l156 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1250 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1280 0 1 {name=l157 lab=th0_p}
-C {lab_pin.sym} 280 1250 0 0 {name=l158 lab=th0_n}
-C {lab_pin.sym} 320 1220 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 320 1250 0 1 {name=l160 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 1 {name=l161 lab=th0_p}
+T {half the diode, 67 nA, sets the stage2 slew} 240 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M8 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 720 0 1 {name=l101 lab=stage2}
+C {lab_pin.sym} 580 750 0 0 {name=l102 lab=outb}
+C {lab_pin.sym} 620 780 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 620 750 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 780 0 1 {name=l105 lab=mir}
+C {lab_pin.sym} 880 750 0 0 {name=l106 lab=mir}
+C {lab_pin.sym} 920 720 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 920 750 0 1 {name=l108 lab=VDD}
+T {mirror, low leakage} 840 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 780 0 1 {name=l109 lab=stage2}
+C {lab_pin.sym} 1180 750 0 0 {name=l110 lab=mir}
+C {lab_pin.sym} 1220 720 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1220 750 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 780 0 1 {name=l113 lab=nor}
+C {lab_pin.sym} 1480 750 0 0 {name=l114 lab=holdo}
+C {lab_pin.sym} 1520 720 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 1520 750 0 1 {name=l116 lab=VDD}
+T {NOR of stage2 and holdo} 1440 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 750 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 780 0 1 {name=l117 lab=on}
+C {lab_pin.sym} 1780 750 0 0 {name=l118 lab=stage2}
+C {lab_pin.sym} 1820 720 0 1 {name=l119 lab=nor}
+C {lab_pin.sym} 1820 750 0 1 {name=l120 lab=VDD}
+T {at 18x ico it trips near V(mir)} 1740 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=M13 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 720 0 1 {name=l121 lab=on}
+C {lab_pin.sym} 2080 750 0 0 {name=l122 lab=stage2}
+C {lab_pin.sym} 2120 780 0 1 {name=l123 lab=limit}
+C {lab_pin.sym} 2120 750 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l125 lab=on}
+C {lab_pin.sym} -20 1000 0 0 {name=l126 lab=holdo}
+C {lab_pin.sym} 20 1030 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M15 L=8 W=18 nf=1 mult=1 ad=5.22 pd=36.58 as=5.22 ps=36.58 nrd=0.0161111 nrs=0.0161111 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l129 lab=limit}
+C {lab_pin.sym} 280 1000 0 0 {name=l130 lab=ico}
+C {lab_pin.sym} 320 1030 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 320 1000 0 1 {name=l132 lab=VSS}
+T {18x ico, only while stage2 is mid-rail} 240 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M16 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l133 lab=ico}
+C {lab_pin.sym} 580 1000 0 0 {name=l134 lab=ico}
+C {lab_pin.sym} 620 1030 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 970 0 0 {name=l137 lab=ico}
+C {lab_pin.sym} 900 1030 0 0 {name=l138 lab=VSS}
+T {0.5 pF, keeps the holdo edge off the ico line} 840 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M17 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l139 lab=onb}
+C {lab_pin.sym} 1180 1000 0 0 {name=l140 lab=on}
+C {lab_pin.sym} 1220 970 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 1220 1000 0 1 {name=l142 lab=VDD}
+T {inverters} 1140 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l143 lab=onb}
+C {lab_pin.sym} 1480 1000 0 0 {name=l144 lab=on}
+C {lab_pin.sym} 1520 1030 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 1520 1000 0 1 {name=l146 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l147 lab=DOUT}
+C {lab_pin.sym} 1780 1000 0 0 {name=l148 lab=onb}
+C {lab_pin.sym} 1820 970 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} 1820 1000 0 1 {name=l150 lab=VDD}
+T {drives 0.1 pF} 1740 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l151 lab=DOUT}
+C {lab_pin.sym} 2080 1000 0 0 {name=l152 lab=onb}
+C {lab_pin.sym} 2120 1030 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 2120 1000 0 1 {name=l154 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1220 0 0 {name=l155 lab=onb}
+C {lab_pin.sym} 0 1280 0 0 {name=l156 lab=VDD}
+T {lifts onb with VDD, so DOUT starts low} -60 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1280 0 1 {name=l157 lab=vtop}
+C {lab_pin.sym} 280 1250 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 320 1220 0 1 {name=l159 lab=id0}
+C {lab_pin.sym} 320 1250 0 1 {name=l160 lab=id0}
+T {DAC steering switches} 240 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1280 0 1 {name=l161 lab=vtop}
 C {lab_pin.sym} 580 1250 0 0 {name=l162 lab=th0_n}
-C {lab_pin.sym} 620 1280 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 620 1250 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1250 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1280 0 1 {name=l165 lab=th1_n}
-C {lab_pin.sym} 880 1250 0 0 {name=l166 lab=TH1}
-C {lab_pin.sym} 920 1220 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 920 1250 0 1 {name=l168 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 1 {name=l169 lab=th1_n}
-C {lab_pin.sym} 1180 1250 0 0 {name=l170 lab=TH1}
-C {lab_pin.sym} 1220 1280 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 1220 1250 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1250 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1280 0 1 {name=l173 lab=th1_p}
-C {lab_pin.sym} 1480 1250 0 0 {name=l174 lab=th1_n}
-C {lab_pin.sym} 1520 1220 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 1520 1250 0 1 {name=l176 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1220 0 1 {name=l177 lab=th1_p}
-C {lab_pin.sym} 1780 1250 0 0 {name=l178 lab=th1_n}
-C {lab_pin.sym} 1820 1280 0 1 {name=l179 lab=VSS}
-C {lab_pin.sym} 1820 1250 0 1 {name=l180 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1250 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1280 0 1 {name=l181 lab=th2_n}
-C {lab_pin.sym} 2080 1250 0 0 {name=l182 lab=TH2}
-C {lab_pin.sym} 2120 1220 0 1 {name=l183 lab=VDD}
-C {lab_pin.sym} 2120 1250 0 1 {name=l184 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l185 lab=th2_n}
-C {lab_pin.sym} -20 1500 0 0 {name=l186 lab=TH2}
-C {lab_pin.sym} 20 1530 0 1 {name=l187 lab=VSS}
-C {lab_pin.sym} 20 1500 0 1 {name=l188 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1530 0 1 {name=l189 lab=th2_p}
-C {lab_pin.sym} 280 1500 0 0 {name=l190 lab=th2_n}
-C {lab_pin.sym} 320 1470 0 1 {name=l191 lab=VDD}
-C {lab_pin.sym} 320 1500 0 1 {name=l192 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 1 {name=l193 lab=th2_p}
-C {lab_pin.sym} 580 1500 0 0 {name=l194 lab=th2_n}
-C {lab_pin.sym} 620 1530 0 1 {name=l195 lab=VSS}
-C {lab_pin.sym} 620 1500 0 1 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1530 0 1 {name=l197 lab=vtop}
-C {lab_pin.sym} 880 1500 0 0 {name=l198 lab=on}
-C {lab_pin.sym} 920 1470 0 1 {name=l199 lab=ihy}
-C {lab_pin.sym} 920 1500 0 1 {name=l200 lab=ihy}
-T {hysteresis steering} 840 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l201 lab=tap}
-C {lab_pin.sym} 1180 1500 0 0 {name=l202 lab=onb}
-C {lab_pin.sym} 1220 1470 0 1 {name=l203 lab=ihy}
-C {lab_pin.sym} 1220 1500 0 1 {name=l204 lab=ihy}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 1500 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1470 0 0 {name=l205 lab=vtop}
-C {lab_pin.sym} 1500 1530 0 0 {name=l206 lab=tap}
-C {lab_pin.sym} 1480 1500 0 0 {name=l207 lab=VSS}
-T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 1440 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1500 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 1470 0 0 {name=l208 lab=tap}
-C {lab_pin.sym} 1800 1530 0 0 {name=l209 lab=vthb}
-C {lab_pin.sym} 1780 1500 0 0 {name=l210 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1500 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1470 0 0 {name=l211 lab=vtop}
-C {lab_pin.sym} 2100 1530 0 0 {name=l212 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 2040 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1750 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1720 0 0 {name=l213 lab=tap}
-C {lab_pin.sym} 0 1780 0 0 {name=l214 lab=vthb}
-T {0.1 pF, damps the tap against the steering edges} -60 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 300 1750 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 300 1780 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 300 1720 0 0 {name=l216 lab=vtop}
-T {minimum n+ junctions} 240 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 600 1750 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 600 1780 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} 600 1720 0 0 {name=l218 lab=tap}
+C {lab_pin.sym} 620 1220 0 1 {name=l163 lab=id1}
+C {lab_pin.sym} 620 1250 0 1 {name=l164 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1250 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1280 0 1 {name=l165 lab=vthb}
+C {lab_pin.sym} 880 1250 0 0 {name=l166 lab=th0_p}
+C {lab_pin.sym} 920 1220 0 1 {name=l167 lab=id1}
+C {lab_pin.sym} 920 1250 0 1 {name=l168 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1250 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1280 0 1 {name=l169 lab=vtop}
+C {lab_pin.sym} 1180 1250 0 0 {name=l170 lab=th1_n}
+C {lab_pin.sym} 1220 1220 0 1 {name=l171 lab=id2}
+C {lab_pin.sym} 1220 1250 0 1 {name=l172 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1250 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1280 0 1 {name=l173 lab=vthb}
+C {lab_pin.sym} 1480 1250 0 0 {name=l174 lab=th1_p}
+C {lab_pin.sym} 1520 1220 0 1 {name=l175 lab=id2}
+C {lab_pin.sym} 1520 1250 0 1 {name=l176 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1250 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1280 0 1 {name=l177 lab=vtop}
+C {lab_pin.sym} 1780 1250 0 0 {name=l178 lab=th2_n}
+C {lab_pin.sym} 1820 1220 0 1 {name=l179 lab=id4}
+C {lab_pin.sym} 1820 1250 0 1 {name=l180 lab=id4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1250 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 1280 0 1 {name=l181 lab=vthb}
+C {lab_pin.sym} 2080 1250 0 0 {name=l182 lab=th2_p}
+C {lab_pin.sym} 2120 1220 0 1 {name=l183 lab=id4}
+C {lab_pin.sym} 2120 1250 0 1 {name=l184 lab=id4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l185 lab=th0_n}
+C {lab_pin.sym} -20 1500 0 0 {name=l186 lab=TH0}
+C {lab_pin.sym} 20 1470 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=l188 lab=VDD}
+T {bit inverters} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 1 {name=l189 lab=th0_n}
+C {lab_pin.sym} 280 1500 0 0 {name=l190 lab=TH0}
+C {lab_pin.sym} 320 1530 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 320 1500 0 1 {name=l192 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l193 lab=th0_p}
+C {lab_pin.sym} 580 1500 0 0 {name=l194 lab=th0_n}
+C {lab_pin.sym} 620 1470 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 620 1500 0 1 {name=l196 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 1 {name=l197 lab=th0_p}
+C {lab_pin.sym} 880 1500 0 0 {name=l198 lab=th0_n}
+C {lab_pin.sym} 920 1530 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 920 1500 0 1 {name=l200 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l201 lab=th1_n}
+C {lab_pin.sym} 1180 1500 0 0 {name=l202 lab=TH1}
+C {lab_pin.sym} 1220 1470 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 1220 1500 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 1 {name=l205 lab=th1_n}
+C {lab_pin.sym} 1480 1500 0 0 {name=l206 lab=TH1}
+C {lab_pin.sym} 1520 1530 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1520 1500 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 1 {name=l209 lab=th1_p}
+C {lab_pin.sym} 1780 1500 0 0 {name=l210 lab=th1_n}
+C {lab_pin.sym} 1820 1470 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 1820 1500 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1470 0 1 {name=l213 lab=th1_p}
+C {lab_pin.sym} 2080 1500 0 0 {name=l214 lab=th1_n}
+C {lab_pin.sym} 2120 1530 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 2120 1500 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1780 0 1 {name=l217 lab=th2_n}
+C {lab_pin.sym} -20 1750 0 0 {name=l218 lab=TH2}
+C {lab_pin.sym} 20 1720 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 20 1750 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1750 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1720 0 1 {name=l221 lab=th2_n}
+C {lab_pin.sym} 280 1750 0 0 {name=l222 lab=TH2}
+C {lab_pin.sym} 320 1780 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 320 1750 0 1 {name=l224 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1780 0 1 {name=l225 lab=th2_p}
+C {lab_pin.sym} 580 1750 0 0 {name=l226 lab=th2_n}
+C {lab_pin.sym} 620 1720 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 620 1750 0 1 {name=l228 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1720 0 1 {name=l229 lab=th2_p}
+C {lab_pin.sym} 880 1750 0 0 {name=l230 lab=th2_n}
+C {lab_pin.sym} 920 1780 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 920 1750 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1750 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1780 0 1 {name=l233 lab=vtop}
+C {lab_pin.sym} 1180 1750 0 0 {name=l234 lab=on}
+C {lab_pin.sym} 1220 1720 0 1 {name=l235 lab=ihy}
+C {lab_pin.sym} 1220 1750 0 1 {name=l236 lab=ihy}
+T {hysteresis steering} 1140 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1750 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1780 0 1 {name=l237 lab=tap}
+C {lab_pin.sym} 1480 1750 0 0 {name=l238 lab=onb}
+C {lab_pin.sym} 1520 1720 0 1 {name=l239 lab=ihy}
+C {lab_pin.sym} 1520 1750 0 1 {name=l240 lab=ihy}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1750 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1720 0 0 {name=l241 lab=vtop}
+C {lab_pin.sym} 1800 1780 0 0 {name=l242 lab=tap}
+C {lab_pin.sym} 1780 1750 0 0 {name=l243 lab=VSS}
+T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 1740 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 1750 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1720 0 0 {name=l244 lab=tap}
+C {lab_pin.sym} 2100 1780 0 0 {name=l245 lab=vthb}
+C {lab_pin.sym} 2080 1750 0 0 {name=l246 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l247 lab=vtop}
+C {lab_pin.sym} 0 2030 0 0 {name=l248 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} -60 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2000 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1970 0 0 {name=l249 lab=tap}
+C {lab_pin.sym} 300 2030 0 0 {name=l250 lab=vthb}
+T {0.1 pF, damps the tap against the steering edges} 240 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 600 2000 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 600 2030 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 600 1970 0 0 {name=l252 lab=vtop}
+T {minimum n+ junctions} 540 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 900 2000 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 900 2030 0 0 {name=l253 lab=VSS}
+C {lab_pin.sym} 900 1970 0 0 {name=l254 lab=tap}

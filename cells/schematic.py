@@ -14,9 +14,9 @@ PINS = {
 }
 
 
-def mos(name, model, drain, gate, source, body, width, length, note=""):
+def mos(name, model, drain, gate, source, body, width, length, note="", units=1):
     return dict(kind="nfet" if model.startswith("nfet") else "pfet", name=name, model=model,
-                pins=dict(D=drain, G=gate, S=source, B=body), W=width, L=length, note=note)
+                pins=dict(D=drain, G=gate, S=source, B=body), W=width, L=length, note=note, units=units)
 
 
 def res(name, model, plus, minus, body, width, length, note=""):
@@ -41,7 +41,7 @@ def attributes(device):
     width, length = device["W"], device["L"]
     if device["kind"] in ("nfet", "pfet"):
         area, perimeter, squares = number(width * 0.29), number(2 * (width + 0.29)), number(0.29 / width)
-        return (f"name={device['name']} L={number(length)} W={number(width)} nf=1 mult=1 ad={area} pd={perimeter} "
+        return (f"name={device['name']} L={number(length)} W={number(width)} nf=1 mult={device['units']} ad={area} pd={perimeter} "
                 f"as={area} ps={perimeter} nrd={squares} nrs={squares} sa=0 sb=0 sd=0 model={device['model']} "
                 f"spiceprefix=X")
     if device["kind"] == "res":

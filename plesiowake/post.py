@@ -140,8 +140,19 @@ def read_noise(folder):
     return noise["x"], noise["onoise"], spectra.referred(noise["onoise"], transfer["real"] + 1j * transfer["imag"])
 
 
+def read_rest(folder):
+    """The comparator's rest diode current (nA) and rest device resistance (GOhm) at the operating point."""
+    printed = read_printed(Path(folder) / "rest_op.txt", ["rest_na", "rest_gohm"])
+    if not printed["rest_gohm"] > 0:
+        raise MeasurementError(f"rest device resistance {printed['rest_gohm']:.3g} GOhm is not positive")
+    return printed["rest_na"], printed["rest_gohm"]
+
+
 def post_noise(folder, supply, temperature):
     check_bias(read_bias_op(folder), test_on=False)
+    rest_na, rest_gohm = read_rest(folder)
+    emit("rest_na", rest_na)
+    emit("rest_gohm", rest_gohm)
     frequency, _, density = read_noise(folder)
     emit("det_rms_uv", spectra.band_rms(frequency, density, *NOISE_BAND) * 1e6)
 

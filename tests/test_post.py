@@ -222,15 +222,47 @@ def write_noise(folder, density, gain, frequency=None):
     write_columns(folder / "transfer.dat", np.geomspace(100, 100e3, 121), [transfer.real, transfer.imag])
 
 
+def write_rest(folder, current="8.5313367335e-01", resistance="1.9138193894e+01"):
+    (folder / "rest_op.txt").write_text(f"rest_na = {current}\nrest_gohm = {resistance}\n")
+
+
 @pytest.mark.parametrize("gain", [31.6, -31.6j])
 def test_noise_referred_to_detector(tmp_path, capsys, gain):
     write_bias(tmp_path)
+    write_rest(tmp_path)
     write_noise(tmp_path, 1e-6, gain)
     frequency, density, referred = post.read_noise(tmp_path)
     assert density == pytest.approx(np.full(121, 1e-6))
     assert referred == pytest.approx(np.full(121, 1e-6 / 31.6))
     post.post_noise(tmp_path, 1.8, 27)
     assert figures(capsys.readouterr().out)["det_rms_uv"] == pytest.approx(1 / 31.6 * np.sqrt(19e3), rel=1e-3)
+
+
+def test_rest_bias_read(tmp_path, capsys):
+    write_bias(tmp_path)
+    write_rest(tmp_path, current="-4.2e-01", resistance="3.5e+01")
+    write_noise(tmp_path, 1e-6, 31.6)
+    post.post_noise(tmp_path, 1.8, 27)
+    found = figures(capsys.readouterr().out)
+    assert found["rest_na"] == pytest.approx(-0.42)
+    assert found["rest_gohm"] == pytest.approx(35)
+
+
+@pytest.mark.parametrize("current, resistance", [("oops", "19"), ("0.85", "-2.0e+01"), ("0.85", "nan")])
+def test_rest_bias_garbled_fails(tmp_path, current, resistance):
+    write_rest(tmp_path, current, resistance)
+    with pytest.raises(MeasurementError):
+        post.read_rest(tmp_path)
+
+
+def test_rest_bias_missing_fails(tmp_path):
+    write_bias(tmp_path)
+    write_noise(tmp_path, 1e-6, 31.6)
+    with pytest.raises(MeasurementError, match="missing"):
+        post.post_noise(tmp_path, 1.8, 27)
+    (tmp_path / "rest_op.txt").write_text("rest_na = 8.5e-01\n")
+    with pytest.raises(MeasurementError, match="rest_gohm"):
+        post.read_rest(tmp_path)
 
 
 def test_noise_sweeps_disagree_or_missing(tmp_path):
