@@ -46,8 +46,8 @@ def devices(size):
     # the threshold follower's offset against vbase leave the comparison. A pseudo-resistor alone leaves the
     # corner anywhere from millihertz to microhertz, and any junction on the gate then sets its level, so
     # every device on `coupled` sits in a well tied to vthb (n-wells, and for M47 and M48 a p-well in deep
-    # n-well). M47 holds the gate at about 20 GOhm (15 to 30 GOhm over the corners, 0.1 to 0.2 s with C4)
-    # as a subthreshold copy of the M48 diode, which takes ico / 32 from VDD through the sink stack and a
+    # n-well). M47 holds the gate at 16 to 27 GOhm over the corners (76 to 150 ms with C4) as a
+    # subthreshold copy of the M48 diode, which takes about ico / 28 from VDD through the sink stack and a
     # 4:1 PMOS mirror. A PMOS rest pair cannot be biased, because vthb is far below a PMOS threshold.
     # The hold shorts the gate at power-up.
     out += [cap("C4", "coupled", "bb", size["coupling"], size["coupling"], "6 pF, the pair's gate takes 3 % of the swing"),
@@ -57,20 +57,21 @@ def devices(size):
             mos("M45", "pfet_01v8", "holdb", "holdo", "VDD", "VDD", 0.42, 8, "long, with C6 for a slow edge"),
             mos("M46", "nfet_01v8", "holdb", "holdo", "VSS", "VSS", 0.42, 8),
             cap("C6", "holdb", "VSS", 6.92, 6.92, "0.1 pF, so the switch's charge does not kick the DAC units"),
-            mos("M47", "nfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"], "about 1 pA, so U_T / I near 20 GOhm"),
+            mos("M47", "nfet_01v8", "coupled", "rest", "vthb", "vthb", *size["rest"],
+                "about 1 pA, so U_T / I near 20 GOhm; 0.42 um wide gives NaN at zero V_DS at ss"),
             mos("M48", "nfet_01v8", "rest", "rest", "vthb", "vthb", *size["rest_diode"],
-                "about 700 times M47, measured, not W/L"),
+                "615 to 757 times M47 as simulated, not its W/L ratio"),
             mos("M49", "pfet_01v8", "rest", "rest_mirror", "VDD", "VDD", *size["rest_mirror"], "one unit of four"),
             mos("M50", "pfet_01v8", "rest_mirror", "rest_mirror", "VDD", "VDD", *size["rest_mirror"],
                 "four units, 4:1", units=4)]
 
     # REST SINK
-    # Eight units of the ico diode in series carry ico / 8, which is matched at every corner and draws
-    # less supply than one narrow device.
+    # Eight units of the ico diode in series carry ico / 7.1 within 1 % at every corner, for a few
+    # nanoamperes of supply.
     stack = ["rest_mirror"] + [f"sink{index}" for index in range(1, size["sink_units"])] + ["VSS"]
     for index in range(size["sink_units"]):
         out.append(mos(f"M{51 + index}", "nfet_01v8", stack[index], "ico", stack[index + 1], "VSS", *size["rest_sink"],
-                       "ico / 8 in series units" if index == 0 else ""))
+                       "ico / 7 in series units" if index == 0 else ""))
 
     # SECOND STAGE
     out += [mos("M7", "nfet_01v8", "mir", "outa", "VSS", "VSS", *size["second"], "half the diode, 67 nA, sets the stage2 slew"),

@@ -95,13 +95,13 @@ C {lab_pin.sym} 1520 220 0 1 {name=l49 lab=coupled}
 C {lab_pin.sym} 1480 250 0 0 {name=l50 lab=rest}
 C {lab_pin.sym} 1520 280 0 1 {name=l51 lab=vthb}
 C {lab_pin.sym} 1520 250 0 1 {name=l52 lab=vthb}
-T {about 1 pA, so U_T / I near 20 GOhm} 1440 300 0 0 0.2 0.2 {}
+T {about 1 pA, so U_T / I near 20 GOhm; 0.42 um wide gives NaN at zero V_DS at ss} 1440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M48 L=0.5 W=100 nf=1 mult=1 ad=29 pd=200.58 as=29 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l53 lab=rest}
 C {lab_pin.sym} 1780 250 0 0 {name=l54 lab=rest}
 C {lab_pin.sym} 1820 280 0 1 {name=l55 lab=vthb}
 C {lab_pin.sym} 1820 250 0 1 {name=l56 lab=vthb}
-T {about 700 times M47, measured, not W/L} 1740 300 0 0 0.2 0.2 {}
+T {615 to 757 times M47 as simulated, not its W/L ratio} 1740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=M49 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 280 0 1 {name=l57 lab=rest}
 C {lab_pin.sym} 2080 250 0 0 {name=l58 lab=rest_mirror}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 320 470 0 1 {name=l65 lab=rest_mirror}
 C {lab_pin.sym} 280 500 0 0 {name=l66 lab=ico}
 C {lab_pin.sym} 320 530 0 1 {name=l67 lab=sink1}
 C {lab_pin.sym} 320 500 0 1 {name=l68 lab=VSS}
-T {ico / 8 in series units} 240 550 0 0 0.2 0.2 {}
+T {ico / 7 in series units} 240 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M52 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l69 lab=sink1}
 C {lab_pin.sym} 580 500 0 0 {name=l70 lab=ico}

@@ -139,8 +139,8 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
      - th_sweep; comp_offset, 30 samples
    * - Input coupling
      - share of the swing at ``bb`` that reaches the comparator's gate
-     - about 0.97; rest corner 0.26 Hz (ss_cold) to 2.6 Hz (ff_hot)
-     - comp_offset (scratch runs)
+     - about 0.97; rest corner 1.1 Hz (ss_hot) to 2.1 Hz (ff_hot)
+     - noise operating point (scratch AC run)
    * - Bias current over supply
      - 1.62 to 1.98 V against 1.8 V
      - 0.10 to 0.21 % (ff_hot)
@@ -276,13 +276,50 @@ Comparator
 ``bb`` reaches pw_comp's input pair through a 6 pF MIM (C4). The pair's gate, ``coupled``, rests at
 ``vthb`` through a rest device, so the amplifier's offset at ``bb`` (sigma 2.2 mV over 30 samples at
 ss_cold) and the threshold follower's offset against ``vbase`` leave the comparison. Every device on
-``coupled`` sits in one n-well tied to ``vthb``, so no junction on the gate is reverse biased. The rest
-device M47 is a long PMOS biased from a 1:3800 copy of the M48 diode, which carries a copy of ``ico``. A
-5 mV step on ``bb`` decays on the gate with 60 ms at ff_hot, 290 ms at tt and 610 ms at ss_cold (scratch
-runs of the ``comp_offset`` deck, commit f0ffc9b), far below the amplifier's own high-pass, and a
-diode-connected pseudo-resistor pair (M42, M43) restores large steps. The hold shorts the gate to
-``vthb`` through M44 at power-up, driven by a slow inverter (M45, M46 and the 0.1 pF C6). The pair's gate
-takes about 3 % of the swing, so the threshold resistor is 3 % smaller than the trips alone would need.
+``coupled`` sits in a well tied to ``vthb``, so no junction on the gate is reverse biased. The PMOS
+devices (M42 to M44) share an n-well, and the rest device M47 and its diode M48 are NMOS in a p-well on
+``vthb``, which needs a deep n-well when the comparator is drawn (it is not drawn yet). M47 (1/20 um) is a
+subthreshold copy of the M48 diode (100/0.5 um). M48 takes ``ico`` / 28 from VDD through a stack of eight
+``ico`` units in series (M51 to M58) and a 4:1 PMOS mirror (M50, M49), so ``rest`` sits 0.09 to 0.24 V
+above ``vthb`` and the mirror keeps at least 0.88 V across its output (ss_cold). A PMOS rest pair with
+its source on ``vthb`` cannot conduct, because ``vthb`` (0.43 to 0.50 V) is below a PMOS threshold.
+
+The rest figures below come from the ``noise`` bench's operating point (rows ``rest_bias`` and
+``rest_resistance``, commit 81e2b13, pw_bias extracted, pw_comp as a schematic). The resistance is
+M47's own, 1/g_ds at zero V_DS. The corner is that of the whole gate node, from a scratch AC run of the
+same operating point, and includes the simulator's gmin across the junctions on the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M48 current (nA)
+     - M47 resistance (GOhm)
+     - Input corner (Hz)
+   * - tt
+     - 0.853
+     - 19.1
+     - 1.46
+   * - ss_cold
+     - 0.670
+     - 22.7
+     - 1.12
+   * - ss_hot
+     - 0.836
+     - 26.8
+     - 1.08
+   * - ff_hot
+     - 1.141
+     - 15.9
+     - 2.09
+
+With a time constant of 76 ms or more, a run of marks loses less than 1 % of its height on the gate, and
+a diode-connected pseudo-resistor pair (M42, M43) restores large steps. Note that an NMOS rest device
+restores the gate quickly from below ``vthb`` but from above only at its saturated current of about 1 pA.
+In a scratch deck (C4 and the rest pair alone, tt) ``bb`` held 0.4 V low for 2 ms left the gate 0.27 V
+above ``vthb``, which takes about 1 s to decay. The hold shorts the gate to ``vthb`` through M44 at
+power-up, driven by a slow inverter (M45, M46 and the 0.1 pF C6). The pair's gate takes about 3 % of the
+swing, so the threshold resistor is 3 % smaller than the trips alone would need.
 
 pw_comp compares ``coupled`` with ``vtop``, which sits above ``vthb`` by a DAC current through a poly
 resistor. ``vthb`` is the detector's third follower, a copy of ``vbase`` that takes every DAC current, so
@@ -349,11 +386,17 @@ that the ``holdo`` edge couples into it.
      - 54/54 MIM
      - 6 pF, so the pair's gate takes about 3 % of the swing
    * - M47 rest device
-     - 0.42/20
-     - picoamperes from the M48 copy, 10 to 100 GOhm near zero
-   * - M48 rest diode, M49 sink
-     - 40/0.5, 0.42/8
-     - 3800 times M47; the 8 um sink is what lets the operating point converge at ss_cold
+     - 1/20 nfet
+     - about 1 pA, 16 to 27 GOhm at zero V_DS; the longest nfet bin, and 0.42 um wide gives NaN at zero V_DS at ss
+   * - M48 rest diode
+     - 100/0.5 nfet
+     - 615 to 757 times M47 over the corners, far from the W/L ratio of 4000; 0.67 to 1.14 nA
+   * - M49, M50 rest mirror
+     - 1/8 pfet, one and four units
+     - 4:1 from unit devices, at least 0.88 V across M49
+   * - M51 to M58 rest sink
+     - 1/8 nfet, eight in series
+     - units of the ``ico`` diode M16, ``ico`` / 7 in every corner, 3.4 nA at tt
    * - M42, M43 pseudo-resistor
      - 0.42/4
      - fast restore after large steps, wells on ``vthb``

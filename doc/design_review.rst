@@ -13,7 +13,8 @@ specification and the changed comparator section worked cases 19 to 24 at the wo
 those rows are from their own runs on the schematic. Case 25 was found in the trip sweeps on the
 extracted pw_bias after a CI run. The comparator's input was then AC coupled to ``bb``, and a second
 fresh reviewer, again with only the specification and the changed plan, worked cases 26 to 28 on the
-circuits of commit f7130be (pw_bias extracted). Cases 29 and 30 came from our own runs after the fixes.
+circuits of commit f7130be (pw_bias extracted). Cases 29 and 30 came from our own runs after the fixes,
+and case 32 from a later reading of the comparator's rest bias.
 Rows that are still missed are listed in ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -258,3 +259,13 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - An 8 um sink, with which the operating point converges, and the sweeps on fixed 0.5 us steps (0.25
        us steps showed no excursion).
      - ``th_sweep`` at every corner and code; its post fails a run in which ``vbase`` moves
+   * - 32
+     - The comparator's PMOS rest device M47 and its diode M48 had their sources on ``vthb``, whose 0.43
+       to 0.50 V is below their 0.91 to 1.06 V threshold. At tt M48 carried 84 pA instead of about 10 nA
+       and M47 was off, about a teraohm, so the coupled gate floated and the rest that cases 26 and 27 rely
+       on was missing. M48's current spread from 0.012 nA (ss_cold) to 0.93 nA (ff_hot).
+     - high
+     - NMOS rest pair with its body on ``vthb`` (p-well in deep n-well when drawn), M48 fed from VDD by a
+       4:1 unit PMOS mirror and a sink of eight ``ico`` units in series. M48 carries 0.67 to 1.14 nA and
+       M47 gives 16 to 27 GOhm over the corners (commit 81e2b13).
+     - rows ``rest_bias`` and ``rest_resistance`` (``noise`` operating point at every corner)

@@ -212,3 +212,55 @@ as it was. The sweeps now print this departure of ``bb`` from its drive as ``kic
 The ``.nodeset`` guesses for the bias lines were removed from both decks. No run of either deck
 reported a transient operating point without them (``th_sweep`` at every code and corner,
 ``comp_offset`` at tt with 30 samples).
+
+Rest device without bias
+------------------------
+
+The first rest pair was PMOS, M47 (0.42/20 um) with its source on ``vthb`` as a 1:3800 copy of the
+diode M48 (40/0.5 um), which an ``ico`` sink (M49) pulled from ``vthb``. Its source-gate voltage can be
+no more than ``vthb`` itself, 0.43 to 0.50 V, against a threshold of 0.91 to 1.06 V. At the operating
+point at tt ``rest`` sat at 0.28 mV, M49 was in triode with 84 pA instead of about 10 nA, and M47
+carried 4e-20 A. M48's current ran from 0.012 nA (ss_cold) to 0.93 nA (ff_hot), so the rest resistance
+was about a teraohm at tt and the gate floated wherever ``vthb`` was low (scratch operating point of the
+``noise`` deck, all four corners, commit b62850e). The 60 to 610 ms decays we had quoted from scratch
+runs did not come from M47.
+
+We made the pair NMOS with its body on ``vthb``. M47 (1/20 um) holds the gate, and the M48 diode
+(100/0.5 um) is fed from VDD by a 4:1 mirror of unit PMOS (1/8 um), whose reference is sunk by eight
+units of the ``ico`` diode in series. ``rest`` then sits 0.09 to 0.24 V above ``vthb``, and the mirror
+output keeps 0.88 V or more. The same operating point at commit 81e2b13 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M48 current (nA)
+     - Sink current (nA)
+     - M47 resistance (GOhm)
+   * - tt
+     - 0.853
+     - 3.39
+     - 19.1
+   * - ss_cold
+     - 0.670
+     - 2.68
+     - 22.7
+   * - ss_hot
+     - 0.836
+     - 3.36
+     - 26.8
+   * - ff_hot
+     - 1.141
+     - 4.54
+     - 15.9
+
+The added supply current is 4.2 nA at tt and 5.7 nA at ff_hot. M47 and M48 need a p-well in deep
+n-well when the comparator is drawn, and it is not drawn yet. Two model hazards shaped the sizes. The
+nfet has no bin longer than 20 um, and a 0.42 um wide nfet of 20 um returned NaN at zero V_DS at ss, so
+M47 is 1 um wide. The current ratio of M48 to M47 is 615 to 757 over the corners, far from the W/L ratio
+of 4000, so the rows hold the simulated current and resistance, not the geometry.
+
+Note that the NMOS rest device restores the gate quickly from below ``vthb`` but from above only at its
+saturated current of about 1 pA. In a scratch deck with C4 and the rest pair alone, ``bb`` held 0.4 V low
+for 2 ms left the gate 0.27 V (tt) and 0.26 V (ff_hot) above ``vthb``, which takes about 1 s to decay.
+That belongs to the overload recovery still open in design review case 28.
