@@ -275,6 +275,16 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        point first and decodes the pattern 200 us after its 10 us ramp.
      - rows ``release_gates``, ``start_gates``, ``start_vbase`` and ``powerup_decode`` at every corner;
        the crossings in ``doc/crossings.rst``
+   * - 32
+     - The comparator's PMOS rest device M47 and its diode M48 had their sources on ``vthb``, whose 0.43
+       to 0.50 V is below their 0.91 to 1.06 V threshold. At tt M48 carried 84 pA instead of about 10 nA
+       and M47 was off, about a teraohm, so the coupled gate floated and the rest that cases 26 and 27 rely
+       on was missing. M48's current spread from 0.012 nA (ss_cold) to 0.93 nA (ff_hot).
+     - high
+     - NMOS rest pair with its body on ``vthb`` (p-well in deep n-well when drawn), M48 fed from VDD by a
+       4:1 unit PMOS mirror and a sink of eight ``ico`` units in series. M48 carries 0.67 to 1.14 nA and
+       M47 gives 16 to 27 GOhm over the corners (commit 81e2b13).
+     - rows ``rest_bias`` and ``rest_resistance`` (``noise`` operating point at every corner)
    * - 33
      - In the ``startup`` bench at tt (commit 105485b, pw_bias extracted) ``hold`` fell and rose eight
        times between 33.0 and 33.8 us. The first inverter of the hold delay sat at its trip while the
