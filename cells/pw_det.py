@@ -78,7 +78,7 @@ add('nfet_01v8', 'MH', (0.42, 8), {'D': 'cs', 'G': 'holdd', 'S': 'VSS', 'B': 'VS
 # replica against igen less nU_T ln 4.
 add('pfet_01v8_lvt', 'PHX', (0.42, 2), {'S': 'vfast', 'D': 'gx', 'G': 'holdb', 'B': 'vfast'}, 'four times PHS')
 add('cap_mim_m3_1', 'CX', (24, 24), {'c0': 'gx', 'c1': 'VSS'}, 'a quarter of CS, same RC')
-add('nfet_01v8', 'MXR', SWITCH, {'D': 'gx', 'G': 'holdb', 'S': 'VSS', 'B': 'VSS'}, 'empties the replica once released')
+add('pfet_01v8', 'PXR', SWITCH, {'S': 'vfast', 'D': 'gx', 'G': 'hold', 'B': 'vfast'}, 'parks the replica on vfast once released')
 add('nfet_01v8', 'MW1', (2, 1), {'D': 'wa', 'G': 'igen', 'S': 'wt', 'B': 'VSS'}, 'one unit')
 for index in range(4):
     add('nfet_01v8', f'MW2_{index}', (2, 1), {'D': 'wb', 'G': 'gx', 'S': 'wt', 'B': 'VSS'},

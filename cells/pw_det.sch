@@ -227,12 +227,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1000 0 0 {name=CX model=cap_mim_m3_1 W=24
 C {lab_pin.sym} 1800 970 0 0 {name=l141 lab=gx}
 C {lab_pin.sym} 1800 1030 0 0 {name=l142 lab=VSS}
 T {a quarter of CS, same RC} 1740 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MXR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l143 lab=gx}
-C {lab_pin.sym} 2080 1000 0 0 {name=l144 lab=holdb}
-C {lab_pin.sym} 2120 1030 0 1 {name=l145 lab=VSS}
-C {lab_pin.sym} 2120 1000 0 1 {name=l146 lab=VSS}
-T {empties the replica once released} 2040 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=PXR L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1030 0 1 {name=l143 lab=gx}
+C {lab_pin.sym} 2080 1000 0 0 {name=l144 lab=hold}
+C {lab_pin.sym} 2120 970 0 1 {name=l145 lab=vfast}
+C {lab_pin.sym} 2120 1000 0 1 {name=l146 lab=vfast}
+T {parks the replica on vfast once released} 2040 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MW1 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l147 lab=wa}
 C {lab_pin.sym} -20 1250 0 0 {name=l148 lab=igen}

@@ -150,8 +150,16 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
      - 32.8 to 42.1 us
      - startup
    * - hold and holdo release
-     - 10 us ramp from zero
-     - hold 28.8 to 41.7 us, holdo 64.0 to 93.1 us
+     - 10 us ramp from zero, each falls once
+     - hold 33.0 to 43.8 us, holdo 66.8 to 95.6 us
+     - startup
+   * - Detector gates after power-up
+     - distance from the operating point, at the ``hold`` fall and 205 us after the ramp starts
+     - -2.17 to -0.11 mV and -2.04 to 0.23 mV (ss_cold largest)
+     - startup
+   * - Decode after power-up
+     - 0xCA71 at 20 mV, first bit 200 us after a 10 us ramp from zero
+     - 0 bit errors, eye 32.3 to 39.3 us
      - startup
    * - bb - vbase after power-up
      - 130 to 150 us after the ramp starts
@@ -213,21 +221,73 @@ Power-up
 
 .. image:: startup_tt.png
 
-pw_bias starts its reference with two kick detectors and then holds the detector's gate network on a
-fast path while ``hold`` is high. ``hold`` falls 28.8 to 41.7 us after the start of a 10 us supply ramp,
-and ``holdo``, which keeps the amplifier in reset and DOUT low, falls at 64.0 to 93.1 us (``startup``
-bench, commit fffb0fb). Both hold delays stay reset until a replica of the amplifier's P cascode stack
-carries its current, so on a slow supply ramp they run only once the amplifier can regulate: on a 1 ms
-ramp ``holdo`` falls at 1.18 to 1.29 V of supply over the four corners (commit 9b9d377, the receiver
-failure notes). MIMs from VDD start ``o1``, ``holdo`` and the output's ``onb`` high when every node
-starts at zero, so DOUT stays low in all three starts of the bench at every corner: the 10 us ramp, the
-reference held off at full supply, and the 1 ms ramp. ``holdo`` falls slowly, so the release does not
-kick the comparator's DAC units.
+pw_bias starts its reference with two kick detectors. While ``hold`` is high, the detector's start-up
+buffer drives its three gate nodes to ``igen`` through low-threshold switches (pfet_01v8_lvt), which keep
+about 0.4 V of overdrive at 1.62 V. The hold delay stays reset while the kick detectors are active, while a
+replica of the amplifier's P cascode stack does not yet carry its current, and while ``busy``, the
+detector's release check, is high. The release check charges a replica gate from the same path, through
+a switch of four times the resistance onto a quarter of the capacitance, and an unequal pair compares it
+with ``igen``. ``busy`` falls once the replica is within about 47 mV, and the delay then runs in full. Each delay latches once its first inverter trips, so ``hold`` and ``holdo`` each fall
+exactly once.
 
-The plot is the ``startup`` bench at tt, its 10 us ramp (``make doc/startup_tt.png``, commit 105485b,
-pw_bias extracted and the other blocks as schematics). Every bias current is within 2 % from 34.2 us,
-``holdo`` falls at 73.0 us and DOUT stays low. ``hold`` falls nine times and rises eight times between
-33.0 and 33.8 us before it stays low. Those edges kick the bias lines and move ``bb`` by up to 2.2 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``busy`` falls (us)
+     - ``hold`` falls (us)
+     - ``holdo`` falls (us)
+     - Gates from op at ``hold`` fall (mV)
+     - Gates, ``vbase`` from op at 205 us (mV)
+     - Pattern from 210 us: bit errors, eye (us)
+   * - tt
+     - 12.0
+     - 35.2
+     - 74.8
+     - -0.79
+     - -0.56, -0.45
+     - 0, 37.1
+   * - ss_cold
+     - 14.9
+     - 33.4
+     - 69.0
+     - -2.17
+     - -2.04, -1.68
+     - 0, 32.3
+   * - ss_hot
+     - 15.1
+     - 43.8
+     - 95.6
+     - -0.34
+     - -0.16, -0.12
+     - 0, 35.8
+   * - ff_hot
+     - 10.5
+     - 33.0
+     - 66.8
+     - -0.11
+     - 0.23, 0.18
+     - 0, 39.3
+
+The table is from the ``startup`` bench, one corner at a time on commit 242229f (pw_bias extracted, the
+other blocks as schematics), with times from the start of a 10 us supply ramp from zero. The gate figure
+is the largest distance of the three gates from the operating point that the same deck computes first,
+and the pattern is 0xCA71 at 20 mV on the decision bench's 1.356 MHz carrier. ``busy`` falls before the
+other resets release at these corners, so it does not set the release time there. With the four switches
+made standard-threshold in a scratch copy of the deck at sf, 1.62 V, 0 C (the failure notes of the
+detector), ``busy`` held the delay until 33 us and the gates were within 0.3 mV when ``hold`` fell. The
+start-up and the decode after it at the crossings of supply, temperature and mixed processes are in the
+crossings note.
+
+Both hold delays stay reset until the replica of the amplifier's P cascode stack carries its current, so
+on a slow supply ramp they run only once the amplifier can regulate: on a 1 ms ramp ``holdo`` falls at
+1.18 to 1.29 V of supply over the four corners (commit 9b9d377, the receiver failure notes). MIMs from
+VDD start ``o1``, ``holdo`` and the output's ``onb`` high when every node starts at zero, so DOUT stays
+low in all three starts of the bench at every corner until the pattern: the 10 us ramp, the reference
+held off at full supply, and the 1 ms ramp. ``holdo`` falls slowly, so the release does not kick the
+comparator's DAC units.
+
+PLOT_PARAGRAPH
 
 Trim and test
 -------------
