@@ -283,7 +283,10 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - high
      - NMOS rest pair with its body on ``vthb`` (p-well in deep n-well when drawn), M48 fed from VDD by a
        4:1 unit PMOS mirror and a sink of eight ``ico`` units in series. M48 carries 0.67 to 1.14 nA and
-       M47 gives 16 to 27 GOhm over the corners (commit 81e2b13).
+       M47 gives 16 to 27 GOhm over the corners (commit 81e2b13). The NMOS pair restores the gate
+       quickly only from below ``vthb``, so case 27's 2 ms hold now leaves the gate 0.27 V above ``vthb``
+       with about 1 s to decay (scratch deck, tt), and that case is open again under
+       ``overload_recovery``.
      - rows ``rest_bias`` and ``rest_resistance`` (``noise`` operating point at every corner)
    * - 33
      - In the ``startup`` bench at tt (commit 105485b, pw_bias extracted) ``hold`` fell and rose eight
