@@ -813,9 +813,10 @@ Limitations
   errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
   idle toggle at all four corners (run 2a42975).
 - Overload is not handled. After a 0.3 V peak carrier for 300 us at ff_hot ``bb`` stays at the
-  amplifier's low rail for more than 5 ms, and the coupled comparator input is then left up to 215 mV
-  below its rest, which the rest device restores only over hundreds of milliseconds (design review
-  case 28).
+  amplifier's low rail for more than 5 ms (design review case 28). The NMOS rest pair of the coupled
+  comparator input restores it quickly from below ``vthb`` but from above only at about 1 pA, so ``bb``
+  held 0.4 V low for 2 ms leaves the gate 0.27 V above ``vthb`` for about 1 s, with DOUT high (scratch
+  deck at tt, design review case 32).
 - The n-well leakage of the devices on the coupled gate is not in the pfet model. Those wells sit on
   ``vthb``; a 35 fA source put on the gate itself moved it by 0.42 mV at ff_hot (design review case 26).
 - No row covers the falling trip against noise on ``bb`` yet. The falling trip is at least 4.09 mV

@@ -221,7 +221,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        bench read no mark at ss_hot and ff_hot (8 bit errors each).
      - high
      - Every device on the coupled gate sits in one well tied to ``vthb``, so its junctions there are at
-       zero bias, and a rest device biased from a copy of ``ico`` holds the gate at about 10 GOhm. With
+       zero bias, and a rest device biased from a copy of ``ico`` holds the gate at about 10 GOhm (16 to
+       27 GOhm since case 32). With
        the same 35 fA source the gate rests 0.42 mV below ``vthb`` and the pattern decodes from the
        settled baseline at ff_hot (hand run of the reviewer's deck, code 010, commit 2a42975).
      - rows ``decision_mismatch_idle`` and ``decision_mismatch_settled``; the leakage itself is not in
@@ -258,7 +259,7 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        ``vbase`` 60 mV off for one step as the comparator switched.
      - medium
      - An 8 um sink, with which the operating point converges, and the sweeps on fixed 0.5 us steps (0.25
-       us steps showed no excursion).
+       us steps showed no excursion). The sink became a stack of eight ``ico`` units in case 32.
      - ``th_sweep`` at every corner and code; its post fails a run in which ``vbase`` moves
    * - 31
      - At sf, 1.62 V, 0 C the detector's gate switches (pfet_01v8, gate at VSS) passed ``igen`` with 47 mV
