@@ -356,3 +356,177 @@ the edge leaves its level.
   DOUT edge.
 
 The other crossing benches of runs A to C were not rerun on these commits.
+
+Run F
+-----
+
+Run F checks the power-up after the detector's gate switches became low-threshold, the hold delay
+started to wait for the release check, and each hold delay was latched (design review cases 31 and 33).
+It adds the mixed-process corners at both ends of the supply and temperature ranges to
+``benches/crossings.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - sf_low_cold, sf_low_hot, sf_high_cold, sf_high_hot
+     - sf
+     - 1.62 V (low), 1.98 V (high)
+     - 0 °C (cold), 70 °C (hot)
+     - typical
+   * - fs_low_cold, fs_low_hot, fs_high_cold, fs_high_hot
+     - fs
+     - 1.62 V (low), 1.98 V (high)
+     - 0 °C (cold), 70 °C (hot)
+     - typical
+
+It ran ``signoff sim benches/crossings.toml startup --corner CORNER --samples 0`` at all sixteen
+crossings on commit 50f6b87 (pw_bias extracted, the other blocks as schematics), four at a time. The
+``startup`` deck now takes the operating point first, starts from zero with a 10 us supply ramp, and
+sends 0xCA71 at 20 mV peak on a 1.356 MHz carrier from 210 us. Every start has one fall of ``hold`` and
+one of ``holdo``, no start has DOUT high before the pattern, and the pattern decodes with no bit error
+at every crossing. The gate column is the largest distance of the detector's three gates from their
+operating-point values as ``hold`` falls, and the next column the same 205 us after the start, with
+``vbase`` beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``hold``, ``holdo`` fall (us)
+     - Gates at ``hold`` fall (mV)
+     - Gates, ``vbase`` at 205 us (mV)
+     - ``powerup_bb_mv``
+     - Bit errors, eye (us)
+     - ``settle_us`` (us)
+   * - sf_low_cold
+     - 34.2, 71.0
+     - -1.19
+     - -1.07, -0.89
+     - -0.41
+     - 0, 35.6
+     - 36.5
+   * - sf_low_hot
+     - 37.4, 78.8
+     - -0.52
+     - -0.39, -0.32
+     - 0.11
+     - 0, 38.0
+     - 37.6
+   * - sf_high_cold
+     - 35.6, 80.6
+     - -0.94
+     - -0.78, -0.65
+     - -0.01
+     - 0, 35.7
+     - 35.9
+   * - sf_high_hot
+     - 40.0, 90.3
+     - -0.20
+     - -0.04, -0.03
+     - 0.13
+     - 0, 36.6
+     - 40.1
+   * - fs_low_cold
+     - 32.5, 62.7
+     - -1.83
+     - -1.51, -1.24
+     - -1.83
+     - 0, 36.5
+     - 35.7
+   * - fs_low_hot
+     - 36.7, 72.9
+     - -0.47
+     - -0.12, -0.08
+     - -1.17
+     - 0, 36.6
+     - 36.8
+   * - fs_high_cold
+     - 33.7, 69.4
+     - -1.41
+     - -1.06, -0.88
+     - -1.10
+     - 0, 36.8
+     - 35.9
+   * - fs_high_hot
+     - 38.0, 80.5
+     - -0.12
+     - 0.25, 0.18
+     - -1.08
+     - 0, 37.1
+     - 38.0
+   * - sf_typ
+     - 36.1, 79.7
+     - -0.78
+     - -0.64, -0.53
+     - 0.08
+     - 0, 36.7
+     - 36.3
+   * - fs_typ
+     - 35.3, 71.3
+     - -0.86
+     - -0.51, -0.42
+     - -1.12
+     - 0, 36.9
+     - 35.6
+   * - ff_low_hot
+     - 32.0, 60.2
+     - -0.47
+     - -0.14, -0.11
+     - -0.79
+     - 0, 39.4
+     - 32.1
+   * - ss_high_cold
+     - 34.4, 76.6
+     - -2.32
+     - -2.16, -1.79
+     - -0.20
+     - 0, 33.4
+     - 39.4
+   * - ss_passive_low_cold
+     - 27.4, 50.0
+     - -2.40
+     - -2.25, -1.86
+     - -0.02
+     - 0, 37.3
+     - 32.0
+   * - ss_passive_low_hot
+     - 34.9, 67.0
+     - -0.40
+     - -0.17, -0.13
+     - 0.07
+     - 0, 38.6
+     - 35.0
+   * - ff_passive_high_cold
+     - 41.5, 99.0
+     - -0.37
+     - -0.34, -0.28
+     - -0.22
+     - 0, 33.0
+     - 41.6
+   * - ff_passive_high_hot
+     - 42.2, 96.6
+     - -0.17
+     - 0.13, 0.08
+     - -0.48
+     - 0, 35.7
+     - 42.2
+
+- At sf, 1.62 V, 0 °C, where commit 105485b left ``vbase`` at 0.129 V and ``bb`` 93.9 mV off after the
+  release, the gates are now 1.19 mV from their operating point when ``hold`` falls.
+- The largest gate distance is -2.40 mV at ss_passive_low_cold, within the 5 mV of rows
+  ``release_gates`` and ``start_gates``. It is the start-up buffer's own offset, which is largest with
+  slow devices at 0 °C.
+- ``holdo`` falls at 50.0 us at ss_passive_low_cold and 99.0 us at ff_passive_high_cold; the bias
+  currents settle within 32.0 to 42.2 us everywhere.
+- An earlier pass of the same runs on commit e96e507, whose release check emptied the replica gate
+  once released, fell back to a transient operating point at six crossings. The post rejected four of
+  them (fs_low_hot, sf_typ, ss_passive_low_cold and ss_passive_low_hot), and at ff_low_hot and
+  sf_low_cold the transient operating point threw the comparator's threshold resistor out of range.
+  Parking the replica on ``vfast`` instead gave every one of those operating points in gmin stepping.
+
+The other benches of the list were not rerun at the crossings on these commits.

@@ -287,7 +287,13 @@ low in all three starts of the bench at every corner until the pattern: the 10 u
 held off at full supply, and the 1 ms ramp. ``holdo`` falls slowly, so the release does not kick the
 comparator's DAC units.
 
-PLOT_PARAGRAPH
+The plot is the ``startup`` bench at tt, its 10 us ramp and the pattern after it (``make
+doc/startup_tt.png``, commit 50f6b87, pw_bias extracted and the other blocks as schematics). Every bias
+current is within 2 % from 35.4 us, ``hold`` falls once at 35.2 us and ``holdo`` once at 74.9 us, and
+DOUT stays low until the pattern. The detector's gates are 0.86 mV from their operating point when
+``hold`` falls, and ``gs`` then carries the carrier through its coupling capacitor. The pattern decodes
+with no bit error and a 36.8 us eye. The short spikes on the bias currents during the pattern are the
+comparator's DAC steering at each DOUT edge.
 
 Trim and test
 -------------
