@@ -292,8 +292,10 @@ doc/startup_tt.png``, commit 50f6b87, pw_bias extracted and the other blocks as 
 current is within 2 % from 35.4 us, ``hold`` falls once at 35.2 us and ``holdo`` once at 74.9 us, and
 DOUT stays low until the pattern. The detector's gates are 0.86 mV from their operating point when
 ``hold`` falls, and ``gs`` then carries the carrier through its coupling capacitor. The pattern decodes
-with no bit error and a 36.8 us eye. The short spikes on the bias currents during the pattern are the
-comparator's DAC steering at each DOUT edge.
+with no bit error and a 36.8 us eye. During the marks the probes of the DAC units read 5 to 40 % off
+their settled currents and ``ihy`` steps at each DOUT edge as its unit is steered. The probe reading
+includes the current into each line's wiring capacitance, and the cause of the DAC units' excursion
+with the carrier on was not looked into.
 
 Trim and test
 -------------
