@@ -48,12 +48,12 @@ Rows, bottom to top:
      - MNC1 and MNC2 in ABBA, the N stack diode MNSD, start-up cascodes, the output cascodes
      - 5 um / 1 um and 0.5 um
    * - N logic
-     - strip clamps (MCRSNN, MCRSPN, MCLN), start-up detector copy MQN, kick switches, hold resets and
-       inverters
+     - strip clamps (MCRSNN, MCRSPN, MCLN), start-up detector copy MQN, kick switches, hold resets
+       (MHB takes ``busy`` from the detector) and inverters
      - minimum size
    * - P logic
-     - strip clamps (MCRSNP, MCRSPP, MCLR), hold charging sources and their cascodes, start-up detector P devices,
-       inverters
+     - strip clamps (MCRSNP, MCRSPP, MCLR), hold charging sources and their cascodes, the two delay
+       latches MHL and MOL, start-up detector P devices, inverters
      - minimum size, MHP and MOP 0.5 um / 20 um
    * - DAC (four rows)
      - the nine 2.5 nA units, each a series pair, spread over four rows with end dummies
@@ -84,7 +84,7 @@ A single finger wider than about 25 um fails Magic's LU.3 in a PMOS row, so the 
 several fingers.
 
 The start-up and hold nets (``sense``, ``psense``, ``kickb``, ``pkick``, ``hc``, ``oc``, ``charge``,
-``ocharge`` and the inverter chains) swing rail to rail. We keep them away from every bias line:
+``ocharge``, ``busy`` and the inverter chains) swing rail to rail. We keep them away from every bias line:
 
 - their devices are gathered in the two logic rows, and their trunks are on the other side of the rows
   from the bias trunks, so no bias track crosses a switching trunk;
@@ -138,8 +138,8 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 96,224 um2
-     - signoff's lvs
+     - 100,064 um2 (96,224 um2 before the delay latches, ``busy`` and its reset)
+     - signoff's lvs, commit 242229f
    * - bias_core, worst output over 1.62 to 1.98 V
      - 0.128 % at tt, 0.163 % at ss_cold, 0.097 % at ss_hot, 0.213 % at ff_hot, limit 2 %
      - signoff's spec, commit fffb0fb
