@@ -60,8 +60,8 @@ def delay(letter, source, node, capacitor, side, resets, stages, notes, last_fal
     out += [mos(name, nfet, node, gate, "VSS", "VSS", 2, 0.5, reset_note if index == 0 else "")
             for index, (name, gate) in enumerate(resets)]
     out.append(cap(capacitor, node, "VSS", side, side, cap_note))
-    out.append(mos(f"M{letter}L", pfet, node, stages[0], "VDD", "VDD", 0.42, 2,
-                   "latches the trip, weaker than any reset"))
+    out.append(cap(f"C{letter}F", stages[1], node, 3.2, 3.2,
+                   "20 fF from the second inverter kicks the node on past its trip, with no DC loop"))
     for index, (before, after) in enumerate(zip((node,) + stages[:-1], stages)):
         out.append(mos(f"M{letter}IP{index}", pfet, after, before, "VDD", "VDD", 0.42, 1))
         length = last_fall if index == len(stages) - 1 else 1
@@ -175,18 +175,19 @@ def devices():
     # busy comes from the detector, and keeps the delay reset until its gates are near igen.
     # The drawn charge and ocharge nodes carry about 50 fF of wiring and coupling each, so both MIMs are
     # trimmed until the extracted hold and holdo fall when the schematic's did with 0.15 pF and 0.3 pF.
-    # The supply check's rows lengthen the charge trunk to about 60 fF, so CH was trimmed again.
-    out += delay("H", "hc", "charge", "CH", 4.7,
+    # The supply check's rows lengthen the charge trunk to about 60 fF, so CH was trimmed again, and once
+    # more by the 20 fF of each delay's kick capacitor.
+    out += delay("H", "hc", "charge", "CH", 3.5,
                  (("MHR", "sense"), ("MHQ", "pkick"), ("MHG", "readyb"), ("MHB", "busy")), ("h1", "h2", "hold"),
                  ("about 4 nA, hold falls near 30 us at tt", "reset while kicking or short of supply",
-                  "hold delay, 47 fF plus wiring, falls before 50 us at ss_hot"))
+                  "hold delay, 25 fF plus wiring and CHF, falls before 50 us at ss_hot"))
 
     # AMPLIFIER HOLD
     # The amplifier stays in reset until the detector has settled, because a drift of vdet - vbase after
     # its release reaches bb times 31.6. The second delay starts when hold falls.
-    out += delay("O", "oc", "ocharge", "CO", 9.6, (("MOR", "hold"),), ("o1", "o2", "holdo"),
+    out += delay("O", "oc", "ocharge", "CO", 9.1, (("MOR", "hold"),), ("o1", "o2", "holdo"),
                  ("same charging current as MHP", "reset while hold is high",
-                  "0.19 pF plus wiring, holdo falls 30 to 55 us after hold"), last_fall=8)
+                  "0.17 pF plus wiring and COF, holdo falls 30 to 55 us after hold"), last_fall=8)
 
     # From every node at 0 V, and below about 0.9 V where the inverters cannot drive, o1 and holdo must
     # already sit high. MIMs from VDD lift them to about 0.7 VDD at the first step.

@@ -361,7 +361,8 @@ Run F
 -----
 
 Run F checks the power-up after the detector's gate switches became low-threshold, the hold delay
-started to wait for the release check, and each hold delay was latched (design review cases 31 and 33).
+started to wait for the release check, and each hold delay was given a latching PMOS (design review cases 31 and 33; the PMOS was later
+replaced by a capacitor, see below).
 It adds the mixed-process corners at both ends of the supply and temperature ranges to
 ``benches/crossings.toml``:
 
@@ -529,4 +530,6 @@ operating-point values as ``hold`` falls, and the next column the same 205 us af
   sf_low_cold the transient operating point threw the comparator's threshold resistor out of range.
   Parking the replica on ``vfast`` instead gave every one of those operating points in gmin stepping.
 
-The other benches of the list were not rerun at the crossings on these commits.
+The delay latches of commit 50f6b87 were PMOS devices, later replaced by the 20 fF MIMs CHF and COF,
+which were not run at the crossings. The other benches of the list were not rerun at the crossings on
+these commits.

@@ -227,8 +227,8 @@ about 0.4 V of overdrive at 1.62 V. The hold delay stays reset while the kick de
 replica of the amplifier's P cascode stack does not yet carry its current, and while ``busy``, the
 detector's release check, is high. The release check charges a replica gate from the same path, through
 a switch of four times the resistance onto a quarter of the capacitance, and an unequal pair compares it
-with ``igen``. ``busy`` falls once the replica is within about 47 mV, and the delay then runs in full. Each delay latches once its first inverter trips, so ``hold`` and ``holdo`` each fall
-exactly once.
+with ``igen``. ``busy`` falls once the replica is within about 47 mV, and the delay then runs in full. A 20 fF MIM from each delay's second inverter back to its node kicks the node on past the trip, so
+``hold`` and ``holdo`` each fall exactly once.
 
 .. list-table::
    :header-rows: 1

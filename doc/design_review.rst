@@ -297,6 +297,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        VSS with the gate switches still closed, which pulled the gates 39 mV low and moved ``bb`` by up
        to 2.2 mV.
      - medium
-     - A PMOS from VDD, gated by the first inverter's output, latches ``charge`` high once it trips
-       (MHL and MOL, 0.42/2 um, weaker than every reset device).
+     - A 20 fF MIM from the second inverter's output back to ``charge`` (CHF, and COF in the second
+       delay) kicks the node on past its trip as the inverters switch. A latching PMOS did the same
+       first, but its DC loop made the operating point fall back to a transient one in seven runs of
+       the CI run of commit 39ece97 (buffer, bias_supply and two decision samples).
      - rows ``hold_single`` and ``holdo_single`` at every corner

@@ -52,8 +52,8 @@ Rows, bottom to top:
        (MHB takes ``busy`` from the detector) and inverters
      - minimum size
    * - P logic
-     - strip clamps (MCRSNP, MCRSPP, MCLR), hold charging sources and their cascodes, the two delay
-       latches MHL and MOL, start-up detector P devices, inverters
+     - strip clamps (MCRSNP, MCRSPP, MCLR), hold charging sources and their cascodes, start-up detector P
+       devices, inverters
      - minimum size, MHP and MOP 0.5 um / 20 um
    * - DAC (four rows)
      - the nine 2.5 nA units, each a series pair, spread over four rows with end dummies
@@ -138,8 +138,9 @@ schematic.
      - match
      - signoff's lvs
    * - Area
-     - 100,064 um2 (96,224 um2 before the delay latches, ``busy`` and its reset)
-     - signoff's lvs, commit 242229f
+     - 96,918 um2 (96,224 um2 before ``busy``, its reset and the delay kick capacitors CHF and COF;
+       100,064 um2 with the latching PMOS they replaced)
+     - signoff's lvs, this commit
    * - bias_core, worst output over 1.62 to 1.98 V
      - 0.128 % at tt, 0.163 % at ss_cold, 0.097 % at ss_hot, 0.213 % at ff_hot, limit 2 %
      - signoff's spec, commit fffb0fb

@@ -32,7 +32,7 @@ set rows [list \
     {n MDNC0 MNC1 MNC2*2 MNC1 MNSD MRNC MQNC MCiocp MNSD MNC1 MNC2*2 MNC1 MCisig MCirep MCithr MCisig MCirep
         MCithr MCithr MCisig MCirep MCisig MCirep MDNC1} \
     {n MCRSNN*4 MCRSPN*4 MCLN1 MCLN2 MCLN3 MQN MSUN MSUP MSUC MSIN MPIN MHR MHQ MHB MOR MHIN0 MHIN1 MHIN2 MOIN0 MOIN1 MOIN2} \
-    {p MCRSNP*4 MCRSPP*4 MCLR0 MCLR1 MCLR2 MCLR3 MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MHL MOL MLK MSIP MPIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
+    {p MCRSNP*4 MCRSPP*4 MCLR0 MCLR1 MCLR2 MCLR3 MSUV MRP MRPC MQPC MHP MOP MHPC MOPC MLK MSIP MPIP MHIP0 MHIP1 MHIP2 MOIP0 MOIP1 MOIP2} \
     {p MDPD0 MSid4_0 MOid4_0 MSid0 MOid0 MDPD1} \
     {p MDPD2 MSid2_0 MOid2_0 MSid4_1 MOid4_1 MDPD3} \
     {p MDPD4 MSid1 MOid1 MSid4_2 MOid4_2 MSihy MDPD5} \
@@ -47,7 +47,7 @@ set rows [list \
 ]
 
 # Capacitors right of the switching trunks, bottom to top from the first logic row
-set capacitors {CO CH CSU CSP CO1 CHO}
+set capacitors {CO CH CSU CSP CO1 CHO CHF COF}
 set capacitor_row 9
 
 # Start-up and hold nets swing rail to rail. Their trunks are right of the logic rows and every other

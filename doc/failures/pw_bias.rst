@@ -320,7 +320,9 @@ In the ``startup`` bench at tt (commit 105485b, extracted) ``hold`` fell and ros
 33.0 and 33.8 us. ``charge`` rises at a few mV/us through the first inverter's trip, where the three
 inverters have gain at every stage, and the fall of ``hold`` couples back onto ``charge`` through the
 drawn wiring, so the chain rang until ``charge`` had passed the trip. Each ring switched the detector's
-buffer, which pulled the gates 39 mV low. A PMOS from VDD gated by the first inverter's output (MHL, and
-MOL in the second delay) now latches the node high once it trips. It is 0.42/2 um, so every reset device
-(2/0.5 um NMOS) still pulls the node low against it. ``hold`` and ``holdo`` fall once at every corner
-(rows ``hold_single`` and ``holdo_single``).
+buffer, which pulled the gates 39 mV low. The first repair, a PMOS from VDD gated by the first inverter's
+output, latched the node high once it tripped and gave one fall at every corner and crossing. Its DC
+loop, though, left the operating point to a transient one in seven runs of the CI run of commit 39ece97
+(``buffer_gain`` and ``buffer_loop`` at tt and ss_cold, ``bias_supply`` at ss_cold and two ``decision``
+samples at ss_cold). A 20 fF MIM from the second inverter's output back to the node (CHF, COF) now kicks
+the node on past its trip with no DC loop (rows ``hold_single`` and ``holdo_single``).
