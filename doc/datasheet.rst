@@ -147,23 +147,23 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
      - bias_supply
    * - Bias start-up
      - 10 us ramp from zero, within 2 %
-     - 32.8 to 42.1 us
+     - 34.0 to 45.0 us (ss_hot, commit d70afbd)
      - startup
    * - hold and holdo release
      - 10 us ramp from zero, each falls once
-     - hold 33.0 to 43.8 us, holdo 66.8 to 95.6 us
+     - hold 33.9 to 44.8 us, holdo 68.4 to 98.1 us (commit d70afbd)
      - startup
    * - Detector gates after power-up
      - distance from the operating point, at the ``hold`` fall and 205 us after the ramp starts
-     - -2.17 to -0.11 mV and -2.04 to 0.23 mV (ss_cold largest)
+     - -2.12 to -0.12 mV and -1.99 to 0.24 mV, ss_cold largest (commit d70afbd)
      - startup
    * - Decode after power-up
      - 0xCA71 at 20 mV, first bit 200 us after a 10 us ramp from zero
-     - 0 bit errors, eye 32.3 to 39.3 us
+     - 0 bit errors, eye 33.2 to 39.3 us (commit d70afbd)
      - startup
    * - bb - vbase after power-up
      - 130 to 150 us after the ramp starts
-     - -0.72 to -0.07 mV
+     - -0.93 to -0.06 mV (commit d70afbd)
      - startup
    * - vbase movement on trim steps
      - every TH and GAIN code, no carrier
@@ -241,35 +241,35 @@ with ``igen``. ``busy`` falls once the replica is within about 47 mV, and the de
      - Gates, ``vbase`` from op at 205 us (mV)
      - Pattern from 210 us: bit errors, eye (us)
    * - tt
-     - 12.0
-     - 35.2
-     - 74.8
-     - -0.79
-     - -0.56, -0.45
-     - 0, 37.1
+     - 12.4
+     - 36.1
+     - 76.7
+     - -0.71
+     - -0.46, -0.38
+     - 0, 36.9
    * - ss_cold
-     - 14.9
-     - 33.4
-     - 69.0
-     - -2.17
-     - -2.04, -1.68
-     - 0, 32.3
+     - 15.3
+     - 34.0
+     - 70.5
+     - -2.12
+     - -1.99, -1.64
+     - 0, 33.2
    * - ss_hot
-     - 15.1
-     - 43.8
-     - 95.6
-     - -0.34
-     - -0.16, -0.12
-     - 0, 35.8
+     - 15.9
+     - 44.8
+     - 98.1
+     - -0.32
+     - -0.13, -0.10
+     - 0, 35.7
    * - ff_hot
-     - 10.5
-     - 33.0
-     - 66.8
-     - -0.11
-     - 0.23, 0.18
+     - 10.9
+     - 33.9
+     - 68.4
+     - -0.12
+     - 0.24, 0.18
      - 0, 39.3
 
-The table is from the ``startup`` bench, one corner at a time on commit 242229f (pw_bias extracted, the
+The table is from the ``startup`` bench, one corner at a time on commit d70afbd (pw_bias extracted, the
 other blocks as schematics), with times from the start of a 10 us supply ramp from zero. The gate figure
 is the largest distance of the three gates from the operating point that the same deck computes first,
 and the pattern is 0xCA71 at 20 mV on the decision bench's 1.356 MHz carrier. ``busy`` falls before the
@@ -288,7 +288,8 @@ held off at full supply, and the 1 ms ramp. ``holdo`` falls slowly, so the relea
 comparator's DAC units.
 
 The plot is the ``startup`` bench at tt, its 10 us ramp and the pattern after it (``make
-doc/startup_tt.png``, commit 50f6b87, pw_bias extracted and the other blocks as schematics). Every bias
+doc/startup_tt.png``, commit 50f6b87, with the latching PMOS that CHF and COF later replaced, pw_bias
+extracted and the other blocks as schematics). Every bias
 current is within 2 % from 35.4 us, ``hold`` falls once at 35.2 us and ``holdo`` once at 74.9 us, and
 DOUT stays low until the pattern. The detector's gates are 0.86 mV from their operating point when
 ``hold`` falls, and ``gs`` then carries the carrier through its coupling capacitor. The pattern decodes

@@ -140,27 +140,27 @@ schematic.
    * - Area
      - 96,918 um2 (96,224 um2 before ``busy``, its reset and the delay kick capacitors CHF and COF;
        100,064 um2 with the latching PMOS they replaced)
-     - signoff's lvs, this commit
+     - signoff's lvs, commit d70afbd
    * - bias_core, worst output over 1.62 to 1.98 V
      - 0.128 % at tt, 0.163 % at ss_cold, 0.097 % at ss_hot, 0.213 % at ff_hot, limit 2 %
-     - signoff's spec, commit fffb0fb
+     - signoff's spec, commits fffb0fb and d70afbd (the same to three digits)
    * - bias_supply (whole receiver), worst output
      - 0.098 to 0.213 % (ff_hot)
      - run 2a42975
    * - startup, settle_us
-     - 34.2 us at tt, 38.6 us at ss_cold, 42.1 us at ss_hot, 32.8 us at ff_hot (limit 50 us)
-     - ``signoff sim ... startup``, commit fffb0fb
+     - 36.2 us at tt, 38.0 us at ss_cold, 45.0 us at ss_hot, 34.0 us at ff_hot (limit 50 us)
+     - ``signoff sim ... startup``, commit d70afbd
    * - chain, 20 mV peak at the nominal codes
      - 0 bit errors, eye 37.2 us, no idle toggle, 2.65 uA at tt
      - run 2a42975
    * - startup, hold and holdo fall
-     - 33.8 and 73.0 us at tt, 28.8 to 41.7 and 64.0 to 93.1 us over the four corners
-     - ``signoff sim ... startup``, commit fffb0fb
+     - 36.1 and 76.7 us at tt, 33.9 to 44.8 and 68.4 to 98.1 us over the four corners, once each
+     - ``signoff sim ... startup``, commit d70afbd
 
 The bias_core bench loads each output with the devices it meets in the receiver: followers on the
 detector sinks with their gates on the generator's diodes, the DAC units into ``vthb``, lvt input pairs
 on the two tails, the OTA's cascode-stack diodes and the comparator and buffer output diodes.
-powerup_offset (-0.72 to -0.07 mV) and powerup_quiet are met at the four corners in the same startup
+powerup_offset (-0.93 to -0.06 mV) and powerup_quiet are met at the four corners in the same startup
 runs. Before ``holdo`` was given a slow fall, the DAC units dipped by up to 3.1 % for about 30 ns as it
 fell at ff_hot. No mismatch run was made of pw_bias alone. The operating-point currents of the fingered
 schematic and its extraction are listed in the pw_bias failure notes.
