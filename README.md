@@ -24,9 +24,9 @@ With the machine's tools in place (see Build and test), from a clone:
 
 | Command | What it does | Time on eight cores |
 |---|---|---|
-| `make demo` | the whole receiver at tt with the 0xCA71 pattern, and `doc/chain_tt.png` | about 10 minutes |
+| `make demo` | the whole receiver at tt with the 0xCA71 pattern, and `doc/chain_tt.png` | 10 to 26 minutes, by machine |
 | `make test` | the Python tests of the measurements and the model | under a minute |
-| `make check` | the test command of CI: builds, tests, `signoff run` on every configuration, prints `signoff/pending` | 25 to 30 minutes |
+| `make check` | the test command of CI: builds, tests, `signoff run` on every configuration, prints `signoff/pending` | 25 to 70 minutes, by machine |
 | `signoff sim signoff/plesiowake.toml model --corner tt` | the behavioural model fitted at tt, beside a short run of the whole receiver | about 3 minutes |
 | `make records` | the model's long records and their plots (see `doc/records.rst`) | see there |
 
@@ -42,11 +42,15 @@ minutes, 176 CPU-minutes). pw_bias is drawn by
 estimated wire loads between blocks. The model rows come from the behavioural model fitted in the
 same run. Each row holds at the four corners unless it names one, and the worst corner is given.
 
-Both configurations end SIGNOFF PASS: `signoff/plesiowake.toml` (45 rows and two planted faults) and
-`signoff/pw_bias.toml` (DRC, LVS, extraction, its supply row and the layout fault). Only SIGNOFF PASS is
-signed off. `signoff/pending` still lists three findings that no row of the specification covers yet:
-recovery from a strong carrier, a chattering `hold` edge at power-up, and decisions and false wakes
-against noise.
+Both configurations ended SIGNOFF PASS on 76c4eaa: `signoff/plesiowake.toml` (then 45 rows and two
+planted faults) and `signoff/pw_bias.toml` (DRC, LVS, extraction, its supply row and the layout fault).
+Only SIGNOFF PASS is signed off. The later change for power-up at every process and the comparator's
+rest bias (release check on the detector's gates, kicked hold delays, NMOS rest pair, and the rows
+below marked with its commit) has not yet had a whole `.ci/run` that ended green. Its run on 39ece97
+ended SIGNOFF FAIL with seven operating points that fell back to transient ones and a fault patch that
+no longer applied; both were repaired in d70afbd, which was checked bench by bench and not as a whole.
+`signoff/pending` lists two findings that no row of the specification covers yet: recovery from a
+strong carrier, and decisions and false wakes against noise.
 
 Rows of the specification:
 
@@ -59,7 +63,7 @@ Rows of the specification:
 | supply_current | supply current, TEST low (uA) | at most 4 | 2.65 | tt |
 | noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 38.5 | ss_hot |
 | bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.213 | ff_hot |
-| bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 32.8 to 42.1 | ss_hot |
+| bias_startup | bias settling within 2 % after a 10 us ramp (us), d70afbd | at most 50 | 34.0 to 45.0 | ss_hot |
 | comp_offset | comparator offset sigma at its input, 30 samples at tt (mV) | at most 4 | 2.03 | tt |
 | buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.061 | ss_hot |
 | ota_stability | amplifier loop phase margin (deg) | at least 45 | 101.4 | ff_hot |
@@ -86,8 +90,12 @@ Our own rows:
 | bb_offset | bb - vbase at the operating point (mV) | within 1 | 0.059 | ff_hot |
 | tail_headroom | least tail cascode V_DS during the pattern (mV) | at least 94 | 294 | ss_cold |
 | ota_gain_low, ota_gain_high, ota_highpass | amplifier gain at 5 kHz (dB), high-pass corner (Hz) | 29.5 to 30.5; at most 50 | 30.20 to 30.24; 2.51 | ss_cold, ff_hot |
-| powerup_offset | bb - vbase after power-up (mV) | within 3 | -0.72 | ff_hot |
+| powerup_offset | bb - vbase after power-up (mV), d70afbd | within 3 | -0.93 | ff_hot |
 | powerup_quiet | starts with DOUT high, whole record of three starts | 0 | 0 | all four |
+| powerup_decode | bit errors, 0xCA71 at 20 mV from 200 us after a 10 us ramp, d70afbd | 0 | 0 | all four |
+| release_gates, start_gates, start_vbase | detector gates from their operating point at the `hold` fall and at 205 us, `vbase` at 205 us (mV), d70afbd | within 5 | -2.12; -1.99; -1.64 | ss_cold |
+| hold_single, holdo_single | falls of `hold` and `holdo` in the start, d70afbd | exactly 1 | 1 | all four |
+| rest_bias, rest_resistance | comparator rest diode current (nA), rest device resistance (GOhm), 81e2b13 | 0.425 to 1.7; 10 to 40 | 0.67 to 1.14; 16 to 27 | ss_cold, ss_hot |
 | model_decode, model_decode_noise | the model's bit errors in the chain's pattern at 20 mV, without and with its noise record | 0 | 0 | all four |
 | model_detector_fit | the model's detector law against the detector at 10, 20, 30 mV (%) | at most 5 | 0.92 | ss_cold |
 | model_gain_low, model_gain_high | the model's amplifier gain (dB) | 29.5 to 30.5 | 30.20 to 30.24 | ss_cold, ff_hot |
@@ -120,7 +128,9 @@ The test command is `make check`. It types out the schematics and compares them 
 ones, netlists every cell with xschem, runs the Python tests, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
 whole of `.ci/run` took 23.3 to 24.5 minutes on eight cores and 176 to 185 CPU-minutes (76c4eaa, fb5f4d7), most of it in the
-eight chain runs at 13.56 MHz and in the 64 runs of the decision bench.
+eight chain runs at 13.56 MHz and in the 64 runs of the decision bench. On the slower machine of the
+power-up change it took 67 minutes and 512 CPU-minutes (39ece97), where one chain run alone takes about
+26 CPU-minutes, so the configuration doubles every time-out (`patience = 2`).
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI. Its results are in `doc/crossings.rst`.
