@@ -257,9 +257,8 @@ def post_startup(folder, supply, temperature):
     # or every start is reported as unsettled over its whole record.
     check_bias(read_bias_op(folder), test_on=False)
     live = [port for port, _ in BIAS if port not in BUFFER]
-    time, currents = bias_columns(Path(folder) / "startup_ramp.dat")
-    time, currents = before(time, currents, START_END)
-    final = final_values(time, currents)
+    ramp = before(*bias_columns(Path(folder) / "startup_ramp.dat"), START_END)
+    final = final_values(*ramp)
     for port in BUFFER:
         if final[port] * 1e9 > OFF_NA:
             raise MeasurementError(f"{port} carries {final[port] * 1e9:.3g} nA at the end with TEST low")
@@ -271,9 +270,7 @@ def post_startup(folder, supply, temperature):
 
     # SETTLING
     for name, figure, start in (("ramp", "settle_us", 0.0), ("off", "settle_off_us", 5e-6), ("slow", "settle_slow_us", 0.0)):
-        time, currents = bias_columns(Path(folder) / f"startup_{name}.dat")
-        if name == "ramp":
-            time, currents = before(time, currents, START_END)
+        time, currents = ramp if name == "ramp" else bias_columns(Path(folder) / f"startup_{name}.dat")
         if dead:
             times = {port: float(time[-1]) for port in live}
         else:

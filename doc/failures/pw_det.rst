@@ -110,3 +110,13 @@ for a replica gate (``busy``). At the same crossing the gates are 1.1 mV from th
 In a scratch copy of that deck with the four switches and the replica's switch back on pfet_01v8, ``busy``
 held the delay until 33 us, ``hold`` fell at 43 us instead of 34 us, and the gates were then within
 0.3 mV of ``igen`` (schematic pw_bias, 150 us record).
+
+Replica gate with no DC path
+----------------------------
+
+The replica gate of the release check first floated once released, and ``bias_supply`` at tt (TEST high)
+fell back to a transient operating point. An NMOS that emptied it to VSS gave the operating point a DC
+path but left the check's pair with only leakage paths, and six crossings of ``startup`` (commit
+e96e507) then fell back to transient operating points, two of them into the threshold resistor's false
+root. PXR now parks the replica on ``vfast``, which ``igen`` holds once released, and every operating
+point of those runs and of the sixteen crossings converged in gmin stepping (commit 50f6b87).
