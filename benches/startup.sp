@@ -23,9 +23,10 @@ rsource source rfin 1k
 .options method=gear
 
 * INITIAL STATE
-* Every transient here starts with uic, and the deck takes no operating point: a reference that cannot
-* start must stay dead in the record and fail there. The final currents are the end of the 10 us ramp's
-* record. The four bias lines are set to zero like every other node.
+* Every transient here starts with uic, so a reference that cannot start stays dead in the record and
+* fails there. The operating point taken first is only the reference of the gate and vbase rows; the post
+* reads the settling figures before it looks at that operating point. The final currents are the end of
+* the 10 us ramp's record. The four bias lines are set to zero like every other node.
 .ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)=0 v(xdut.xbias.vcn)=0 v(xdut.xbias.vcp)=0
 
 * OFF-STATE CLAMPS

@@ -255,7 +255,6 @@ def post_startup(folder, supply, temperature):
     # Every start begins with uic from zero, so a reference that cannot start stays dead in the record.
     # The final values come from the end of the 10 us ramp's start, before its pattern, and must be live,
     # or every start is reported as unsettled over its whole record.
-    check_bias(read_bias_op(folder), test_on=False)
     live = [port for port, _ in BIAS if port not in BUFFER]
     ramp = before(*bias_columns(Path(folder) / "startup_ramp.dat"), START_END)
     final = final_values(*ramp)
@@ -284,6 +283,17 @@ def post_startup(folder, supply, temperature):
     if dead:
         print("no hold, offset or DOUT figures from a bias that is not live")
         return
+
+    # OPERATING POINT
+    # The settling figures above come from uic records and need no operating point. Every figure below
+    # is judged against it or follows the bias it checks, so a run whose operating point is missing or fell
+    # back to a transient one gives none of them, and the rows that want them fail for want of a value.
+    try:
+        check_operating_point(folder)
+    except MeasurementError as error:
+        print(f"error: {error}; no bias, hold, gate, offset or DOUT figure", file=sys.stderr)
+        return
+    check_bias(read_bias_op(folder), test_on=False)
 
     # HOLD AND OFFSET
     # Every edge of the two holds is counted, because a hold that falls and rises again kicks bb.
@@ -494,6 +504,9 @@ def post_th_sweep(folder, supply, temperature):
     emit("kick_mv", kick)
 
 
+# The startup post checks its operating point itself, after the settling figures, which need none.
+OWN_OP_CHECK = {"startup"}
+
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
          "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
          "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "th_sweep": post_th_sweep,
@@ -510,7 +523,8 @@ def main(argv=None):
     if not args.folder or not np.isfinite(args.vdd):
         parser.error("needs the run folder and the supply ($SIGNOFF_DIR, $SIGNOFF_VDD or --folder, --vdd)")
     try:
-        check_operating_point(args.folder)
+        if args.bench not in OWN_OP_CHECK:
+            check_operating_point(args.folder)
         POSTS[args.bench](args.folder, args.vdd, args.temp)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

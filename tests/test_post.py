@@ -307,6 +307,10 @@ def test_largest_offset_empty_window_fails():
         post.largest_offset(time, time, time, (130e-6, 150e-6))
 
 
+CONVERGED_LOG = "Circuit: deck\nDoing analysis at TEMP = 27.000000\n"
+FALLBACK_LOG = "Circuit: deck\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
 def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None, slower=None):
     """Bias records of the three starts: each live output ramps linearly to scale times nominal by `settle`
     after its start; `stuck` names a start whose currents stay at a tenth of that, and `slower` maps a
@@ -324,6 +328,7 @@ def write_starts(folder, scale=1.0, settle=20e-6, buffer_on=False, stuck=None, s
                 columns.append(-level * rise if port in ("isig", "irep") else level * rise)
         write_columns(folder / f"startup_{name}.dat", time, columns)
     write_bias(folder)
+    (folder / "run.log").write_text(CONVERGED_LOG)
     return names
 
 
@@ -517,6 +522,45 @@ def test_startup_holdo_that_never_falls_fails(tmp_path, capsys):
     write_nodes(tmp_path, holdo_fall=1.0)
     with pytest.raises(MeasurementError, match="holdo does not fall"):
         post.post_startup(tmp_path, 1.8, 27)
+
+
+OP_FIGURES = ("hold_fall_us", "holdo_fall_us", "powerup_bb_mv", "gate_release_mv", "gate_end_mv", "vbase_end_mv",
+              "bit_errors", "powerup_dout_high")
+
+
+@pytest.mark.parametrize("log", [FALLBACK_LOG, None])
+def test_startup_without_operating_point_gives_settling_only(tmp_path, capsys, log):
+    write_starts(tmp_path, settle=20e-6)
+    write_nodes(tmp_path, hold_fall=30e-6, holdo_fall=70e-6)
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(log)
+    post.post_startup(tmp_path, 1.8, 27)
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    assert float(printed["settle_us"]) == pytest.approx(19.6, abs=0.1)
+    assert not set(OP_FIGURES) & set(printed)
+    assert ("did not converge" if log else "is missing") in captured.err
+
+
+def test_startup_operating_point_gives_every_figure(tmp_path, capsys):
+    write_starts(tmp_path, settle=20e-6)
+    write_nodes(tmp_path, hold_fall=30e-6, holdo_fall=70e-6)
+    post.post_startup(tmp_path, 1.8, 27)
+    printed = startup_figures(capsys)
+    assert set(OP_FIGURES) <= set(printed)
+
+
+def test_main_checks_the_operating_point_before_other_posts(tmp_path, capsys):
+    write_starts(tmp_path)
+    write_nodes(tmp_path, hold_fall=30e-6, holdo_fall=70e-6)
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    assert post.main(["trim_step", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "did not converge" in capsys.readouterr().err
+    assert post.main(["startup", "--folder", str(tmp_path), "--vdd", "1.8"]) == 0
+    captured = capsys.readouterr()
+    assert "settle_us = " in captured.out and "gate_end_mv" not in captured.out
 
 
 def test_transient_operating_point_fails(tmp_path):

@@ -326,3 +326,17 @@ loop, though, left the operating point to a transient one in seven runs of the C
 (``buffer_gain`` and ``buffer_loop`` at tt and ss_cold, ``bias_supply`` at ss_cold and two ``decision``
 samples at ss_cold). A 20 fF MIM from the second inverter's output back to the node (CHF, COF) now kicks
 the node on past its trip with no DC loop (rows ``hold_single`` and ``holdo_single``).
+
+Start-up fault run lost its operating point
+-------------------------------------------
+
+Once the ``startup`` deck took an operating point before its starts (for the gate and ``vbase``
+rows), the CI run of commit 168a13d missed the start-up fault: with the four kick switches left out,
+the operating point of the faulted core fell back to a transient one at ss_cold and ss_hot, and the
+post stopped there, so ``bias_startup`` gave no value at those corners instead of a failing one. A core
+with no start-up circuit has a zero-current solution, and gmin and source stepping did not leave it
+(op-only copies of the faulted ss_cold deck with a nodeset on the four bias lines, or with more
+iterations and steps, also fell back). The startup post now reads the settling figures from its uic
+records first and only then checks the operating point, which every later figure needs. On the
+faulted copy of that commit ``signoff sim ... startup`` then printed ``settle_us`` 204.98 us at ss_cold
+and 204.91 us at ss_hot against 50, the bias dead at the end of the ramp, as at tt and ff_hot.
