@@ -337,6 +337,7 @@ post stopped there, so ``bias_startup`` gave no value at those corners instead o
 with no start-up circuit has a zero-current solution, and gmin and source stepping did not leave it
 (op-only copies of the faulted ss_cold deck with a nodeset on the four bias lines, or with more
 iterations and steps, also fell back). The startup post now reads the settling figures from its uic
-records first and only then checks the operating point, which every later figure needs. On the
-faulted copy of that commit ``signoff sim ... startup`` then printed ``settle_us`` 204.98 us at ss_cold
-and 204.91 us at ss_hot against 50, the bias dead at the end of the ramp, as at tt and ff_hot.
+records first and only then checks the operating point, which every later figure needs. Run by hand on
+the run folders of ``signoff sim ... startup`` at ss_cold and ss_hot on the faulted copy of that commit
+(extracted pw_bias), the new post printed ``settle_us`` 204.98 and 204.91 us against 50, with the bias
+dead at the end of the ramp, as the old post had at tt and ff_hot.
