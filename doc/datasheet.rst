@@ -73,6 +73,8 @@ The values below come from the CI run of commit 76c4eaa (``bash .ci/run`` on a c
 Ranges span the four corners unless a corner is named. The delays and swings were read from the
 ``chain`` waveforms of the earlier run 2a42975, and the input coupling from scratch runs of the
 ``comp_offset`` deck on commit f0ffc9b; the benches behind them have not changed their circuits since.
+The power-up change came later. Its rows below name the runs of d70afbd, and the CI run of 0b320a9,
+after it, met every row with the figures that the README's results table gives.
 
 .. list-table::
    :header-rows: 1
