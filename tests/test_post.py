@@ -344,8 +344,12 @@ def test_startup_without_bias_records_fails(tmp_path):
         post.post_startup(tmp_path, 1.8, 27)
 
 
+def figures_of(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
 def startup_figures(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return figures_of(capsys.readouterr().out)
 
 
 def test_startup_settling_known_answer(tmp_path, capsys):
@@ -538,7 +542,7 @@ def test_startup_without_operating_point_gives_settling_only(tmp_path, capsys, l
         (tmp_path / "run.log").write_text(log)
     post.post_startup(tmp_path, 1.8, 27)
     captured = capsys.readouterr()
-    printed = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    printed = figures_of(captured.out)
     assert float(printed["settle_us"]) == pytest.approx(19.6, abs=0.1)
     assert not set(OP_FIGURES) & set(printed)
     assert ("did not converge" if log else "is missing") in captured.err

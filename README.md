@@ -44,7 +44,8 @@ given.
 Both configurations ended SIGNOFF PASS on 0b320a9: `signoff/plesiowake.toml` (53 rows and two planted
 faults) and `signoff/pw_bias.toml` (DRC, LVS, extraction, its supply row and the layout fault). Only
 SIGNOFF PASS is signed off. `signoff/pending` lists what no row covers yet: recovery from a strong
-carrier, decisions and false wakes against noise, and the start-up rows under mismatch.
+carrier, decisions and false wakes against noise, and the start-up rows under mismatch, and it names
+CI's CPU time, which is far over its budget (see Build and test).
 
 Rows of the specification:
 
