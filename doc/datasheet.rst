@@ -89,7 +89,8 @@ after it, met every row with the figures that the README's results table gives.
      - chain
    * - Sensitivity
      - 0xCA71 at 20 kb/s, TH 001, GAIN 10
-     - 20 mV peak decoded with no bit error at all four corners; 10 mV peak with TH 000 also
+     - 20 mV peak decoded with no bit error at all four corners; 10 mV peak with TH 000 also, without
+       noise only (with the model's noise record it fails at tt, ss_hot and ff_hot)
      - chain
    * - Baseband swing at 20 mV peak
      - bb - vbase at the end of a three-bit mark
@@ -822,7 +823,9 @@ Limitations
   point.
 - The stretch goal of decoding at 10 mV peak with TH 000 was missed with the earlier comparator (8 bit
   errors at every corner, CI 772375b). With the present comparator it decodes with no error and no
-  idle toggle at all four corners (run 2a42975).
+  idle toggle at all four corners (run 2a42975) in noiseless transients. With the model's noise record
+  it fails at tt, ss_hot and ff_hot, and at TH 000 Rice's formula gives 94,000 to 177,000 false rises
+  an hour (Long records).
 - Overload is not handled. After a 0.3 V peak carrier for 300 us at ff_hot ``bb`` stays at the
   amplifier's low rail for more than 5 ms (design review case 28). The NMOS rest pair of the coupled
   comparator input restores it quickly from below ``vthb`` but from above only at about 1 pA, so ``bb``

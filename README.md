@@ -2,8 +2,9 @@
 
 PlesioWake is an always-on 13.56 MHz on-off-keyed wake-up receiver for a body-worn patch, drawn as
 transistor-level IP in SKY130. It turns a 20 mV peak carrier at RFIN into a logic-level data stream on
-DOUT and draws about 2.4 uA from a 1.62 to 1.98 V supply between 0 and 70 C. A trimmed threshold, not
-the noise, sets its sensitivity. Every bias current comes from a wide-swing cascode mirror whose cascode
+DOUT and draws about 2.4 uA from a 1.62 to 1.98 V supply between 0 and 70 C. A trimmed threshold sets
+its sensitivity; decisions and false wakes against noise are not yet held by any row (see
+`signoff/pending`). Every bias current comes from a wide-swing cascode mirror whose cascode
 gates are held by separate bias stacks, so the currents stay flat over supply and output voltage.
 
 ```
@@ -64,8 +65,8 @@ Rows of the specification:
 | ota_stability | amplifier loop phase margin (deg) | at least 45 | 101.4 | ff_hot |
 | buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.7 | ff_hot |
 | model_agreement | model against transistors on bb amplitude, 20 mV at 13.56 MHz (%) | at most 10 | 1.03 to 2.69 | ss_cold |
-| decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 0 | all four |
-| quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 | all four |
+| decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 0 without noise; missed with noise (model) | all four |
+| quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 without noise; missed with noise (model) | all four |
 
 Our own rows:
 
