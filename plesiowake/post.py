@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import chain, spectra
-from .waves import MeasurementError, crossings, logic_edges, read_wrdata, recovery_time, settling_time
+from .waves import MeasurementError, crossings, level_at, logic_edges, read_wrdata, recovery_time, settling_time
 
 # BIAS OUTPUTS
 # Port, nominal current at tt in nA (sign dropped), in pw_bias's port order.
@@ -504,13 +504,62 @@ def post_th_sweep(folder, supply, temperature):
     emit("kick_mv", kick)
 
 
+# FALLING TRIP
+# Both runs of the falling-trip bench hold the drive until DRIVE_SETTLED, where DOUT must already be
+# high, and the input then falls through the trip. The rate is bb's fall from there to the trip.
+DRIVE_SETTLED = 60e-6
+FALL_RATES = {"ramp": (10.0, 40.0), "drift": (0.15, 0.6)}   # uV/us that each run is meant to give
+FALL_TAIL = 100e-6         # record kept after the first fall, many times the threshold's settling
+
+
+def falling_edges(time, dout, bb, level, supply, start=DRIVE_SETTLED):
+    """DOUT edges from start on, bb's falling rate (uV/us) up to the first edge, and the input there (mV).
+
+    DOUT must be high at start, and the record must go on for FALL_TAIL after the first edge, so that a
+    count of one is one fall with no rise after it.
+    """
+    time = np.asarray(time, float)
+    if not time[0] < start < time[-1]:
+        raise MeasurementError(f"the record does not reach {start * 1e6:g} us")
+    if level_at(time, dout, start, supply) != 1:
+        raise MeasurementError(f"DOUT is not high at {start * 1e6:g} us, where the input starts to fall")
+    after = time >= start
+    edges = logic_edges(time[after], np.asarray(dout, float)[after], supply)
+    if not edges:
+        raise MeasurementError("DOUT never fell")
+    first = edges[0][0]
+    if time[-1] - first < FALL_TAIL:
+        raise MeasurementError(f"the record ends {(time[-1] - first) * 1e6:.3g} us after the fall")
+    approach = (time >= start) & (time <= first)
+    if np.count_nonzero(approach) < 2:
+        raise MeasurementError("no samples between the start of the fall and the trip")
+    rate = -np.polyfit(time[approach], np.asarray(bb, float)[approach], 1)[0]   # V/s is uV/us
+    return len(edges), rate, float(np.interp(first, time, level)) * 1e3
+
+
+def post_falling_trip(folder, supply, temperature):
+    check_bias(read_bias_op(folder), test_on=False)
+    printed = read_printed(Path(folder) / "falling_op.txt", ["threshold_mv", "per_amp_mv_na"])
+    print(f"threshold {printed['threshold_mv']:.3f} mV, {printed['per_amp_mv_na']:.3f} mV per nA into vdet")
+    for run, (least, most) in FALL_RATES.items():
+        data = read_wrdata(Path(folder) / f"falling_{run}.dat", ["dout", "bb", "vbase", "coupled", "vthb"])
+        check_vbase(data["vbase"])
+        count, rate, trip = falling_edges(data["x"], data["dout"], data["bb"], data["coupled"] - data["vthb"], supply)
+        if not least <= rate <= most:
+            raise MeasurementError(f"bb fell at {rate:.3g} uV/us in the {run} run, outside {least:g} to {most:g}")
+        print(f"{run}: bb falls at {rate:.3g} uV/us, first fall at {trip:.3f} mV, {count} DOUT edges")
+        emit(f"{run}_edges", count)
+        emit(f"{run}_rate_uv_us", rate)
+
+
 # The startup post checks its operating point itself, after the settling figures, which need none.
 OWN_OP_CHECK = {"startup"}
 
 POSTS = {"chain": post_chain, "noise": post_noise, "bias_supply": post_bias_supply, "startup": post_startup,
          "buffer_gain": post_buffer_gain, "ota_loop": post_ota_loop,
          "buffer_loop": post_buffer_loop, "comp_offset": post_comp_offset, "th_sweep": post_th_sweep,
-         "trim_step": post_trim_step, "test_step": post_test_step, "decision": post_decision}
+         "trim_step": post_trim_step, "test_step": post_test_step, "decision": post_decision,
+         "falling_trip": post_falling_trip}
 
 
 def main(argv=None):

@@ -850,3 +850,97 @@ def test_before_cuts_the_record_and_fails_when_short():
     assert cut[-1] == pytest.approx(0.5e-3) and values["a"][-1] == pytest.approx(1e-3)
     with pytest.raises(MeasurementError):
         post.before(time, {"a": time}, 2e-3)
+
+
+def falling_record(rate=20.0, fall=300e-6, end=700e-6, pulses=(), high_from=20e-6):
+    """Time, DOUT and bb of a falling-trip run: bb falls at rate uV/us from 50 us, DOUT falls at fall."""
+    time = np.linspace(0, end, int(end / 0.5e-6) + 1)
+    bb = 0.45 + 0.010 - rate * np.clip(time - 50e-6, 0, None)
+    dout = pulse(time, high_from, fall)
+    for start, stop in pulses:
+        dout = dout + pulse(time, start, stop)
+    return time, dout, bb
+
+
+def test_falling_edges_known_answer():
+    time, dout, bb = falling_record()
+    level = (bb - 0.45) * 1.0
+    count, rate, trip = post.falling_edges(time, dout, bb, level, 1.8)
+    assert count == 1
+    assert rate == pytest.approx(20.0, rel=0.01)
+    assert trip == pytest.approx(10.0 - 20.0 * 250e-6 * 1e3, abs=0.02)
+
+
+@pytest.mark.parametrize("rate", [0.3, 20.0])
+def test_falling_edges_rate_and_sign(rate):
+    end = 50e-6 + 0.5e-3 / rate + 200e-6
+    fall = end - 150e-6
+    time, dout, bb = falling_record(rate=rate, fall=fall, end=end)
+    _, falling, _ = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+    assert falling == pytest.approx(rate, rel=0.01)
+    _, rising, _ = post.falling_edges(time, dout, 0.9 - bb, bb - 0.45, 1.8)
+    assert rising == pytest.approx(-rate, rel=0.01)
+
+
+def test_falling_edges_counts_chatter():
+    time, dout, bb = falling_record(pulses=[(300.5e-6, 301e-6), (302e-6, 302.8e-6)])
+    count, _, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+    assert count == 5
+    assert trip == pytest.approx((0.010 - 20.0 * 250e-6) * 1e3, abs=0.02)
+
+
+@pytest.mark.parametrize("record", [dict(high_from=100e-6), dict(fall=650e-6), dict(fall=800e-6), dict(end=40e-6)])
+def test_falling_edges_refuses_what_it_cannot_judge(record):
+    time, dout, bb = falling_record(**record)
+    with pytest.raises(MeasurementError):
+        post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+
+
+def write_falling(folder, ramp_pulses=0, drift_rate=0.3, skip=None):
+    write_bias(folder)
+    (folder / "falling_op.txt").write_text("threshold_mv = 1.1587e+01\nper_amp_mv_na = 6.126e+00\n")
+    for run, rate, pulses in (("ramp", 20.0, ramp_pulses), ("drift", drift_rate, 0)):
+        if run == skip:
+            continue
+        end = 50e-6 + 0.5e-3 / rate + 200e-6
+        fall = end - 150e-6
+        chatter = [(fall + (2 * index + 1) * 1e-6, fall + (2 * index + 2) * 1e-6) for index in range(pulses)]
+        time, dout, bb = falling_record(rate=rate, fall=fall, end=end, pulses=chatter)
+        vthb = np.full_like(time, 0.46)
+        write_columns(folder / f"falling_{run}.dat", time, [dout, bb, np.full_like(time, 0.45), vthb + bb - 0.45, vthb])
+
+
+def test_falling_trip_figures(tmp_path, capsys):
+    write_falling(tmp_path, ramp_pulses=1)
+    post.post_falling_trip(tmp_path, 1.8, 27)
+    printed = figures(capsys.readouterr().out)
+    assert printed["ramp_edges"] == 3
+    assert printed["drift_edges"] == 1
+    assert printed["ramp_rate_uv_us"] == pytest.approx(20.0, rel=0.01)
+    assert printed["drift_rate_uv_us"] == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("rate", [0.1, 1.2])
+def test_falling_trip_drift_off_its_rate_fails(tmp_path, rate):
+    write_falling(tmp_path, drift_rate=rate)
+    with pytest.raises(MeasurementError):
+        post.post_falling_trip(tmp_path, 1.8, 27)
+
+
+@pytest.mark.parametrize("skip", ["ramp", "drift"])
+def test_falling_trip_missing_run_fails(tmp_path, skip):
+    write_falling(tmp_path, skip=skip)
+    with pytest.raises(MeasurementError):
+        post.post_falling_trip(tmp_path, 1.8, 27)
+
+
+def test_falling_trip_garbled_fails(tmp_path):
+    write_falling(tmp_path)
+    (tmp_path / "falling_op.txt").write_text("threshold_mv = 1.1587e+01\nper_amp_mv_na = nan\n")
+    with pytest.raises(MeasurementError):
+        post.post_falling_trip(tmp_path, 1.8, 27)
+    write_falling(tmp_path)
+    with (tmp_path / "falling_drift.dat").open("a") as record:
+        record.write("1.0e-3 oops\n")
+    with pytest.raises(MeasurementError):
+        post.post_falling_trip(tmp_path, 1.8, 27)
