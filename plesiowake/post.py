@@ -507,7 +507,7 @@ def post_th_sweep(folder, supply, temperature):
 # FALLING TRIP
 # Both runs of the falling-trip bench hold the drive until DRIVE_SETTLED, where DOUT must already be
 # high, and the input then falls through the trip. The rate is bb's fall from there to the trip.
-DRIVE_SETTLED = 60e-6
+DRIVE_SETTLED = 150e-6
 FALL_RATES = {"ramp": (10.0, 40.0), "drift": (0.15, 0.6)}   # uV/us that each run is meant to give
 FALL_TAIL = 100e-6         # record kept after the first fall, many times the threshold's settling
 

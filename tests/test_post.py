@@ -852,10 +852,10 @@ def test_before_cuts_the_record_and_fails_when_short():
         post.before(time, {"a": time}, 2e-3)
 
 
-def falling_record(rate=20.0, fall=300e-6, end=700e-6, pulses=(), high_from=20e-6):
-    """Time, DOUT and bb of a falling-trip run: bb falls at rate uV/us from 50 us, DOUT falls at fall."""
+def falling_record(rate=20.0, fall=400e-6, end=800e-6, pulses=(), high_from=20e-6):
+    """Time, DOUT and bb of a falling-trip run: bb falls at rate uV/us from 150 us, DOUT falls at fall."""
     time = np.linspace(0, end, int(end / 0.5e-6) + 1)
-    bb = 0.45 + 0.010 - rate * np.clip(time - 50e-6, 0, None)
+    bb = 0.45 + 0.010 - rate * np.clip(time - 150e-6, 0, None)
     dout = pulse(time, high_from, fall)
     for start, stop in pulses:
         dout = dout + pulse(time, start, stop)
@@ -873,7 +873,7 @@ def test_falling_edges_known_answer():
 
 @pytest.mark.parametrize("rate", [0.3, 20.0])
 def test_falling_edges_rate_and_sign(rate):
-    end = 50e-6 + 0.5e-3 / rate + 200e-6
+    end = 150e-6 + 0.5e-3 / rate + 200e-6
     fall = end - 150e-6
     time, dout, bb = falling_record(rate=rate, fall=fall, end=end)
     _, falling, _ = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
@@ -883,13 +883,13 @@ def test_falling_edges_rate_and_sign(rate):
 
 
 def test_falling_edges_counts_chatter():
-    time, dout, bb = falling_record(pulses=[(300.5e-6, 301e-6), (302e-6, 302.8e-6)])
+    time, dout, bb = falling_record(pulses=[(401e-6, 403e-6), (405e-6, 408e-6)])
     count, _, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
     assert count == 5
     assert trip == pytest.approx((0.010 - 20.0 * 250e-6) * 1e3, abs=0.02)
 
 
-@pytest.mark.parametrize("record", [dict(high_from=100e-6), dict(fall=650e-6), dict(fall=800e-6), dict(end=40e-6)])
+@pytest.mark.parametrize("record", [dict(high_from=200e-6), dict(fall=750e-6), dict(fall=900e-6), dict(end=140e-6)])
 def test_falling_edges_refuses_what_it_cannot_judge(record):
     time, dout, bb = falling_record(**record)
     with pytest.raises(MeasurementError):
@@ -902,7 +902,7 @@ def write_falling(folder, ramp_pulses=0, drift_rate=0.3, skip=None):
     for run, rate, pulses in (("ramp", 20.0, ramp_pulses), ("drift", drift_rate, 0)):
         if run == skip:
             continue
-        end = 50e-6 + 0.5e-3 / rate + 200e-6
+        end = 150e-6 + 0.5e-3 / rate + 200e-6
         fall = end - 150e-6
         chatter = [(fall + (2 * index + 1) * 1e-6, fall + (2 * index + 2) * 1e-6) for index in range(pulses)]
         time, dout, bb = falling_record(rate=rate, fall=fall, end=end, pulses=chatter)
