@@ -74,7 +74,9 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
 ``chain`` waveforms of the earlier run 2a42975, and the input coupling from scratch runs of the
 ``comp_offset`` deck on commit f0ffc9b; the benches behind them have not changed their circuits since.
 The power-up change came later. Its rows below name the runs of d70afbd, and the CI run of 0b320a9,
-after it, met every row with the figures that the README's results table gives.
+after it, met every row with the figures that the README's results table gives. The comparator's
+trips and hysteresis come from ``signoff sim`` runs of commit e9ed0d8, which added C7, and the slow
+falls from the same circuit with the bench of commit 30d0dbc.
 
 .. list-table::
    :header-rows: 1
@@ -129,17 +131,21 @@ after it, met every row with the figures that the README's results table gives.
      - 0.012 to 0.059 mV
      - chain
    * - Rising trip at the comparator input
-     - TH 001, above the input's rest, 20 uV/us ramp, tt
-     - 11.59 mV without mismatch; offset sigma 2.03 mV over 30 samples
+     - TH 001, above the input's rest, 40 uV/us ramp, tt
+     - 11.55 mV without mismatch; offset sigma 1.71 mV over 30 samples (commit e9ed0d8)
      - th_sweep; comp_offset, 30 samples
    * - Falling trip at the comparator input
      - TH 001, tt
-     - 8.63 mV without mismatch; mean less three sigma 3.16 mV over 30 samples
+     - 8.72 mV without mismatch; mean less three sigma 3.51 mV over 30 samples (commit e9ed0d8)
      - th_sweep; comp_offset, 30 samples
    * - Hysteresis
      - TH 001, tt
-     - 2.96 mV; 2.67 to 3.08 mV as mean less and plus three sigma
+     - 2.83 mV; 2.59 to 3.00 mV as mean less and plus three sigma (commit e9ed0d8)
      - th_sweep; comp_offset, 30 samples
+   * - DOUT edges on a slow fall
+     - ``bb`` driven down through the falling trip by the amplifier at 20.8 to 21.2 and 0.30 to 0.42 uV/us
+     - one fall and no rise at every corner (commit 30d0dbc)
+     - falling_trip
    * - Input coupling
      - share of the swing at ``bb`` that reaches the comparator's gate
      - about 0.97; rest corner 1.1 Hz (ss_hot) to 2.1 Hz (ff_hot)
@@ -308,9 +314,9 @@ The threshold is set by TH as a DAC current into a poly resistor above ``vthb``.
 input the rising trip is (code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV above its rest at
 27 C, 12 and 9 mV at the nominal code 001. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.089 mV (``trim_step`` bench, ff_hot, run 2a42975). In CI 772375b most of it was a
-kick of about 3 us at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the threshold resistor
-and its 1 pF MIM.
+moves by at most 0.089 mV (``trim_step`` bench, ff_hot, run 2a42975, and 0.089 mV again on commit
+e9ed0d8). In CI 772375b most of it was a kick of about 3 us at each GAIN edge. By design a TH step
+settles with the 4 us time constant of the threshold resistor and its 3 pF MIM.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. TEST should change only with no carrier.
 A TEST edge then gives no DOUT edge at any corner, and none at TH code 000 at tt either, so DOUT stays
@@ -397,7 +403,7 @@ pw_comp compares ``coupled`` with ``vtop``, which sits above ``vthb`` by a DAC c
 resistor. ``vthb`` is the detector's third follower, a copy of ``vbase`` that takes every DAC current, so
 a code change moves no gate line. The threshold resistor is res_xhigh_po of 1.24 MOhm in two series
 pieces, R1 (three quarters) from ``vtop`` to a tap and R2 (one quarter) from the tap to ``vthb``. A
-1 pF MIM across the whole resistor slows code steps.
+3 pF MIM (C1) across the whole resistor slows code steps.
 
 The DAC units come from pw_bias as series-pair mirror outputs, each about 3.1 nA at tt, so one unit
 gives U = I_unit x R, about 4 mV. The base unit ``id0`` always flows into ``vtop``, and ``id1``, ``id2``
@@ -410,7 +416,12 @@ while DOUT is low and into the tap while DOUT is high, so with code n the trips 
 - hysteresis, 0.75 U, about 3 mV at every code.
 
 Because the hysteresis is a unit current into a resistor, it matches like a DAC step and tracks the
-threshold over process and temperature. The falling trip stays 1.25 U above the rest even at code 000.
+threshold over process and temperature. The unit's step reaches ``vtop`` only through C1 and the
+resistor, over about 4 us, while the steering edges and the first stage's swing move ``vtop`` and the
+input about 0.2 mV the wrong way at once. A 1 by 1 um MIM (C7, 2.6 fF) from ``onb`` therefore kicks
+``vtop`` by about 1.4 mV at each DOUT edge, up as DOUT falls and down as it rises, so the threshold moves
+away from the input from the instant of the trip. C1 is 3 pF so that this step, which the pair's gate
+capacitance carries onto ``bb``, stays small. The falling trip stays 1.25 U above the rest even at code 000.
 The steering switches see only the small voltage of the resistor, and the tap carries a 0.1 pF MIM to
 ``vthb``, which damps the edges of the steering switches (without it the transient stalled at ss_cold).
 
@@ -454,6 +465,12 @@ that the ``holdo`` edge couples into it.
    * - steering switches
      - 0.42/0.35
      - least charge per edge on ``vtop``
+   * - C1 threshold capacitor
+     - 38.6/38.6 MIM
+     - 3 pF, slows code steps and sets C7's step on ``vtop``
+   * - C7 hysteresis kick
+     - 1/1 MIM
+     - 2.6 fF, the least MIM, about 1.4 mV on ``vtop`` at each DOUT edge
    * - C4 input coupling
      - 54/54 MIM
      - 6 pF, so the pair's gate takes about 3 % of the swing
@@ -475,12 +492,11 @@ that the ``holdo`` edge couples into it.
 
 The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input. They
 come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through 1 MOhm and ramped
-at 40 uV/us up to 70 mV and back), one run per code at each corner, commit f0ffc9b, with no mismatch.
-The sweep now turns 20 mV plus 5 mV a code above the rest (commit 089ac23), and the CI run of 76c4eaa
-reads the same trips within 0.01 mV at tt.
-The falling trip stays at least 4.09 mV above the rest at every code and corner, and the hysteresis lies
-between 2.77 and 3.32 mV. The swing at ``bb`` reaches the input with a factor of about 0.97, so the
-trips referred to ``bb`` are about 3 % higher.
+at 40 uV/us to 20 mV plus 5 mV a code above the rest and back), one run per code at each corner, on
+commit e9ed0d8 (``signoff sim``) with no mismatch. Before C7 the same bench gave trips within 0.12 mV of
+these. The falling trip stays at least 4.14 mV above the rest at every code and corner, and the
+hysteresis lies between 2.74 and 3.17 mV. The swing at ``bb`` reaches the input with a factor of about
+0.97, so the trips referred to ``bb`` are about 3 % higher.
 
 .. list-table::
    :header-rows: 1
@@ -496,89 +512,97 @@ trips referred to ``bb`` are about 3 % higher.
      - Falling, ff_hot
    * - 000
      - 7.7
-     - 4.8
+     - 4.9
      - 6.9
      - 4.1
      - 8.4
-     - 5.2
-     - 8.6
      - 5.3
+     - 8.6
+     - 5.4
    * - 001
      - 11.6
-     - 8.6
+     - 8.7
      - 10.5
      - 7.7
-     - 12.8
-     - 9.5
-     - 12.9
+     - 12.7
      - 9.6
+     - 12.9
+     - 9.7
    * - 010
      - 15.4
-     - 12.5
+     - 12.6
      - 14.0
      - 11.3
      - 17.0
      - 13.8
-     - 17.2
-     - 13.9
+     - 17.1
+     - 14.0
    * - 011
      - 19.3
      - 16.4
      - 17.6
-     - 14.8
+     - 14.9
      - 21.3
-     - 18.0
-     - 21.5
-     - 18.2
+     - 18.1
+     - 21.4
+     - 18.3
    * - 100
      - 23.1
-     - 20.2
+     - 20.3
      - 21.2
-     - 18.4
+     - 18.5
      - 25.6
-     - 22.3
-     - 25.8
-     - 22.5
+     - 22.4
+     - 25.7
+     - 22.6
    * - 101
-     - 27.1
-     - 24.1
+     - 27.0
+     - 24.2
      - 24.8
      - 22.0
      - 29.9
-     - 26.6
-     - 30.1
-     - 26.8
+     - 26.7
+     - 30.0
+     - 26.9
    * - 110
      - 30.9
-     - 27.9
-     - 28.3
+     - 28.0
+     - 28.4
      - 25.6
-     - 34.2
-     - 30.9
-     - 34.4
-     - 31.1
+     - 34.1
+     - 31.0
+     - 34.3
+     - 31.2
    * - 111
-     - 34.8
-     - 31.8
+     - 34.7
      - 31.9
+     - 32.0
      - 29.2
-     - 38.5
-     - 35.2
-     - 38.7
-     - 35.4
+     - 38.4
+     - 35.3
+     - 38.6
+     - 35.5
 
 .. image:: trips.png
 
-The plot is the ``th_sweep`` bench again at every code and the four corners, on commit 105485b
-(``make doc/trips.png``, pw_bias extracted, pw_det and pw_comp as schematics). Every trip lies within
-0.06 mV of the table above. One code moves both trips by 3.58 mV at ss_cold, 3.87 mV at tt and 4.29 mV at
-ss_hot and ff_hot, and the falling trip at code 000 is 4.09 mV (ss_cold) to 5.30 mV (ff_hot) above the
+The plot is the ``th_sweep`` bench again at every code and the four corners, on commit 30d0dbc
+(``make doc/trips.png``, pw_bias extracted, pw_det and pw_comp as schematics), which gave the same
+trips as the table above. One code moves both trips by 3.58 mV at ss_cold, 3.87 mV at tt and 4.29 mV at
+ss_hot and ff_hot, and the falling trip at code 000 is 4.14 mV (ss_cold) to 5.42 mV (ff_hot) above the
 rest.
 
-Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit f0ffc9b) the offset at
-the comparator's input has a sigma of 2.03 mV (-3.9 to +5.0 mV), and the falling trip, mean less three
-sigma, stays 3.16 mV above the rest. At ff_hot, on the coupled input of commit f7130be at code 010, the
-sigma was 1.90 mV.
+Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit e9ed0d8) the offset at
+the comparator's input has a sigma of 1.71 mV (-3.9 to +4.0 mV), and the falling trip, mean less three
+sigma, stays 3.51 mV above the rest. The largest departure of ``bb`` from its drive as the comparator
+switches is 1.13 mV in those samples and 1.02 to 1.18 mV at every code and corner without mismatch
+(``th_sweep``). At ff_hot, on the coupled input of commit f7130be at code 010, the sigma was 1.90 mV.
+
+A comparator with hysteresis must give one output edge for each crossing, however slowly its input
+moves. The ``falling_trip`` bench drives ``bb`` through the amplifier from a current into ``vdet``, lifts
+it above the rising trip and takes it down through the falling trip once at about 21 uV/us and once at
+0.30 to 0.42 uV/us, which is how a fading carrier or the high-pass droop of a steady one moves it. With
+C7 DOUT falls once and never rises again at every corner, and in each of 8 fixed-seed mismatch samples
+at every corner (commit 30d0dbc).
 
 In the decision bench at ss_cold (20 mV peak, commit f7130be at code 010, no mismatch)
 DOUT follows a crossing of the rising trip by about 1.8 us and a crossing of the falling trip by about

@@ -15,7 +15,8 @@ extracted pw_bias after a CI run. The comparator's input was then AC coupled to 
 fresh reviewer, again with only the specification and the changed plan, worked cases 26 to 28 on the
 circuits of commit f7130be (pw_bias extracted). Cases 29 and 30 came from our own runs after the fixes.
 Cases 31 and 32 come from a review of commit 105485b that read the cells and the layout and ran cases
-outside the sign-off corners, and case 33 from our own start-up runs.
+outside the sign-off corners, case 33 from our own start-up runs, and case 34 from a slow-input
+bench.
 Rows that are still missed are listed in ``signoff/pending`` with their figures.
 
 .. list-table::
@@ -302,3 +303,9 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        first, but its DC loop made the operating point fall back to a transient one in seven runs of
        the CI run of commit 39ece97 (buffer, bias_supply and two decision samples).
      - rows ``hold_single`` and ``holdo_single`` at every corner
+   * - 34
+     - Slow falls of ``bb`` through the falling trip gave 3 to 5 DOUT edges, since switch charge moved the
+       threshold wrongly first.
+     - low
+     - C7 from ``onb`` steps ``vtop`` at each edge, with C1 at 3 pF.
+     - rows ``falling_trip_ramp`` and ``falling_trip_drift``

@@ -264,3 +264,66 @@ Note that the NMOS rest device restores the gate quickly from below ``vthb`` but
 saturated current of about 1 pA. In a scratch deck with C4 and the rest pair alone, ``bb`` held 0.4 V low
 for 2 ms left the gate 0.27 V (tt) and 0.26 V (ff_hot) above ``vthb``, which takes about 1 s to decay.
 That belongs to the overload recovery still open in design review case 28.
+
+Slow falls through the falling trip pulsed DOUT
+-----------------------------------------------
+
+When ``bb`` fell slowly through the falling trip, DOUT fell, rose again 0.4 to 1 us later and fell
+again, sometimes twice. The ``falling_trip`` bench takes ``bb`` down through the trip by a current into
+``vdet``, so the amplifier drives it as in the receiver. Run on the comparator of commit b3d41a4
+(``signoff sim`` with the bench of commit 30d0dbc, pw_bias extracted, the other blocks as schematics),
+it gave these DOUT edges from DOUT high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate at ``bb``
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 20.8 to 21.3 uV/us
+     - 3
+     - 3
+     - 3
+     - 1
+   * - 0.31 to 0.43 uV/us
+     - 5
+     - 5
+     - 5
+     - 3
+
+When DOUT falls, the hysteresis unit moves from the tap to ``vtop``, but its step reaches ``vtop`` only
+through C1 and the threshold resistor, then a 1.5 us time constant. The edge itself moves the other
+way at once. M40's gate draws charge from ``vtop``, the ``ihy`` line has to charge from the tap's level
+to ``vtop``'s, and the first stage's swing lifts ``coupled``. In a scratch copy of the bench that also
+wrote ``vtop``, the gap from ``coupled`` up to ``vtop`` shrank by 0.20 mV (tt) and 0.23 mV (ss_cold)
+within 2 us of the fall. At 0.3 uV/us the input moves by well under a microvolt in that time, so the
+comparator flipped back.
+
+Three ways to step ``vtop`` the right way at the edge itself were run with the ``falling_trip`` bench
+at the four corners and the ``th_sweep`` bench:
+
+- A minimum MIM (1 by 1 um, 2.6 fF) from ``onb`` to ``vtop`` with the 1 pF C1. It left one fall at
+  every corner, but its 3.4 mV step reached ``bb`` through the pair's gate capacitance. ``th_kick``
+  read 1.94 to 2.40 mV against 1.5, and the hysteresis read at the DOUT edges fell to 1.11 to 1.78 mV
+  against the 2 mV of ``th_hysteresis`` (every code and corner).
+- An nfet_01v8 of 0.42/0.5 um with its gate on ``onb`` and its drain and source on ``vtop``, as a charge
+  kick. It left one fall at every corner, but ``th_kick`` reached 1.30 mV at ff_hot and the hysteresis
+  read 2.49 mV at tt (codes 000, 001 and 111). Its charge also follows the nfet's threshold.
+- The same MIM (C7) with C1 raised to 3 pF, which we kept. The step on ``vtop`` is then about 1.4 mV and
+  the threshold resistor's time constant about 4 us.
+
+These three were run with the bench of commit b3d41a4. With C7 and the 3 pF C1 (commit e9ed0d8) the
+bench of commit 30d0dbc gives one fall and no rise at every corner, at 20.8 to 21.2 uV/us and at 0.30 to
+0.42 uV/us. The gap from ``coupled`` to ``vtop`` no longer shrinks after a fall. It grows by 1.1 mV
+within 1 us of the DOUT edge at tt and ss_cold. ``th_sweep`` at every code and corner gives a hysteresis
+of 2.74 to 3.17 mV (2.77 to 3.31 before) and ``th_kick`` of 1.02 to 1.18 mV (0.45 to 0.72 before), and
+30 mismatch samples of ``comp_offset`` at tt give ``comp_kick`` of at most 1.13 mV (0.71 before). These
+runs are ``signoff sim`` of commit e9ed0d8.
+
+Outside the rows, the bench of commit 30d0dbc also gave one fall and no rise in both runs in each of 8
+fixed-seed mismatch samples at every corner, at the 16 crossings of ``benches/crossings.toml``, and at
+codes 000, 010 and 111 at tt, ss_cold and ff_hot. At code 111 the droop from a 35 mV trip takes the
+slow run to 0.44 to 0.91 uV/us, and at ff_hot the post refused that run for its rate, so its edges were
+counted from the record with the same edge finder.
