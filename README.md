@@ -79,6 +79,7 @@ Our own rows:
 | decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in every sample | ff_hot |
 | th_fall_margin, th_hysteresis | falling trip above the rest and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.09; 2.77 | ss_cold |
 | th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.72; 0.71 | ff_hot, tt |
+| falling_trip_ramp, falling_trip_drift | DOUT edges from DOUT high while the amplifier takes bb down through the falling trip at about 21 and 0.3 to 0.4 uV/us | exactly 1 | 1 | all four |
 | comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.68; 3.35 | tt |
 | test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.22 | ss_cold |
 | test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.24 | ss_cold |
