@@ -120,7 +120,7 @@ def devices(size):
     # threshold resistor while it is high. The hysteresis is then three quarters of a threshold step and
     # matches like the DAC, and the falling trip sits a quarter step above the code's threshold.
     # The unit's step reaches vtop only through C1 and the resistor, while the steering edges and the
-    # pair's swing move vtop and the input about 0.2 mV the wrong way at once, which flipped the output
+    # pair's swing move vtop and the input about 0.2 mV the wrong way at once, enough to flip the output
     # back on a slow input. C7 from onb steps vtop the right way at the edge itself.
     out += [mos("M40", "pfet_01v8_lvt", "vtop", "on", "ihy", "ihy", *size["steer"], "hysteresis steering"),
             mos("M41", "pfet_01v8_lvt", "tap", "onb", "ihy", "ihy", *size["steer"]),

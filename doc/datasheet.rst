@@ -75,8 +75,8 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
 ``comp_offset`` deck on commit f0ffc9b; the benches behind them have not changed their circuits since.
 The power-up change came later. Its rows below name the runs of d70afbd, and the CI run of 0b320a9,
 after it, met every row with the figures that the README's results table gives. The comparator's
-trips and hysteresis come from ``signoff sim`` runs of commit e9ed0d8, which added C7, and the slow
-falls from the same circuit with the bench of commit 30d0dbc.
+trips and hysteresis come from ``signoff sim`` runs of commit e9ed0d8, and the slow falls from the same
+circuit with the bench of commit 30d0dbc.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,7 @@ The threshold is set by TH as a DAC current into a poly resistor above ``vthb``.
 input the rising trip is (code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV above its rest at
 27 C, 12 and 9 mV at the nominal code 001. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.089 mV (``trim_step`` bench, ff_hot, run 2a42975, and 0.089 mV again on commit
-e9ed0d8). In CI 772375b most of it was a kick of about 3 us at each GAIN edge. By design a TH step
+moves by at most 0.089 mV (``trim_step`` bench, ff_hot, commit e9ed0d8). In CI 772375b most of it was a kick of about 3 us at each GAIN edge. By design a TH step
 settles with the 4 us time constant of the threshold resistor and its 3 pF MIM.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. TEST should change only with no carrier.
@@ -493,8 +492,7 @@ that the ``holdo`` edge couples into it.
 The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input. They
 come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through 1 MOhm and ramped
 at 40 uV/us to 20 mV plus 5 mV a code above the rest and back), one run per code at each corner, on
-commit e9ed0d8 (``signoff sim``) with no mismatch. Before C7 the same bench gave trips within 0.12 mV of
-these. The falling trip stays at least 4.14 mV above the rest at every code and corner, and the
+commit e9ed0d8 (``signoff sim``) with no mismatch. The falling trip stays at least 4.14 mV above the rest at every code and corner, and the
 hysteresis lies between 2.74 and 3.17 mV. The swing at ``bb`` reaches the input with a factor of about
 0.97, so the trips referred to ``bb`` are about 3 % higher.
 
