@@ -26,8 +26,7 @@ SIZES = dict(
     rest_mirror=(1, 8),    # PMOS mirror unit
     rest_sink=(1, 8),      # the ico diode's own unit (M16)
     sink_units=8,
-    threshold_cap=(38.6, 38.6),
-    kick=(1, 1),           # least MIM side
+    threshold_kick=(0.42, 0.5),
 )
 
 
@@ -121,17 +120,17 @@ def devices(size):
     # matches like the DAC, and the falling trip sits a quarter step above the code's threshold.
     # The unit's step reaches vtop only through C1 and the resistor, while the steering edges and the
     # pair's swing move vtop and the input about 0.2 mV the wrong way at once, enough to flip the output
-    # back on a slow input. C7 from onb steps vtop the right way at the edge itself.
+    # back on a slow input. M66 steps vtop the right way at the edge itself by its gate charge from onb.
     out += [mos("M40", "pfet_01v8_lvt", "vtop", "on", "ihy", "ihy", *size["steer"], "hysteresis steering"),
             mos("M41", "pfet_01v8_lvt", "tap", "onb", "ihy", "ihy", *size["steer"]),
-            cap("C7", "vtop", "onb", *size["kick"], "2.6 fF, about 1.4 mV on vtop with C1")]
+            mos("M66", "nfet_01v8", "vtop", "onb", "vtop", "VSS", *size["threshold_kick"],
+                "gate charge, about 1 mV on vtop; a larger step reaches bb through the pair")]
 
     # THRESHOLD RESISTOR
     out += [res("R1", "res_xhigh_po_0p35", "vtop", "tap", "VSS", 0.35, 3 * size["threshold"],
                 "1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4"),
             res("R2", "res_xhigh_po_0p35", "tap", "vthb", "VSS", 0.35, size["threshold"])]
-    out.append(cap("C1", "vtop", "vthb", *size["threshold_cap"],
-                   "3 pF, holds C7's kick under the pair's kickback limit and slows code steps"))
+    out.append(cap("C1", "vtop", "vthb", 22.4, 22.4, "1 pF, slows a code step below the amplifier's recovery"))
     out.append(cap("C2", "tap", "vthb", 7, 7, "0.1 pF, damps the tap against the steering edges"))
 
     # CLAMPS

@@ -363,31 +363,33 @@ C {lab_pin.sym} 20 2030 0 1 {name=l249 lab=tap}
 C {lab_pin.sym} -20 2000 0 0 {name=l250 lab=onb}
 C {lab_pin.sym} 20 1970 0 1 {name=l251 lab=ihy}
 C {lab_pin.sym} 20 2000 0 1 {name=l252 lab=ihy}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2000 0 0 {name=C7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1970 0 0 {name=l253 lab=vtop}
-C {lab_pin.sym} 300 2030 0 0 {name=l254 lab=onb}
-T {2.6 fF, about 1.4 mV on vtop with C1} 240 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M66 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l253 lab=vtop}
+C {lab_pin.sym} 280 2000 0 0 {name=l254 lab=onb}
+C {lab_pin.sym} 320 2030 0 1 {name=l255 lab=vtop}
+C {lab_pin.sym} 320 2000 0 1 {name=l256 lab=VSS}
+T {gate charge, about 1 mV on vtop; a larger step reaches bb through the pair} 240 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 2000 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 1970 0 0 {name=l255 lab=vtop}
-C {lab_pin.sym} 600 2030 0 0 {name=l256 lab=tap}
-C {lab_pin.sym} 580 2000 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 600 1970 0 0 {name=l257 lab=vtop}
+C {lab_pin.sym} 600 2030 0 0 {name=l258 lab=tap}
+C {lab_pin.sym} 580 2000 0 0 {name=l259 lab=VSS}
 T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 540 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 2000 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1970 0 0 {name=l258 lab=tap}
-C {lab_pin.sym} 900 2030 0 0 {name=l259 lab=vthb}
-C {lab_pin.sym} 880 2000 0 0 {name=l260 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C1 model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1970 0 0 {name=l261 lab=vtop}
-C {lab_pin.sym} 1200 2030 0 0 {name=l262 lab=vthb}
-T {3 pF, holds C7's kick under the pair's kickback limit and slows code steps} 1140 2050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1970 0 0 {name=l260 lab=tap}
+C {lab_pin.sym} 900 2030 0 0 {name=l261 lab=vthb}
+C {lab_pin.sym} 880 2000 0 0 {name=l262 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1970 0 0 {name=l263 lab=vtop}
+C {lab_pin.sym} 1200 2030 0 0 {name=l264 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 1140 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2000 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1970 0 0 {name=l263 lab=tap}
-C {lab_pin.sym} 1500 2030 0 0 {name=l264 lab=vthb}
+C {lab_pin.sym} 1500 1970 0 0 {name=l265 lab=tap}
+C {lab_pin.sym} 1500 2030 0 0 {name=l266 lab=vthb}
 T {0.1 pF, damps the tap against the steering edges} 1440 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1800 2000 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 1800 2030 0 0 {name=l265 lab=VSS}
-C {lab_pin.sym} 1800 1970 0 0 {name=l266 lab=vtop}
+C {lab_pin.sym} 1800 2030 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 1800 1970 0 0 {name=l268 lab=vtop}
 T {minimum n+ junctions} 1740 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2100 2000 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 2100 2030 0 0 {name=l267 lab=VSS}
-C {lab_pin.sym} 2100 1970 0 0 {name=l268 lab=tap}
+C {lab_pin.sym} 2100 2030 0 0 {name=l269 lab=VSS}
+C {lab_pin.sym} 2100 1970 0 0 {name=l270 lab=tap}

@@ -31,6 +31,9 @@ PLATEAU = (55e-6, 65e-6)     # where bb's amplitude is compared
 REST = (2e-6, 5e-6)
 MODEL_STEP = 50e-9
 PATTERN_STEP = 100e-9
+# The comparator kicks bb as it switches, and the kick is no part of its threshold, so each trip is
+# read from bb's approach over this window before the edge (s).
+KICK_LEAD = (3e-6, 0.5e-6)
 PATTERN_END = 1.1e-3
 AMPLITUDE = 20e-3
 NOISE_SEED = 1
@@ -115,12 +118,12 @@ def amplifier_figures(folder):
 
 
 def comparator_figures(folder, supply):
-    """Rising and falling trip on bb - vbase from the ramp, and each edge's delay from the step after it."""
+    """Rising and falling trip on bb - vbase from the ramp before each edge, and each edge's delay from the step."""
     ramp_end = read_printed(Path(folder) / "comparator_op.txt", ["ramp_end"])["ramp_end"]
     data = read_wrdata(Path(folder) / "comparator.dat", ["dout", "bb", "vbase"])
     time, dout, level = data["x"], data["dout"], data["bb"] - data["vbase"]
     ramp = time < ramp_end
-    rise, fall = trips(time[ramp], dout[ramp], level[ramp], supply)
+    rise, fall = trips(time[ramp], dout[ramp], level[ramp], supply, lead=KICK_LEAD)
     step = ~ramp
     edges = logic_edges(time[step], dout[step], supply)
     if [direction for _, direction in edges] != [1, -1]:

@@ -444,8 +444,12 @@ def read_printed(path, names):
     return found
 
 
-def trips(time, dout, input_level, supply):
-    """Input level at DOUT's first rising and first falling edge after it, from a triangle sweep."""
+def trips(time, dout, input_level, supply, lead=None):
+    """Input level at DOUT's first rising and first falling edge after it, from a triangle sweep.
+
+    With lead = (start, stop) before each edge, the level is a straight line fitted over that window and
+    taken at the edge, so that the comparator's own kick on its input as it switches is left out.
+    """
     edges = logic_edges(time, dout, supply)
     rising = [edge for edge, direction in edges if direction > 0]
     if not rising:
@@ -453,7 +457,16 @@ def trips(time, dout, input_level, supply):
     falling = [edge for edge, direction in edges if direction < 0 and edge > rising[0]]
     if not falling:
         raise MeasurementError("DOUT never fell after rising")
-    return float(np.interp(rising[0], time, input_level)), float(np.interp(falling[0], time, input_level))
+    if lead is None:
+        return float(np.interp(rising[0], time, input_level)), float(np.interp(falling[0], time, input_level))
+    time, input_level = np.asarray(time, float), np.asarray(input_level, float)
+    levels = []
+    for edge in (rising[0], falling[0]):
+        window = (time >= edge - lead[0]) & (time <= edge - lead[1])
+        if np.count_nonzero(window) < 3:
+            raise MeasurementError(f"fewer than three samples in the approach to the edge at {edge:g} s")
+        levels.append(float(np.polyval(np.polyfit(time[window], input_level[window], 1), edge)))
+    return levels[0], levels[1]
 
 
 def read_sweep(folder, supply):

@@ -100,6 +100,26 @@ def test_trips_from_triangle():
     assert rise == pytest.approx(20, abs=0.1) and fall == pytest.approx(12, abs=0.1)
 
 
+@pytest.mark.parametrize("kick", [1.5, -1.5])
+def test_trips_before_the_kick(kick):
+    time = np.linspace(0, 12e-3, 24001)
+    level = np.interp(time, [0, 6e-3, 12e-3], [-15, 45, -15])
+    dout = np.where((level > 20) | ((time > 6e-3) & (level > 12)), 1.8, 0.0)
+    rise_time, fall_time = 3.5e-3, 9.3e-3
+    seen = level - kick * ((time >= rise_time) & (time < rise_time + 5e-6)) + kick * ((time >= fall_time) & (time < fall_time + 5e-6))
+    rise, fall = post.trips(time, dout, seen, 1.8, lead=(3e-6, 0.5e-6))
+    assert rise == pytest.approx(20, abs=0.02) and fall == pytest.approx(12, abs=0.02)
+    kicked = post.trips(time, dout, seen, 1.8)
+    assert (20 - kicked[0]) * kick > 0.5 and (kicked[1] - 12) * kick > 0.5
+
+
+def test_trips_before_an_edge_at_the_start_fail():
+    time = np.linspace(0, 1e-3, 2001)
+    dout = np.where((time > 1e-6) & (time < 0.5e-3), 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        post.trips(time, dout, time, 1.8, lead=(3e-6, 0.5e-6))
+
+
 def test_trips_without_edges_fail():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasurementError):
