@@ -124,7 +124,7 @@ def devices(size):
     out += [mos("M40", "pfet_01v8_lvt", "vtop", "on", "ihy", "ihy", *size["steer"], "hysteresis steering"),
             mos("M41", "pfet_01v8_lvt", "tap", "onb", "ihy", "ihy", *size["steer"]),
             mos("M66", "nfet_01v8", "vtop", "onb", "vtop", "VSS", *size["threshold_kick"],
-                "gate charge, about 1 mV on vtop; a larger step reaches bb through the pair")]
+                "gate charge, 0.6 to 1.5 mV on vtop; a larger step reaches bb through the pair")]
 
     # THRESHOLD RESISTOR
     out += [res("R1", "res_xhigh_po_0p35", "vtop", "tap", "VSS", 0.35, 3 * size["threshold"],

@@ -368,7 +368,7 @@ C {lab_pin.sym} 320 1970 0 1 {name=l253 lab=vtop}
 C {lab_pin.sym} 280 2000 0 0 {name=l254 lab=onb}
 C {lab_pin.sym} 320 2030 0 1 {name=l255 lab=vtop}
 C {lab_pin.sym} 320 2000 0 1 {name=l256 lab=VSS}
-T {gate charge, about 1 mV on vtop; a larger step reaches bb through the pair} 240 2050 0 0 0.2 0.2 {}
+T {gate charge, 0.6 to 1.5 mV on vtop; a larger step reaches bb through the pair} 240 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 2000 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1970 0 0 {name=l257 lab=vtop}
 C {lab_pin.sym} 600 2030 0 0 {name=l258 lab=tap}

@@ -75,8 +75,7 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
 ``comp_offset`` deck on commit f0ffc9b; the benches behind them have not changed their circuits since.
 The power-up change came later. Its rows below name the runs of d70afbd, and the CI run of 0b320a9,
 after it, met every row with the figures that the README's results table gives. The comparator's
-trips and hysteresis come from ``signoff sim`` runs of commit e9ed0d8, and the slow falls from the same
-circuit with the bench of commit 30d0dbc.
+trips, hysteresis and slow falls come from ``signoff sim`` runs of commit f6f8d0d.
 
 .. list-table::
    :header-rows: 1
@@ -132,19 +131,19 @@ circuit with the bench of commit 30d0dbc.
      - chain
    * - Rising trip at the comparator input
      - TH 001, above the input's rest, 40 uV/us ramp, tt
-     - 11.55 mV without mismatch; offset sigma 1.71 mV over 30 samples (commit e9ed0d8)
+     - 11.21 mV without mismatch; offset sigma 1.71 mV over 30 samples (commit f6f8d0d)
      - th_sweep; comp_offset, 30 samples
    * - Falling trip at the comparator input
      - TH 001, tt
-     - 8.72 mV without mismatch; mean less three sigma 3.51 mV over 30 samples (commit e9ed0d8)
+     - 8.68 mV without mismatch; mean less three sigma 3.48 mV over 30 samples (commit f6f8d0d)
      - th_sweep; comp_offset, 30 samples
    * - Hysteresis
      - TH 001, tt
-     - 2.83 mV; 2.59 to 3.00 mV as mean less and plus three sigma (commit e9ed0d8)
+     - 2.53 mV; 2.24 to 2.67 mV as mean less and plus three sigma (commit f6f8d0d)
      - th_sweep; comp_offset, 30 samples
    * - DOUT edges on a slow fall
-     - ``bb`` driven down through the falling trip by the amplifier at 20.8 to 21.2 and 0.30 to 0.42 uV/us
-     - one fall and no rise at every corner (commit 30d0dbc)
+     - ``bb`` driven down through the falling trip by the amplifier at 20.8 to 21.4 and 0.31 to 0.43 uV/us
+     - one fall and no rise at every corner (commit f6f8d0d)
      - falling_trip
    * - Input coupling
      - share of the swing at ``bb`` that reaches the comparator's gate
@@ -314,8 +313,9 @@ The threshold is set by TH as a DAC current into a poly resistor above ``vthb``.
 input the rising trip is (code + 2) x 4 mV and the falling trip (code + 1.25) x 4 mV above its rest at
 27 C, 12 and 9 mV at the nominal code 001. Every code is measured (see Comparator).
 Stepping TH and GAIN through every code with no carrier gives no DOUT edge at any corner, and ``vbase``
-moves by at most 0.089 mV (``trim_step`` bench, ff_hot, commit e9ed0d8). In CI 772375b most of it was a kick of about 3 us at each GAIN edge. By design a TH step
-settles with the 4 us time constant of the threshold resistor and its 3 pF MIM.
+moves by at most 0.089 mV (``trim_step`` bench, ff_hot, run 2a42975). In CI 772375b most of it was a
+kick of about 3 us at each GAIN edge. By design a TH step settles with the 1.5 us time constant of the
+threshold resistor and its 1 pF MIM.
 
 With TEST high the buffer copies ``bb`` to TESTOUT into 20 pF. TEST should change only with no carrier.
 A TEST edge then gives no DOUT edge at any corner, and none at TH code 000 at tt either, so DOUT stays
@@ -402,7 +402,7 @@ pw_comp compares ``coupled`` with ``vtop``, which sits above ``vthb`` by a DAC c
 resistor. ``vthb`` is the detector's third follower, a copy of ``vbase`` that takes every DAC current, so
 a code change moves no gate line. The threshold resistor is res_xhigh_po of 1.24 MOhm in two series
 pieces, R1 (three quarters) from ``vtop`` to a tap and R2 (one quarter) from the tap to ``vthb``. A
-3 pF MIM (C1) across the whole resistor slows code steps.
+1 pF MIM (C1) across the whole resistor slows code steps.
 
 The DAC units come from pw_bias as series-pair mirror outputs, each about 3.1 nA at tt, so one unit
 gives U = I_unit x R, about 4 mV. The base unit ``id0`` always flows into ``vtop``, and ``id1``, ``id2``
@@ -416,11 +416,12 @@ while DOUT is low and into the tap while DOUT is high, so with code n the trips 
 
 Because the hysteresis is a unit current into a resistor, it matches like a DAC step and tracks the
 threshold over process and temperature. The unit's step reaches ``vtop`` only through C1 and the
-resistor, over about 4 us, while the steering edges and the first stage's swing move ``vtop`` and the
-input about 0.2 mV the wrong way at once. A 1 by 1 um MIM (C7, 2.6 fF) from ``onb`` therefore kicks
-``vtop`` by about 1.4 mV at each DOUT edge, up as DOUT falls and down as it rises, so the threshold moves
-away from the input from the instant of the trip. C1 is 3 pF so that this step, which the pair's gate
-capacitance carries onto ``bb``, stays small. The falling trip stays 1.25 U above the rest even at code 000.
+resistor, over about 1.5 us, while the steering edges and the first stage's swing move ``vtop`` and the
+input about 0.2 mV the wrong way at once. M66, a small nfet with its gate on ``onb`` and its drain and
+source on ``vtop``, therefore kicks ``vtop`` by its gate charge at each DOUT edge, up as DOUT falls and
+down as it rises, so the threshold moves away from the input from the instant of the trip. The step is
+0.61 mV at ss_cold and ss_hot, 1.07 mV at tt and 1.51 mV at ff_hot (``falling_trip`` bench, commit
+f6f8d0d), and the pair's gate capacitance carries part of it onto ``bb`` (``th_kick``). The falling trip stays 1.25 U above the rest even at code 000.
 The steering switches see only the small voltage of the resistor, and the tap carries a 0.1 pF MIM to
 ``vthb``, which damps the edges of the steering switches (without it the transient stalled at ss_cold).
 
@@ -464,12 +465,9 @@ that the ``holdo`` edge couples into it.
    * - steering switches
      - 0.42/0.35
      - least charge per edge on ``vtop``
-   * - C1 threshold capacitor
-     - 38.6/38.6 MIM
-     - 3 pF, slows code steps and sets C7's step on ``vtop``
-   * - C7 hysteresis kick
-     - 1/1 MIM
-     - 2.6 fF, the least MIM, about 1.4 mV on ``vtop`` at each DOUT edge
+   * - M66 threshold kick
+     - 0.42/0.5 nfet
+     - 0.6 to 1.5 mV on ``vtop`` at each DOUT edge; a least MIM (2.6 fF) gave 3.4 mV, which reached ``bb``
    * - C4 input coupling
      - 54/54 MIM
      - 6 pF, so the pair's gate takes about 3 % of the swing
@@ -489,12 +487,14 @@ that the ``holdo`` edge couples into it.
      - 0.42/4
      - fast restore after large steps, wells on ``vthb``
 
-The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input. They
-come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through 1 MOhm and ramped
-at 40 uV/us to 20 mV plus 5 mV a code above the rest and back), one run per code at each corner, on
-commit e9ed0d8 (``signoff sim``) with no mismatch. The falling trip stays at least 4.14 mV above the rest at every code and corner, and the
-hysteresis lies between 2.74 and 3.17 mV. The swing at ``bb`` reaches the input with a factor of about
-0.97, so the trips referred to ``bb`` are about 3 % higher.
+The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input at
+the DOUT edge. They come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through
+1 MOhm and ramped at 40 uV/us to 20 mV plus 5 mV a code above the rest and back), one run per code at
+each corner, on commit f6f8d0d (``signoff sim``) with no mismatch. The falling trip stays at least
+4.12 mV above the rest at every code and corner, and the hysteresis lies between 2.44 and 2.98 mV. At
+the edge part of M66's step has already reached the input through the pair. The model bench, which
+reads ``bb`` before each edge, gives a hysteresis of 3.16 mV at tt. The swing at ``bb`` reaches
+the input with a factor of about 0.97, so the trips referred to ``bb`` are about 3 % higher.
 
 .. list-table::
    :header-rows: 1
@@ -509,98 +509,98 @@ hysteresis lies between 2.74 and 3.17 mV. The swing at ``bb`` reaches the input 
      - Rising, ff_hot
      - Falling, ff_hot
    * - 000
-     - 7.7
-     - 4.9
-     - 6.9
+     - 7.3
+     - 4.8
+     - 6.7
      - 4.1
-     - 8.4
-     - 5.3
-     - 8.6
+     - 8.1
+     - 5.2
+     - 8.0
      - 5.4
    * - 001
-     - 11.6
+     - 11.2
      - 8.7
-     - 10.5
+     - 10.3
      - 7.7
-     - 12.7
-     - 9.6
-     - 12.9
+     - 12.5
+     - 9.5
+     - 12.3
      - 9.7
    * - 010
-     - 15.4
-     - 12.6
-     - 14.0
-     - 11.3
-     - 17.0
+     - 15.1
+     - 12.5
      - 13.8
-     - 17.1
+     - 11.3
+     - 16.7
+     - 13.8
+     - 16.6
      - 14.0
    * - 011
-     - 19.3
+     - 18.9
      - 16.4
-     - 17.6
+     - 17.4
      - 14.9
-     - 21.3
+     - 21.0
      - 18.1
-     - 21.4
+     - 20.9
      - 18.3
    * - 100
-     - 23.1
+     - 22.8
      - 20.3
-     - 21.2
-     - 18.5
-     - 25.6
+     - 21.0
+     - 18.4
+     - 25.3
      - 22.4
-     - 25.7
+     - 25.1
      - 22.6
    * - 101
-     - 27.0
-     - 24.2
-     - 24.8
-     - 22.0
-     - 29.9
      - 26.7
-     - 30.0
+     - 24.1
+     - 24.6
+     - 22.0
+     - 29.6
+     - 26.7
+     - 29.5
      - 26.9
    * - 110
-     - 30.9
+     - 30.5
      - 28.0
-     - 28.4
+     - 28.1
      - 25.6
-     - 34.1
-     - 31.0
-     - 34.3
-     - 31.2
+     - 33.9
+     - 30.9
+     - 33.7
+     - 31.3
    * - 111
-     - 34.7
+     - 34.4
      - 31.9
-     - 32.0
+     - 31.8
      - 29.2
-     - 38.4
-     - 35.3
-     - 38.6
+     - 38.2
+     - 35.2
+     - 38.1
      - 35.5
 
 .. image:: trips.png
 
-The plot is the ``th_sweep`` bench again at every code and the four corners, on commit 30d0dbc
+The plot is the ``th_sweep`` bench again at every code and the four corners, on the circuit of commit f6f8d0d
 (``make doc/trips.png``, pw_bias extracted, pw_det and pw_comp as schematics), which gave the same
-trips as the table above. One code moves both trips by 3.58 mV at ss_cold, 3.87 mV at tt and 4.29 mV at
-ss_hot and ff_hot, and the falling trip at code 000 is 4.14 mV (ss_cold) to 5.42 mV (ff_hot) above the
-rest.
+trips as the table above. One code moves both trips by 3.59 mV at ss_cold, 3.87 mV at tt and 4.29 to
+4.30 mV at ss_hot and ff_hot, and the falling trip at code 000 is 4.12 mV (ss_cold) to 5.41 mV (ff_hot)
+above the rest.
 
-Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit e9ed0d8) the offset at
-the comparator's input has a sigma of 1.71 mV (-3.9 to +4.0 mV), and the falling trip, mean less three
-sigma, stays 3.51 mV above the rest. The largest departure of ``bb`` from its drive as the comparator
-switches is 1.13 mV in those samples and 1.02 to 1.18 mV at every code and corner without mismatch
+Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit f6f8d0d) the offset at
+the comparator's input has a sigma of 1.71 mV (-4.2 to +3.7 mV), and the falling trip, mean less three
+sigma, stays 3.48 mV above the rest. The largest departure of ``bb`` from its drive as the comparator
+switches is 0.92 mV in those samples and 0.59 to 1.30 mV at every code and corner without mismatch
 (``th_sweep``). At ff_hot, on the coupled input of commit f7130be at code 010, the sigma was 1.90 mV.
 
 A comparator with hysteresis must give one output edge for each crossing, however slowly its input
 moves. The ``falling_trip`` bench drives ``bb`` through the amplifier from a current into ``vdet``, lifts
 it above the rising trip and takes it down through the falling trip once at about 21 uV/us and once at
-0.30 to 0.42 uV/us, which is how a fading carrier or the high-pass droop of a steady one moves it. With
-C7 DOUT falls once and never rises again at every corner, and in each of 8 fixed-seed mismatch samples
-at every corner (commit 30d0dbc).
+0.31 to 0.43 uV/us, which is how a fading carrier or the high-pass droop of a steady one moves it. DOUT
+falls once and never rises again at every corner, and in each of 8 fixed-seed mismatch samples at
+every corner (commit f6f8d0d).
 
 In the decision bench at ss_cold (20 mV peak, commit f7130be at code 010, no mismatch)
 DOUT follows a crossing of the rising trip by about 1.8 us and a crossing of the falling trip by about
@@ -635,10 +635,11 @@ equations are:
 The ``model`` bench fits every parameter at each corner from block runs in the same CI run, with pw_bias
 extracted and the other blocks as schematics: the detector inside the receiver in steps of 10, 20 and
 30 mV on 13.56 MHz, the amplifier's response and both noise densities by ``.ac`` and ``.noise`` of the receiver,
-and the comparator's trips (TH 001) and delays from a ramp and a 45 mV step on ``bb`` through 1 MOhm. It
-then runs a 20 mV steady carrier through the whole receiver at 13.56 MHz and compares ``bb`` 50 to 60 us
+and the comparator's trips (TH 001) and delays from a ramp and a 45 mV step on ``bb`` through 1 MOhm.
+Each trip is fitted to ``bb``'s approach from 3 to 0.5 us before the DOUT edge, so that the comparator's
+own kick on ``bb`` as it switches is left out. It then runs a 20 mV steady carrier through the whole receiver at 13.56 MHz and compares ``bb`` 50 to 60 us
 after the carrier starts with the model's. The table comes from ``signoff sim signoff/plesiowake.toml
-model`` at the four corners on commit 6170bae.
+model`` at the four corners on commit f6f8d0d.
 
 .. list-table::
    :header-rows: 1
@@ -654,19 +655,19 @@ model`` at the four corners on commit 6170bae.
      - 1.240
      - 1.129
    * - Detector law fit at 10, 20, 30 mV, worst (%)
-     - 0.83
-     - 0.92
-     - 0.74
+     - 0.84
+     - 0.93
+     - 0.72
      - 0.83
    * - Detector fast pole, slow pole (kHz)
-     - 235, 39.1
-     - 197, 35.7
-     - 201, 34.5
-     - 285, 45.7
+     - 234, 38.8
+     - 197, 35.6
+     - 199, 34.2
+     - 285, 45.1
    * - Share of the slow pole (%)
      - 38
      - 42
-     - 42
+     - 41
      - 33
    * - Detector small-signal pole, ``.ac`` (kHz)
      - 157
@@ -674,7 +675,7 @@ model`` at the four corners on commit 6170bae.
      - 128
      - 207
    * - Amplifier gain at 5 kHz (dB)
-     - 30.24
+     - 30.23
      - 30.20
      - 30.20
      - 30.24
@@ -684,50 +685,50 @@ model`` at the four corners on commit 6170bae.
      - 1.89
      - 2.51
    * - Low-pass corner (kHz)
-     - 41.5
-     - 33.4
+     - 41.9
+     - 33.7
      - 35.9
-     - 49.4
+     - 46.9
    * - Comparator first-stage pole (kHz)
-     - 371
+     - 372
      - 352
      - 336
-     - 383
+     - 377
    * - Rising trip, referred to ``bb`` (mV)
-     - 11.92
-     - 10.68
-     - 13.08
-     - 13.48
+     - 12.21
+     - 10.90
+     - 13.35
+     - 13.80
    * - Hysteresis (mV)
-     - 2.92
-     - 2.81
-     - 3.23
-     - 3.03
+     - 3.16
+     - 2.96
+     - 3.49
+     - 3.53
    * - Delay after the rising and falling trip (us)
-     - 0.85, 1.69
-     - 0.92, 1.97
+     - 0.84, 1.70
+     - 0.91, 1.97
      - 0.91, 1.77
-     - 0.81, 1.43
+     - 0.79, 1.48
    * - Noise at the comparator, referred to ``bb``, 1 Hz to 1 MHz (mV rms)
      - 1.97
-     - 1.83
+     - 1.84
      - 1.99
-     - 2.14
+     - 2.09
    * - ``bb`` at 20 mV, transistors and model (mV)
-     - 44.22, 43.55
-     - 49.89, 48.54
-     - 41.10, 40.12
-     - 37.06, 36.70
+     - 44.23, 43.54
+     - 49.89, 48.53
+     - 41.11, 40.12
+     - 37.08, 36.68
    * - Model error on ``bb`` (%)
-     - 1.53
-     - 2.71
-     - 2.37
-     - 0.97
+     - 1.56
+     - 2.73
+     - 2.40
+     - 1.08
    * - Model eye from idle, no noise (us)
      - 39.2
-     - 35.5
+     - 35.6
      - 38.5
-     - 42.3
+     - 42.0
 
 .. image:: model_tt.png
 
@@ -742,7 +743,7 @@ record is read (see the model's failure notes). The detector's response is not o
 signal pole from ``.ac`` is 123 to 207 kHz, but a third to two fifths of the rise follows a pole near
 40 kHz, and with one pole the model's DOUT fell 3.3 us before the transistors' at tt. The model decodes 0xCA71 at
 20 mV with no bit error at every corner, with and without its noise record (seed 1), as the chain bench
-does on the transistors. Its eye from idle is 35.5 us (ss_cold) to 42.3 us (ff_hot), still wider than the
+does on the transistors. Its eye from idle is 35.6 us (ss_cold) to 42.0 us (ff_hot), still wider than the
 transistors' 32.3 to 41.1 us (run 2a42975). At tt the model's DOUT rises 0.8 us before the chain bench's
 and falls 1.8 us before it (``chain`` at tt on 105485b against the model of 6170bae): ``bb`` decays
 with a time constant of about 6 us on the transistors and about 4 us in the model once the carrier
@@ -752,9 +753,10 @@ The model knows nothing of the amplifier's output range unless it is given one, 
 for the pseudo-resistors, so it does not show the overload that holds ``bb`` at the low rail. Its
 noise record comes from the no-carrier operating point.
 
-By Rice's formula with the model's noise and rising trip, the nominal code gives 3.9 false wakes an
-hour at tt, 15 at ss_cold, 0.14 at ss_hot and 0.89 at ff_hot. That is above one an hour at tt and
-ss_cold, where the trip clears the noise at the comparator by only 6.1 and 5.8 sigma. The rates lean on
+By Rice's formula with the model's noise and rising trip, the nominal code gives 1.8 false wakes an
+hour at tt, 8.2 at ss_cold, 0.058 at ss_hot and 0.14 at ff_hot (model bench, commit f6f8d0d). That is
+above one an hour at tt and ss_cold, where the trip clears the noise at the comparator by only 6.2 and
+5.9 sigma. The rates lean on
 the top of the ``.noise`` sweep: 36 to 45 % of the frequency-weighted power lies between 500 kHz and
 1 MHz, and a sweep cut at 500 kHz would give Rice frequencies of 73 to 89 kHz instead of 97 to 110 kHz
 (long-record note). No row of the specification holds false wakes yet.

@@ -307,5 +307,5 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
      - Slow falls of ``bb`` through the falling trip gave 3 to 5 DOUT edges, since switch charge moved the
        threshold wrongly first.
      - low
-     - C7 from ``onb`` steps ``vtop`` at each edge, with C1 at 3 pF.
+     - M66's gate charge from ``onb`` steps ``vtop`` at each edge.
      - rows ``falling_trip_ramp`` and ``falling_trip_drift``

@@ -294,36 +294,67 @@ it gave these DOUT edges from DOUT high:
      - 3
 
 When DOUT falls, the hysteresis unit moves from the tap to ``vtop``, but its step reaches ``vtop`` only
-through C1 and the threshold resistor, then a 1.5 us time constant. The edge itself moves the other
+through C1 and the threshold resistor, with a 1.5 us time constant. The edge itself moves the other
 way at once. M40's gate draws charge from ``vtop``, the ``ihy`` line has to charge from the tap's level
 to ``vtop``'s, and the first stage's swing lifts ``coupled``. In a scratch copy of the bench that also
-wrote ``vtop``, the gap from ``coupled`` up to ``vtop`` shrank by 0.20 mV (tt) and 0.23 mV (ss_cold)
-within 2 us of the fall. At 0.3 uV/us the input moves by well under a microvolt in that time, so the
+wrote ``vtop``, the gap from ``coupled`` up to ``vtop`` shrank by 0.15 to 0.24 mV within 2 us of the fall
+at the four corners. At 0.3 uV/us the input moves by well under a microvolt in that time, so the
 comparator flipped back.
 
-Three ways to step ``vtop`` the right way at the edge itself were run with the ``falling_trip`` bench
-at the four corners and the ``th_sweep`` bench:
+We tried three ways to step ``vtop`` the right way at the edge itself, each with the ``falling_trip``
+bench at the four corners and the ``th_sweep`` bench (``signoff sim``, pw_bias extracted):
 
-- A minimum MIM (1 by 1 um, 2.6 fF) from ``onb`` to ``vtop`` with the 1 pF C1. It left one fall at
+- A minimum MIM (C7, 1 by 1 um, 2.6 fF) from ``onb`` to ``vtop`` with the 1 pF C1. It left one fall at
   every corner, but its 3.4 mV step reached ``bb`` through the pair's gate capacitance. ``th_kick``
   read 1.94 to 2.40 mV against 1.5, and the hysteresis read at the DOUT edges fell to 1.11 to 1.78 mV
   against the 2 mV of ``th_hysteresis`` (every code and corner).
-- An nfet_01v8 of 0.42/0.5 um with its gate on ``onb`` and its drain and source on ``vtop``, as a charge
-  kick. It left one fall at every corner, but ``th_kick`` reached 1.30 mV at ff_hot and the hysteresis
-  read 2.49 mV at tt (codes 000, 001 and 111). Its charge also follows the nfet's threshold.
-- The same MIM (C7) with C1 raised to 3 pF, which we kept. The step on ``vtop`` is then about 1.4 mV and
-  the threshold resistor's time constant about 4 us.
+- C7 with C1 raised to 3 pF (commit e9ed0d8), a step of about 1.4 mV. It met every row that we ran, but
+  the harder-held ``vtop`` raised the first stage's pole in the model bench from 371 to 459 kHz at tt.
+  With trips read before the kick (see below) the model's Rice rate at TH 001 rose from 1.83 to 3.11
+  false wakes an hour at tt and from 8.17 to 11.4 at ss_cold. That rate belongs to the listed miss on
+  decisions against noise, so this attempt was left out.
+- An nfet_01v8 of 0.42/0.5 um (M66) with its gate on ``onb`` and its drain and source on ``vtop``, with
+  the 1 pF C1, which we kept (commit f6f8d0d). Its gate charge steps ``vtop`` by 1.07 mV at tt, 0.61 mV
+  at ss_cold and ss_hot and 1.51 mV at ff_hot, where the comparator without it moved ``vtop`` by -0.10 to
+  -0.13 mV across the edge. In a scratch copy of the bench that also wrote ``vtop``, the gap from
+  ``coupled`` up to ``vtop`` no longer shrinks after a fall and grows by 1.6 to 2.1 mV within 1 us.
 
-These three were run with the bench of commit b3d41a4. With C7 and the 3 pF C1 (commit e9ed0d8) the
-bench of commit 30d0dbc gives one fall and no rise at every corner, at 20.8 to 21.2 uV/us and at 0.30 to
-0.42 uV/us. The gap from ``coupled`` to ``vtop`` no longer shrinks after a fall. It grows by 1.1 mV
-within 1 us of the DOUT edge at tt and ss_cold. ``th_sweep`` at every code and corner gives a hysteresis
-of 2.74 to 3.17 mV (2.77 to 3.31 before) and ``th_kick`` of 1.02 to 1.18 mV (0.45 to 0.72 before), and
-30 mismatch samples of ``comp_offset`` at tt give ``comp_kick`` of at most 1.13 mV (0.71 before). These
-runs are ``signoff sim`` of commit e9ed0d8.
+With M66 the bench of commit 30d0dbc gives one fall and no rise at every corner, at 20.8 to 21.4 uV/us
+and at 0.31 to 0.43 uV/us. ``th_sweep`` at every code and corner gives a hysteresis of 2.44 to 2.98 mV
+(2.77 to 3.31 before) and ``th_kick`` of 0.59 to 1.30 mV (0.45 to 0.72 before). Both read the input at
+the DOUT edge, where the kick that reaches ``bb`` is already in. Thirty mismatch samples of
+``comp_offset`` at tt give an offset sigma of 1.71 mV, ``comp_kick`` of at most 0.92 mV (0.71 before) and
+a hysteresis of 2.24 mV as mean less three sigma. These runs are ``signoff sim`` of commit f6f8d0d.
 
-Outside the rows, the bench of commit 30d0dbc also gave one fall and no rise in both runs in each of 8
-fixed-seed mismatch samples at every corner, at the 16 crossings of ``benches/crossings.toml``, and at
-codes 000, 010 and 111 at tt, ss_cold and ff_hot. At code 111 the droop from a 35 mV trip takes the
-slow run to 0.44 to 0.91 uV/us, and at ff_hot the post refused that run for its rate, so its edges were
-counted from the record with the same edge finder.
+The model bench read its trips on ``bb`` at the DOUT edge too. With M66 that gave a rising trip of
+11.36 mV at tt instead of 12.21 and a hysteresis of 2.19 mV instead of 3.16, and 24 false wakes an hour.
+It now fits ``bb``'s approach from 3 to 0.5 us before each edge. Read that way, the comparator gives
+the same trips with and without M66 (12.21 and 3.16 mV at tt), and Rice's rate at TH 001 is 1.84, 8.21,
+0.058 and 0.14 an hour (tt, ss_cold, ss_hot, ff_hot) against 1.83, 8.17, 0.057 and 0.34 without it.
+
+Outside the rows, the falling-trip bench of commit f6f8d0d gave one fall and no rise in both runs at
+the 16 crossings of ``benches/crossings.toml`` and at codes 000, 010 and 111 at tt, ss_cold and ff_hot.
+At code 111 the droop from a 35 mV trip takes the slow run to 0.46 to 0.92 uV/us, and at ff_hot the post
+refused that run for its rate, so its edges were counted from the record with the same edge finder.
+In 8 fixed-seed mismatch samples at each corner, 31 of the 32 gave one fall in both runs. Sample 2 at
+ss_cold gave 3 edges in the slow run. There ``stage2`` sat at the NOR's trip, ``on`` lingered near the
+next inverter's trip, and ``onb`` rose only to 1.15 V before it fell back, so M66's step came partly and
+went back with it. That is the output stage of the next section, not the threshold.
+
+Pulses at a rising trip from the output stage
+---------------------------------------------
+
+In the CI run of commit 5d8843f (C7 with the 3 pF C1) ``decision_mismatch_settled`` missed with 2 bit
+errors in sample 26 at ff_hot: DOUT rose, fell 0.08 us later and rose again at a rising trip. The NOR
+had left ``on`` near the next inverter's trip while ``stage2`` moved slowly, and the fall of ``onb``
+pulled ``on`` back by about 60 mV through the inverter's gate-drain capacitance, with the 1.356 MHz
+carrier's ripple of about 2 mV on ``bb`` beside it. The same sample, rerun with C7's plates joined and
+the 1 pF C1, which keeps every mismatch draw, gave 2 bit errors at another mark, so the fault is older
+than C7. Adding a device changes the draws, and the fixed-seed set had not hit this part before.
+
+A 1 by 1 um MIM from DOUT back to ``on`` (C8) removed the pulse in that sample (a rerun that keeps every
+draw), but its kick is only transient. ``on`` relaxes back to its driven level, which still sits at the
+inverter's trip, and at ff_hot and ss_hot ``th_sweep`` then showed
+pulse pairs at the edges (hysteresis read as -0.002 mV at code 100) and ``comp_offset`` a hysteresis
+of -1.66 mV as mean less three sigma. C8 was left out. The output stage has no hysteresis of its own
+yet, which ``signoff/pending`` lists.
