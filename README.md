@@ -35,17 +35,18 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Results
 
-Every figure below comes from the CI run of commit 0b320a9: `bash .ci/run` on a clean clone with an
-empty HOME, which ended with exit status 0 after 89 minutes on eight cores and 669 CPU-minutes of user
+Every figure below comes from the CI run of commit f3cb997: `bash .ci/run` on a clean clone with an
+empty HOME, which ended with exit status 0 after 55 minutes on eight cores and 410 CPU-minutes of user
 time. pw_bias is drawn by `layout/pw_bias.tcl` and extracted (capacitance only), and the other blocks
 are schematics with estimated wire loads between blocks. The model rows come from the behavioural model
 fitted in the same run. Each row holds at the four corners unless it names one, and the worst corner is
 given.
 
-Both configurations ended SIGNOFF PASS on 0b320a9: `signoff/plesiowake.toml` (53 rows and two planted
+Both configurations ended SIGNOFF PASS on f3cb997: `signoff/plesiowake.toml` (55 rows and two planted
 faults) and `signoff/pw_bias.toml` (DRC, LVS, extraction, its supply row and the layout fault). Only
 SIGNOFF PASS is signed off. `signoff/pending` lists what no row covers yet: recovery from a strong
-carrier, decisions and false wakes against noise, and the start-up rows under mismatch, and it names
+carrier, decisions and false wakes against noise, the start-up rows under mismatch and the comparator
+output stage's missing hysteresis, and it names
 CI's CPU time, which is far over its budget (see Build and test).
 
 Rows of the specification:
@@ -60,11 +61,11 @@ Rows of the specification:
 | noise | bb noise 1 to 20 kHz referred to the detector (uV rms) | at most 50 | 38.5 | ss_hot |
 | bias_supply | bias current change over 1.62 to 1.98 V, extracted (%) | at most 2 | 0.213 | ff_hot |
 | bias_startup | bias settling within 2 % after a 10 us ramp (us) | at most 50 | 34.0 to 45.0 | ss_hot |
-| comp_offset | comparator offset sigma at its input, 30 samples at tt (mV) | at most 4 | 1.70 | tt |
-| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.060 | ss_hot |
+| comp_offset | comparator offset sigma at its input, 30 samples at tt (mV) | at most 4 | 1.71 | tt |
+| buffer_gain | test buffer gain error into 20 pF (%) | at most 2 | 0.049 | ss_hot |
 | ota_stability | amplifier loop phase margin (deg) | at least 45 | 101.4 | ff_hot |
 | buffer_stability | buffer loop phase margin (deg) | at least 45 | 55.7 | ff_hot |
-| model_agreement | model against transistors on bb amplitude, 20 mV at 13.56 MHz (%) | at most 10 | 1.03 to 2.69 | ss_cold |
+| model_agreement | model against transistors on bb amplitude, 20 mV at 13.56 MHz (%) | at most 10 | 1.08 to 2.73 | ss_cold |
 | decode_10mv (stretch) | bit errors at 10 mV peak, TH 000 | 0 | 0 without noise; missed with noise (model) | all four |
 | quiet_10mv (stretch) | DOUT edges with no carrier, TH 000 | 0 | 0 without noise; missed with noise (model) | all four |
 
@@ -77,10 +78,10 @@ Our own rows:
 | eye_settled | eye from the settled baseline (decision bench, us) | at least 30 | 34.4 to 38.2 | ss_hot |
 | decision_mismatch_idle | bit errors from idle, 30 mismatch samples, 1.356 MHz carrier | 0 | 0 in every sample | ss_cold |
 | decision_mismatch_settled | bit errors from the settled baseline, 30 samples | 0 | 0 in every sample | ff_hot |
-| th_fall_margin, th_hysteresis | falling trip above the rest and hysteresis, every TH code (mV) | at least 1; at least 2 | 4.09; 2.77 | ss_cold |
-| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 0.72; 0.71 | ff_hot, tt |
+| th_fall_margin, th_hysteresis | falling trip above the rest and hysteresis at the DOUT edge, every TH code (mV) | at least 1; at least 2 | 4.12; 2.44 | ss_cold, ff_hot |
+| th_kick, comp_kick | bb moved by the comparator's own switching (mV) | at most 1.5 | 1.30; 0.92 | ff_hot, tt |
 | falling_trip_ramp, falling_trip_drift | DOUT edges from DOUT high while the amplifier takes bb down through the falling trip at about 21 and 0.3 to 0.4 uV/us | exactly 1 | 1 | all four |
-| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.68; 3.35 | tt |
+| comp_hysteresis, comp_fall_margin | 30 samples at tt, mean less three sigma (mV) | at least 0; at least 1 | 2.24; 3.48 | tt |
 | test_quiet, test_rise_bias, test_fall_bias | DOUT edges; bias back within 2 % after a TEST edge (us) | 0; at most 10 | 0; 6.22 | ss_cold |
 | test_rise_bb, test_fall_bb | bb back within 1 mV after a TEST edge (us) | at most 100 | 2.24 | ss_cold |
 | trim_vbase, trim_quiet | vbase movement and DOUT edges while TH and GAIN step | at most 0.1 mV; 0 | 0.088; 0 | ff_hot |
@@ -94,14 +95,14 @@ Our own rows:
 | hold_single, holdo_single | falls of `hold` and `holdo` in the start | exactly 1 | 1 | all four |
 | rest_bias, rest_resistance | comparator rest diode current (nA), rest device resistance (GOhm) | 0.425 to 1.7; 10 to 40 | 0.67 to 1.14; 15.9 to 26.8 | ss_cold, ff_hot |
 | model_decode, model_decode_noise | the model's bit errors in the chain's pattern at 20 mV, without and with its noise record | 0 | 0 | all four |
-| model_detector_fit | the model's detector law against the detector at 10, 20, 30 mV (%) | at most 5 | 0.90 | ss_cold |
+| model_detector_fit | the model's detector law against the detector at 10, 20, 30 mV (%) | at most 5 | 0.93 | ss_cold |
 | model_gain_low, model_gain_high | the model's amplifier gain (dB) | 29.5 to 30.5 | 30.20 to 30.24 | ss_cold, ff_hot |
 
 Beside the decode rows the model reads the same pattern with no error at every corner; its eye from
-idle is 35.5 to 42.3 us against the transistors' 32.2 to 40.9 us (see the datasheet). Under mismatch
+idle is 35.6 to 42.0 us against the transistors' 32.2 to 40.9 us (see the datasheet). Under mismatch
 the decisions hold, and the eye narrows to 27.9 us from idle at ss_cold and 33.0 us from the settled
-baseline at ff_hot in the worst of the 30 samples (CI run of 76c4eaa; the CI run of 0b320a9 printed
-bit errors only), so the eye rows are held without mismatch only. The
+baseline at ff_hot in the worst of the 30 samples (CI run of 76c4eaa; later CI runs printed bit
+errors only), so the eye rows are held without mismatch only. The
 planted start-up fault (`tests/faults/startup_kick.patch`) is caught by `bias_startup`, and the
 feedback fault (`tests/faults/feedback_plate.patch`, a feedback unit on the wrong plate, 26.7 dB) by
 `ota_gain_low`, the row on the model's gain figure from the short loop bench. The noise figure is a
@@ -127,11 +128,11 @@ ones, netlists every cell with xschem, runs the Python tests, runs `signoff run`
 in `signoff/` and prints `signoff/pending`. `.ci/run` installs the Python packages and runs it. The
 whole of `.ci/run` took 23.3 to 24.5 minutes on eight cores and 176 to 185 CPU-minutes (76c4eaa, fb5f4d7), most of it in the
 eight chain runs at 13.56 MHz and in the 64 runs of the decision bench. On the slower machine of the
-power-up change it took 67 minutes and 512 CPU-minutes (39ece97), and 89 minutes and 669 CPU-minutes
-(0b320a9, partly beside other simulations), where one chain run alone takes 32 to 37 CPU-minutes, so the
-configuration doubles every time-out (`patience = 2`). That is more than three times the 200 CPU-minutes
-that CI should take, and a machine with two cores would need more than five hours; bringing it down is
-still open.
+power-up change it took 67 minutes and 512 CPU-minutes (39ece97), 89 minutes and 669 CPU-minutes
+(0b320a9, partly beside other simulations) and 55 minutes and 410 CPU-minutes (f3cb997), where one chain
+run alone takes 32 to 37 CPU-minutes, so the configuration doubles every time-out (`patience = 2`). That
+is two to three times the 200 CPU-minutes that CI should take, and a machine with two cores would need
+more than three hours; bringing it down is still open.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI. Its results are in `doc/crossings.rst`.
