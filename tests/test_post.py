@@ -884,11 +884,10 @@ def falling_record(rate=20.0, fall=400e-6, end=800e-6, pulses=(), high_from=20e-
 
 def test_falling_edges_known_answer():
     time, dout, bb = falling_record()
-    level = (bb - 0.45) * 1.0
-    count, rate, trip = post.falling_edges(time, dout, bb, level, 1.8)
+    count, rate, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
     assert count == 1
     assert rate == pytest.approx(20.0, rel=0.01)
-    assert trip == pytest.approx(10.0 - 20.0 * 250e-6 * 1e3, abs=0.02)
+    assert trip == pytest.approx(5.0, abs=0.02)
 
 
 @pytest.mark.parametrize("rate", [0.3, 20.0])
