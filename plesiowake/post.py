@@ -523,13 +523,16 @@ def post_th_sweep(folder, supply, temperature):
 DRIVE_SETTLED = 150e-6
 FALL_RATES = {"ramp": (10.0, 40.0), "drift": (0.15, 0.6)}   # uV/us that each run is meant to give
 FALL_TAIL = 100e-6         # record kept after the first fall, many times the threshold's settling
+# Largest time step that each run may take from DRIVE_SETTLED until FALL_TAIL after the first fall. At
+# ss_cold a slow fall can leave onb part way up for about 1 us, and 0.5 us steps smooth that away.
+FALL_STEPS = {"ramp": 0.5e-6, "drift": 0.1e-6}
 
 
-def falling_edges(time, dout, bb, level, supply, start=DRIVE_SETTLED):
+def falling_edges(time, dout, bb, level, supply, largest_step, start=DRIVE_SETTLED):
     """DOUT edges from start on, bb's falling rate (uV/us) up to the first edge, and the input there (mV).
 
-    DOUT must be high at start, and the record must go on for FALL_TAIL after the first edge, so that a
-    count of one is one fall with no rise after it.
+    DOUT must be high at start, the record must go on for FALL_TAIL after the first edge, so that a
+    count of one is one fall with no rise after it, and no step in between may exceed largest_step.
     """
     time = np.asarray(time, float)
     if not time[0] < start < time[-1]:
@@ -543,6 +546,10 @@ def falling_edges(time, dout, bb, level, supply, start=DRIVE_SETTLED):
     first = edges[0][0]
     if time[-1] - first < FALL_TAIL:
         raise MeasurementError(f"the record ends {(time[-1] - first) * 1e6:.3g} us after the fall")
+    window = (time >= start) & (time <= first + FALL_TAIL)
+    step = np.diff(time[window]).max()
+    if step > 1.001 * largest_step:
+        raise MeasurementError(f"the record takes a step of {step * 1e6:.3g} us, above {largest_step * 1e6:g} us")
     approach = (time >= start) & (time <= first)
     if np.count_nonzero(approach) < 2:
         raise MeasurementError("no samples between the start of the fall and the trip")
@@ -557,7 +564,8 @@ def post_falling_trip(folder, supply, temperature):
     for run, (least, most) in FALL_RATES.items():
         data = read_wrdata(Path(folder) / f"falling_{run}.dat", ["dout", "bb", "vbase", "coupled", "vthb"])
         check_vbase(data["vbase"])
-        count, rate, trip = falling_edges(data["x"], data["dout"], data["bb"], data["coupled"] - data["vthb"], supply)
+        count, rate, trip = falling_edges(data["x"], data["dout"], data["bb"], data["coupled"] - data["vthb"], supply,
+                                          FALL_STEPS[run])
         if not least <= rate <= most:
             raise MeasurementError(f"bb fell at {rate:.3g} uV/us in the {run} run, outside {least:g} to {most:g}")
         print(f"{run}: bb falls at {rate:.3g} uV/us, first fall at {trip:.3f} mV, {count} DOUT edges")

@@ -872,9 +872,9 @@ def test_before_cuts_the_record_and_fails_when_short():
         post.before(time, {"a": time}, 2e-3)
 
 
-def falling_record(rate=20.0, fall=400e-6, end=800e-6, pulses=(), high_from=20e-6):
+def falling_record(rate=20.0, fall=400e-6, end=800e-6, pulses=(), high_from=20e-6, step=0.5e-6):
     """Time, DOUT and bb of a falling-trip run: bb falls at rate uV/us from 150 us, DOUT falls at fall."""
-    time = np.linspace(0, end, int(end / 0.5e-6) + 1)
+    time = np.linspace(0, end, int(round(end / step)) + 1)
     bb = 0.45 + 0.010 - rate * np.clip(time - 150e-6, 0, None)
     dout = pulse(time, high_from, fall)
     for start, stop in pulses:
@@ -884,7 +884,7 @@ def falling_record(rate=20.0, fall=400e-6, end=800e-6, pulses=(), high_from=20e-
 
 def test_falling_edges_known_answer():
     time, dout, bb = falling_record()
-    count, rate, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+    count, rate, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8, 0.5e-6)
     assert count == 1
     assert rate == pytest.approx(20.0, rel=0.01)
     assert trip == pytest.approx(5.0, abs=0.02)
@@ -895,15 +895,15 @@ def test_falling_edges_rate_and_sign(rate):
     end = 150e-6 + 0.5e-3 / rate + 200e-6
     fall = end - 150e-6
     time, dout, bb = falling_record(rate=rate, fall=fall, end=end)
-    _, falling, _ = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+    _, falling, _ = post.falling_edges(time, dout, bb, bb - 0.45, 1.8, 0.5e-6)
     assert falling == pytest.approx(rate, rel=0.01)
-    _, rising, _ = post.falling_edges(time, dout, 0.9 - bb, bb - 0.45, 1.8)
+    _, rising, _ = post.falling_edges(time, dout, 0.9 - bb, bb - 0.45, 1.8, 0.5e-6)
     assert rising == pytest.approx(-rate, rel=0.01)
 
 
 def test_falling_edges_counts_chatter():
     time, dout, bb = falling_record(pulses=[(401e-6, 403e-6), (405e-6, 408e-6)])
-    count, _, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+    count, _, trip = post.falling_edges(time, dout, bb, bb - 0.45, 1.8, 0.5e-6)
     assert count == 5
     assert trip == pytest.approx((0.010 - 20.0 * 250e-6) * 1e3, abs=0.02)
 
@@ -912,10 +912,28 @@ def test_falling_edges_counts_chatter():
 def test_falling_edges_refuses_what_it_cannot_judge(record):
     time, dout, bb = falling_record(**record)
     with pytest.raises(MeasurementError):
-        post.falling_edges(time, dout, bb, bb - 0.45, 1.8)
+        post.falling_edges(time, dout, bb, bb - 0.45, 1.8, 0.5e-6)
 
 
-def write_falling(folder, ramp_pulses=0, drift_rate=0.3, skip=None):
+def test_falling_edges_refuses_coarse_steps_in_its_window():
+    time, dout, bb = falling_record(step=0.1e-6)
+    assert post.falling_edges(time, dout, bb, bb - 0.45, 1.8, 0.1e-6)[0] == 1
+    time, dout, bb = falling_record(step=0.5e-6)
+    with pytest.raises(MeasurementError):
+        post.falling_edges(time, dout, bb, bb - 0.45, 1.8, 0.1e-6)
+    # One coarse step between the start of the fall and the end of the tail is enough to refuse.
+    time, dout, bb = falling_record(step=0.1e-6)
+    keep = np.ones(time.size, bool)
+    keep[(time > 480e-6) & (time < 480.25e-6)] = False
+    with pytest.raises(MeasurementError):
+        post.falling_edges(time[keep], dout[keep], bb[keep], bb[keep] - 0.45, 1.8, 0.1e-6)
+    # Coarse steps after the tail are not judged.
+    later = np.concatenate([time[time <= 600e-6], np.arange(601e-6, 800e-6, 1e-6)])
+    dout, bb = np.interp(later, time, dout), np.interp(later, time, bb)
+    assert post.falling_edges(later, dout, bb, bb - 0.45, 1.8, 0.1e-6)[0] == 1
+
+
+def write_falling(folder, ramp_pulses=0, drift_rate=0.3, skip=None, drift_step=0.1e-6):
     write_bias(folder)
     (folder / "falling_op.txt").write_text("threshold_mv = 1.1587e+01\nper_amp_mv_na = 6.126e+00\n")
     for run, rate, pulses in (("ramp", 20.0, ramp_pulses), ("drift", drift_rate, 0)):
@@ -924,7 +942,8 @@ def write_falling(folder, ramp_pulses=0, drift_rate=0.3, skip=None):
         end = 150e-6 + 0.5e-3 / rate + 200e-6
         fall = end - 150e-6
         chatter = [(fall + (2 * index + 1) * 1e-6, fall + (2 * index + 2) * 1e-6) for index in range(pulses)]
-        time, dout, bb = falling_record(rate=rate, fall=fall, end=end, pulses=chatter)
+        step = drift_step if run == "drift" else 0.5e-6
+        time, dout, bb = falling_record(rate=rate, fall=fall, end=end, pulses=chatter, step=step)
         vthb = np.full_like(time, 0.46)
         write_columns(folder / f"falling_{run}.dat", time, [dout, bb, np.full_like(time, 0.45), vthb + bb - 0.45, vthb])
 
@@ -942,6 +961,12 @@ def test_falling_trip_figures(tmp_path, capsys):
 @pytest.mark.parametrize("rate", [0.1, 1.2])
 def test_falling_trip_drift_off_its_rate_fails(tmp_path, rate):
     write_falling(tmp_path, drift_rate=rate)
+    with pytest.raises(MeasurementError):
+        post.post_falling_trip(tmp_path, 1.8, 27)
+
+
+def test_falling_trip_coarse_drift_run_fails(tmp_path):
+    write_falling(tmp_path, drift_step=0.5e-6)
     with pytest.raises(MeasurementError):
         post.post_falling_trip(tmp_path, 1.8, 27)
 
