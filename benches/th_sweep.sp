@@ -35,9 +35,15 @@ bdrive drive 0 v = v(vbase) + v(ramp)
 rdrive drive bb 1meg
 cbb bb 0 150f
 
-* Fixed 0.5 us steps. As the comparator switched, vbase dipped by 60 mV for one step at tt (code 001)
-* with 1 us steps, and by 44 mV for 20 us at sf (code 010) with steps of up to 2 us. Both are numerical
-* excursions: the first is gone with 0.25 us steps and the second with 1 us steps.
+* Steps of at most 0.5 us, Gear integration and a truncation-error tolerance of 1. As the comparator
+* switched, vbase dipped by 60 mV for one step at tt (code 001) with 1 us steps, and by 44 mV for 20 us
+* at sf (code 010) with steps of up to 2 us. Both are numerical excursions: the first is gone with
+* 0.25 us steps and the second with 1 us steps. Since the output stage snaps each edge in nanoseconds,
+* the trapezoidal rule also rang in the extracted reference resistor at tt (code 000), whose strip
+* nodes jumped to 5 V for one step and moved vbase by 23.5 mV, and Gear at the default tolerance
+* stepped over a rising edge at ff_hot (code 010) and gave DOUT a false 0.2 us pulse. Gear with a
+* tolerance of 1 puts that edge within 5 ns of a run with 0.05 us steps and shows neither.
+.options method=gear trtol=1
 * The post fails any run in which vbase moves, which is how a bias that left its operating point shows.
 .control
 save v(dout) v(bb) v(vbase) v(vthb) v(xcomp.vtop) v(ramp) v(xcomp.coupled)

@@ -27,6 +27,7 @@ SIZES = dict(
     rest_sink=(1, 8),      # the ico diode's own unit (M16)
     sink_units=8,
     threshold_kick=(0.42, 0.5),
+    boost=(9, 8),          # extra pull-down while on is low, half of the limit
 )
 
 
@@ -84,6 +85,10 @@ def devices(size):
     # The first gate is a NOR with holdo, so DOUT stays low until the amplifier is released. Only the
     # stage2 side of its pull-down is limited, because ico is not yet flowing early in the supply ramp.
     # From every node at 0 V, onb must start high before its inverter can drive, or DOUT rises at once.
+    # While stage2 moves slowly through the NOR's trip, on crosses the next inverter's trip just as slowly,
+    # and onb could rise part way and fall back. So the NOR has hysteresis of its own: while onb is high
+    # (on low) its pull-down may take 27x ico instead of 18x, and stage2 must fall further to lift on.
+    # Once on passes the inverter's trip, the change of the limit completes the edge, both ways.
     out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 1, 0.5, "NOR of stage2 and holdo"),
             mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 1,
                 "at 18x ico it trips near V(mir)"),
@@ -97,7 +102,10 @@ def devices(size):
             mos("M18", "nfet_01v8", "onb", "on", "VSS", "VSS", 0.42, 0.5),
             mos("M19", "pfet_01v8", "DOUT", "onb", "VDD", "VDD", 1, 0.5, "drives 0.1 pF"),
             mos("M20", "nfet_01v8", "DOUT", "onb", "VSS", "VSS", 1, 0.5),
-            cap("C5", "onb", "VDD", 4, 4, "lifts onb with VDD, so DOUT starts low")]
+            cap("C5", "onb", "VDD", 4, 4, "lifts onb with VDD, so DOUT starts low"),
+            mos("M67", "nfet_01v8", "limit", "onb", "boost", "VSS", 0.42, 0.5, "output hysteresis switch"),
+            mos("M68", "nfet_01v8", "boost", "ico", "VSS", "VSS", *size["boost"],
+                "9x ico more pull-down while on is low")]
 
     # THRESHOLD DAC
     # Each unit flows into vtop or straight into vthb, so vthb always takes the full scale.
