@@ -87,8 +87,9 @@ def devices(size):
     # From every node at 0 V, onb must start high before its inverter can drive, or DOUT rises at once.
     # While stage2 moves slowly through the NOR's trip, on crosses the next inverter's trip just as slowly,
     # and onb could rise part way and fall back. So the NOR has hysteresis of its own: while onb is high
-    # (on low) its pull-down may take 27x ico instead of 18x, and stage2 must fall further to lift on.
-    # Once on passes the inverter's trip, the change of the limit completes the edge, both ways.
+    # (on low) a second pull-down branch, its own stage2 device and 9x ico, joins M13 and M15. Whichever
+    # of M13 or the limit sets the pull-down at the trip, it is stronger while on is low, so stage2 must
+    # fall further to lift on. Once on passes the inverter's trip, the branch completes the edge.
     out += [mos("M11", "pfet_01v8", "nor", "holdo", "VDD", "VDD", 1, 0.5, "NOR of stage2 and holdo"),
             mos("M12", "pfet_01v8", "on", "stage2", "nor", "VDD", 0.42, 1,
                 "at 18x ico it trips near V(mir)"),
@@ -103,9 +104,10 @@ def devices(size):
             mos("M19", "pfet_01v8", "DOUT", "onb", "VDD", "VDD", 1, 0.5, "drives 0.1 pF"),
             mos("M20", "nfet_01v8", "DOUT", "onb", "VSS", "VSS", 1, 0.5),
             cap("C5", "onb", "VDD", 4, 4, "lifts onb with VDD, so DOUT starts low"),
-            mos("M67", "nfet_01v8", "limit", "onb", "boost", "VSS", 0.42, 0.5, "output hysteresis switch"),
+            mos("M69", "nfet_01v8", "on", "stage2", "second", "VSS", 0.42, 0.5, "a second M13 while on is low"),
+            mos("M67", "nfet_01v8", "second", "onb", "boost", "VSS", 0.42, 0.5, "output hysteresis switch"),
             mos("M68", "nfet_01v8", "boost", "ico", "VSS", "VSS", *size["boost"],
-                "9x ico more pull-down while on is low")]
+                "9x ico, so the limit is 27x ico while on is low")]
 
     # THRESHOLD DAC
     # Each unit flows into vtop or straight into vthb, so vthb always takes the full scale.

@@ -255,153 +255,159 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1250 0 0 {name=C5 model=cap_mim_m3_1 W=4 L
 C {lab_pin.sym} 900 1220 0 0 {name=l167 lab=onb}
 C {lab_pin.sym} 900 1280 0 0 {name=l168 lab=VDD}
 T {lifts onb with VDD, so DOUT starts low} 840 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=M67 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 1 {name=l169 lab=limit}
-C {lab_pin.sym} 1180 1250 0 0 {name=l170 lab=onb}
-C {lab_pin.sym} 1220 1280 0 1 {name=l171 lab=boost}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=M69 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 1 {name=l169 lab=on}
+C {lab_pin.sym} 1180 1250 0 0 {name=l170 lab=stage2}
+C {lab_pin.sym} 1220 1280 0 1 {name=l171 lab=second}
 C {lab_pin.sym} 1220 1250 0 1 {name=l172 lab=VSS}
-T {output hysteresis switch} 1140 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M68 L=8 W=9 nf=1 mult=1 ad=2.61 pd=18.58 as=2.61 ps=18.58 nrd=0.0322222 nrs=0.0322222 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 1 {name=l173 lab=boost}
-C {lab_pin.sym} 1480 1250 0 0 {name=l174 lab=ico}
-C {lab_pin.sym} 1520 1280 0 1 {name=l175 lab=VSS}
+T {a second M13 while on is low} 1140 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=M67 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 1 {name=l173 lab=second}
+C {lab_pin.sym} 1480 1250 0 0 {name=l174 lab=onb}
+C {lab_pin.sym} 1520 1280 0 1 {name=l175 lab=boost}
 C {lab_pin.sym} 1520 1250 0 1 {name=l176 lab=VSS}
-T {9x ico more pull-down while on is low} 1440 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1250 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1280 0 1 {name=l177 lab=vtop}
-C {lab_pin.sym} 1780 1250 0 0 {name=l178 lab=VSS}
-C {lab_pin.sym} 1820 1220 0 1 {name=l179 lab=id0}
-C {lab_pin.sym} 1820 1250 0 1 {name=l180 lab=id0}
-T {DAC steering switches} 1740 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1250 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output hysteresis switch} 1440 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=M68 L=8 W=9 nf=1 mult=1 ad=2.61 pd=18.58 as=2.61 ps=18.58 nrd=0.0322222 nrs=0.0322222 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1220 0 1 {name=l177 lab=boost}
+C {lab_pin.sym} 1780 1250 0 0 {name=l178 lab=ico}
+C {lab_pin.sym} 1820 1280 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1820 1250 0 1 {name=l180 lab=VSS}
+T {9x ico, so the limit is 27x ico while on is low} 1740 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1250 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1280 0 1 {name=l181 lab=vtop}
-C {lab_pin.sym} 2080 1250 0 0 {name=l182 lab=th0_n}
-C {lab_pin.sym} 2120 1220 0 1 {name=l183 lab=id1}
-C {lab_pin.sym} 2120 1250 0 1 {name=l184 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l185 lab=vthb}
-C {lab_pin.sym} -20 1500 0 0 {name=l186 lab=th0_p}
+C {lab_pin.sym} 2080 1250 0 0 {name=l182 lab=VSS}
+C {lab_pin.sym} 2120 1220 0 1 {name=l183 lab=id0}
+C {lab_pin.sym} 2120 1250 0 1 {name=l184 lab=id0}
+T {DAC steering switches} 2040 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l185 lab=vtop}
+C {lab_pin.sym} -20 1500 0 0 {name=l186 lab=th0_n}
 C {lab_pin.sym} 20 1470 0 1 {name=l187 lab=id1}
 C {lab_pin.sym} 20 1500 0 1 {name=l188 lab=id1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1530 0 1 {name=l189 lab=vtop}
-C {lab_pin.sym} 280 1500 0 0 {name=l190 lab=th1_n}
-C {lab_pin.sym} 320 1470 0 1 {name=l191 lab=id2}
-C {lab_pin.sym} 320 1500 0 1 {name=l192 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 1 {name=l193 lab=vthb}
-C {lab_pin.sym} 580 1500 0 0 {name=l194 lab=th1_p}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1500 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 1 {name=l189 lab=vthb}
+C {lab_pin.sym} 280 1500 0 0 {name=l190 lab=th0_p}
+C {lab_pin.sym} 320 1470 0 1 {name=l191 lab=id1}
+C {lab_pin.sym} 320 1500 0 1 {name=l192 lab=id1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=M24 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l193 lab=vtop}
+C {lab_pin.sym} 580 1500 0 0 {name=l194 lab=th1_n}
 C {lab_pin.sym} 620 1470 0 1 {name=l195 lab=id2}
 C {lab_pin.sym} 620 1500 0 1 {name=l196 lab=id2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1530 0 1 {name=l197 lab=vtop}
-C {lab_pin.sym} 880 1500 0 0 {name=l198 lab=th2_n}
-C {lab_pin.sym} 920 1470 0 1 {name=l199 lab=id4}
-C {lab_pin.sym} 920 1500 0 1 {name=l200 lab=id4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l201 lab=vthb}
-C {lab_pin.sym} 1180 1500 0 0 {name=l202 lab=th2_p}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 1 {name=l197 lab=vthb}
+C {lab_pin.sym} 880 1500 0 0 {name=l198 lab=th1_p}
+C {lab_pin.sym} 920 1470 0 1 {name=l199 lab=id2}
+C {lab_pin.sym} 920 1500 0 1 {name=l200 lab=id2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=M26 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l201 lab=vtop}
+C {lab_pin.sym} 1180 1500 0 0 {name=l202 lab=th2_n}
 C {lab_pin.sym} 1220 1470 0 1 {name=l203 lab=id4}
 C {lab_pin.sym} 1220 1500 0 1 {name=l204 lab=id4}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1530 0 1 {name=l205 lab=th0_n}
-C {lab_pin.sym} 1480 1500 0 0 {name=l206 lab=TH0}
-C {lab_pin.sym} 1520 1470 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 1520 1500 0 1 {name=l208 lab=VDD}
-T {bit inverters} 1440 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1470 0 1 {name=l209 lab=th0_n}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1500 0 0 {name=M27 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1530 0 1 {name=l205 lab=vthb}
+C {lab_pin.sym} 1480 1500 0 0 {name=l206 lab=th2_p}
+C {lab_pin.sym} 1520 1470 0 1 {name=l207 lab=id4}
+C {lab_pin.sym} 1520 1500 0 1 {name=l208 lab=id4}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 1 {name=l209 lab=th0_n}
 C {lab_pin.sym} 1780 1500 0 0 {name=l210 lab=TH0}
-C {lab_pin.sym} 1820 1530 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 1820 1500 0 1 {name=l212 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1500 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1530 0 1 {name=l213 lab=th0_p}
-C {lab_pin.sym} 2080 1500 0 0 {name=l214 lab=th0_n}
-C {lab_pin.sym} 2120 1470 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 2120 1500 0 1 {name=l216 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1720 0 1 {name=l217 lab=th0_p}
+C {lab_pin.sym} 1820 1470 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 1820 1500 0 1 {name=l212 lab=VDD}
+T {bit inverters} 1740 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1470 0 1 {name=l213 lab=th0_n}
+C {lab_pin.sym} 2080 1500 0 0 {name=l214 lab=TH0}
+C {lab_pin.sym} 2120 1530 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 2120 1500 0 1 {name=l216 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1750 0 0 {name=M30 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1780 0 1 {name=l217 lab=th0_p}
 C {lab_pin.sym} -20 1750 0 0 {name=l218 lab=th0_n}
-C {lab_pin.sym} 20 1780 0 1 {name=l219 lab=VSS}
-C {lab_pin.sym} 20 1750 0 1 {name=l220 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1750 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1780 0 1 {name=l221 lab=th1_n}
-C {lab_pin.sym} 280 1750 0 0 {name=l222 lab=TH1}
-C {lab_pin.sym} 320 1720 0 1 {name=l223 lab=VDD}
-C {lab_pin.sym} 320 1750 0 1 {name=l224 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1750 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1720 0 1 {name=l225 lab=th1_n}
+C {lab_pin.sym} 20 1720 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 20 1750 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1750 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1720 0 1 {name=l221 lab=th0_p}
+C {lab_pin.sym} 280 1750 0 0 {name=l222 lab=th0_n}
+C {lab_pin.sym} 320 1780 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 320 1750 0 1 {name=l224 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1750 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1780 0 1 {name=l225 lab=th1_n}
 C {lab_pin.sym} 580 1750 0 0 {name=l226 lab=TH1}
-C {lab_pin.sym} 620 1780 0 1 {name=l227 lab=VSS}
-C {lab_pin.sym} 620 1750 0 1 {name=l228 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1750 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1780 0 1 {name=l229 lab=th1_p}
-C {lab_pin.sym} 880 1750 0 0 {name=l230 lab=th1_n}
-C {lab_pin.sym} 920 1720 0 1 {name=l231 lab=VDD}
-C {lab_pin.sym} 920 1750 0 1 {name=l232 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1720 0 1 {name=l233 lab=th1_p}
+C {lab_pin.sym} 620 1720 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 620 1750 0 1 {name=l228 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1720 0 1 {name=l229 lab=th1_n}
+C {lab_pin.sym} 880 1750 0 0 {name=l230 lab=TH1}
+C {lab_pin.sym} 920 1780 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 920 1750 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1750 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1780 0 1 {name=l233 lab=th1_p}
 C {lab_pin.sym} 1180 1750 0 0 {name=l234 lab=th1_n}
-C {lab_pin.sym} 1220 1780 0 1 {name=l235 lab=VSS}
-C {lab_pin.sym} 1220 1750 0 1 {name=l236 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1780 0 1 {name=l237 lab=th2_n}
-C {lab_pin.sym} 1480 1750 0 0 {name=l238 lab=TH2}
-C {lab_pin.sym} 1520 1720 0 1 {name=l239 lab=VDD}
-C {lab_pin.sym} 1520 1750 0 1 {name=l240 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1720 0 1 {name=l241 lab=th2_n}
+C {lab_pin.sym} 1220 1720 0 1 {name=l235 lab=VDD}
+C {lab_pin.sym} 1220 1750 0 1 {name=l236 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1750 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1720 0 1 {name=l237 lab=th1_p}
+C {lab_pin.sym} 1480 1750 0 0 {name=l238 lab=th1_n}
+C {lab_pin.sym} 1520 1780 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 1520 1750 0 1 {name=l240 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1750 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1780 0 1 {name=l241 lab=th2_n}
 C {lab_pin.sym} 1780 1750 0 0 {name=l242 lab=TH2}
-C {lab_pin.sym} 1820 1780 0 1 {name=l243 lab=VSS}
-C {lab_pin.sym} 1820 1750 0 1 {name=l244 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1750 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1780 0 1 {name=l245 lab=th2_p}
-C {lab_pin.sym} 2080 1750 0 0 {name=l246 lab=th2_n}
-C {lab_pin.sym} 2120 1720 0 1 {name=l247 lab=VDD}
-C {lab_pin.sym} 2120 1750 0 1 {name=l248 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l249 lab=th2_p}
+C {lab_pin.sym} 1820 1720 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 1820 1750 0 1 {name=l244 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1750 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1720 0 1 {name=l245 lab=th2_n}
+C {lab_pin.sym} 2080 1750 0 0 {name=l246 lab=TH2}
+C {lab_pin.sym} 2120 1780 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 2120 1750 0 1 {name=l248 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l249 lab=th2_p}
 C {lab_pin.sym} -20 2000 0 0 {name=l250 lab=th2_n}
-C {lab_pin.sym} 20 2030 0 1 {name=l251 lab=VSS}
-C {lab_pin.sym} 20 2000 0 1 {name=l252 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2000 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 2030 0 1 {name=l253 lab=vtop}
-C {lab_pin.sym} 280 2000 0 0 {name=l254 lab=on}
-C {lab_pin.sym} 320 1970 0 1 {name=l255 lab=ihy}
-C {lab_pin.sym} 320 2000 0 1 {name=l256 lab=ihy}
-T {hysteresis steering} 240 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2000 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 2030 0 1 {name=l257 lab=tap}
-C {lab_pin.sym} 580 2000 0 0 {name=l258 lab=onb}
+C {lab_pin.sym} 20 1970 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 20 2000 0 1 {name=l252 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M39 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l253 lab=th2_p}
+C {lab_pin.sym} 280 2000 0 0 {name=l254 lab=th2_n}
+C {lab_pin.sym} 320 2030 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 320 2000 0 1 {name=l256 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2000 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 2030 0 1 {name=l257 lab=vtop}
+C {lab_pin.sym} 580 2000 0 0 {name=l258 lab=on}
 C {lab_pin.sym} 620 1970 0 1 {name=l259 lab=ihy}
 C {lab_pin.sym} 620 2000 0 1 {name=l260 lab=ihy}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=M66 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1970 0 1 {name=l261 lab=vtop}
+T {hysteresis steering} 540 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2000 0 0 {name=M41 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 2030 0 1 {name=l261 lab=tap}
 C {lab_pin.sym} 880 2000 0 0 {name=l262 lab=onb}
-C {lab_pin.sym} 920 2030 0 1 {name=l263 lab=vtop}
-C {lab_pin.sym} 920 2000 0 1 {name=l264 lab=VSS}
-T {gate charge, 0.6 to 1.5 mV on vtop; a larger step reaches bb through the pair} 840 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 2000 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l265 lab=vtop}
-C {lab_pin.sym} 1200 2030 0 0 {name=l266 lab=tap}
-C {lab_pin.sym} 1180 2000 0 0 {name=l267 lab=VSS}
-T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 1140 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 2000 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1970 0 0 {name=l268 lab=tap}
-C {lab_pin.sym} 1500 2030 0 0 {name=l269 lab=vthb}
-C {lab_pin.sym} 1480 2000 0 0 {name=l270 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1970 0 0 {name=l271 lab=vtop}
-C {lab_pin.sym} 1800 2030 0 0 {name=l272 lab=vthb}
-T {1 pF, slows a code step below the amplifier's recovery} 1740 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1970 0 0 {name=l273 lab=tap}
-C {lab_pin.sym} 2100 2030 0 0 {name=l274 lab=vthb}
-T {0.1 pF, damps the tap against the steering edges} 2040 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 2250 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 0 2280 0 0 {name=l275 lab=VSS}
-C {lab_pin.sym} 0 2220 0 0 {name=l276 lab=vtop}
-T {minimum n+ junctions} -60 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 300 2250 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {lab_pin.sym} 300 2280 0 0 {name=l277 lab=VSS}
-C {lab_pin.sym} 300 2220 0 0 {name=l278 lab=tap}
+C {lab_pin.sym} 920 1970 0 1 {name=l263 lab=ihy}
+C {lab_pin.sym} 920 2000 0 1 {name=l264 lab=ihy}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M66 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l265 lab=vtop}
+C {lab_pin.sym} 1180 2000 0 0 {name=l266 lab=onb}
+C {lab_pin.sym} 1220 2030 0 1 {name=l267 lab=vtop}
+C {lab_pin.sym} 1220 2000 0 1 {name=l268 lab=VSS}
+T {gate charge, 0.6 to 1.5 mV on vtop; a larger step reaches bb through the pair} 1140 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 2000 0 0 {name=R1 W=0.35 L=126 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1970 0 0 {name=l269 lab=vtop}
+C {lab_pin.sym} 1500 2030 0 0 {name=l270 lab=tap}
+C {lab_pin.sym} 1480 2000 0 0 {name=l271 lab=VSS}
+T {1.24 MOhm, 4 mV per 3.1 nA unit at bb after the 3 % loss in C4} 1440 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 2000 0 0 {name=R2 W=0.35 L=42 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1970 0 0 {name=l272 lab=tap}
+C {lab_pin.sym} 1800 2030 0 0 {name=l273 lab=vthb}
+C {lab_pin.sym} 1780 2000 0 0 {name=l274 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1970 0 0 {name=l275 lab=vtop}
+C {lab_pin.sym} 2100 2030 0 0 {name=l276 lab=vthb}
+T {1 pF, slows a code step below the amplifier's recovery} 2040 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2250 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2220 0 0 {name=l277 lab=tap}
+C {lab_pin.sym} 0 2280 0 0 {name=l278 lab=vthb}
+T {0.1 pF, damps the tap against the steering edges} -60 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 300 2250 0 0 {name=D1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 300 2280 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 300 2220 0 0 {name=l280 lab=vtop}
+T {minimum n+ junctions} 240 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 600 2250 0 0 {name=D2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 600 2280 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 600 2220 0 0 {name=l282 lab=tap}
