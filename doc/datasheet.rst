@@ -75,7 +75,7 @@ Ranges span the four corners unless a corner is named. The delays and swings wer
 ``comp_offset`` deck on commit f0ffc9b; the benches behind them have not changed their circuits since.
 The power-up change came later. Its rows below name the runs of d70afbd, and the CI run of 0b320a9,
 after it, met every row with the figures that the README's results table gives. The comparator's
-trips, hysteresis and slow falls come from ``signoff sim`` runs of commit f6f8d0d.
+trips, hysteresis and slow falls come from ``signoff sim`` runs of commit 831c63f.
 
 .. list-table::
    :header-rows: 1
@@ -131,19 +131,19 @@ trips, hysteresis and slow falls come from ``signoff sim`` runs of commit f6f8d0
      - chain
    * - Rising trip at the comparator input
      - TH 001, above the input's rest, 40 uV/us ramp, tt
-     - 11.21 mV without mismatch; offset sigma 1.71 mV over 30 samples (commit f6f8d0d)
+     - 11.26 mV without mismatch; offset sigma 1.71 mV over 30 samples (commit 831c63f)
      - th_sweep; comp_offset, 30 samples
    * - Falling trip at the comparator input
      - TH 001, tt
-     - 8.68 mV without mismatch; mean less three sigma 3.48 mV over 30 samples (commit f6f8d0d)
+     - 8.69 mV without mismatch; mean less three sigma 3.54 mV over 30 samples (commit 831c63f)
      - th_sweep; comp_offset, 30 samples
    * - Hysteresis
      - TH 001, tt
-     - 2.53 mV; 2.24 to 2.67 mV as mean less and plus three sigma (commit f6f8d0d)
+     - 2.57 mV; 2.15 to 2.99 mV as mean less and plus three sigma (commit 831c63f)
      - th_sweep; comp_offset, 30 samples
    * - DOUT edges on a slow fall
-     - ``bb`` driven down through the falling trip by the amplifier at 20.8 to 21.4 and 0.31 to 0.43 uV/us
-     - one fall and no rise at every corner (commit f6f8d0d)
+     - ``bb`` driven down through the falling trip by the amplifier at 20.8 to 21.4 and 0.30 to 0.47 uV/us
+     - one fall and no rise at every corner and in 32 mismatch samples (commit 831c63f)
      - falling_trip
    * - Input coupling
      - share of the swing at ``bb`` that reaches the comparator's gate
@@ -435,6 +435,14 @@ from the first microseconds of the supply ramp until the amplifier is released. 
 because ``ico`` is not yet flowing early in the ramp. A 0.5 pF MIM on the ``ico`` line absorbs the charge
 that the ``holdo`` edge couples into it.
 
+The NOR has hysteresis of its own. While ``on`` is low, M67, a switch on ``onb``, joins a second
+pull-down branch to M13 and M15: M69, a copy of M13 on ``stage2``, over M68, 9 x ``ico``. Whichever of
+M13 or the limit sets the pull-down where the NOR trips, it is stronger while ``on`` is low, so
+``stage2`` must fall further to lift ``on`` than it must rise to pull it down again. Once ``on`` passes
+the next inverter's trip, the branch completes the edge, so ``onb`` swings from rail to rail and M66's
+whole step lands, however slowly ``stage2`` moves.
+The branch carries current only while ``stage2`` is between the rails, so it costs nothing at rest.
+
 .. list-table::
    :header-rows: 1
 
@@ -462,6 +470,9 @@ that the ``holdo`` edge couples into it.
    * - M15 limit
      - 18/8
      - 18 x ``ico``, flows only while ``stage2`` is between the rails
+   * - M69, M67, M68 output hysteresis
+     - 0.42/0.5, 0.42/0.5, 9/8
+     - a second M13 and 9 x ``ico`` in units of the ``ico`` diode, switched in by ``onb`` while ``on`` is low
    * - steering switches
      - 0.42/0.35
      - least charge per edge on ``vtop``
@@ -490,10 +501,10 @@ that the ``holdo`` edge couples into it.
 The trips in the table below are ``coupled`` - ``vthb`` in mV, read at the comparator's own input at
 the DOUT edge. They come from the ``th_sweep`` bench (pw_bias, pw_det and pw_comp, ``bb`` driven through
 1 MOhm and ramped at 40 uV/us to 20 mV plus 5 mV a code above the rest and back), one run per code at
-each corner, on commit f6f8d0d (``signoff sim``) with no mismatch. The falling trip stays at least
-4.12 mV above the rest at every code and corner, and the hysteresis lies between 2.44 and 2.98 mV. At
-the edge part of M66's step has already reached the input through the pair. The model bench, which
-reads ``bb`` before each edge, gives a hysteresis of 3.16 mV at tt. The swing at ``bb`` reaches
+each corner, on commit 831c63f (``signoff sim``, Gear integration) with no mismatch. The falling trip
+stays at least 4.10 mV above the rest at every code and corner, and the hysteresis lies between 2.41 and
+3.05 mV. At the edge part of M66's step has already reached the input through the pair. The model
+bench, which reads ``bb`` before each edge, gives a hysteresis of 3.30 mV at tt. The swing at ``bb`` reaches
 the input with a factor of about 0.97, so the trips referred to ``bb`` are about 3 % higher.
 
 .. list-table::
@@ -509,98 +520,97 @@ the input with a factor of about 0.97, so the trips referred to ``bb`` are about
      - Rising, ff_hot
      - Falling, ff_hot
    * - 000
-     - 7.3
+     - 7.4
      - 4.8
      - 6.7
      - 4.1
-     - 8.1
+     - 8.2
      - 5.2
-     - 8.0
-     - 5.4
+     - 8.1
+     - 5.7
    * - 001
-     - 11.2
+     - 11.3
      - 8.7
      - 10.3
      - 7.7
      - 12.5
      - 9.5
-     - 12.3
-     - 9.7
+     - 12.4
+     - 10.0
    * - 010
      - 15.1
      - 12.5
-     - 13.8
+     - 13.9
      - 11.3
-     - 16.7
+     - 16.8
      - 13.8
-     - 16.6
-     - 14.0
+     - 16.7
+     - 14.2
    * - 011
-     - 18.9
+     - 19.0
      - 16.4
-     - 17.4
-     - 14.9
-     - 21.0
+     - 17.5
+     - 14.8
+     - 21.1
      - 18.1
-     - 20.9
-     - 18.3
+     - 21.0
+     - 18.5
    * - 100
      - 22.8
      - 20.3
      - 21.0
      - 18.4
+     - 25.4
+     - 22.3
      - 25.3
-     - 22.4
-     - 25.1
-     - 22.6
+     - 22.8
    * - 101
      - 26.7
      - 24.1
      - 24.6
      - 22.0
+     - 29.7
+     - 26.6
      - 29.6
-     - 26.7
-     - 29.5
-     - 26.9
+     - 27.1
    * - 110
-     - 30.5
+     - 30.6
      - 28.0
-     - 28.1
+     - 28.2
      - 25.6
      - 33.9
      - 30.9
-     - 33.7
-     - 31.3
+     - 33.9
+     - 31.4
    * - 111
-     - 34.4
+     - 34.5
      - 31.9
      - 31.8
      - 29.2
-     - 38.2
+     - 38.3
      - 35.2
-     - 38.1
-     - 35.5
+     - 38.2
+     - 35.7
 
 .. image:: trips.png
 
-The plot is the ``th_sweep`` bench again at every code and the four corners, on the circuit of commit f6f8d0d
-(``make doc/trips.png``, pw_bias extracted, pw_det and pw_comp as schematics), which gave the same
-trips as the table above. One code moves both trips by 3.59 mV at ss_cold, 3.87 mV at tt and 4.29 to
-4.30 mV at ss_hot and ff_hot, and the falling trip at code 000 is 4.12 mV (ss_cold) to 5.41 mV (ff_hot)
-above the rest.
+The plot is drawn from the same ``th_sweep`` runs as the table (commit 831c63f; ``make doc/trips.png``
+runs the bench again and draws it). One code moves both trips by 3.59 mV at ss_cold, 3.87 mV at tt and
+4.29 to 4.30 mV at ss_hot and ff_hot, and the falling trip at code 000 is 4.10 mV (ss_cold) to 5.68 mV
+(ff_hot) above the rest.
 
-Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, commit f6f8d0d) the offset at
-the comparator's input has a sigma of 1.71 mV (-4.2 to +3.7 mV), and the falling trip, mean less three
-sigma, stays 3.48 mV above the rest. The largest departure of ``bb`` from its drive as the comparator
-switches is 0.92 mV in those samples and 0.59 to 1.30 mV at every code and corner without mismatch
-(``th_sweep``). At ff_hot, on the coupled input of commit f7130be at code 010, the sigma was 1.90 mV.
+Under mismatch (``comp_offset`` bench, code 001, 30 fixed-seed samples at tt, CI run of commit 831c63f)
+the offset at the comparator's input has a sigma of 1.71 mV (-4.2 to +3.7 mV), and the falling trip,
+mean less three sigma, stays 3.54 mV above the rest. The largest departure of ``bb`` from its drive as
+the comparator switches is 1.08 mV in those samples and 0.57 to 1.36 mV at every code and corner
+without mismatch (``th_sweep``). At ff_hot, on the coupled input of commit f7130be at code 010, the sigma was 1.90 mV.
 
 A comparator with hysteresis must give one output edge for each crossing, however slowly its input
 moves. The ``falling_trip`` bench drives ``bb`` through the amplifier from a current into ``vdet``, lifts
 it above the rising trip and takes it down through the falling trip once at about 21 uV/us and once at
-0.31 to 0.43 uV/us, which is how a fading carrier or the high-pass droop of a steady one moves it. DOUT
-falls once and never rises again at every corner, and in each of 8 fixed-seed mismatch samples at
-every corner (commit f6f8d0d).
+0.30 to 0.47 uV/us, which is how a fading carrier or the high-pass droop of a steady one moves it; the
+slow run takes steps of at most 0.1 us. DOUT falls once and never rises again at every corner, and in
+each of 8 fixed-seed mismatch samples at every corner, 32 in all (commit 831c63f).
 
 In the decision bench at ss_cold (20 mV peak, commit f7130be at code 010, no mismatch)
 DOUT follows a crossing of the rising trip by about 1.8 us and a crossing of the falling trip by about
@@ -639,7 +649,7 @@ and the comparator's trips (TH 001) and delays from a ramp and a 45 mV step on `
 Each trip is fitted to ``bb``'s approach from 3 to 0.5 us before the DOUT edge, so that the comparator's
 own kick on ``bb`` as it switches is left out. It then runs a 20 mV steady carrier through the whole receiver at 13.56 MHz and compares ``bb`` 50 to 60 us
 after the carrier starts with the model's. The table comes from ``signoff sim signoff/plesiowake.toml
-model`` at the four corners on commit f6f8d0d.
+model`` at the four corners in the CI run of commit 831c63f.
 
 .. list-table::
    :header-rows: 1
@@ -651,19 +661,19 @@ model`` at the four corners on commit f6f8d0d.
      - ff_hot
    * - Detector rise at 20 mV (mV)
      - 1.341
-     - 1.501
+     - 1.502
      - 1.240
      - 1.129
    * - Detector law fit at 10, 20, 30 mV, worst (%)
      - 0.84
-     - 0.93
-     - 0.72
-     - 0.83
+     - 0.89
+     - 0.74
+     - 0.85
    * - Detector fast pole, slow pole (kHz)
      - 234, 38.8
-     - 197, 35.6
-     - 199, 34.2
-     - 285, 45.1
+     - 196, 35.3
+     - 201, 34.3
+     - 285, 45.4
    * - Share of the slow pole (%)
      - 38
      - 42
@@ -683,52 +693,52 @@ model`` at the four corners on commit f6f8d0d.
      - 1.18
      - 1.01
      - 1.89
-     - 2.51
+     - 2.52
    * - Low-pass corner (kHz)
      - 41.9
      - 33.7
      - 35.9
-     - 46.9
+     - 49.4
    * - Comparator first-stage pole (kHz)
      - 372
      - 352
      - 336
-     - 377
+     - 384
    * - Rising trip, referred to ``bb`` (mV)
-     - 12.21
-     - 10.90
-     - 13.35
-     - 13.80
+     - 12.31
+     - 10.96
+     - 13.43
+     - 13.96
    * - Hysteresis (mV)
-     - 3.16
-     - 2.96
-     - 3.49
-     - 3.53
+     - 3.30
+     - 3.05
+     - 3.62
+     - 3.68
    * - Delay after the rising and falling trip (us)
-     - 0.84, 1.70
-     - 0.91, 1.97
-     - 0.91, 1.77
-     - 0.79, 1.48
+     - 0.90, 1.73
+     - 0.96, 2.01
+     - 0.95, 1.80
+     - 0.85, 1.51
    * - Noise at the comparator, referred to ``bb``, 1 Hz to 1 MHz (mV rms)
      - 1.97
      - 1.84
      - 1.99
-     - 2.09
+     - 2.14
    * - ``bb`` at 20 mV, transistors and model (mV)
      - 44.23, 43.54
-     - 49.89, 48.53
+     - 49.89, 48.55
      - 41.11, 40.12
-     - 37.08, 36.68
+     - 37.08, 36.70
    * - Model error on ``bb`` (%)
-     - 1.56
-     - 2.73
-     - 2.40
-     - 1.08
+     - 1.55
+     - 2.69
+     - 2.42
+     - 1.03
    * - Model eye from idle, no noise (us)
      - 39.2
-     - 35.6
-     - 38.5
-     - 42.0
+     - 35.5
+     - 38.4
+     - 42.1
 
 .. image:: model_tt.png
 
@@ -753,10 +763,13 @@ The model knows nothing of the amplifier's output range unless it is given one, 
 for the pseudo-resistors, so it does not show the overload that holds ``bb`` at the low rail. Its
 noise record comes from the no-carrier operating point.
 
-By Rice's formula with the model's noise and rising trip, the nominal code gives 1.8 false wakes an
-hour at tt, 8.2 at ss_cold, 0.058 at ss_hot and 0.14 at ff_hot (model bench, commit f6f8d0d). That is
-above one an hour at tt and ss_cold, where the trip clears the noise at the comparator by only 6.2 and
-5.9 sigma. The rates lean on
+By Rice's formula with the model's noise and rising trip, the nominal code gives 1.3 false wakes an
+hour at tt, 6.9 at ss_cold, 0.044 at ss_hot and 0.21 at ff_hot (model bench, CI run of commit 831c63f).
+That is above one an hour at tt and ss_cold, where the trip clears the noise at the comparator by only
+6.2 and 6.0 sigma. At ff_hot the operating point leaves the comparator's input within nanovolts of
+``vthb``, and the sign of that difference picks one of two small-signal states: the same circuit
+written with one rest device's drain and source exchanged can move the low-pass corner between 46.9
+and 49.4 kHz and the rate by a factor of about 2.4 (comparator failure notes). The rates lean on
 the top of the ``.noise`` sweep: 36 to 45 % of the frequency-weighted power lies between 500 kHz and
 1 MHz, and a sweep cut at 500 kHz would give Rice frequencies of 73 to 89 kHz instead of 97 to 110 kHz
 (long-record note). No row of the specification holds false wakes yet.

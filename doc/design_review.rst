@@ -304,8 +304,8 @@ Rows that are still missed are listed in ``signoff/pending`` with their figures.
        the CI run of commit 39ece97 (buffer, bias_supply and two decision samples).
      - rows ``hold_single`` and ``holdo_single`` at every corner
    * - 34
-     - Slow falls of ``bb`` through the falling trip gave 3 to 5 DOUT edges, since switch charge moved the
-       threshold wrongly first.
+     - Slow falls through the falling trip gave 3 to 5 DOUT edges: switch charge moved the threshold
+       wrongly, and ``onb`` swung part way.
      - low
-     - M66's gate charge from ``onb`` steps ``vtop`` at each edge.
-     - rows ``falling_trip_ramp`` and ``falling_trip_drift``
+     - M66 steps ``vtop`` at each edge; a switched second NOR pull-down completes it.
+     - rows ``falling_trip_ramp``, ``falling_trip_drift``

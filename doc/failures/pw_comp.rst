@@ -356,5 +356,57 @@ A 1 by 1 um MIM from DOUT back to ``on`` (C8) removed the pulse in that sample (
 draw), but its kick is only transient. ``on`` relaxes back to its driven level, which still sits at the
 inverter's trip, and at ff_hot and ss_hot ``th_sweep`` then showed
 pulse pairs at the edges (hysteresis read as -0.002 mV at code 100) and ``comp_offset`` a hysteresis
-of -1.66 mV as mean less three sigma. C8 was left out. The output stage has no hysteresis of its own
-yet, which ``signoff/pending`` lists.
+of -1.66 mV as mean less three sigma. C8 was left out, and the output stage later got hysteresis of
+its own (next section).
+
+Slow falls at ss_cold: the output stage's own hysteresis
+--------------------------------------------------------
+
+The ``falling_trip`` bench of commit 30d0dbc took steps of up to 0.5 us, checked against 0.2 us at tt
+only. With steps of at most 0.1 us in its slow run (commit 1d43d15) the comparator of f6f8d0d gave 3
+DOUT edges at ss_cold and one at tt, ss_hot and ff_hot: DOUT fell, rose again 0.48 us later and fell
+once more 1.7 us after the first fall. ``stage2`` moves at the pace of the input near the NOR's trip,
+so ``on`` crossed the next inverter's trip just as slowly, ``onb`` rose part way and fell back, and
+M66's step came in part and went back with it. The coarse steps had smoothed that partial swing away.
+It is the same cause as the pulses at a rising trip above.
+
+Three cuts, each run with the ``falling_trip`` bench at the four corners (``signoff sim``, pw_bias
+extracted, the other blocks schematics):
+
+- A current-limited inverter from ``onb`` back to ``on``: a PMOS switch under a 0.42/8 PMOS with its
+  gate on the second stage's mirror (``mir``, about 14 nA) and an NMOS switch over a 1/8 NMOS on
+  ``ico``. Each edge of the PMOS pair's middle node reached ``mir`` through the source device's gate,
+  ``mir`` rose by about 8 mV, ``stage2`` fell by about 35 mV and the NOR pulled ``on`` back. The ramp
+  run gave 9 edges at tt, and the slow run never fell at tt, ss_hot and ff_hot. Left out.
+- A switch on ``onb`` that adds 9 x ``ico`` (M67 and M68) to the NOR's 18 x ``ico`` limit while
+  ``on`` is low (commit 4edfd40). Both runs gave one fall at the four corners, and ``th_sweep`` and
+  ``comp_offset`` met their rows. In 8 fixed-seed mismatch samples at each corner, sample 1 at ss_cold
+  still gave 3 edges in the slow run. There M13, not the limit, set the pull-down at the NOR's trip
+  (``limit`` at 4 mV, ``stage2`` at 0.62 V), so more limit changed nothing.
+- The same switch over its own copy of M13 (M69 on ``stage2``) and M68, so the pull-down is stronger
+  while ``on`` is low whichever device sets it (commit 831c63f), which we kept. Sample 1 of 4edfd40,
+  rerun by hand with M69 written last in the netlist so that no other device's draw moves, gives one
+  fall. With it both runs give one fall and no rise at the four corners and in each of 8 fixed-seed
+  mismatch samples at every corner, a new set of draws (bb at 20.8 to 21.4 and 0.30 to 0.47 uV/us).
+
+``th_sweep`` had integrated with the trapezoidal rule. Since the edges now snap in nanoseconds, it
+rang in the extracted reference resistor of pw_bias at tt, code 000 (strip nodes at 5 V for one step,
+``vbase`` moved by 23.5 mV, and the post refused the run), and Gear at the default tolerance stepped
+over a rising edge at ff_hot, code 010, and gave DOUT a false 0.2 us pulse, which read as a hysteresis
+of 0.14 mV. Both runs are clean with 0.05 us steps, or 0.25 us steps for the first. The bench now
+uses Gear with a truncation-error tolerance of 1, which puts that edge within 5 ns of the 0.05 us run
+at the cost of 4 % more points.
+
+The model bench's Rice rate at ff_hot read 0.23 false wakes an hour on 4edfd40 (0.21 in the CI run of
+831c63f) against 0.14 on the comparator before. That is not the output stage. The operating point
+leaves ``coupled`` within a few nanovolts of ``vthb``, set by gigaohm devices, and in the four hand
+runs of the model's amplifier deck at ff_hot where we printed it, its sign went with one of two
+small-signal states of the receiver: the amplifier's low-pass corner reads 46.9 or 49.4 kHz, the noise at the
+comparator 2.09 or 2.14 mV and the comparator's pole 377 or 384 kHz. The old comparator with M47's
+drain and source written the other way round, the same circuit, gives 49.4 kHz and 0.35 false wakes
+an hour (a hand run of the model bench at ff_hot on the netlist of 1d43d15), and with a 1 TOhm
+resistor from ``limit`` to VSS it gives 46.9 kHz and 0.15. Either way the rate is no worse with the
+output stage's hysteresis than without it. At tt, ss_cold and ss_hot both comparators give the same
+state, and the CI run of 831c63f gives 1.33, 6.89 and 0.044 false wakes an hour against 1.84, 8.21 and
+0.058 before, because the rising trip that the model reads sits 0.06 to 0.10 mV higher.
+
