@@ -130,8 +130,8 @@ eight chain runs at 13.56 MHz and in the 64 runs of the decision bench. On the s
 power-up change it took 67 minutes and 512 CPU-minutes (39ece97), 89 minutes and 669 CPU-minutes
 (0b320a9, partly beside other simulations), 55 minutes and 410 CPU-minutes (f3cb997) and 98 minutes and
 626 CPU-minutes (831c63f, its first 40 minutes beside other simulations), where one chain run alone takes
-32 to 37 CPU-minutes, so the configuration doubles every time-out (`patience = 2`). That is two to three
-times the 200 CPU-minutes that CI should take, and a machine with two cores would need
+32 to 37 CPU-minutes, so the configuration doubles every time-out (`patience = 2`). That is two to more than
+three times the 200 CPU-minutes that CI should take, and a machine with two cores would need
 more than three hours; bringing it down is still open.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
